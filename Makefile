@@ -1,0 +1,54 @@
+# dac8: every build and bench of the project goes through here.
+# Benches run through `signoff sim` (models and corners from signoff/dac8.toml).
+CONFIG  := signoff/dac8.toml
+CORNER  ?= tt
+VDD     ?=
+TEMP    ?=
+JOBS    ?= 2
+PYTHON  ?= python3
+AT      := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all tables netlists cosim startup inl settle drift logic test signoff pending mc layout pex model-check clean
+
+all: netlists test
+
+tables:                       ## gm/ID, I_D/W, V_GS, V_DSsat, sigma(I)/I tables under build/tables
+	$(PYTHON) tools/tables.py
+
+netlists:                     ## the generated netlists (array, analog top)
+	$(PYTHON) tools/gen_netlists.py
+
+cosim: build/cosim/dac8_cosim.so   ## the logic as a d_cosim library, through Verilator
+
+build/cosim/dac8_cosim.so: rtl/dac8_logic.sv rtl/dac8_cosim.sv
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(abspath rtl/dac8_logic.sv) $(abspath rtl/dac8_cosim.sv)
+
+startup:                      ## the power-up transient: make startup CORNER=tt VDD=1.8 TEMP=27
+	signoff sim $(CONFIG) startup --corner $(CORNER) $(AT) -j $(JOBS) --out build/work/startup-$(CORNER)
+
+inl: startup                  ## INL and DNL before and after calibration (printed by the startup bench)
+
+settle:
+	signoff sim $(CONFIG) settle --corner $(CORNER) -j $(JOBS) --out build/work/settle-$(CORNER)
+
+drift:
+	signoff sim $(CONFIG) drift --corner $(CORNER) -j $(JOBS) --out build/work/drift-$(CORNER)
+
+logic:                        ## the logic's own bench
+	signoff sim $(CONFIG) logic_sim -j 1 --out build/work/logic_sim
+
+test:                         ## the Python extractor and ordering reference
+	$(PYTHON) -m pytest -q tests
+
+signoff:                      ## the whole sign-off run; its last line is the verdict
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+mc layout pex model-check:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build
