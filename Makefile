@@ -22,7 +22,7 @@ cosim: build/cosim/dac8_cosim.so   ## the logic as a d_cosim library, through Ve
 
 build/cosim/dac8_cosim.so: rtl/dac8_logic.sv rtl/dac8_cosim.sv
 	mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen $(abspath rtl/dac8_logic.sv) $(abspath rtl/dac8_cosim.sv)
+	cd build/cosim && ngspice vlnggen $(abspath rtl/dac8_logic.sv) $(abspath rtl/dac8_cosim.sv) && mv .so dac8_cosim.so
 
 startup:                      ## the power-up transient: make startup CORNER=tt VDD=1.8 TEMP=27
 	signoff sim $(CONFIG) startup --corner $(CORNER) $(AT) -j $(JOBS) --out build/work/startup-$(CORNER)

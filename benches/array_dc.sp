@@ -22,7 +22,7 @@ xarr vdd vbp vbc out dump cala calb 0 0 0
 set num_threads=1
 save i(vout)
 dc vout 0.7 0.85 0.05
-let i = -i(vout)
+let i = i(vout)
 let array_rout_gohm = 255 * 0.1 / (i[0] - i[2]) / 1e9
 let array_headroom_ppm = abs(i[3] - i[2]) / i[2] * 1e6
 let array_fs_ua = i[2] * 1e6

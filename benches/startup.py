@@ -7,10 +7,11 @@ One ngspice session per corner or mismatch sample:
    binary units: review R1), and the calibration logic runs in d_cosim through Verilator;
 2. after READY the code steps through 16*m, m = 0..15, one clock each, so that the transient
    shows which MSB units each m turns on: the order the calibration chose;
-3. in the same session (the mismatch draw is kept), the per-code operating points: the
-   logic's outputs are replaced by forcing sources through B-source multiplexers, CLK is high
-   (the latch row transparent), and each of the 256 codes is applied in the order read in
-   step 2, then again in the natural order 0..14 (pre-calibration INL).
+3. in the same session (the mismatch draw is kept), the per-code operating points: a .dc
+   sweep of a code source over 0..255, whose B-source decoder replaces the logic's outputs
+   through multiplexers (select 0 in the transient, 1 in the sweep), with CLK high (the latch
+   row transparent): first in the order read in step 2, then in the natural order 0..14
+   (pre-calibration INL).
 Prints t_ready_us, ready_err_lsb, power_mw, inl_lsb, dnl_lsb, inl_pre_lsb and the order.
 Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zero on any
 failed simulation or unreadable result.
@@ -49,6 +50,10 @@ def cosim_library(folder):
     log = folder / "vlnggen.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "vlnggen", *sources], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    # vlnggen names the library after its first argument ending in ".v"; with .sv sources
+    # it writes ".so" (notes/logic-vlnggen-library-name.md).
+    if (folder / ".so").exists():
+        (folder / ".so").rename(folder / "dac8_cosim.so")
     library = folder / "dac8_cosim.so"
     if done.returncode or not library.exists():
         fail(f"vlnggen did not build dac8_cosim.so; see {log}")
@@ -92,11 +97,27 @@ def deck(vdd, header, netlist, library):
         f"adut [{' '.join(COSIM_IN)}] [{' '.join(digital_out)}] dut",
         f"about [{' '.join(digital_out)}] [{' '.join(out_names)}] dacb",
     ]
-    # Multiplexers: the logic's outputs in the transient, forcing sources in the .op sweep.
+    # Multiplexers: the logic's outputs in the transient, the code decoder below in the sweep.
     bridged = {f"r{i}": f"r_b{i}" for i in range(40)} | {f"s{i}": f"s_b{i}" for i in range(5)} | {"en": "en_b"}
     for name, node in bridged.items():
-        lines.append(f"vf_{name} f_{name} 0 dc 0")
         lines.append(f"bm_{name} m_{name} 0 v = v(sel) > 0.5 ? v(f_{name}) : v({node})")
+    # The sweep's decoder: MSB unit u goes to OUT when code >= 16 (rank(u) + 1), rank(u) a
+    # source that the control part sets from the transient's read-back; binary unit 15 + k
+    # follows code bit 3 - k; every other line (cal bits, spare, SUB, CMP_EN) is held at 0.
+    lines.append("vcode code 0 dc 0")
+    for name in bridged:
+        side = name[0] == "r" and int(name[1:]) % 2 == 0 and int(name[1:]) // 2 < MSB + BINARY
+        if not side:
+            lines.append(f"vf_{name} f_{name} 0 dc 0")
+            continue
+        u = int(name[1:]) // 2
+        if u < MSB:
+            lines.append(f"vrank{u} rank{u} 0 dc {u}")
+            lines.append(f"bf_{name} f_{name} 0 v = v(code) > 16 * v(rank{u}) + 15.5 ? v(vdd) : 0")
+        else:
+            bit = 3 - (u - MSB)
+            lines.append(f"bf_{name} f_{name} 0 v = v(vdd) * (floor(v(code) / {2 ** bit} + 0.01) "
+                         f"- 2 * floor(v(code) / {2 ** (bit + 1)} + 0.005))")
     ports = ["vdd", "0", "out", "clk", "m_en", "cmp_out"] + [f"m_r{i}" for i in range(40)] + [f"m_s{i}" for i in range(5)]
     lines.append("xdac " + " ".join(ports[:6]))
     for i in range(6, len(ports), 10):
@@ -108,7 +129,7 @@ def deck(vdd, header, netlist, library):
 
 
 def control(vdd, t_steps, t_stop):
-    """The .control part: transient, read-back of the order, the two operating-point sweeps."""
+    """The .control part: transient, read-back of the order, the two per-code sweeps."""
     c = [".control", "set num_threads=1", "save v(out) v(vdd) v(rdy_b) i(vvdd) v(en_b) "
          + " ".join(f"v(m_r{2 * u})" for u in range(MSB)),
          f"tran 1n {t_stop:.6e}",
@@ -124,22 +145,14 @@ def control(vdd, t_steps, t_stop):
     for m in range(16):
         c.append("echo " + " ".join(f"$&o{m}_{u}" for u in range(MSB)))
     c.append("echo order_bits_end")
-    c += ["set appendwrite", f"alter vf_en dc = 0"]
-    for sweep in ("cal", "pre"):
-        for m in range(16):
-            for u in range(MSB):
-                if sweep == "cal":
-                    c.append(f"let fv = tran1.o{m}_{u} > {vdd / 2} ? {vdd} : 0")
-                    c.append(f"alter vf_r{2 * u} dc = $&fv")
-                else:
-                    c.append(f"alter vf_r{2 * u} dc = {vdd if u < m else 0}")
-            for b in range(16):
-                for k in range(BINARY):
-                    unit = MSB + k                   # unit 15 is code[3] ... unit 18 is code[0]
-                    c.append(f"alter vf_r{2 * unit} dc = {vdd if (b >> (3 - k)) & 1 else 0}")
-                c.append("op")
-                c.append(f"wrdata op_{sweep}.txt v(out)")
-    c += [".endc", ".end"]
+    # rank(u) = 15 - (the number of steps m at which unit u was on); the calibrated sweep.
+    for u in range(MSB):
+        c.append(f"let rk{u} = 15 - " + " - ".join(f"(o{m}_{u} gt {vdd / 2:g})" for m in range(16)))
+        c.append(f"alter vrank{u} dc = $&rk{u}")
+    c += ["save v(out)", "dc vcode 0 255 1", "wrdata op_cal.txt v(out)"]
+    # The natural order 0..14: the pre-calibration sweep.
+    c += [f"alter vrank{u} dc = {u}" for u in range(MSB)]
+    c += ["dc vcode 0 255 1", "wrdata op_pre.txt v(out)", ".endc", ".end"]
     return c
 
 

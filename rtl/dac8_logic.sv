@@ -1,0 +1,264 @@
+// dac8_logic: power-up calibration and order-mapped decoder of dac8.
+//
+// Units u = 0..14 are the MSB units (16 LSB), u = 15..18 the binary units 8, 4, 2, 1 LSB,
+// u = 19 the spare (1 LSB, never on OUT). Two route bits a unit:
+//   route[2u+1] = cal, route[2u] = side;  cal = 0: side 1 = OUT, 0 = DUMP;
+//                                         cal = 1: side 0 = CALA, 1 = CALB.
+// sub[4] = sign (1: sub-DAC current on CALB), sub[3:0] = magnitude 0..8 eighths of an LSB.
+// The signed sub-DAC value s (eighths) is > 0 on CALB. cmp_out = 1: V(CALA) > V(CALB), so
+// the SAR moves s up.
+//
+// Timeline (rising edges counted from the release of rst_n, 10 MHz):
+//   edges 1..64      reference wait (edges 1, 2 in the reset synchroniser); all units DUMP
+//   edge 65 + 8p     configuration p = 2k + c of MSB unit k (c = 0: k on CALA, binary units
+//                    and spare on CALB; c = 1: swapped), sub = 0, cmp_en = 1
+//                    +1, +2: settle (the comparator's decisions are not used)
+//                    +3 .. +8: SAR decisions 0..5 registered (each made at the falling
+//                    edge before); +8 is also the next configuration's edge
+//   edge 305         s2 of unit 14; all units DUMP, sub = 0
+//   edges 306..320   greedy order, one position a cycle
+//   edge 321         apply: routes decoded from code through the order, cmp_en = 0
+//   edge 325         ready = 1
+// After the apply edge every rising edge decodes a new code. A new rst_n recalibrates.
+//
+// SAR: trial x_0 = 0; after decision i = 0..4, x moves by +-STEP(i) = 4, 2, 2, 1, 1
+// (+ when cmp_out = 1), clamped to -8..8; decision 5 gives s = x + 1 if cmp_out else x,
+// clamped. So s = clamp(ceil(s*)) for a threshold s*. The second 2 is the redundant step:
+// a wrong decision 0 or 1 less than 3 eighths from the threshold is recovered.
+// Order: d_k = s1 - s2 (sixteenths of an LSB), D_k = 15 d_k - sum(d); from the units left,
+// take the j with the smallest |S + D_j| (ties: lowest index), S the running sum.
+// MSB unit j is on when rank(j) < code[7:4]. Reference: python/dac8ref/order.py.
+
+`timescale 1ns / 1ps
+
+module dac8_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [7:0]  code,
+    input  logic        cmp_out,
+    output logic        ready,
+    output logic [39:0] route,
+    output logic [4:0]  sub,
+    output logic        cmp_en
+);
+
+  localparam int NMSB = 15;            // MSB units 0..14
+  localparam int REF_WAIT = 64;        // edges of reference wait, synchroniser included
+  localparam int SETTLE = 2;           // settle cycles after each configuration
+  localparam int READY_DELAY = 4;      // cycles from the apply edge to ready (review R1)
+
+  typedef enum logic [1:0] {
+    S_WAIT,                            // reference wait
+    S_MEAS,                            // 30 configurations of 8 cycles
+    S_ORDER,                           // 15 greedy steps, then the apply edge
+    S_RUN                              // decoder
+  } state_t;
+
+  // ---- reset: asserted asynchronously, released on a clock edge -------------------------
+  logic rst_meta, rst_sync;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_meta <= 1'b0;
+      rst_sync <= 1'b0;
+    end else begin
+      rst_meta <= 1'b1;
+      rst_sync <= rst_meta;
+    end
+  end
+
+  // ---- state ------------------------------------------------------------------------------
+  state_t             state;
+  logic [5:0]         wait_cnt;        // reference wait
+  logic [3:0]         unit;            // MSB unit k under measurement
+  logic               conf;            // 0: k on CALA, 1: k on CALB
+  logic [2:0]         ph;              // cycle within a configuration, 0..7
+  logic signed [4:0]  x;               // SAR trial, -8..8
+  logic signed [4:0]  s1;              // result of configuration 1
+  logic signed [8:0]  d15 [NMSB];      // 15 d_k, d_k = s1 - s2 in -16..16
+  logic signed [8:0]  dsum;            // sum of d, -240..240
+  logic [3:0]         step;            // greedy position 0..14, 15 = apply
+  logic [NMSB-1:0]    used;
+  logic [3:0]         rank [NMSB];
+  logic signed [10:0] acc;             // S - sum(d), S the running sum of D in the order
+  logic [1:0]         rdy_cnt;
+
+  // ---- helpers ----------------------------------------------------------------------------
+  function automatic logic signed [4:0] clamp8(input logic signed [5:0] v);
+    if (v > 6'sd8) return 5'sd8;
+    if (v < -6'sd8) return -5'sd8;
+    return v[4:0];
+  endfunction
+
+  function automatic logic [2:0] sar_step(input logic [2:0] i);
+    case (i)
+      3'd0:    return 3'd4;
+      3'd1:    return 3'd2;
+      3'd2:    return 3'd2;            // redundant step
+      default: return 3'd1;
+    endcase
+  endfunction
+
+  function automatic logic [4:0] sub_of(input logic signed [4:0] v);
+    if (v > 5'sd0) return {1'b1, v[3:0]};
+    if (v < 5'sd0) return {1'b0, 4'(-v)};
+    return 5'd0;
+  endfunction
+
+  // Measurement routes: k to CALA (c = 0) or CALB (c = 1), binary units and spare opposite.
+  function automatic logic [39:0] meas_route(input logic [3:0] k, input logic c);
+    logic [39:0] r;
+    r = '0;
+    for (int u = 0; u < NMSB; u++)
+      if (4'(u) == k) r[2*u +: 2] = {1'b1, c};
+    for (int u = NMSB; u < 20; u++)
+      r[2*u +: 2] = {1'b1, ~c};
+    return r;
+  endfunction
+
+  // ---- SAR ----------------------------------------------------------------------------------
+  logic [2:0]        decision;
+  logic signed [5:0] x_wide, x_moved, x_last;
+  logic signed [4:0] x_next, s_final;
+  always_comb begin
+    decision = ph - 3'(SETTLE);
+    x_wide   = 6'(x);
+    x_moved  = cmp_out ? x_wide + $signed({3'b000, sar_step(decision)})
+                       : x_wide - $signed({3'b000, sar_step(decision)});
+    x_next   = clamp8(x_moved);
+    x_last   = cmp_out ? x_wide + 6'sd1 : x_wide;
+    s_final  = clamp8(x_last);
+  end
+
+  logic signed [5:0] d_new;
+  assign d_new = 6'(s1) - 6'(s_final);
+
+  // ---- greedy selection -------------------------------------------------------------------
+  // S + D_j = (S - sum(d)) + 15 d_j = acc + 15 d_j, so no candidate subtracts sum(d).
+  // Widths: sum(D) = 0, so some unit left has D_j of the sign opposite to S, and the
+  // greedy keeps |S| <= max|D_j| <= 15*16 + 240 = 480; acc is within +-720 and
+  // acc + 15 d_j within +-960 (11 bits signed).
+  logic signed [10:0] cand [NMSB];     // S + D_j
+  logic [3:0]         best;
+  always_comb begin
+    logic [9:0] cost, best_cost;
+    logic       found;
+    best      = '0;
+    best_cost = '0;
+    found     = 1'b0;
+    for (int j = 0; j < NMSB; j++) begin
+      cand[j] = acc + 11'(d15[j]);
+      cost    = cand[j][10] ? 10'(-cand[j]) : 10'(cand[j]);
+      if (!used[j] && (!found || cost < best_cost)) begin
+        found     = 1'b1;
+        best      = 4'(j);
+        best_cost = cost;
+      end
+    end
+  end
+
+  // ---- decoder: MSB unit j on when rank(j) < code[7:4]; binary from code[3:0] --------------
+  logic [39:0] run_route;
+  always_comb begin
+    run_route = '0;
+    for (int j = 0; j < NMSB; j++)
+      run_route[2*j] = rank[j] < code[7:4];
+    for (int b = 0; b < 4; b++)
+      run_route[2*(NMSB + b)] = code[3 - b];
+  end
+
+  // ---- sequencer ----------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_sync) begin
+    if (!rst_sync) begin
+      state    <= S_WAIT;
+      wait_cnt <= '0;
+      unit     <= '0;
+      conf     <= 1'b0;
+      ph       <= '0;
+      x        <= '0;
+      s1       <= '0;
+      dsum     <= '0;
+      step     <= '0;
+      used     <= '0;
+      acc      <= '0;
+      rdy_cnt  <= '0;
+      ready    <= 1'b0;
+      route    <= '0;
+      sub      <= '0;
+      cmp_en   <= 1'b0;
+      for (int j = 0; j < NMSB; j++) begin
+        d15[j]  <= '0;
+        rank[j] <= '0;
+      end
+    end else begin
+      case (state)
+        S_WAIT: begin
+          wait_cnt <= wait_cnt + 6'd1;
+          if (wait_cnt == 6'(REF_WAIT - 2)) begin
+            state  <= S_MEAS;
+            unit   <= '0;
+            conf   <= 1'b0;
+            ph     <= '0;
+            x      <= '0;
+            sub    <= '0;
+            cmp_en <= 1'b1;
+            route  <= meas_route(4'd0, 1'b0);
+          end
+        end
+
+        S_MEAS: begin
+          ph <= ph + 3'd1;
+          if (ph == 3'd7) begin                       // decision 5: the result
+            x   <= '0;
+            sub <= '0;
+            if (!conf) begin
+              s1    <= s_final;
+              conf  <= 1'b1;
+              route <= meas_route(unit, 1'b1);
+            end else begin
+              d15[unit] <= 9'(d_new) * 9'sd15;
+              dsum    <= dsum + 9'(d_new);
+              conf    <= 1'b0;
+              if (unit == 4'(NMSB - 1)) begin
+                state   <= S_ORDER;
+                route   <= '0;
+                step    <= '0;
+                used    <= '0;
+                acc     <= -(11'(dsum) + 11'(d_new));   // S = 0
+              end else begin
+                unit  <= unit + 4'd1;
+                route <= meas_route(unit + 4'd1, 1'b0);
+              end
+            end
+          end else if (ph >= 3'(SETTLE)) begin         // decisions 0..4: next trial
+            x   <= x_next;
+            sub <= sub_of(x_next);
+          end
+        end
+
+        S_ORDER: begin
+          if (step != 4'd15) begin                     // position `step` of the order
+            rank[best]  <= step;
+            used[best]  <= 1'b1;
+            acc         <= cand[best] - 11'(dsum);   // S + D_best - sum(d)
+            step        <= step + 4'd1;
+          end else begin                               // the apply edge
+            state   <= S_RUN;
+            route   <= run_route;
+            sub     <= '0;
+            cmp_en  <= 1'b0;
+            rdy_cnt <= '0;
+          end
+        end
+
+        default: begin                                 // S_RUN
+          route <= run_route;
+          if (!ready) begin
+            rdy_cnt <= rdy_cnt + 2'd1;
+            if (rdy_cnt == 2'(READY_DELAY - 1)) ready <= 1'b1;
+          end
+        end
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,122 @@
+* dac8_bgr: Banba sub-bandgap core of dac8 (architecture block 1a, review R4).
+* After "Contributions to the design of a digital-to-analog converter in CMOS technology",
+* section 2.1, eq. 2.4 to 2.6: each mirror branch carries
+*   I = V_T*ln(8)/R0 + V_EB/R1 = (V_EB + n*V_T)/R1,  n = (R1/R0)*ln(8),
+* and the DAC's 256 LSB cells are further branches of the same mirror (1/32 of a branch each).
+* Ports: VBP, VBC bias the mirror (op-amp output drives VBP); INP, INN are the taps of R2, R1
+* that go to the op-amp's INP, INN (INP = B side). V_A rises with I slower than V_B, so the loop
+* VBP -> I -> V_B - V_A -> OUT = VBP is negative for this polarity.
+* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+.subckt dac8_bgr VDD VSS VBP VBC INP INN
+
+* ---- mirror branches A and B: 32 LSB cells each (m = 32 shares one draw: no need here) ----
+* M1 = unit source pfet_01v8 W=1 L=3, M2 = unit cascode W=1 L=1, exactly as in dac8_array,
+* so I_branch = 32 * I_LSB = 5.58 uA at tt.
+XMA1 SA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2 A VBC SA VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1 SB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 B VBC SB VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- bipolars: Q1 1x at A, Q2 8x behind R0 at B; collector and base at VSS ----
+* 3 x 3 common centroid of W3p40L3p40 cells:   Q2 Q2 Q2
+*                                              Q2 Q1 Q2
+*                                              Q2 Q2 Q2
+XQ1 VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2A VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2B VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2C VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2D VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2E VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2F VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2G VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2H VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ---- resistors: one unit U = res_high_po w=1.41 l=85.55, about 20.0 kOhm at tt ----
+* R1 = R2 = 11 U in series (equal units: equal heads, equal TC, exact ratio); 220 kOhm sets
+* I = 5.58 uA at tt. R0 = one longer piece (l=98.1, 22.9 kOhm): R1/R0 = 9.61, n = 9.61*ln8 = 20.0,
+* found by simulation (ref_tc: first-order drift of V_EB + n*V_T zero, ends of -40..85 C equal;
+* the thesis' n = 23 suits its own bipolars, not the kit's pnp_05v5 at 2.4 uA).
+* Taps 2 U below A and B: alpha = 9/11 = 0.818, so the op-amp CM is 0.67 V at ss_cold
+* (V_EB 0.82 V) and 0.47 V at ff_hot (V_EB 0.58 V); higher alpha starves the op-amp's tail
+* at ss_cold (145 mV beyond Vdsat now). w = 1.41 for R1/R2 matching (0.05 % sigma).
+* R1 (A to VSS), tap INN
+XR101 A R1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR102 R1_1 INN VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR103 INN R1_3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR104 R1_3 R1_4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR105 R1_4 R1_5 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR106 R1_5 R1_6 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR107 R1_6 R1_7 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR108 R1_7 R1_8 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR109 R1_8 R1_9 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR110 R1_9 R1_10 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR111 R1_10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+* R2 (B to VSS), tap INP
+XR201 B R2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR202 R2_1 INP VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR203 INP R2_3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR204 R2_3 R2_4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR205 R2_4 R2_5 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR206 R2_5 R2_6 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR207 R2_6 R2_7 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR208 R2_7 R2_8 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR209 R2_8 R2_9 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR210 R2_9 R2_10 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XR211 R2_10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+* R0 (B to Q2's emitters)
+XR001 B E2 VSS sky130_fd_pr__res_high_po w=1.41 l=98.1
+
+* ---- cascode bias VBC = VDD - V_SG(M1) - I_C*R_C = VBP - 0.17 V ----
+* XMCB is 8 unit sources at the unit's density, so its V_SG equals M1's at every corner;
+* R_C = 6 U carries I_C = 8 I_LSB = 1.39 uA: 0.17 V (a ratio of R1: constant over corners),
+* which M1 gets as V_SD on top of V_SG(M1) - V_SG(M2). ss_cold: VBP 0.45 V, VBC 0.29 V, a unit's
+* M1 85 mV beyond Vdsat with its cascode drain at 0.85 V.
+XMCB DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB01 DB RB_1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB02 RB_1 RB_2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB03 RB_2 RB_3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB04 RB_3 RB_4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB05 RB_4 RB_5 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB06 RB_5 VBC VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+* sink of I_C: an NMOS 1:1 mirror fed by an uncascoded branch of 8 unit sources, uncascoded
+* so that it conducts before VBC exists (start-up); W/L = 2 keeps Vdsat near 0.1 V (VBC 0.27 V).
+XMCF NF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN1 NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCN2 VBC NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- start-up (review R4): acts in DC ----
+* A comparator weighs V_A against V_TH = V_EB of Q3 at a small current (about 0.18 uA against
+* 2.4 uA in Q1 at tt): V_TH tracks V_EB and sits 2 to 4 V_T below V_A of the right state, and
+* above V_A of any state that an op-amp offset of 3 sigma could hold (those lie more than
+* 120 mV below, where f = V_B - V_A dips to about -30 mV; ref_start: without XSJ the
+* +3 sigma .op falls to zero current). While V_A < V_TH, XSJ injects
+* current into A; the op-amp sees V_A above V_B and pulls VBP down until the mirror alone
+* holds V_A above V_TH. Then X = 0, Y = VDD and XSJ is off (V_SG = 0).
+* Always-on sources: three long pfets in series, gates at VSS: about 0.18 uA each at tt
+* (0.06 at ss_cold, 0.28 at ff_hot).
+XSU1A SU1_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU1B SU1_2 VSS SU1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU1C CT VSS SU1_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2A SU2_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2B SU2_2 VSS SU2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2C VTH VSS SU2_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQ3 VSS VSS VTH sky130_fd_pr__pnp_05v5_W3p40L3p40
+* comparator: lvt pair (CM up to 0.83 V at ss_cold), n-well at CT; NMOS mirror, diode on the
+* V_TH side, so X is high while V_A < V_TH and pulled to VSS once V_A > V_TH.
+* Offset sigma: pair 10.9/sqrt(8) = 3.9 mV, load 3.36/sqrt(4) = 1.7 mV: 3 sigma = 13 mV against
+* the 39 mV (ff, -40 C) to 100 mV (ss, 85 C) by which V_TH sits below V_A in the right state.
+XSC1 X A CT CT sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC2 XD VTH CT CT sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC3 XD XD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSC4 X XD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inverter: lvt nfet, wide, so X at about 0.3 V (V_A = 0, ff_hot) still beats the pull-up
+XSI Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSU3A SU3_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3B SU3_2 VSS SU3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3C Y VSS SU3_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* while X is high, XSV also pulls VBC down, so the cascodes conduct before the VBC sink
+* (fed from VBP) exists; off (V_GS about 0) in the right state
+XSV VBC X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* injector: a few uA at V_SG = VDD; off (V_SG = 0) in the right state
+XSJ A Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dac8_bgr

@@ -1,0 +1,58 @@
+* dac8_opamp: two-stage Miller op-amp of the dac8 reference (architecture block 1b, review R5).
+* It drives VBP, the gates of every mirror device (about 3.5 pF with the array).
+* INP/INN sit at the R1/R2 taps (alpha*V_EB, 0.47 to 0.67 V), so the pair is pfet_01v8_lvt
+* (a pfet_01v8 pair needs V_EB + |Vtp| + 2 Vdsat > 1.62 V at ss_cold).
+* OUT rises with INP - INN. The block biases itself: OUT is VBP, so no current of the op-amp
+* may be taken from it (a load mirrored from OUT would be a diode on OUT and kill stage 2).
+* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (one finger, source/drain 0.29 um long).
+.subckt dac8_opamp VDD VSS INP INN OUT
+
+* ---- bias: weak-inversion beta multiplier, I_B = n*V_T*ln(8)/R_S, about 0.5 uA at tt ----
+* XMBS (three long pfets in series, gates at VSS) leaks about 0.18 uA into N1 at all times,
+* so the zero-current state is no solution (DC start-up).
+XMBSA MBS_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBSB MBS_2 VSS MBS_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBSC N1 VSS MBS_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XMB1 1x, XMB2 8x: W/L = 2 keeps both near weak inversion at 0.5 uA (the PTAT law holds);
+* small gates (16 um^2 in all on N1) so that the leak charges N1 within about 1 us.
+XMB1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 PB N1 RS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* R_S = 4 x 35.4 kOhm = 142 kOhm: 70 mV / 142 kOhm = 0.5 uA.
+XRS1 RS RS1 VSS sky130_fd_pr__res_high_po w=0.69 l=74
+XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.69 l=74
+XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po w=0.69 l=74
+XRS4 RS3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=74
+* PMOS mirror 1:1; PB is the gate of every PMOS source below. W/L = 1 at 0.5 uA per unit keeps
+* Vdsat near 0.1 V (tail at ss_cold); W*L = 4 um^2 keeps PB light (the bias is up ~1 us after VDD).
+XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- stage 1 ----
+* tail 2 x I_B = 1 uA; its V_SD is 0.25 V at ss_cold (CM 0.67 V), 146 mV beyond Vdsat.
+* Its current over Cc sets the slew of VBP at start-up (0.3 V/us).
+XMT T PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair: lvt, own n-well tied to T (no body effect: V_SG about 0.7 V at ss_cold);
+* W*L = 256 um^2 -> sigma(Vth) = 10.9/sqrt(256) = 0.68 mV; W/L = 4 in weak inversion (gm/I);
+* L = 8 for output resistance (stage 1 gain).
+XM1 D1 INN T T sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM2 X INP T T sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* load mirror: nfet_01v8 (gm/gds about 250 at L = 4, the lvt only 150 at L = 8);
+* W/L = 2 keeps V_GS low, so the pair keeps V_SD 0.29 V at ff_hot 85 C (CM 0.47 V);
+* W*L = 32 um^2: sigma(Vth) = 3.36/sqrt(32) = 0.6 mV.
+XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 X D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---- stage 2 ----
+* XM5 = 6 x XM3 and XM6 = 6 x XMP1 (3 uA = 6 x I_tail/2): equal current density, so no
+* systematic offset when X sits at V_GS(XM3) (|INP - INN| <= 19 uV in the loop).
+* gm5 (about 60 uS) against 3.5 pF plus the core's gates puts the second pole near 2 MHz.
+XM5 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- Miller compensation ----
+* Cc = 2 x 30x30 um MIM (3.6 pF): loop unity gain 0.3 to 0.7 MHz, phase margin >= 71 deg.
+* (1.8 pF lost 20 to 30 deg: XM5's gate on X adds to the second pole.)
+* R_Z = 29 kOhm, about 2/gm5: the zero moves to the left half plane near 3 MHz.
+XRZ X CZ VSS sky130_fd_pr__res_high_po w=0.69 l=60
+XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+.ends dac8_opamp

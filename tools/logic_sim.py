@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+"""The `logic_sim` bench of dac8 (a signoff command bench with no_corners; also `make logic`).
+
+Run from the project's root:  python3 tools/logic_sim.py [--sets N] [--no-cosim]
+
+1. Writes build/work/logic/vectors.txt: seeded random sets of unit currents (5 % per LSB
+   cell), CAL loads and comparator offsets, plus directed sets (equal units, ties, clipped
+   and exact thresholds), each with the s1, s2 and ranks that python/dac8ref/order.py finds
+   with the same integer comparator the bench uses. Some sets also get a wrong first or
+   second SAR decision near its threshold, or a second rst_n pulse during calibration.
+2. Lints rtl/dac8_logic.sv with Verilator (-Wall) and reads it with Yosys (read_slang).
+3. Builds rtl/tb/dac8_logic_tb.sv with Icarus and runs it (see the bench for its checks).
+4. Builds rtl/dac8_cosim.sv with `ngspice vlnggen` and runs a short ngspice deck with it:
+   a calibration against an ideal comparator, with cmp_en, ready, sub and routes on both
+   sides of the split output vectors checked at known edges (about 25 s; --no-cosim skips).
+
+Prints exactly one line on stdout, `failures = N`: the failed checks (each counted once a
+set) plus failed lint, read or cosim steps. Exits non-zero, printing no count, only when
+it could not run (a missing tool, a build error, a bench that stopped early).
+Details go to build/work/logic/logic_sim.log.
+"""
+
+import argparse
+import random
+import re
+import shutil
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from dac8ref.order import greedy_order, sar_round, sar_search  # noqa: E402
+
+WORK = ROOT / "build" / "work" / "logic"
+RTL = ROOT / "rtl" / "dac8_logic.sv"
+COSIM = ROOT / "rtl" / "dac8_cosim.sv"
+TB = ROOT / "rtl" / "tb" / "dac8_logic_tb.sv"
+TICKS = 64            # currents in 1/64 LSB
+R_NOM = 1000          # CAL loads, relative
+NEAR = 22 * R_NOM     # the bench's "near the threshold": 2.75 eighths (rtl/tb NEAR)
+SEED = 20240611
+TIMEOUT = 110         # seconds for the Icarus run
+
+LOG_LINES = []
+
+
+def log(text):
+    LOG_LINES.append(text)
+
+
+def cannot_run(message):
+    log(f"cannot run: {message}")
+    write_log()
+    print(f"logic_sim: cannot run: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def write_log():
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "logic_sim.log").write_text("\n".join(LOG_LINES) + "\n")
+
+
+# ---- vectors ----------------------------------------------------------------------------------
+
+def comparator(on_a, on_b, ra, rb, off):
+    """cmp_out of the bench's model: integer margin I_A R_A - I_B R_B + off > 0."""
+    def margin(t):
+        a = on_a + (-8 * t if t < 0 else 0)
+        b = on_b + (8 * t if t > 0 else 0)
+        return a * ra - b * rb + off
+    return margin
+
+
+def expected(cur, ra, rb, off, flip):
+    """s1, s2 and ranks of a set, as dac8ref finds them with the bench's comparator."""
+    ref = sum(cur[15:20])
+    s1, s2 = [], []
+    for k in range(15):
+        for on_a, on_b, out in ((cur[k], ref, s1), (ref, cur[k], s2)):
+            margin = comparator(on_a, on_b, ra, rb, off)
+            s, _ = sar_search(lambda t: margin(t) > 0)
+            # the bench's wrong decision must not change the result (redundancy)
+            if flip >= 0:
+                wrong, _ = sar_search(lambda t: margin(t) > 0,
+                                      flip=lambda i, t: i == flip and abs(margin(t)) < NEAR)
+                if wrong != s:
+                    raise SystemExit(f"generator: flip {flip} not recovered by the reference SAR")
+            # with an ideal comparator the SAR rounds the exact threshold up (clipped at +-8)
+            a = on_a * ra - on_b * rb + off
+            star = Fraction(a, 8 * rb) if a > 0 else Fraction(a, 8 * ra)   # eighths
+            if s != sar_round(star):
+                raise SystemExit("generator: SAR result is not the rounded threshold")
+            out.append(s)
+    d = [a - b for a, b in zip(s1, s2)]
+    _, rank = greedy_order(d)
+    return s1, s2, rank
+
+
+def random_set(rng, spread=1.0):
+    """Unit currents from 5 % per LSB cell, loads with 0.5 % mismatch, offset 0.25 LSB_cal."""
+    def unit(lsb):
+        return round(TICKS * lsb * (1 + rng.gauss(0, 0.05 * spread) / lsb ** 0.5))
+    cur = [unit(16) for _ in range(15)] + [unit(w) for w in (8, 4, 2, 1)] + [unit(1)]
+    ra = R_NOM + round(rng.gauss(0, 5))
+    rb = R_NOM + round(rng.gauss(0, 5))
+    off = round(rng.gauss(0, 0.25) * TICKS * R_NOM)
+    return cur, ra, rb, off
+
+
+def directed_sets():
+    nominal = [16 * TICKS] * 15 + [8 * TICKS, 4 * TICKS, 2 * TICKS, TICKS, TICKS]
+    sets = []
+    # equal units, no offset: every threshold at 0 exactly (cmp_out = 0 there), all d = 0,
+    # so every D ties and the order is 0..14
+    sets.append((list(nominal), R_NOM, R_NOM, 0))
+    # equal units with an offset: still all ties
+    sets.append((list(nominal), R_NOM, R_NOM, 5 * 8 * R_NOM + 3))
+    # thresholds on every eighth from -10 to +10 (exact integers: cmp_out = 0 at equality),
+    # and half-way between, with equal loads and no offset: s1* = 8 (I_k - I_R) / 64
+    for half in (0, 4):
+        cur = list(nominal)
+        for k in range(15):
+            cur[k] = 16 * TICKS + 8 * (k - 7) + half
+        sets.append((cur, R_NOM, R_NOM, 0))
+        cur = list(nominal)
+        for k in range(15):
+            cur[k] = 16 * TICKS + 8 * (k - 7) * 10 // 7 + half
+        sets.append((cur, R_NOM, R_NOM, 0))
+    # large errors: s clipped at +-8
+    cur = list(nominal)
+    for k in range(15):
+        cur[k] = 16 * TICKS + (150 if k % 2 else -150) + k
+    sets.append((cur, R_NOM, R_NOM, 0))
+    # opposite ties: D = (15, -15, 0, ...) style pairs
+    cur = list(nominal)
+    cur[0] += 4
+    cur[1] -= 4
+    cur[7] += 8
+    cur[13] -= 8
+    sets.append((cur, R_NOM, R_NOM, R_NOM // 2))
+    return sets
+
+
+def write_vectors(path, n_random):
+    rng = random.Random(SEED)
+    rows = []
+    sets = [(s, -1, 0) for s in directed_sets()]
+    for i in range(n_random):
+        spread = 3.0 if i % 10 == 9 else 1.0          # some with clipping
+        flip = (-1, -1, -1, 0, 1)[i % 5]              # a wrong first or second decision
+        reset_at = rng.randrange(5, 330) if i % 7 == 5 else 0
+        sets.append((random_set(rng, spread), flip, reset_at))
+    for (cur, ra, rb, off), flip, reset_at in sets:
+        s1, s2, rank = expected(cur, ra, rb, off, flip)
+        rows.append(" ".join(str(v) for v in [flip, reset_at, ra, rb, off, *cur, *s1, *s2, *rank]))
+    path.write_text(f"{len(rows)}\n" + "\n".join(rows) + "\n")
+    return len(rows)
+
+
+# ---- steps ------------------------------------------------------------------------------------
+
+def run(cmd, cwd, timeout=120):
+    log("$ " + " ".join(str(c) for c in cmd))
+    try:
+        done = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        cannot_run(f"{Path(str(cmd[0])).name} timed out after {timeout} s")
+    log(done.stdout + done.stderr)
+    return done
+
+
+def lint():
+    """Verilator -Wall and Yosys read_slang: failed checks, not a failure to run."""
+    failures = 0
+    done = run(["verilator", "--lint-only", "-Wall", "--top-module", "dac8_cosim", RTL, COSIM], WORK)
+    if done.returncode:
+        log("FAIL lint: verilator")
+        failures += 1
+    done = run(["yosys", "-q", "-p", f"read_slang {RTL} {COSIM} --top dac8_cosim; hierarchy -check; proc; check -assert"], WORK)
+    if done.returncode:
+        log("FAIL lint: yosys read_slang")
+        failures += 1
+    return failures
+
+
+def simulate(vectors, n_sets):
+    done = run(["iverilog", "-g2012", "-o", "tb.vvp", RTL, TB], WORK)
+    if done.returncode:
+        cannot_run("Icarus could not build the bench (see the log)")
+    done = run(["vvp", "-n", "tb.vvp", f"+vectors={vectors}"], WORK, timeout=TIMEOUT)
+    sets = re.search(r"^TB sets = (\d+)", done.stdout, re.M)
+    count = re.search(r"^TB failures = (\d+)", done.stdout, re.M)
+    if done.returncode or not sets or not count:
+        cannot_run("the bench stopped before its count (see the log)")
+    if int(sets.group(1)) != n_sets:
+        cannot_run(f"the bench ran {sets.group(1)} of {n_sets} sets")
+    return int(count.group(1))
+
+
+COSIM_DECK = """dac8_cosim smoke test: the logic in d_cosim against an ideal comparator
+* The comparator's threshold is s* = +2.5 eighths while unit 0 is on CALA (route[1:0] = 10),
+* else -3.5, so unit 0 measures s1 = 3, s2 = -3 (d = 6) and every other unit d = 0:
+* D_0 = 84, D_j = -6, and the order is 1..7, 0, 8..14. Code 0x5A is held throughout, so
+* after ready units 1..5 (ranks 0..4) and binary units 15 and 17 are on.
+vclk clk 0 pulse(0 1.8 50n 0.1n 0.1n 49.9n 100n)
+vrst rst 0 pwl(0 0 1.025u 0 1.026u 1.8)
+vc7 c7 0 0
+vc6 c6 0 1.8
+vc5 c5 0 0
+vc4 c4 0 1.8
+vc3 c3 0 1.8
+vc2 c2 0 0
+vc1 c1 0 1.8
+vc0 c0 0 0
+.model adcb adc_bridge(in_low=0.9 in_high=0.9)
+.model dacb dac_bridge(out_low=0 out_high=1.8)
+.model dut d_cosim simulation="./dac8_cosim.so"
+abin [clk rst cmp c7 c6 c5 c4 c3 c2 c1 c0] [dclk drst dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] adcb
+adut [dclk drst dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [dready dcmpen ds4 ds3 ds2 ds1 ds0
++ dr39 dr38 dr37 dr36 dr35 dr34 dr33 dr32 dr31 dr30 dr29 dr28 dr27 dr26 dr25 dr24 dr23 dr22 dr21 dr20
++ dr19 dr18 dr17 dr16 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] dut
+aout [dready dcmpen ds4 ds3 ds2 ds1 ds0 dr1 dr0 dr9 dr8 dr31 dr30 dr33 dr32 dr39 dr38 dr25 dr24 dr23 dr22 dr10 dr12]
++ [ready cmpen s4 s3 s2 s1 s0 r1 r0 r9 r8 r31 r30 r33 r32 r39 r38 r25 r24 r23 r22 r10 r12] dacb
+* signed sub-DAC value in eighths, and the comparator: configuration 1 while r1 high, r0 low
+bsval sval 0 v = (v(s4) > 0.9 ? 1 : -1) * ((v(s3) > 0.9 ? 8 : 0) + (v(s2) > 0.9 ? 4 : 0) + (v(s1) > 0.9 ? 2 : 0) + (v(s0) > 0.9 ? 1 : 0))
+bthr thr 0 v = (v(r1) > 0.9 && v(r0) < 0.9) ? 2.5 : -3.5
+bcmp cmp 0 v = (v(cmpen) > 0.9 && v(sval) < v(thr)) ? 1.8 : 0
+.control
+set num_threads=1
+tran 10n 34u
+meas tran t_ready when v(ready) = 0.9 rise = 1
+meas tran t_cmpen when v(cmpen) = 0.9 rise = 1
+meas tran cal_a find v(r1) at=7.62u
+meas tran side_a find v(r0) at=7.62u
+meas tran smax max v(sval) from=7.5u to=8.2u
+meas tran smin min v(sval) from=8.3u to=9.0u
+meas tran spare_cal find v(r39) at=7.62u
+meas tran spare_side find v(r38) at=7.62u
+meas tran u12_cal find v(r25) at=26.7u
+meas tran u12_side find v(r24) at=26.7u
+meas tran u11_cal find v(r23) at=25.9u
+meas tran u11_side find v(r22) at=25.9u
+meas tran u0_on find v(r0) at=33.5u
+meas tran u5_on find v(r10) at=33.5u
+meas tran u6_on find v(r12) at=33.5u
+meas tran u4_on find v(r8) at=33.5u
+meas tran u4_cal find v(r9) at=33.5u
+meas tran b15 find v(r30) at=33.5u
+meas tran b16 find v(r32) at=33.5u
+.endc
+.end
+"""
+
+
+def cosim():
+    """Build the d_cosim library and run the smoke deck: failed checks (build errors fail)."""
+    if not shutil.which("ngspice"):
+        cannot_run("ngspice is not installed")
+    folder = WORK / "cosim"
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in (folder / ".so", folder / "dac8_cosim.so"):
+        old.unlink(missing_ok=True)
+    done = run(["ngspice", "vlnggen", RTL, COSIM], folder, timeout=300)
+    # vlnggen names the library after the first argument ending in ".v"; with only .sv
+    # sources it writes ".so" (notes/logic-vlnggen-library-name.md)
+    if (folder / ".so").exists():
+        (folder / ".so").rename(folder / "dac8_cosim.so")
+    if done.returncode or not (folder / "dac8_cosim.so").exists():
+        cannot_run("ngspice vlnggen did not build dac8_cosim.so (see the log)")
+    (folder / "smoke.sp").write_text(COSIM_DECK)
+    done = run(["ngspice", "-b", "smoke.sp"], folder, timeout=120)
+    values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
+    failures = 0
+
+    def check(name, ok):
+        nonlocal failures
+        if not ok:
+            log(f"FAIL cosim {name}: {values.get(name)}")
+            failures += 1
+
+    if done.returncode or "t_ready" not in values:
+        log("FAIL cosim: the deck did not run to its measures")
+        return 1
+    f = {k: float(v) for k, v in values.items()}
+    # release at 1.026 us; edge n at 50 ns + (n + 9) * 100 ns, so edge 325 at 33.45 us
+    check("t_ready", abs(f["t_ready"] - 33.45e-6) < 5e-9)
+    check("t_cmpen", abs(f["t_cmpen"] - 7.45e-6) < 5e-9)       # edge 65
+    check("cal_a", f["cal_a"] > 0.9)                            # unit 0 cal = 1
+    check("side_a", f["side_a"] < 0.9)                          # on CALA
+    check("smax", abs(f["smax"] - 4) < 0.1)                     # trials 0 4 2 4 3 2 -> s1 = 3
+    check("smin", abs(f["smin"] + 4) < 0.1)                     # trials 0 -4 -2 -4 -3 -4 -> s2 = -3
+    check("spare_cal", f["spare_cal"] > 0.9)                    # spare on CALB in conf. 1
+    check("spare_side", f["spare_side"] > 0.9)
+    check("u12_cal", f["u12_cal"] > 0.9)                        # unit 12, conf. 1: CALA
+    check("u12_side", f["u12_side"] < 0.9)
+    check("u11_cal", f["u11_cal"] > 0.9)                        # unit 11, conf. 2: CALB
+    check("u11_side", f["u11_side"] > 0.9)
+    check("u0_on", f["u0_on"] < 0.9)                            # unit 0 has rank 7: off
+    check("u5_on", f["u5_on"] > 0.9)                            # rank 4 < 5: on
+    check("u6_on", f["u6_on"] < 0.9)                            # rank 5: off
+    check("u4_on", f["u4_on"] > 0.9)                            # rank 3 < 5: on
+    check("u4_cal", f["u4_cal"] < 0.9)
+    check("b15", f["b15"] > 0.9)                                # code[3] = 1
+    check("b16", f["b16"] < 0.9)                                # code[2] = 0
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="dac8 logic bench")
+    parser.add_argument("--sets", type=int, default=240, help="random sets (besides the directed ones)")
+    parser.add_argument("--no-cosim", action="store_true", help="skip the d_cosim build and deck")
+    args = parser.parse_args()
+    for tool in ("iverilog", "vvp", "verilator", "yosys", "ngspice", "g++"):
+        if not shutil.which(tool):
+            cannot_run(f"{tool} is not installed")
+    WORK.mkdir(parents=True, exist_ok=True)
+    vectors = WORK / "vectors.txt"
+    n_sets = write_vectors(vectors, args.sets)
+    log(f"{n_sets} sets in {vectors}")
+    failures = lint()
+    failures += simulate(vectors, n_sets)
+    if not args.no_cosim:
+        failures += cosim()
+    write_log()
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
