@@ -1,6 +1,7 @@
 * drift: full-scale drift of dac8 by the box method, -40 to 85 C
 * V_FS(T) = V_OUT(code 255) - V_OUT(code 0) from two .dc temperature sweeps; the clock is
-* held high so that the latch row passes the fixed route lines.
+* held high so that the latch row passes the fixed route lines. Eleven temperatures, 12.5 C
+* apart: each .dc temperature point is a fresh operating point (about 20 s here with KLU).
 .include spice/dac8_core.spice
 vvdd vdd 0 {vdd}
 vclk clk 0 {vdd}
@@ -57,10 +58,11 @@ xdac vdd 0 out clk en cmp_out
 + r30 r31 r32 r33 r34 r35 r36 r37 r38 r39
 + s0 s1 s2 s3 s4
 + dac8_core
+.option klu
 .control
 set num_threads=1
 save v(out)
-dc temp -40 85 5
+dc temp -40 85 12.5
 let v255 = v(out)
 alter vr0 dc = 0
 alter vr2 dc = 0
@@ -81,11 +83,11 @@ alter vr30 dc = 0
 alter vr32 dc = 0
 alter vr34 dc = 0
 alter vr36 dc = 0
-dc temp -40 85 5
+dc temp -40 85 12.5
 let fs = dc1.v255 - v(out)
 let fs_drift_ppm = (vecmax(fs) - vecmin(fs)) / (mean(fs) * 125) * 1e6
-let fs_27 = fs[13]
+let fs_mean_v = mean(fs)
 print fs_drift_ppm
-print fs_27
+print fs_mean_v
 .endc
 .end

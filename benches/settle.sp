@@ -60,10 +60,11 @@ xdac vdd 0 out clk en cmp_out
 + s0 s1 s2 s3 s4
 + dac8_core
 cload out 0 2p
+.option klu
 .control
 set num_threads=1
 save v(out)
-tran 0.2n 3.02u
+tran 1n 3.02u
 wrdata settle.txt v(out)
 .endc
 .end

@@ -1,20 +1,24 @@
 #!/usr/bin/env python3
 """The `startup` bench of dac8 (a signoff command bench; also `make startup` and `make inl`).
 
-One ngspice session per corner or mismatch sample:
-1. the power-up transient: VDD ramps from 0 to the corner's VDD in 1 us, the bench releases
-   rst_n when VDD crosses 1.62 V, a 10 MHz clock runs, CODE holds 0xA5 (ten MSB units and two
-   binary units: review R1), and the calibration logic runs in d_cosim through Verilator;
-2. after READY the code steps through 16*m, m = 0..15, one clock each, so that the transient
-   shows which MSB units each m turns on: the order the calibration chose;
-3. in the same session (the mismatch draw is kept), the per-code operating points: a .dc
-   sweep of a code source over 0..255, whose B-source decoder replaces the logic's outputs
-   through multiplexers (select 0 in the transient, 1 in the sweep), with CLK high (the latch
-   row transparent): first in the order read in step 2, then in the natural order 0..14
-   (pre-calibration INL).
-Prints t_ready_us, ready_err_lsb, power_mw, inl_lsb, dnl_lsb, inl_pre_lsb and the order.
-Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zero on any
-failed simulation or unreadable result.
+One ngspice transient per corner or mismatch sample, so the mismatch draw is one:
+1. power-up: VDD ramps from 0 to the corner's VDD in 1 us, the bench releases rst_n when VDD
+   crosses 1.62 V, a 10 MHz clock runs, CODE holds 0xA5 (ten MSB units and two binary units:
+   review R1), and the calibration logic runs in d_cosim through Verilator;
+2. read-back: after READY the code steps through 16 m, m = 0..15, one clock each; each MSB
+   unit's route at each step is captured on a track-and-hold (an ideal switch and 0.1 pF), so
+   the bench holds the order the calibration chose, as the rows "unit u is on at 16 m";
+3. the per-code sweep: multiplexers hand the route lines from the logic to a decoder in the
+   bench, the clock stops high (the latch row transparent), the comparator and sub-DAC are
+   held off, the 2 pF load is switched out, and a code staircase of 20 ns a step visits the
+   256 codes in the captured order, then the 256 codes in the natural order 0..14 (the
+   pre-calibration INL). Each code's output is read at the end of its step, where it has
+   settled: the bench prints the largest change over the last 4 ns of any step.
+   (Why no .op or .dc sweep: on this circuit ngspice falls back to gmin stepping at every
+   point, 10 to 30 s each; notes/sim-op-sweep.md.)
+Prints t_ready_us, ready_err_lsb, power_mw, inl_lsb, dnl_lsb, inl_pre_lsb, dk_err_lsb and the
+order. Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zero on
+any failed simulation or unreadable result.
 """
 import os
 import subprocess
@@ -32,9 +36,10 @@ CLK_DELAY = 25e-9        # first rising edge; keeps clock edges away from the re
 RAMP = 1e-6              # VDD from 0 to the corner's VDD
 V_RELEASE = 1.62         # rst_n is released when VDD crosses this
 HOLD_CODE = 0xA5         # a code with several MSB units on (review R1)
-HOLD_US = 36.5           # code steps for the order start this long after the release
-STEP = PERIOD            # one code per clock while the order is read
+HOLD_US = 36.0           # the read-back steps start this long after the release
 POWER_FROM, POWER_LEN = 0.5e-6, 2.0e-6   # power window after READY (comparator off)
+SWEEP_STEP = 20e-9       # one code of the sweep
+SETTLED = 4e-9           # the sweep's settling check: the last 4 ns of each step
 MSB, BINARY = 15, 4
 COSIM_IN = ["dclk", "drst", "dcmp"] + [f"dcode{b}" for b in range(7, -1, -1)]
 
@@ -60,32 +65,56 @@ def cosim_library(folder):
     return library
 
 
-def deck(vdd, header, netlist, library):
-    t_release = RAMP * V_RELEASE / vdd
-    t_steps = t_release + HOLD_US * 1e-6
-    t_stop = t_steps + 16 * STEP + 50e-9
+class Timeline:
+    """The bench's times, from the corner's VDD."""
+
+    def __init__(self, vdd):
+        self.release = RAMP * V_RELEASE / vdd
+        self.steps = self.release + HOLD_US * 1e-6
+        # Code 16 m is registered at the first rising edge after steps + m PERIOD; its route
+        # is captured late in that clock's high phase.
+        first = CLK_DELAY + np.ceil((self.steps - CLK_DELAY) / PERIOD) * PERIOD
+        self.capture = [first + m * PERIOD + 20e-9 for m in range(16)]
+        self.sweep = first + 16 * PERIOD + 50e-9          # the multiplexers switch here
+        self.stop = self.sweep + 2 * 256 * SWEEP_STEP + SWEEP_STEP
+
+    def edge(self, n):
+        """Time of the n-th rising clock edge after the release of rst_n (n = 1 the first)."""
+        first = CLK_DELAY + np.ceil((self.release - CLK_DELAY) / PERIOD) * PERIOD
+        return first + (n - 1) * PERIOD
+
+    def step_end(self, k):
+        """End of step k of the sweep (k = 0..511): where code k % 256 is read."""
+        return self.sweep + (k + 1) * SWEEP_STEP
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.9e} {v:g}" for t, v in points) + ")"
+
+
+def deck(vdd, header, netlist, library, tl):
     lines = [
-        "* dac8 startup: power-up transient, order read-back and per-code operating points",
+        "* dac8 startup: power-up transient, order read-back and per-code sweep",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/spice/dac8_core.spice",
-        # Supply: the operating points use the dc value, the transient the ramp.
-        f"vvdd vdd 0 dc {vdd} pwl(0 0 {RAMP} {vdd})",
-        f"vclk clk 0 dc {vdd} pulse(0 {vdd} {CLK_DELAY} 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})",
-        f"vrst rst_a 0 dc {vdd} pwl(0 0 {t_release} 0 {t_release + 1e-9} {vdd})",
-        # The multiplexers' select: 0 in the transient (time-zero value), 1 in a plain .op.
-        "vsel sel 0 dc 1 pwl(0 0 1 0)",
+        # KLU: about twice as fast as the default sparse solver on this size of circuit.
+        ".option klu",
+        f"vvdd vdd 0 pwl(0 0 {RAMP} {vdd})",
+        f"vrst rst_a 0 pwl(0 0 {tl.release} 0 {tl.release + 1e-9} {vdd})",
+        # sel: 0 while the logic drives the core, 1 in the sweep.
+        f"vsel sel 0 {pwl([(0, 0), (tl.sweep, 0), (tl.sweep + 0.1e-9, 1)])}",
+        f"vclks clks 0 pulse(0 {vdd} {CLK_DELAY} 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})",
+        "bclk clk 0 v = v(sel) > 0.5 ? v(vdd) : v(clks)",
     ]
-    # CODE: HOLD_CODE until t_steps, then 16*m for m = 0..15, one clock each, changing at
+    # CODE: HOLD_CODE until the read-back, then 16 m for m = 0..15, one clock each, changing
     # mid-low of the clock so that the logic registers each at the next rising edge.
     for bit in range(8):
         points = [(0.0, (HOLD_CODE >> bit) & 1)]
         for m in range(16):
-            t = t_steps + m * STEP
-            points.append((t, points[-1][1]))
-            points.append((t + 1e-9, ((16 * m) >> bit) & 1))
-        pwl = " ".join(f"{t:.6e} {level * vdd:g}" for t, level in points)
-        lines.append(f"vcode{bit} code_a{bit} 0 pwl({pwl})")
+            t = tl.steps + m * PERIOD
+            points += [(t, points[-1][1]), (t + 1e-9, ((16 * m) >> bit) & 1)]
+        lines.append(f"vcode{bit} code_a{bit} 0 {pwl([(t, level * vdd) for t, level in points])}")
     analog_in = ["clk", "rst_a", "cmp_out"] + [f"code_a{b}" for b in range(7, -1, -1)]
     out_names = ["rdy_b", "en_b"] + [f"s_b{i}" for i in range(4, -1, -1)] + [f"r_b{i}" for i in range(39, -1, -1)]
     digital_out = ["dready", "dcmpen"] + [f"ds{i}" for i in range(4, -1, -1)] + [f"dr{i}" for i in range(39, -1, -1)]
@@ -96,63 +125,82 @@ def deck(vdd, header, netlist, library):
         f"abin [{' '.join(analog_in)}] [{' '.join(COSIM_IN)}] adcb",
         f"adut [{' '.join(COSIM_IN)}] [{' '.join(digital_out)}] dut",
         f"about [{' '.join(digital_out)}] [{' '.join(out_names)}] dacb",
+        "rready rdy_b 0 1meg",
     ]
-    # Multiplexers: the logic's outputs in the transient, the code decoder below in the sweep.
+    # Track-and-hold of the MSB routes at each read-back step: h<m>_<u> holds route u
+    # (its side bit) as the logic drove it while code 16 m was applied.
+    lines.append(".model track sw(vt=0.5 vh=0.1 ron=100 roff=1e14)")
+    for m, t in enumerate(tl.capture):
+        lines.append(f"vcap{m} cap{m} 0 {pwl([(0, 0), (t, 0), (t + 0.1e-9, 1), (t + 20e-9, 1), (t + 20.1e-9, 0)])}")
+        for u in range(MSB):
+            lines.append(f"s{m}_{u} r_b{2 * u} h{m}_{u} cap{m} 0 track")
+            lines.append(f"ch{m}_{u} h{m}_{u} 0 0.1p")
+    # The sweep's code: step k (0..511) holds code k % 256; the natural order from step 256.
+    points = [(0, 0), (tl.sweep, 0)]
+    for k in range(1, 512):
+        t = tl.sweep + k * SWEEP_STEP
+        points += [(t, (k - 1) % 256), (t + 0.1e-9, k % 256)]
+    lines.append(f"vcode code 0 {pwl(points)}")
+    t_natural = tl.sweep + 256 * SWEEP_STEP
+    lines.append(f"vnat nat 0 {pwl([(0, 0), (t_natural, 0), (t_natural + 0.1e-9, 1)])}")
+    # The sweep's decoder, as the logic's: MSB unit u goes to OUT at code c when it did at
+    # 16 (c >> 4) in the read-back (captured order), or when c >> 4 > u (natural order);
+    # binary unit 15 + k follows code bit 3 - k; every other line is held at 0.
     bridged = {f"r{i}": f"r_b{i}" for i in range(40)} | {f"s{i}": f"s_b{i}" for i in range(5)} | {"en": "en_b"}
     for name, node in bridged.items():
         lines.append(f"bm_{name} m_{name} 0 v = v(sel) > 0.5 ? v(f_{name}) : v({node})")
-    # The sweep's decoder: MSB unit u goes to OUT when code >= 16 (rank(u) + 1), rank(u) a
-    # source that the control part sets from the transient's read-back; binary unit 15 + k
-    # follows code bit 3 - k; every other line (cal bits, spare, SUB, CMP_EN) is held at 0.
-    lines.append("vcode code 0 dc 0")
-    for name in bridged:
-        side = name[0] == "r" and int(name[1:]) % 2 == 0 and int(name[1:]) // 2 < MSB + BINARY
-        if not side:
-            lines.append(f"vf_{name} f_{name} 0 dc 0")
-            continue
-        u = int(name[1:]) // 2
-        if u < MSB:
-            lines.append(f"vrank{u} rank{u} 0 dc {u}")
-            lines.append(f"bf_{name} f_{name} 0 v = v(code) > 16 * v(rank{u}) + 15.5 ? v(vdd) : 0")
+        index = int(name[1:]) if name[0] == "r" else -1
+        u = index // 2
+        if index < 0 or index % 2 or u >= MSB + BINARY:
+            lines.append(f"vf_{name} f_{name} 0 0")
+        elif u < MSB:
+            captured = " + ".join(f"(v(code) > {16 * m - 0.5} && v(code) < {16 * m + 15.5} ? v(h{m}_{u}) : 0)"
+                                  for m in range(16))
+            lines.append(f"bf_{name} f_{name} 0 v = v(nat) > 0.5 ? (v(code) > {16 * (u + 1) - 0.5} ? v(vdd) : 0)"
+                         f" : ({captured}) > {vdd / 2:g} ? v(vdd) : 0")
         else:
             bit = 3 - (u - MSB)
             lines.append(f"bf_{name} f_{name} 0 v = v(vdd) * (floor(v(code) / {2 ** bit} + 0.01) "
                          f"- 2 * floor(v(code) / {2 ** (bit + 1)} + 0.005))")
     ports = ["vdd", "0", "out", "clk", "m_en", "cmp_out"] + [f"m_r{i}" for i in range(40)] + [f"m_s{i}" for i in range(5)]
     lines.append("xdac " + " ".join(ports[:6]))
-    for i in range(6, len(ports), 10):
-        lines.append("+ " + " ".join(ports[i:i + 10]))
+    lines += ["+ " + " ".join(ports[i:i + 10]) for i in range(6, len(ports), 10)]
     lines.append("+ dac8_core")
-    lines.append("cload out 0 2p")
-    lines.append("rready rdy_b 0 1meg")
-    return lines, t_release, t_steps, t_stop
+    # The 2 pF load, switched out for the sweep so that each code settles in a few ns.
+    lines += ["cload out nload 2p", "bnsel nsel 0 v = 1 - v(sel)", "sload nload 0 nsel 0 track"]
+    return lines
 
 
-def control(vdd, t_steps, t_stop):
-    """The .control part: transient, read-back of the order, the two per-code sweeps."""
-    c = [".control", "set num_threads=1", "save v(out) v(vdd) v(rdy_b) i(vvdd) v(en_b) "
-         + " ".join(f"v(m_r{2 * u})" for u in range(MSB)),
-         f"tran 1n {t_stop:.6e}",
-         "wrdata tran.txt v(out) v(vdd) v(rdy_b) i(vvdd) v(en_b)"]
-    # After READY, code 16*m is registered at the first rising edge after t_steps + m*STEP;
-    # read the MSB routes late in that clock's high phase.
-    first_edge = CLK_DELAY + np.ceil((t_steps - CLK_DELAY) / PERIOD) * PERIOD
+def control(tl):
+    """The .control part: the transient and the read-back of the SAR's results."""
+    probes = "v(out) v(vdd) v(rdy_b) i(vvdd) v(cmp_out) " + " ".join(f"v(m_s{i})" for i in range(5))
+    c = [".control", "set num_threads=1",
+         f"save {probes} " + " ".join(f"v(h{m}_{u})" for m in range(16) for u in range(MSB)),
+         # tstep 5 ns caps the step (at 1 ns every clock took 100 points); edges still get
+         # as many points as the truncation error asks for.
+         f"tran 5n {tl.stop:.9e}",
+         "wrdata tran.txt v(out) v(vdd) v(rdy_b) i(vvdd)"]
     for m in range(16):
-        t = first_edge + m * STEP + 40e-9
         for u in range(MSB):
-            c.append(f"meas tran o{m}_{u} find v(m_r{2 * u}) at={t:.6e}")
+            c.append(f"meas tran o{m}_{u} find v(h{m}_{u}) at={tl.sweep:.9e}")
     c.append("echo order_bits_begin")
     for m in range(16):
         c.append("echo " + " ".join(f"$&o{m}_{u}" for u in range(MSB)))
     c.append("echo order_bits_end")
-    # rank(u) = 15 - (the number of steps m at which unit u was on); the calibrated sweep.
-    for u in range(MSB):
-        c.append(f"let rk{u} = 15 - " + " - ".join(f"(o{m}_{u} gt {vdd / 2:g})" for m in range(16)))
-        c.append(f"alter vrank{u} dc = $&rk{u}")
-    c += ["save v(out)", "dc vcode 0 255 1", "wrdata op_cal.txt v(out)"]
-    # The natural order 0..14: the pre-calibration sweep.
-    c += [f"alter vrank{u} dc = {u}" for u in range(MSB)]
-    c += ["dc vcode 0 255 1", "wrdata op_pre.txt v(out)", ".endc", ".end"]
+    # The SAR's last decision of configuration p (unit p // 2, loads swapped when p is odd) is
+    # registered at edge 73 + 8p (rtl/dac8_logic.sv, timeline); just before it SUB holds the
+    # last trial x and CMP_OUT the decision, so s = clamp(x + CMP_OUT) (the second review's
+    # case 1: the transistors' d_k against the sample's unit currents).
+    for p in range(2 * MSB):
+        t = tl.edge(73 + 8 * p) - 5e-9
+        c.append(f"meas tran q{p}_c find v(cmp_out) at={t:.9e}")
+        for i in range(5):
+            c.append(f"meas tran q{p}_{i} find v(m_s{i}) at={t:.9e}")
+    c.append("echo sar_bits_begin")
+    for p in range(2 * MSB):
+        c.append("echo " + " ".join(f"$&q{p}_{i}" for i in (4, 3, 2, 1, 0, "c")))
+    c.append("echo sar_bits_end")
+    c += [".endc", ".end"]
     return c
 
 
@@ -165,22 +213,28 @@ def main():
         fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells (run it through signoff)")
     vdd = float(os.environ["SIGNOFF_VDD"])
     library = cosim_library(folder)
-    lines, t_release, t_steps, t_stop = deck(vdd, header, netlist, library)
-    (folder / "startup.sp").write_text("\n".join(lines + control(vdd, t_steps, t_stop)) + "\n")
-    for name in ("tran.txt", "op_cal.txt", "op_pre.txt"):
-        (folder / name).unlink(missing_ok=True)
+    tl = Timeline(vdd)
+    (folder / "startup.sp").write_text("\n".join(deck(vdd, header, netlist, library, tl) + control(tl)) + "\n")
+    (folder / "tran.txt").unlink(missing_ok=True)
     with open(folder / "ngspice.log", "w") as out:
         done = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     log = (folder / "ngspice.log").read_text(errors="replace")
     if done.returncode:
         fail(f"ngspice exited {done.returncode}; see {folder}/ngspice.log")
-    for bad in ("Timestep too small", "simulation(s) aborted", "no such vector", "failed!"):
+    for bad in ("Timestep too small", "simulation(s) aborted", "no such vector", "failed!", "Error"):
         if bad in log:
             fail(f"ngspice: '{bad}'; see {folder}/ngspice.log")
-    figures(folder, log, vdd, t_release, t_steps)
+    figures(folder, log, vdd, tl)
 
 
-def figures(folder, log, vdd, t_release, t_steps):
+def block(log, name):
+    """The lines the control part printed between NAME_begin and NAME_end."""
+    if f"{name}_begin" not in log or f"{name}_end" not in log:
+        fail(f"ngspice printed no {name} block")
+    return log.split(f"{name}_begin")[-1].split(f"{name}_end")[0].strip().splitlines()
+
+
+def figures(folder, log, vdd, tl):
     tran = np.loadtxt(folder / "tran.txt")
     t, vout, vsup, rdy, isup = tran[:, 0], tran[:, 1], tran[:, 3], tran[:, 5], tran[:, 7]
     up = np.nonzero((rdy[1:] > vdd / 2) & (rdy[:-1] <= vdd / 2))[0]
@@ -188,38 +242,57 @@ def figures(folder, log, vdd, t_release, t_steps):
         fail("READY never rose")
     k = up[0] + 1
     t_ready = t[k - 1] + (vdd / 2 - rdy[k - 1]) / (rdy[k] - rdy[k - 1]) * (t[k] - t[k - 1])
-    cross = np.nonzero(vsup >= V_RELEASE)[0]
-    t_vdd = t[cross[0]] if len(cross) else t_release
-    if t_ready + POWER_FROM + POWER_LEN > t_steps:
-        fail(f"READY at {t_ready * 1e6:.2f} us leaves no power window before the code steps at {t_steps * 1e6:.2f} us")
+    t_vdd = t[np.nonzero(vsup >= V_RELEASE - 1e-6)[0][0]]
+    if t_ready + POWER_FROM + POWER_LEN > tl.steps:
+        fail(f"READY at {t_ready * 1e6:.2f} us leaves no power window before the read-back at {tl.steps * 1e6:.2f} us")
     v_at_ready = np.interp(t_ready, t, vout)
-    v_settled = np.interp(t_steps - 10e-9, t, vout)
+    v_settled = np.interp(tl.steps - 10e-9, t, vout)
     window = (t >= t_ready + POWER_FROM) & (t <= t_ready + POWER_FROM + POWER_LEN)
-    i_mean = getattr(np, 'trapezoid', getattr(np, 'trapz', None))(-isup[window], t[window]) / (t[window][-1] - t[window][0])
-    rows = log.split("order_bits_begin")[-1].split("order_bits_end")[0].strip().splitlines()
-    bits = np.array([[float(x) > vdd / 2 for x in row.split()] for row in rows])
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    i_mean = integrate(-isup[window], t[window]) / (t[window][-1] - t[window][0])
+
+    # The order: unit u is on at 16 m for m > rank(u).
+    bits = np.array([[float(x) > vdd / 2 for x in row.split()] for row in block(log, "order_bits")])
     if bits.shape != (16, MSB):
         fail(f"the order read-back has shape {bits.shape}, not (16, {MSB})")
-    rank = 15 - bits.sum(axis=0)             # unit u is on at code 16*m for m > rank(u)
-    if sorted(rank) != list(range(MSB)):
+    rank = 15 - bits.sum(axis=0)
+    if sorted(rank) != list(range(MSB)) or not np.all(bits[1:] >= bits[:-1]):
         fail(f"the routes after READY are no thermometer order: ranks {list(rank)}")
     order = sorted(range(MSB), key=lambda u: rank[u])
-    sweeps = {}
-    for sweep in ("cal", "pre"):
-        data = np.loadtxt(folder / f"op_{sweep}.txt", ndmin=2)
-        sweeps[sweep] = inl_dnl(data[:, -1])
-    inl, dnl = sweeps["cal"]["inl_max"], sweeps["cal"]["dnl_max"]
-    v = np.loadtxt(folder / "op_cal.txt", ndmin=2)[:, -1]
-    lsb = (v[255] - v[0]) / 255
+
+    # The sweep: code k % 256 at the end of step k; settled if it moved little over SETTLED.
+    ends = np.array([tl.step_end(k) - 0.2e-9 for k in range(512)])
+    v_end = np.interp(ends, t, vout)
+    v_before = np.interp(ends - SETTLED, t, vout)
+    cal, pre = inl_dnl(v_end[:256]), inl_dnl(v_end[256:])
+    settle_lsb = np.max(np.abs(v_end - v_before)) / cal["lsb"]
+
+    # d_k read back from the SAR against the unit currents of the natural-order sweep:
+    # I_k = V(16(k+1)) - V(16k) in LSB; both mean-removed, as the logic's D_k / 15 is.
+    sar = np.array([[float(x) > vdd / 2 for x in row.split()] for row in block(log, "sar_bits")], dtype=int)
+    if sar.shape != (2 * MSB, 6):
+        fail(f"the SAR read-back has shape {sar.shape}, not ({2 * MSB}, 6)")
+    sign = np.where(sar[:, 0] == 1, 1, -1)
+    trial = sign * (8 * sar[:, 1] + 4 * sar[:, 2] + 2 * sar[:, 3] + sar[:, 4])
+    found = np.clip(trial + sar[:, 5], -8, 8)
+    d = (found[0::2] - found[1::2]) / 16.0                  # LSB
+    v_pre = v_end[256:]
+    unit = np.array([(v_pre[16 * (k + 1)] - v_pre[16 * k]) / pre["lsb"] for k in range(MSB)])
+    dk_err = np.max(np.abs((d - d.mean()) - (unit - unit.mean())))
+
     print(f"t_ready_us = {(t_ready - t_vdd) * 1e6:.4f}")
-    print(f"ready_err_lsb = {abs(v_at_ready - v_settled) / lsb:.4f}")
+    print(f"ready_err_lsb = {abs(v_at_ready - v_settled) / cal['lsb']:.4f}")
     print(f"power_mw = {i_mean * vdd * 1e3:.5f}")
-    print(f"inl_lsb = {inl:.4f}")
-    print(f"dnl_lsb = {dnl:.4f}")
-    print(f"inl_pre_lsb = {sweeps['pre']['inl_max']:.4f}")
-    print(f"fs_v = {v[255] - v[0]:.5f}")
+    print(f"inl_lsb = {cal['inl_max']:.4f}")
+    print(f"dnl_lsb = {cal['dnl_max']:.4f}")
+    print(f"inl_pre_lsb = {pre['inl_max']:.4f}")
+    print(f"dk_err_lsb = {dk_err:.4f}")
+    print(f"sweep_settle_lsb = {settle_lsb:.5f}")
+    print(f"fs_v = {v_end[255] - v_end[0]:.5f}")
     print(f"v_hold_v = {v_settled:.5f}")
     print("order: " + " ".join(str(u) for u in order))
+    print("d_k (1/16 LSB): " + " ".join(str(int(round(16 * x))) for x in d))
+    print("unit error (1/16 LSB): " + " ".join(f"{16 * (x - unit.mean()):.1f}" for x in unit))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,210 @@
+* drv_timing: dac8_drv latch row and switch drivers, 10 MHz, 5 fF per line
+* Units 0, 1, 2 and the spare 19 step through OUT, DUMP, CALA and CALB (one- and two-bit
+* route changes), and sub-DAC cells 0 and 3 through DUMP, CALA and CALB with sign changes,
+* at the rising edges 100 .. 700 ns. The inputs come from a model of the logic's output
+* cell (two minimum sky130 inverters) and change 1 ns after each rising edge. Every one
+* of the 92 lines carries 5 fF (a 2/0.35 lvt PMOS switch gate and its wire).
+* During the low phase of cycle 7 (760 to 790 ns) R1 (cal of unit 0) pulses: nothing may
+* move. The post script benches/drv_timing.py reads drv.txt and prints:
+*   move_ns     latest line crossing of VDD/2 after a rising edge (<= 5)
+*   skew_ns     spread, among the units and cells that change route at one edge, of the
+*               new line's falling crossing, and of the old line's rising crossing (<= 1)
+*   overlap_ns  least time from the new line crossing VDD/2 (falling) to the old line
+*               crossing VDD/2 (rising) in a unit or cell (> 0: make before break)
+*   alloff_ns   time with every line of a unit or cell above VDD/2 (0)
+*   glitches    lines that cross VDD/2 more than once at an edge: a two-bit route change
+*               (OUT <-> CALA, DUMP <-> CALB) passes briefly through a third line
+*   leak_v      largest move of any watched line while CLK is low (about 0)
+*   errors      lines that do not decode the latched bits 45 ns after an edge
+* and from the deck: i_static_na, the row's supply current in a quiet stretch (720 to
+* 750 ns); i_avg_ua, its mean over the six cycles where units and cells switch (100 to
+* 700 ns); i_clock_ua, its mean over cycle 7, where only the clock moves (the row's
+* share of the tt power budget, 2 uA at 10 MHz).
+.param td=1n tr=0.1n
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vck clk 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+* logic output model: PWL -> two minimum inverters -> pin
+.subckt logic_out VDD IN OUT
+xn1 m IN 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp1 m IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 OUT m 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp2 OUT m VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends logic_out
+vr0 iR0 0 pwl(0 {1*vdd} {100n+td} {1*vdd} {100n+td+tr} {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd})
+xlr0 vdd iR0 R0 logic_out
+vr1 iR1 0 pwl(0 {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {600n+td} {1*vdd} {600n+td+tr} {0*vdd} 760n 0 760.1n {vdd} 790n {vdd} 790.1n 0)
+xlr1 vdd iR1 R1 logic_out
+vr2 iR2 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {500n+td} {0*vdd} {500n+td+tr} {1*vdd})
+xlr2 vdd iR2 R2 logic_out
+vr3 iR3 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+xlr3 vdd iR3 R3 logic_out
+vr4 iR4 0 pwl(0 {1*vdd} {200n+td} {1*vdd} {200n+td+tr} {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+xlr4 vdd iR4 R4 logic_out
+vr5 iR5 0 pwl(0 {1*vdd} {100n+td} {1*vdd} {100n+td+tr} {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {500n+td} {0*vdd} {500n+td+tr} {1*vdd} {600n+td} {1*vdd} {600n+td+tr} {0*vdd})
+xlr5 vdd iR5 R5 logic_out
+vr6 R6 0 0
+vr7 R7 0 0
+vr8 R8 0 0
+vr9 R9 0 0
+vr10 R10 0 0
+vr11 R11 0 0
+vr12 R12 0 0
+vr13 R13 0 0
+vr14 R14 0 0
+vr15 R15 0 0
+vr16 R16 0 0
+vr17 R17 0 0
+vr18 R18 0 0
+vr19 R19 0 0
+vr20 R20 0 0
+vr21 R21 0 0
+vr22 R22 0 0
+vr23 R23 0 0
+vr24 R24 0 0
+vr25 R25 0 0
+vr26 R26 0 0
+vr27 R27 0 0
+vr28 R28 0 0
+vr29 R29 0 0
+vr30 R30 0 0
+vr31 R31 0 0
+vr32 R32 0 0
+vr33 R33 0 0
+vr34 R34 0 0
+vr35 R35 0 0
+vr36 R36 0 0
+vr37 R37 0 0
+vr38 iR38 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+xlr38 vdd iR38 R38 logic_out
+vr39 iR39 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+xlr39 vdd iR39 R39 logic_out
+vs0 iS0 0 pwl(0 {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+xls0 vdd iS0 S0 logic_out
+vs1 iS1 0 pwl(0 {0*vdd})
+xls1 vdd iS1 S1 logic_out
+vs2 iS2 0 pwl(0 {0*vdd})
+xls2 vdd iS2 S2 logic_out
+vs3 iS3 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+xls3 vdd iS3 S3 logic_out
+vs4 iS4 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+xls4 vdd iS4 S4 logic_out
+xdut vddd 0 clk R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21
++ R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 R32 R33 R34 R35 R36 R37 R38 R39 S0 S1 S2 S3 S4 SWO0
++ SWO1 SWO2 SWO3 SWO4 SWO5 SWO6 SWO7 SWO8 SWO9 SWO10 SWO11 SWO12 SWO13 SWO14 SWO15 SWO16 SWO17
++ SWO18 SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWD6 SWD7 SWD8 SWD9 SWD10 SWD11 SWD12 SWD13 SWD14 SWD15
++ SWD16 SWD17 SWD18 SWD19 SWA0 SWA1 SWA2 SWA3 SWA4 SWA5 SWA6 SWA7 SWA8 SWA9 SWA10 SWA11 SWA12
++ SWA13 SWA14 SWA15 SWA16 SWA17 SWA18 SWA19 SWB0 SWB1 SWB2 SWB3 SWB4 SWB5 SWB6 SWB7 SWB8 SWB9
++ SWB10 SWB11 SWB12 SWB13 SWB14 SWB15 SWB16 SWB17 SWB18 SWB19 SSA0 SSB0 SSD0 SSA1 SSB1 SSD1
++ SSA2 SSB2 SSD2 SSA3 SSB3 SSD3 dac8_drv
+* 5 fF on every line
+cswo0 SWO0 0 5f
+cswo1 SWO1 0 5f
+cswo2 SWO2 0 5f
+cswo3 SWO3 0 5f
+cswo4 SWO4 0 5f
+cswo5 SWO5 0 5f
+cswo6 SWO6 0 5f
+cswo7 SWO7 0 5f
+cswo8 SWO8 0 5f
+cswo9 SWO9 0 5f
+cswo10 SWO10 0 5f
+cswo11 SWO11 0 5f
+cswo12 SWO12 0 5f
+cswo13 SWO13 0 5f
+cswo14 SWO14 0 5f
+cswo15 SWO15 0 5f
+cswo16 SWO16 0 5f
+cswo17 SWO17 0 5f
+cswo18 SWO18 0 5f
+cswd0 SWD0 0 5f
+cswd1 SWD1 0 5f
+cswd2 SWD2 0 5f
+cswd3 SWD3 0 5f
+cswd4 SWD4 0 5f
+cswd5 SWD5 0 5f
+cswd6 SWD6 0 5f
+cswd7 SWD7 0 5f
+cswd8 SWD8 0 5f
+cswd9 SWD9 0 5f
+cswd10 SWD10 0 5f
+cswd11 SWD11 0 5f
+cswd12 SWD12 0 5f
+cswd13 SWD13 0 5f
+cswd14 SWD14 0 5f
+cswd15 SWD15 0 5f
+cswd16 SWD16 0 5f
+cswd17 SWD17 0 5f
+cswd18 SWD18 0 5f
+cswd19 SWD19 0 5f
+cswa0 SWA0 0 5f
+cswa1 SWA1 0 5f
+cswa2 SWA2 0 5f
+cswa3 SWA3 0 5f
+cswa4 SWA4 0 5f
+cswa5 SWA5 0 5f
+cswa6 SWA6 0 5f
+cswa7 SWA7 0 5f
+cswa8 SWA8 0 5f
+cswa9 SWA9 0 5f
+cswa10 SWA10 0 5f
+cswa11 SWA11 0 5f
+cswa12 SWA12 0 5f
+cswa13 SWA13 0 5f
+cswa14 SWA14 0 5f
+cswa15 SWA15 0 5f
+cswa16 SWA16 0 5f
+cswa17 SWA17 0 5f
+cswa18 SWA18 0 5f
+cswa19 SWA19 0 5f
+cswb0 SWB0 0 5f
+cswb1 SWB1 0 5f
+cswb2 SWB2 0 5f
+cswb3 SWB3 0 5f
+cswb4 SWB4 0 5f
+cswb5 SWB5 0 5f
+cswb6 SWB6 0 5f
+cswb7 SWB7 0 5f
+cswb8 SWB8 0 5f
+cswb9 SWB9 0 5f
+cswb10 SWB10 0 5f
+cswb11 SWB11 0 5f
+cswb12 SWB12 0 5f
+cswb13 SWB13 0 5f
+cswb14 SWB14 0 5f
+cswb15 SWB15 0 5f
+cswb16 SWB16 0 5f
+cswb17 SWB17 0 5f
+cswb18 SWB18 0 5f
+cswb19 SWB19 0 5f
+cssa0 SSA0 0 5f
+cssb0 SSB0 0 5f
+cssd0 SSD0 0 5f
+cssa1 SSA1 0 5f
+cssb1 SSB1 0 5f
+cssd1 SSD1 0 5f
+cssa2 SSA2 0 5f
+cssb2 SSB2 0 5f
+cssd2 SSD2 0 5f
+cssa3 SSA3 0 5f
+cssb3 SSB3 0 5f
+cssd3 SSD3 0 5f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk vdd i(vddd) r0 r1 r2 r3 r4 r5 r38 r39 s0 s1 s2 s3 s4 swo0 swd0 swa0 swb0 swo1 swd1 swa1 swb1 swo2 swd2 swa2 swb2 swd19 swa19 swb19 ssa0 ssb0 ssd0 ssa3 ssb3 ssd3
+tran 0.2n 800n
+* supply of the row alone: leakage in a quiet stretch, mean over the seven switching cycles
+meas tran iq avg i(vddd) from=720n to=750n
+meas tran ia avg i(vddd) from=100n to=700n
+meas tran ic avg i(vddd) from=700n to=800n
+let i_static = -iq*1e9
+let i_avg = -ia*1e6
+let i_clk = -ic*1e6
+echo "i_static_na = $&i_static"
+echo "i_avg_ua = $&i_avg"
+echo "i_clock_ua = $&i_clk"
+wrdata drv.txt v(clk) v(vdd) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r38) v(r39) v(s0) v(s1) v(s2) v(s3) v(s4) v(swo0) v(swd0) v(swa0) v(swb0) v(swo1) v(swd1) v(swa1) v(swb1) v(swo2) v(swd2) v(swa2) v(swb2) v(swd19) v(swa19) v(swb19) v(ssa0) v(ssb0) v(ssd0) v(ssa3) v(ssb3) v(ssd3)
+.endc
+.end

@@ -1,0 +1,140 @@
+* dac8_cmp: calibration comparator (architecture block 4)
+*
+* Polarity (the interface dac8_logic relies on): OUTP = 1 (VDD) means V(INP) > V(INN),
+* INP = CALA, INN = CALB. OUTP = 0 when EN is low.
+*
+* Timing: the latch resets while CLK is high and decides on the falling edge of CLK; the
+* SR hold keeps the decision through the next high phase, until the next falling edge.
+*
+* Chain: bias (lvt diode + res_high_po, switched by EN) -> preamp stage 1 (lvt PMOS pair,
+* res_high_po loads) -> preamp stage 2 (lvt PMOS pair, res_high_po loads) -> PMOS-input
+* StrongARM latch (resets to VSS) -> inverters -> NAND SR hold -> output buffer.
+* Why PMOS throughout: the CAL nodes sit at 0.12..0.35 V (0.02..0.45 V with 100 mV spare),
+* below any NMOS threshold, and each preamp output sits at 0.2..0.45 V.
+* Why two resistive stages: one lvt stage with its drain below V(in) + V_SG - V_DSsat
+* reaches a gain of only 7..9 at ff_hot; two give >= 10 at every corner, so the latch and
+* stage 2 add little offset.
+* Bias: I = (VDD - V_SG(lvt))/R_B; the preamp output levels are I*R_L, a resistor ratio
+* times (VDD - V_SG), so the res corner cancels.
+*
+* Device lines: x<name> d g s b <model> w l ad as pd ps; diffusion 0.29 um beside each gate.
+.subckt dac8_cmp VDD VSS INP INN CLK EN OUTP
+
+* ---- enable and clock gating ------------------------------------------------------
+* ENB = not EN. CKN = NOR(CLK, ENB) is high only while CLK is low and EN is high (latch
+* evaluates); CKI = not CKN resets the latch. With EN low CKN stays low whatever CLK does,
+* and the ENB PMOS sits next to VDD so a toggling CLK draws nothing from VDD.
+* Logic sizes: nfet 0.42/0.15, pfet 0.84/0.2 (twice for the two-high NOR stack). Every
+* pfet_01v8 here has L = 0.2: at L = 0.15 it leaks 52 nA/um at ff_hot, at 0.2 0.13 nA/um.
+xmen1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmen2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmck1 CKN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmck2 CKN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmck3 CKM ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmck4 CKN CLK CKM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* CKI drives the latch tail switch and four reset switches (about 6 fF): 2x inverter
+xmck5 CKI CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmck6 CKI CKN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* ---- bias ------------------------------------------------------------------------
+* MH: header switch of the bias and both tails (regular-V_th pfet, on while EN is high).
+* With EN low the lvt tails, even at V_SG = 0, leaked 250 nA at ff_hot through the pairs
+* into the loads (notes/cmp-en-low-leakage.md); MH's own leakage is a few nA less.
+* W = 8: about 20 mV across it at the 25 uA of ff_hot.
+xmh VT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MB: lvt diode, mirror master of both tails; W/L = 4 keeps V_SD,sat of the tails near
+* 0.15 V (tail 1 must stay saturated at V(in) = 0.45 V, ss_cold: 0.39 V across it).
+* L = 2 for tail matching and output resistance. I_B about 2 uA at tt.
+xmb NB NB VT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* RB: 1800 squares of 0.35 um res_high_po, about 600 kOhm: I_B = (VDD - V_SG)/RB
+xrb NB NR VSS sky130_fd_pr__res_high_po w=0.35 l=630
+* MBS: EN switch of the bias branch (off: no current)
+xmbs NR EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MBP: with EN low, holds NB at VDD, above VT: both tails are off with V_SG < 0
+xmbp NB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- preamp stage 1 --------------------------------------------------------------
+* MT1: tail, 5 x MB, about 10 uA
+xmt1 S1 NB VT VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* M1P/M1N: input pair, lvt for the 0.02..0.45 V input range (pfet_01v8, with half the
+* mismatch, needs 1.1 V of V_SG at ss_cold: no room for the tail at 0.45 V). W x L =
+* 25.6 um^2 sets sigma(dVth) = sqrt(2) x 10.9 mV um / 5.06 um = 3.0 mV of the 3.75 mV
+* budget, and with it the input capacitance, about 43 fF per input (1.7 fF/um^2 in weak
+* to moderate inversion, W/L = 62 at 5 uA a side). Bulk at VDD: the body effect adds
+* about 0.15 V of V_SG, the drain headroom that sets the stage gain. (A well tied to S1
+* would take the input to about 34 fF, but leaves 0.25 V of V_SG at ff_hot: stage gain
+* near 1 at 0.02 V.)
+xm1p D1N INP S1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.64 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm1n D1P INN S1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.64 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* R1N/R1P: loads, about 60 kOhm (0.31 V at tt, 0.22..0.39 V over the corners: at most
+* V(in) + V_SG - 0.1 V); 0.5 um wide so their mismatch (2.06 %um/sqrt(wl), 0.3 % each)
+* adds under 0.2 mV
+xr1n D1N VSS VSS sky130_fd_pr__res_high_po w=0.5 l=92.3
+xr1p D1P VSS VSS sky130_fd_pr__res_high_po w=0.5 l=92.3
+
+* ---- preamp stage 2 --------------------------------------------------------------
+* MT2: tail, 3 x MB, about 6 uA
+xmt2 S2 NB VT VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* M2P/M2N: W x L = 12 um^2, sigma(dVth) 4.4 mV, divided by the stage-1 gain (4..5):
+* 0.7 mV at the input. Twice the area would save 0.05 mV of total sigma and cost a
+* quarter of the preamp bandwidth (the CAL-node settling sees it).
+xm2p D2P D1N S2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm2n D2N D1P S2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* R2P/R2N: loads, about 125 kOhm (0.40 V at tt); stage-2 output pole with the latch
+* input, together with stage 1: 46 MHz at ss_hot
+xr2p D2P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=134.6
+xr2n D2N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=134.6
+
+* ---- StrongARM latch, PMOS input, resets to VSS while CKI is high -----------------
+* V(INP) > V(INN) -> D2P > D2N -> ML1 (gate D2N) conducts more -> LP rises, LN falls.
+* ML0: tail switch
+xml0 T CKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The latch's own offset reaches the input divided by the preamp gain (17..22); over 40
+* samples at tt its three pairs added 0.9 mV rms at half these areas, so each pair is
+* 1.5 to 2x larger (the kit's short nfet_01v8 draws about 40 mV at 0.5/0.15).
+* ML1/ML2: latch inputs, lvt for the 0.2..0.5 V levels, 1.5 um^2 each
+xml1 A D2N T VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xml2 B D2P T VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ML3/ML4: cross-coupled PMOS, L = 0.2 (|V_th| about 1 V; at L = 0.3 it is 1.2 V, too
+* near VDD at ss_cold), W = 3 for 7.6 mV sigma
+xml3 LP LN A VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xml4 LN LP B VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ML5/ML6: cross-coupled NMOS, 10 mV sigma
+xml5 LP LN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml6 LN LP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ML7..ML10: reset switches, minimum size
+xml7 LP CKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xml8 LN CKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xml9 A CKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xml10 B CKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- output inverters of the latch, then a NAND SR hold ---------------------------
+* LP and LN each drive one identical inverter, skewed to trip near 1.1 V (weak long NMOS,
+* wide PMOS: 2/0.2): LP and LN rise together to about 0.8 V before they split, and an inverter
+* that starts to switch then couples the state-dependent load of the hold back into the
+* latch (1.4 to 3.3 mV of input-referred hysteresis, notes/cmp-hysteresis.md).
+* During reset SPB = RNB = 1 and the hold keeps its state.
+xmi1 SPB LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi2 SPB LP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi3 RNB LN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi4 RNB LN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Q = NAND(SPB, QB); QB = NAND(RNB, Q, EN): EN low forces QB = 1 and so Q = 0 (the latch
+* is held in reset then, SPB = 1). NMOS stacks 0.84 (two) / 1.26 (three), PMOS 0.84.
+xms1 Q SPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xms2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xms3 Q SPB QS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xms4 QS QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xms5 QB RNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xms6 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xms7 QB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xms8 QB RNB QT VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xms9 QT Q QU VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xms10 QU EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* ---- output buffer: two inverters, the second 2x, for the logic input and wiring ----
+xmo1 QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmo2 QN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmo3 OUTP QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmo4 OUTP QN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+.ends dac8_cmp
