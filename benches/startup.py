@@ -10,7 +10,7 @@ One ngspice transient per corner or mismatch sample, so the mismatch draw is one
    the bench holds the order the calibration chose, as the rows "unit u is on at 16 m";
 3. the per-code sweep: multiplexers hand the route lines from the logic to a decoder in the
    bench, the clock stops high (the latch row transparent), the comparator and sub-DAC are
-   held off, the 2 pF load is switched out, and a code staircase of 20 ns a step visits the
+   held off, the 2 pF load is switched out, and a code staircase of 60 ns a step visits the
    256 codes in the captured order, then the 256 codes in the natural order 0..14 (the
    pre-calibration INL). Each code's output is read at the end of its step, where it has
    settled: the bench prints the largest change over the last 4 ns of any step.
@@ -38,7 +38,7 @@ V_RELEASE = 1.62         # rst_n is released when VDD crosses this
 HOLD_CODE = 0xA5         # a code with several MSB units on (review R1)
 HOLD_US = 36.0           # the read-back steps start this long after the release
 POWER_FROM, POWER_LEN = 0.5e-6, 2.0e-6   # power window after READY (comparator off)
-SWEEP_STEP = 20e-9       # one code of the sweep
+SWEEP_STEP = 60e-9       # one code of the sweep: 8 output time constants (R_L C_out)
 SETTLED = 4e-9           # the sweep's settling check: the last 4 ns of each step
 MSB, BINARY = 15, 4
 COSIM_IN = ["dclk", "drst", "dcmp"] + [f"dcode{b}" for b in range(7, -1, -1)]

@@ -44,7 +44,32 @@ calibration reference `python/dac8ref/`, benches under `benches/`, the sign-off 
 
 ## Results
 
-RESULTS_TABLE
+Figures of the in-session clean-clone CI run of commit 586b3c4 (2026-12-21, `.ci/run`,
+`signoff run signoff/dac8.toml`, schematic netlists: the array is not drawn yet), before the
+startup bench's per-code sweep step went from 20 ns to 60 ns. In that run the sweep had not
+settled (`sweep_settle_lsb` 0.08 to 0.30 LSB, notes/sim-op-sweep.md), so its INL and DNL
+figures carry up to about 0.3 LSB of that error; CI after this commit re-measures them.
+
+| Specification row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| INL after calibration (`inl`) | <= 0.75 LSB | 0.114 | 0.046 | 0.264 | 0.102 | met (nominal corners, schematic) |
+| READY time (`ready_time`) | <= 40 us | 32.43 | 32.43 | 32.43 | 32.41 | met |
+| Output error at READY (`ready_error`) | <= 0.5 LSB | 0.071 | 0.065 | 0.121 | 0.051 | met |
+| Full-scale settling, up / down (`settling`) | <= 300 ns | 264 / 228 | 278 / 251 | **310** / 267 | 236 / 203 | missed at ss_hot, pending |
+| Full-scale drift, box (`drift`) | <= 80 ppm/C | 17.9 | 18.2 | - | 17.0 | met (also the 40 ppm/C stretch) |
+| Power at typical (`power`) | <= 0.3 mW | 0.121 | - | - | - | met |
+| Mismatch yield (`mc_yield`) | >= 0.95 | - | - | - | - | not built (pending) |
+| Model agreement (`model_agreement`) | <= 0.15 LSB | - | - | - | - | model not built (pending) |
+| Logic bench (`logic_failures`) | 0 | 0 | - | - | - | met |
+| Logic flow slack and violations | >= 0 ns, 0 | - | - | - | - | flow not built (pending) |
+| Stretch: INL at typical, extracted | <= 0.35 LSB | 0.114 (schematic) | - | - | - | met on the schematic |
+| Pre-calibration INL (printed, not bound) | - | 0.121 | 0.039 | 0.273 | 0.099 | nominal corners have no mismatch |
+| Full scale V(255) - V(0) | 0.8 V | 0.8000 | 0.7993 | 0.7982 | 0.7980 | |
+
+The project's own rows (block budgets of the plan, review findings) are in
+`signoff/dac8.toml` and `signoff/blocks/*.toml`; `docs/review.md` gives the review's
+figures. `tools/results_table.py build/signoff/dac8/spec/values.csv` prints every row at
+every corner from a run.
 
 Everything not met yet, and every part not built yet, is listed with its reason in
 `signoff/pending`, which CI prints.

@@ -19,8 +19,13 @@ moves: `notes/sim-pivot-threshold.md`.)
 Fix: the sweep is the end of the same transient. Multiplexers hand the route lines from the
 logic to a decoder in the bench, the clock stops high (the latch row transparent), the
 comparator and sub-DAC are held off, the 2 pF load is switched out (the output's time
-constant falls to about 1 ns), and a staircase of 20 ns a code visits all 256 codes in the
+constant falls to R_L C_out, about 7 ns at ss_hot), and a staircase of 60 ns a code visits all 256 codes in the
 order the calibration chose (captured on track-and-holds during a read-back after READY),
 then in the natural order. Each code is read at the end of its step; the bench prints
 `sweep_settle_lsb`, the largest change over a step's last 4 ns, to show the points have
 settled. Open: ngspice's `.dc`/`.op` convergence on this circuit, for a later issue.
+
+Second failure of the same bench: with 20 ns a code, the CI run of the first cut printed
+`sweep_settle_lsb` = 0.296 LSB at ss_hot: near full scale each code change dips the output by
+about 4.5 LSB, and it recovers with R_L C_out, about 8 ns there (C_out is near 330 fF, see
+notes/settle-ss-hot.md), not the 1 ns assumed. 60 ns a code leaves about 0.002 LSB.
