@@ -61,13 +61,15 @@ xdac vdd 0 out clk en cmp_out
 + s0 s1 s2 s3 s4
 + dac8_core
 cload out 0 2p
+.option klu
 .control
 set num_threads=1
 save v(xdac.cala) v(xdac.calb) v(cmp_out)
-tran 0.2n 3.1u
-meas tran d0 find par('v(xdac.calb)-v(xdac.cala)') at=1.975u
-meas tran d1 find par('v(xdac.calb)-v(xdac.cala)') at=2.075u
-meas tran d10 find par('v(xdac.calb)-v(xdac.cala)') at=3.075u
+tran 1n 3.1u
+let dcal = v(xdac.calb) - v(xdac.cala)
+meas tran d0 find dcal at=1.975u
+meas tran d1 find dcal at=2.075u
+meas tran d10 find dcal at=3.075u
 let calnode_residue_lsb = abs(d1 - d10) / abs(d10 - d0)
 let calnode_step_mv = (d10 - d0) * 1000
 print calnode_residue_lsb
