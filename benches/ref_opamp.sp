@@ -18,10 +18,12 @@ VOFF tbo tb DC 0 AC 0
 VLG vbp opo DC 0 AC 0
 ILG 0 opo DC 0 AC 0
 CVBP vbp vdd 3.5p
-* one LSB cell at V_OUT = 0.85 V (unit M1 and cascode M2)
-XU1 us vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2 ud vbc us vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-VU ud 0 0.85
+* one MSB unit as dac8_array draws it (16 sources M1, one cascode M2 of W = 4, its OUT switch
+* on) with V_OUT = 0.85 V, a full scale 6 % above nominal (review R13)
+XU1 us vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2 ud vbc us vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU3 uo 0 ud vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
+VU uo 0 0.85
 .control
 set num_threads=1
 * op-amp devices that must stay saturated (XMBS* are the leak, in triode by design)
@@ -101,8 +103,16 @@ echo unit_m1_margin_mv = "$&x"
 let x = abs(@m.xu2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu2.msky130_fd_pr__pfet_01v8[vdsat])
 let x = x*1000
 echo unit_m2_margin_mv = "$&x"
+* the switch is on (triode): its drop, and how far it stays from saturating (V_DSsat - V_SD)
+let x = (v(ud)-v(uo))*1000
+echo unit_sw_drop_mv = "$&x"
+let x = (abs(@m.xu3.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - abs(@m.xu3.msky130_fd_pr__pfet_01v8_lvt[vds]))*1000
+echo unit_sw_margin_mv = "$&x"
 let x = v(vbp)
 echo vbp = "$&x"
+* the VBC sink (XMCN2) beyond V_DSsat: VBC sits I_C*R_C below the replica of M1
+let x = (@m.xbgr.xmcn2.msky130_fd_pr__nfet_01v8[vds] - @m.xbgr.xmcn2.msky130_fd_pr__nfet_01v8[vdsat])*1000
+echo vbc_sink_margin_mv = "$&x"
 let x = v(vbc)
 echo vbc = "$&x"
 * currents at the corner's temperature: op-amp; start-up (its always-on sources and the

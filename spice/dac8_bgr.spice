@@ -9,13 +9,16 @@
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt dac8_bgr VDD VSS VBP VBC INP INN
 
-* ---- mirror branches A and B: 32 LSB cells each (m = 32 shares one draw: no need here) ----
-* M1 = unit source pfet_01v8 W=1 L=3, M2 = unit cascode W=1 L=1, exactly as in dac8_array,
-* so I_branch = 32 * I_LSB = 5.58 uA at tt.
-XMA1 SA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2 A VBC SA VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB1 SB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2 B VBC SB VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- mirror branches A and B: 32 LSB cells each ----
+* M1 = the array's source pfet_01v8 W=1 L=3, so I_branch = 32 * I_LSB = 5.58 uA at tt;
+* m=32 mult=32: the kit draws mismatch per mult, so each branch mismatches as 32 sources
+* (review R13: with m alone a branch drew like ONE source and full scale moved -20..+16 %).
+* M2 = the array's cascode density, 4 LSB currents a um (W=1 L=1, 8 of them for 32 cells),
+* so VBC gives the array's sources the same V_SD as these.
+XMA1 SA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2 A VBC SA VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1 SB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 B VBC SB VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- bipolars: Q1 1x at A, Q2 8x behind R0 at B; collector and base at VSS ----
 * 3 x 3 common centroid of W3p40L3p40 cells:   Q2 Q2 Q2
@@ -66,21 +69,29 @@ XR211 R2_10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 * R0 (B to Q2's emitters)
 XR001 B E2 VSS sky130_fd_pr__res_high_po w=1.41 l=98.1
 
-* ---- cascode bias VBC = VDD - V_SG(M1) - I_C*R_C = VBP - 0.17 V ----
+* ---- cascode bias VBC = VDD - V_SG(M1) - I_C*R_C = VBP - 0.34 V ----
 * XMCB is 8 unit sources at the unit's density, so its V_SG equals M1's at every corner;
-* R_C = 6 U carries I_C = 8 I_LSB = 1.39 uA: 0.17 V (a ratio of R1: constant over corners),
-* which M1 gets as V_SD on top of V_SG(M1) - V_SG(M2). ss_cold: VBP 0.45 V, VBC 0.29 V, a unit's
-* M1 85 mV beyond Vdsat with its cascode drain at 0.85 V.
-XMCB DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* R_C = 12 U carries I_C = 8 I_LSB = 1.39 uA: 0.34 V (a ratio of R1: constant over corners),
+* which M1 gets as V_SD on top of V_SG(M1) - V_SG(M2). The cascodes run at 4 LSB currents a um
+* (review R6: a small drain on the unit node), so V_SG(M2) is about 0.1 V above a 1 um a cell
+* cascode's; 12 U (6 U before) gives it back. ss_cold: VBP 0.45 V, VBC 0.15 V, M1 92 mV beyond
+* Vdsat (76 at ss_hot), the VBC sink XMCN2 84 mV beyond its Vdsat (ref_opamp).
+XMCB DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRB01 DB RB_1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XRB02 RB_1 RB_2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XRB03 RB_2 RB_3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XRB04 RB_3 RB_4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XRB05 RB_4 RB_5 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
-XRB06 RB_5 VBC VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB06 RB_5 RB_6 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB07 RB_6 RB_7 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB08 RB_7 RB_8 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB09 RB_8 RB_9 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB10 RB_9 RB_10 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB11 RB_10 RB_11 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
+XRB12 RB_11 VBC VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 * sink of I_C: an NMOS 1:1 mirror fed by an uncascoded branch of 8 unit sources, uncascoded
 * so that it conducts before VBC exists (start-up); W/L = 2 keeps Vdsat near 0.1 V (VBC 0.27 V).
-XMCF NF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCF NF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCN1 NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCN2 VBC NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -4,6 +4,7 @@
 * (a pfet_01v8 pair needs V_EB + |Vtp| + 2 Vdsat > 1.62 V at ss_cold).
 * OUT rises with INP - INN. The block biases itself: OUT is VBP, so no current of the op-amp
 * may be taken from it (a load mirrored from OUT would be a diode on OUT and kill stage 2).
+* Matched parallel copies carry m=N mult=N (the kit draws mismatch per mult: review R13).
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (one finger, source/drain 0.29 um long).
 .subckt dac8_opamp VDD VSS INP INN OUT
 
@@ -16,7 +17,7 @@ XMBSC N1 VSS MBS_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 p
 * XMB1 1x, XMB2 8x: W/L = 2 keeps both near weak inversion at 0.5 uA (the PTAT law holds);
 * small gates (16 um^2 in all on N1) so that the leak charges N1 within about 1 us.
 XMB1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 PB N1 RS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 PB N1 RS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * R_S = 4 x 35.4 kOhm = 142 kOhm: 70 mV / 142 kOhm = 0.5 uA.
 XRS1 RS RS1 VSS sky130_fd_pr__res_high_po w=0.69 l=74
 XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.69 l=74
@@ -30,7 +31,7 @@ XMP2 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 * ---- stage 1 ----
 * tail 2 x I_B = 1 uA; its V_SD is 0.25 V at ss_cold (CM 0.67 V), 146 mV beyond Vdsat.
 * Its current over Cc sets the slew of VBP at start-up (0.3 V/us).
-XMT T PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT T PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair: lvt, own n-well tied to T (no body effect: V_SG about 0.7 V at ss_cold);
 * W*L = 256 um^2 -> sigma(Vth) = 10.9/sqrt(256) = 0.68 mV; W/L = 4 in weak inversion (gm/I);
 * L = 8 for output resistance (stage 1 gain).
@@ -46,8 +47,8 @@ XM4 X D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.
 * XM5 = 6 x XM3 and XM6 = 6 x XMP1 (3 uA = 6 x I_tail/2): equal current density, so no
 * systematic offset when X sits at V_GS(XM3) (|INP - INN| <= 19 uV in the loop).
 * gm5 (about 60 uS) against 3.5 pF plus the core's gates puts the second pole near 2 MHz.
-XM5 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Miller compensation ----
 * Cc = 2 x 30x30 um MIM (3.6 pF): loop unity gain 0.3 to 0.7 MHz, phase margin >= 71 deg.
