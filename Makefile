@@ -5,6 +5,8 @@ CORNER  ?= tt
 VDD     ?=
 TEMP    ?=
 JOBS    ?= 2
+SEEDS   ?= 40
+SAMPLES ?= 0
 PYTHON  ?= python3
 AT      := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
@@ -24,8 +26,8 @@ build/cosim/dac8_cosim.so: rtl/dac8_logic.sv rtl/dac8_cosim.sv
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(abspath rtl/dac8_logic.sv) $(abspath rtl/dac8_cosim.sv) && mv .so dac8_cosim.so
 
-startup:                      ## the power-up transient: make startup CORNER=tt VDD=1.8 TEMP=27
-	signoff sim $(CONFIG) startup --corner $(CORNER) $(AT) -j $(JOBS) --out build/work/startup-$(CORNER)
+startup:                      ## the power-up transient: make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]
+	signoff sim $(CONFIG) startup --corner $(CORNER) $(AT) --samples $(SAMPLES) -j $(JOBS) --out build/work/startup-$(CORNER)
 
 inl: startup                  ## INL and DNL before and after calibration (printed by the startup bench)
 
@@ -47,7 +49,10 @@ signoff:                      ## the whole sign-off run; its last line is the ve
 pending:
 	@cat signoff/pending
 
-mc layout pex model-check:
+mc:                           ## fixed-seed mismatch at ss_cold: make mc SEEDS=40 (model + RTL on each sample)
+	signoff sim $(CONFIG) mc --corner ss_cold --samples $(SEEDS) -j $(JOBS) --out build/work/mc-ss_cold
+
+layout pex model-check:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

@@ -4,21 +4,33 @@
 One ngspice transient per corner or mismatch sample, so the mismatch draw is one:
 1. power-up: VDD ramps from 0 to the corner's VDD in 1 us, the bench releases rst_n when VDD
    crosses 1.62 V, a 10 MHz clock runs, CODE holds 0xA5 (ten MSB units and two binary units:
-   review R1), and the calibration logic runs in d_cosim through Verilator;
+   review R1), and the calibration logic runs in d_cosim through Verilator. Three MSB units
+   carry known errors, ideal current sources of a few tenths of an LSB into their cascode
+   sources (KNOWN_ERRORS: a stimulus of this bench, not a part of the product), so that the
+   calibration has something to find at every corner, not only in the mismatch samples
+   (review R8);
 2. read-back: after READY the code steps through 16 m, m = 0..15, one clock each; each MSB
    unit's route at each step is captured on a track-and-hold (an ideal switch and 0.1 pF), so
-   the bench holds the order the calibration chose, as the rows "unit u is on at 16 m";
+   the bench holds the order the calibration chose, as the rows "unit u is on at 16 m"; the
+   SAR's last trial and decision of each configuration are read too (s1, s2 of every unit);
 3. the per-code sweep: multiplexers hand the route lines from the logic to a decoder in the
    bench, the clock stops high (the latch row transparent), the comparator and sub-DAC are
-   held off, the 2 pF load is switched out, and a code staircase of 60 ns a step visits the
+   held off, the 2 pF load is switched out, and a code staircase of 20 ns a step visits the
    256 codes in the captured order, then the 256 codes in the natural order 0..14 (the
-   pre-calibration INL). Each code's output is read at the end of its step, where it has
-   settled: the bench prints the largest change over the last 4 ns of any step.
-   (Why no .op or .dc sweep: on this circuit ngspice falls back to gmin stepping at every
-   point, 10 to 30 s each; notes/sim-op-sweep.md.)
-Prints t_ready_us, ready_err_lsb, power_mw, inl_lsb, dnl_lsb, inl_pre_lsb, dk_err_lsb and the
-order. Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zero on
-any failed simulation or unreadable result.
+   pre-calibration INL and the unit currents). Each code's output is read at the end of its
+   step, where it has settled: the bench prints the largest change over the last 4 ns of any
+   step. (Why no .op or .dc sweep: on this circuit ngspice falls back to gmin stepping at
+   every point, 10 to 30 s each; notes/sim-op-sweep.md.)
+   Why the bench's own decoder and not the product's logic: the natural order, which the
+   pre-calibration INL and the unit currents need, is an order the product never applies;
+   and the logic takes one code a 100 ns clock. The read-back of step 2 and `order_match`
+   and `inl_units_lsb` tie the decoder here to the logic's: the captured routes are the
+   logic's own, and the captured-order sweep must equal what the natural sweep's unit
+   currents give in that order.
+Prints t_ready_us, ready_err_lsb, power_mw, inl_lsb, dnl_lsb, inl_pre_lsb, dnl_pre_lsb,
+dk_err_lsb, sar_clipped, order_match, inl_units_lsb, sweep_settle_lsb, fs_v and the order.
+Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zero on any
+failed simulation, a transient that ended before the sweep did, or an unreadable result.
 """
 import os
 import subprocess
@@ -30,6 +42,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 from dac8ref.linearity import inl_dnl  # noqa: E402
+from dac8ref.order import greedy_order, ideal_d, output_levels, sub_value  # noqa: E402
 
 PERIOD = 100e-9          # 10 MHz bench clock
 CLK_DELAY = 25e-9        # first rising edge; keeps clock edges away from the reset edge
@@ -38,9 +51,13 @@ V_RELEASE = 1.62         # rst_n is released when VDD crosses this
 HOLD_CODE = 0xA5         # a code with several MSB units on (review R1)
 HOLD_US = 36.0           # the read-back steps start this long after the release
 POWER_FROM, POWER_LEN = 0.5e-6, 2.0e-6   # power window after READY (comparator off)
-SWEEP_STEP = 60e-9       # one code of the sweep: 8 output time constants (R_L C_out)
+SWEEP_STEP = 20e-9       # one code of the sweep: about 9 output time constants (R_L C_out,
+                         # 21 kOhm x 100 fF at ss_hot; review R6)
 SETTLED = 4e-9           # the sweep's settling check: the last 4 ns of each step
 MSB, BINARY = 15, 4
+# Known unit errors (MSB unit: nA into its cascode source; negative draws current out):
+# about +0.35, -0.3 and +0.2 LSB at tt (I_LSB 174 nA).
+KNOWN_ERRORS = {2: 60e-9, 7: -50e-9, 12: 35e-9}
 COSIM_IN = ["dclk", "drst", "dcmp"] + [f"dcode{b}" for b in range(7, -1, -1)]
 
 
@@ -65,6 +82,11 @@ def cosim_library(folder):
     return library
 
 
+def first_edge_after(t):
+    """The first rising clock edge at or after time t."""
+    return CLK_DELAY + np.ceil((t - CLK_DELAY) / PERIOD) * PERIOD
+
+
 class Timeline:
     """The bench's times, from the corner's VDD."""
 
@@ -73,15 +95,14 @@ class Timeline:
         self.steps = self.release + HOLD_US * 1e-6
         # Code 16 m is registered at the first rising edge after steps + m PERIOD; its route
         # is captured late in that clock's high phase.
-        first = CLK_DELAY + np.ceil((self.steps - CLK_DELAY) / PERIOD) * PERIOD
+        first = first_edge_after(self.steps)
         self.capture = [first + m * PERIOD + 20e-9 for m in range(16)]
         self.sweep = first + 16 * PERIOD + 50e-9          # the multiplexers switch here
         self.stop = self.sweep + 2 * 256 * SWEEP_STEP + SWEEP_STEP
 
     def edge(self, n):
         """Time of the n-th rising clock edge after the release of rst_n (n = 1 the first)."""
-        first = CLK_DELAY + np.ceil((self.release - CLK_DELAY) / PERIOD) * PERIOD
-        return first + (n - 1) * PERIOD
+        return first_edge_after(self.release) + (n - 1) * PERIOD
 
     def step_end(self, k):
         """End of step k of the sweep (k = 0..511): where code k % 256 is read."""
@@ -166,6 +187,9 @@ def deck(vdd, header, netlist, library, tl):
     lines.append("xdac " + " ".join(ports[:6]))
     lines += ["+ " + " ".join(ports[i:i + 10]) for i in range(6, len(ports), 10)]
     lines.append("+ dac8_core")
+    # The known unit errors: ideal sources into the units' cascode sources NS<u>.
+    for u, amps in KNOWN_ERRORS.items():
+        lines.append(f"iknown{u} 0 xdac.xarr.ns{u} {amps:g}")
     # The 2 pF load, switched out for the sweep so that each code settles in a few ns.
     lines += ["cload out nload 2p", "bnsel nsel 0 v = 1 - v(sel)", "sload nload 0 nsel 0 track"]
     return lines
@@ -237,6 +261,8 @@ def block(log, name):
 def figures(folder, log, vdd, tl):
     tran = np.loadtxt(folder / "tran.txt")
     t, vout, vsup, rdy, isup = tran[:, 0], tran[:, 1], tran[:, 3], tran[:, 5], tran[:, 7]
+    if t[-1] < tl.stop - 1e-9:
+        fail(f"the transient ended at {t[-1] * 1e6:.3f} us, before the sweep's end at {tl.stop * 1e6:.3f} us")
     up = np.nonzero((rdy[1:] > vdd / 2) & (rdy[:-1] <= vdd / 2))[0]
     if len(up) == 0:
         fail("READY never rose")
@@ -267,18 +293,36 @@ def figures(folder, log, vdd, tl):
     cal, pre = inl_dnl(v_end[:256]), inl_dnl(v_end[256:])
     settle_lsb = np.max(np.abs(v_end - v_before)) / cal["lsb"]
 
-    # d_k read back from the SAR against the unit currents of the natural-order sweep:
-    # I_k = V(16(k+1)) - V(16k) in LSB; both mean-removed, as the logic's D_k / 15 is.
+    # The natural sweep's unit currents (volts across R_L): MSB unit k from code 16 k to
+    # 16 (k + 1), binary unit of weight w from code 0 to w.
+    v_pre = v_end[256:]
+    unit_v = np.array([v_pre[16 * (k + 1)] - v_pre[16 * k] for k in range(MSB)])
+    binary_v = np.array([v_pre[w] - v_pre[0] for w in (8, 4, 2, 1)])
+    unit = unit_v / pre["lsb"]                                    # LSB
+    # Review R8: the captured-order sweep against what those currents give in that order.
+    predicted = inl_dnl(v_pre[0] + output_levels(unit_v, binary_v, order))
+    inl_units = np.max(np.abs(predicted["inl"] - cal["inl"]))
+
+    # The SAR read back: s = clamp(last trial + decision) for every configuration p
+    # (unit p // 2; loads swapped when p is odd), d_k = s1 - s2 in sixteenths of an LSB.
     sar = np.array([[float(x) > vdd / 2 for x in row.split()] for row in block(log, "sar_bits")], dtype=int)
     if sar.shape != (2 * MSB, 6):
         fail(f"the SAR read-back has shape {sar.shape}, not ({2 * MSB}, 6)")
-    sign = np.where(sar[:, 0] == 1, 1, -1)
-    trial = sign * (8 * sar[:, 1] + 4 * sar[:, 2] + 2 * sar[:, 3] + sar[:, 4])
+    trial = np.array([sub_value(row[0], 8 * row[1] + 4 * row[2] + 2 * row[3] + row[4]) for row in sar])
     found = np.clip(trial + sar[:, 5], -8, 8)
-    d = (found[0::2] - found[1::2]) / 16.0                  # LSB
-    v_pre = v_end[256:]
-    unit = np.array([(v_pre[16 * (k + 1)] - v_pre[16 * k]) / pre["lsb"] for k in range(MSB)])
-    dk_err = np.max(np.abs((d - d.mean()) - (unit - unit.mean())))
+    s1, s2 = found[0::2], found[1::2]
+    d = s1 - s2
+    order_ref, _ = greedy_order(d)
+    # cal_dk (second review, case 1; review R8): each d_k against what a correct SAR returns
+    # for this sample's units, the sub-DAC's clamp included. The reference (binary units and
+    # spare) and the common offset of s1 and s2 are not swept; they come from the units
+    # that did not clip: e_R from the mean of d against the units, the offset from s1 + s2.
+    free = (np.abs(s1) < 8) & (np.abs(s2) < 8)
+    if free.sum() < 3:
+        fail(f"only {free.sum()} of {MSB} units measured without clipping: no reference to compare with")
+    e_ref = np.mean(unit[free] - 16) - np.mean(d[free]) / 16
+    offset = np.mean((s1[free] + s2[free]) / 2)
+    dk_err = np.max(np.abs(d - ideal_d(unit - 16 - e_ref, offset))) / 16
 
     print(f"t_ready_us = {(t_ready - t_vdd) * 1e6:.4f}")
     print(f"ready_err_lsb = {abs(v_at_ready - v_settled) / cal['lsb']:.4f}")
@@ -286,12 +330,17 @@ def figures(folder, log, vdd, tl):
     print(f"inl_lsb = {cal['inl_max']:.4f}")
     print(f"dnl_lsb = {cal['dnl_max']:.4f}")
     print(f"inl_pre_lsb = {pre['inl_max']:.4f}")
+    print(f"dnl_pre_lsb = {pre['dnl_max']:.4f}")
     print(f"dk_err_lsb = {dk_err:.4f}")
+    print(f"sar_clipped = {int(np.sum(np.abs(found) == 8))}")
+    print(f"order_match = {int(list(order) == list(order_ref))}")
+    print(f"inl_units_lsb = {inl_units:.4f}")
     print(f"sweep_settle_lsb = {settle_lsb:.5f}")
     print(f"fs_v = {v_end[255] - v_end[0]:.5f}")
     print(f"v_hold_v = {v_settled:.5f}")
     print("order: " + " ".join(str(u) for u in order))
-    print("d_k (1/16 LSB): " + " ".join(str(int(round(16 * x))) for x in d))
+    print("reference order of the d_k read back: " + " ".join(str(u) for u in order_ref))
+    print("d_k (1/16 LSB): " + " ".join(str(int(x)) for x in d))
     print("unit error (1/16 LSB): " + " ".join(f"{16 * (x - unit.mean()):.1f}" for x in unit))
 
 

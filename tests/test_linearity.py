@@ -57,7 +57,7 @@ def test_truncated_sweep_fails(n):
 
 
 def test_padded_sweep_fails():
-    with pytest.raises(ValueError, match="257"):
+    with pytest.raises(ValueError, match="padded"):
         inl_dnl(np.append(ramp(), 1.0))
 
 

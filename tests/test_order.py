@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from dac8ref.cli import main
-from dac8ref.order import (MSB_UNITS, SAR_STEPS, calibrate, greedy_order, mean_removed,
-                           measure, order_inl, output_levels, sar_round, sar_search)
+from dac8ref.order import (MSB_UNITS, SAR_STEPS, calibrate, greedy_order, ideal_d, mean_removed,
+                           measure, order_inl, output_levels, sar_round, sar_search, sub_value)
 
 # Every threshold class of the SAR: it only compares with integer trials, so one point
 # inside each interval (n - 1, n] and the integer n itself cover every s*.
@@ -201,8 +201,13 @@ def test_units_given_in_both_orders():
     binary = np.array([8.0, 4.0, 2.0, 1.0])
     rng = np.random.default_rng(2024)
     mirrored = same_inl = 0
-    for _ in range(200):
-        err = rng.integers(-6, 7, MSB_UNITS) / 16
+    for case in range(200):
+        # Even cases: errors from a narrow range, so equal d and ties are common. Odd cases:
+        # distinct errors from a wider one, so most orders meet no tie and must mirror.
+        if case % 2:
+            err = rng.choice(np.arange(-10, 11), MSB_UNITS, replace=False) / 16
+        else:
+            err = rng.integers(-6, 7, MSB_UNITS) / 16
         forward = calibrate(err, offset=1 / 16)
         backward = calibrate(err[::-1], offset=1 / 16)
         assert forward["d"] == [int(v) for v in 16 * err]
@@ -218,6 +223,7 @@ def test_units_given_in_both_orders():
             assert backward["order"] == [MSB_UNITS - 1 - j for j in forward["order"]]
             mirrored += 1
     assert same_inl >= 20
+    assert mirrored >= 50
     # A case without ties, mirrored exactly.
     err = np.array([10, 11, -1, 5, -7, 3, 7, 14, -5, 4, -8, -3, 12, -6, -2]) / 16
     forward, backward = calibrate(err, offset=1 / 16), calibrate(err[::-1], offset=1 / 16)
@@ -279,3 +285,26 @@ def test_cli_order(capsys):
     assert main(["order", "1", "-1"] + ["0"] * 13) == 0
     out = capsys.readouterr().out
     assert "order = 2 3 4 5 6 7 8 9 10 11 12 13 14 0 1" in out
+
+
+def test_sub_value_inverts_the_rtl_encoding():
+    # rtl/dac8_logic.sv sub_of: v > 0 -> {1, v}, v < 0 -> {0, -v}, 0 -> 0
+    for v in range(-8, 9):
+        sign, magnitude = (1, v) if v > 0 else (0, -v)
+        assert sub_value(sign, magnitude) == v
+    with pytest.raises(ValueError, match="magnitude"):
+        sub_value(1, 9)
+
+
+@pytest.mark.parametrize("offset", [-2.5, 0.0, 1.25])
+def test_ideal_d_is_what_the_sar_returns_within_its_rounding(offset):
+    errors = np.linspace(-1.6, 1.6, 65)
+    s1, s2 = measure(errors, offset=offset / 8)
+    d = s1 - s2
+    assert np.all(np.abs(d - ideal_d(errors, offset)) <= 1.0 + 1e-9)
+
+
+def test_ideal_d_clamps_as_the_sub_dac_does():
+    # a unit 1.5 LSB high with no offset: s1* = 12 -> 8, s2* = -12 -> -8, d = 16, not 24
+    assert ideal_d(1.5) == 16
+    assert ideal_d(0.25) == 4

@@ -7,13 +7,14 @@ build/tables/DEVICE_CORNER.csv with L, |V_GS|, I_D/W, gm/ID, V_DSsat (the model'
 sigma(I)/I of a W x L = 1 um^2 device, (gm/ID) * A_VT / sqrt(W L), from the kit's
 mismatch figures (the kit moves V_th only). Prints one summary line per device and corner.
 """
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 CORNERS = {"tt": ("tt", 27, 1.8), "ss_cold": ("ss", -40, 1.62), "ff_hot": ("ff", 85, 1.98)}
 A_VT = {"pfet_01v8": 5.86e-3, "pfet_01v8_lvt": 10.9e-3, "nfet_01v8": 3.36e-3}   # V um
 LENGTHS = {"pfet_01v8": [0.15, 0.5, 1, 2, 3, 4, 8], "pfet_01v8_lvt": [0.35, 0.5, 1, 2, 4],

@@ -6,8 +6,8 @@ cli:       `python -m dac8ref.cli inl FILE` and `python -m dac8ref.cli order D0 
 """
 
 from .linearity import inl_dnl
-from .order import (SAR_STEPS, calibrate, greedy_order, mean_removed, measure, order_inl,
-                    output_levels, sar_round, sar_search)
+from .order import (SAR_STEPS, calibrate, greedy_order, ideal_d, mean_removed, measure, order_inl,
+                    output_levels, sar_round, sar_search, sub_value)
 
-__all__ = ["inl_dnl", "SAR_STEPS", "calibrate", "greedy_order", "mean_removed", "measure",
-           "order_inl", "output_levels", "sar_round", "sar_search"]
+__all__ = ["inl_dnl", "SAR_STEPS", "calibrate", "greedy_order", "ideal_d", "mean_removed", "measure",
+           "order_inl", "output_levels", "sar_round", "sar_search", "sub_value"]

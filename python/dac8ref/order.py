@@ -70,6 +70,26 @@ def sar_round(s_star):
     return _clamp(math.ceil(s_star))
 
 
+def sub_value(sign, magnitude):
+    """The signed sub-DAC value in eighths from the logic's sub[4] (sign, 1 = CALB) and
+    sub[3:0] (magnitude 0..8): the inverse of the RTL's encoding."""
+    if not 0 <= magnitude <= S_MAX:
+        raise ValueError(f"sub-DAC magnitude {magnitude} outside 0..{S_MAX}")
+    return magnitude if sign else -magnitude
+
+
+def ideal_d(err, offset=0.0):
+    """d = s1 - s2 (sixteenths of an LSB) of a correct SAR before its rounding, with the
+    sub-DAC's clamp: s1* = 8 (err + offset'), s2* = 8 (-err + offset'), each held to -8..8.
+
+    err: unit error against the reference (binary units plus spare), LSB; offset: the
+    comparator's and loads' common part of s1* and s2*, in eighths. Where neither clamps,
+    d = 16 err; a unit more than about 1 LSB off returns the clamped value, as the chip does.
+    """
+    err = np.asarray(err, dtype=float)
+    return np.clip(8 * err + offset, -S_MAX, S_MAX) - np.clip(-8 * err + offset, -S_MAX, S_MAX)
+
+
 def mean_removed(d):
     """D_k = N d_k - sum(d), integers (N = number of units, 15 for dac8)."""
     d = [int(v) for v in d]

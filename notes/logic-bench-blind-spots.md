@@ -19,4 +19,4 @@ Caught as they should be: ties to the highest index, ready one cycle early, deco
 during ordering, 14 d in place of 15 d, rounding down, a 65-cycle wait, inverted
 comparator sense, a reset synchroniser without asynchronous clear, binary bits swapped,
 the reference segment on the wrong CAL node. The first of these is the signoff fault
-`ties_to_highest_index` (rtl/tb/fault_ties_to_highest.patch).
+`ties_to_highest_index` (tests/cases/fault_ties_to_highest.patch).
