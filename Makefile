@@ -52,7 +52,14 @@ pending:
 mc:                           ## fixed-seed mismatch at ss_cold: make mc SEEDS=40 (model + RTL on each sample)
 	signoff sim $(CONFIG) mc --corner ss_cold --samples $(SEEDS) -j $(JOBS) --out build/work/mc-ss_cold
 
-layout pex model-check:
+layout:                       ## draw dac8_array (build/gds/dac8_array.gds), then its DRC and LVS
+	$(PYTHON) layout/array.py
+	signoff run signoff/array.toml --only drc,lvs
+
+pex:                          ## the array's C-only extraction: build/extracted/dac8_array.spice
+	signoff extract signoff/array.toml dac8_array
+
+model-check:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:
