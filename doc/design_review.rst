@@ -1,12 +1,121 @@
-Second review of the plan: cases
-================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification (issue 4), entered here where they
-held for the plan, in the project's own words. The review table with every finding's test,
-figure and run is ``docs/review.md``.
+The project's one review table: every finding of the plan's review (R1 to R5), of the second
+review of the plan (case 1) and of the review of the first cut (R6 to R13), each with the test
+or run that shows it, its figure, the run that made the figure, and its status. The findings
+themselves are in the lead's ``design-review.md``; this table is the project's answer.
 
-Case 1: no row showed that the transistor calibration finds a correct order
----------------------------------------------------------------------------
+Runs named below:
+
+* **CI-586b3c4**: the in-session clean-clone ``.ci/run`` of commit 586b3c4 (2026-12-21,
+  schematic netlists, first cut).
+* **block runs of this issue** (2026-12-22, ``signoff sim signoff/dac8.toml BENCH --corner C``,
+  schematic, the netlists of commit af34f1a and later): folders under ``build/work/`` named
+  in each row.
+* **CI-final**: the in-session clean-clone run of the issue's final commit; the closing note
+  and the README's results table give its figures by corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 36 20
+
+   * - Finding
+     - Test or run
+     - Figure (corner, run)
+     - Status
+   * - R1: READY rose before the code reached the output
+     - ``startup`` holds code 0xA5 (ten MSB units) and prints ``ready_err_lsb`` at every
+       corner; ``logic_sim`` checks that the routes equal the decoded code on the four edges
+       before READY
+     - ready_err_lsb 0.071 (tt), 0.065 (ss_cold), 0.121 (ss_hot), 0.051 (ff_hot), limit 0.5
+       (CI-586b3c4); logic_sim failures 0
+     - met; re-measured in CI-final
+   * - R2: the CAL nodes could not settle with the comparator attached
+     - ``calnode`` (a 1-LSB sub-DAC step with the comparator clocked and enabled, residue at
+       the deciding edge, limit 1/32 LSB); ``cmp_offset`` (40 mismatch samples, sigma <=
+       3.75 mV) and ``cmp_noise`` (<= 0.625 mV)
+     - residue 0.0031 LSB at ss_hot (first cut, build/work/lead-cal); offset sigma 3.33 mV
+       (tt), 3.47 mV (ss_cold); noise <= 0.19 mV (first cut's block run)
+     - met on the schematic; extracted array: see R7
+   * - R3: the sub-DAC had no DUMP and no driver
+     - ``subdac`` (17 codes, step error <= 1/32 LSB, monotonic, every cell's drain above the
+       node it is switched to) and ``drv_timing`` (decode, make-before-break, no all-off state)
+     - step error 0.008 LSB at tt, monotonic; drv all-off 0 ns, decode errors 0 at every
+       corner (first cut's block runs)
+     - met; re-measured in CI-final
+   * - R4: the reference could stay at zero current
+     - ``ref_start``: +-3 sigma offset source, VDD ramps of 1 us and 100 us, ``.op`` without
+       nodesets, at every corner
+     - state error <= 5e-4 %, start-up leakage <= 8e-9 %, VBP settled 3.88 us after VDD =
+       1.62 V at ss_cold (first cut's block run)
+     - met; re-measured in CI-final
+   * - R5: the op-amp's error is multiplied thirteen times into full scale
+     - ``drift`` (box method, -40 to 85 C, code 255 minus code 0) at tt, ss_cold, ff_hot;
+       ``ref_opamp`` (gain, input error over temperature)
+     - fs_drift_ppm 17.9 (tt), 18.2 (ss_cold), 17.0 (ff_hot), limit 80, stretch 40
+       (CI-586b3c4); op-amp gain 84.8 dB, input-error change 13.0 uV at ss_cold
+       (build/work/lead-refop)
+     - met
+   * - Second review, case 1: no row showed that the transistor calibration finds a correct
+       order
+     - CMP_OUT = 1 defined as V(CALA) > V(CALB); ``startup`` reads back every SAR's s1, s2;
+       rows ``cal_dk`` (every corner) and ``cal_dk_mismatch`` (five samples at tt), limit
+       1/8 LSB
+     - see R8
+     - built; judged in CI-final
+   * - R6: the OUT node carried 370 fF, so settling failed at ss_hot
+     - ``dac8_array`` rebuilt (tools/gen_netlists.py): one cascode per unit at 4 LSB currents
+       a um, switches W 0.55 (MSB) and 0.42 um; ``array_dc`` prints ``array_cout_ff`` (every
+       unit on, row ``array_cout`` <= 100 fF) and ``array_knee_mv`` (row ``array_knee`` >= 50
+       mV); ``ref_opamp`` prints the unit's M1, M2 and switch margins; ``settling``
+     - OUT 81.9 fF (tt), 48.2 fF (ss_cold) on the schematic (build/work/lead-arr-tt,
+       lead-arr-ss_cold); knee 607 mV (tt), 467 mV (ss_cold); M1 margin 92 mV (ss_cold), 76
+       mV (ss_hot); settling 280.3 ns at ss_hot, 238.4 ns at tt on the schematic
+       (build/work/lead-settle; 310 ns before)
+     - met on the schematic; on the extracted array in CI-final
+   * - R7: the CAL nodes would not settle once the array was drawn
+     - the switch row unloads the CAL nodes (switches of 0.55 and 0.42 um); ``calnode`` at
+       ss_hot on the extracted array; CALA/CALB drawn as a pair
+     - in CI-final
+     - open until CI-final
+   * - R8: nothing showed that the transistor calibration chose the right order
+     - ``startup`` adds known errors to three units at every corner (bench stimulus) and
+       prints ``order_match`` (rows ``order_match``, ``order_match_mismatch``),
+       ``inl_units_lsb`` (rows ``inl_units``, ``inl_units_mismatch``, <= 0.05 LSB) and the
+       clamp-aware ``dk_err_lsb`` with ``sar_clipped``; a transient that ends early fails the
+       bench; notes/cal-order-unsettled-sweep.md (sample 5 of CI-586b3c4)
+     - in CI-final
+     - built
+   * - R9: the power row leaves out the logic
+     - the logic's flow and clock gate belong to the next issue
+     - not measured yet
+     - pending (``dac8:spec:logic_*``, ``datasheet``)
+   * - R10: the poly resistors do make noise (finding wrong as stated); the CAL nodes' kT/C
+     - ``mc`` adds 2kT/C of 100 fF per CAL node to the comparator's ``.noise``
+     - 0.254 mV of kT/C at -40 C, 0.276 to 0.280 mV in all (mc run at ss_cold,
+       build/work/mc-ss_cold)
+     - met
+   * - R11: CI would run past its limit
+     - sweep back at 20 ns a code; ``mc`` on the model, not transients (23 s a sample); the
+       README keeps each bench's time
+     - CI-final's time in the closing note
+     - see CI-final
+   * - R12: the rows on the extracted array passed on the schematic
+     - ``layout/array.py`` draws the array; ``signoff/array.toml`` (kind analog) runs drc,
+       lvs and pex; ``dac8_array`` has its layout key in ``signoff/dac8.toml``
+     - in CI-final
+     - see ``signoff/pending``
+   * - R13: full scale moved by -20 % to +16 % over five mismatch samples
+     - ``m=N mult=N`` on every matched parallel device (dac8_bgr, dac8_opamp); ``mc`` prints
+       ``fs_v`` per sample, row ``mc_full_scale`` (0.76 to 0.84 V, every one of 40 samples at
+       ss_cold)
+     - 2.5 % sigma, 0.751 to 0.838 V over 40 samples at ss_cold (build/work/mc-ss_cold)
+     - missed by two samples: pending (``dac8:spec:mc_full_scale``)
+
+
+Second review of the plan, case 1: no row showed that the transistor calibration finds a correct order
+-----------------------------------------------------------------------------------------------------
 
 Held for the plan. The comparator's output polarity was not stated, and no row compared what
 the transistor calibration measured with the truth: the ``inl`` row runs without mismatch
@@ -23,7 +132,9 @@ What the project does:
   positive sign puts current on CALB.
 * The ``startup`` bench reads back, from the transient, the last trial and the last decision
   of each of the 30 SARs (s1 and s2 of every MSB unit), forms d_k = s1 - s2, and compares
-  the mean-removed d_k with the mean-removed unit currents that the same run's natural-order
-  sweep measures: ``dk_err_lsb``. The project row ``cal_dk`` bounds it at 1/8 LSB on the
-  mismatch samples at typical, where the unit errors are large enough for an inverted
-  comparator or sign to fail it.
+  each with what a correct SAR returns for the unit currents that the same run's
+  natural-order sweep measures, the sub-DAC's clamp included (``dac8ref.ideal_d``; review
+  R8): ``dk_err_lsb``. The project rows ``cal_dk`` (every corner, three units with the
+  bench's known errors) and ``cal_dk_mismatch`` (the five samples at typical) bound it at
+  1/8 LSB; ``order_match`` compares the captured order with ``dac8ref``'s greedy order of
+  the d_k read back.

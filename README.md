@@ -40,7 +40,7 @@ One block a file: `spice/dac8_*.spice` (hand-written, each size explained beside
 calibration reference `python/dac8ref/`, benches under `benches/`, the sign-off configuration
 `signoff/dac8.toml` (locked limits `signoff/dac8.limits.toml`, block rows in
 `signoff/blocks/`), design failures and their fixes under `notes/`, the design review table
-`docs/review.md`.
+`doc/design_review.rst`.
 
 ## Results
 
@@ -67,7 +67,7 @@ figures carry up to about 0.3 LSB of that error; CI after this commit re-measure
 | Full scale V(255) - V(0) | 0.8 V | 0.8000 | 0.7993 | 0.7982 | 0.7980 | |
 
 The project's own rows (block budgets of the plan, review findings) are in
-`signoff/dac8.toml` and `signoff/blocks/*.toml`; `docs/review.md` gives the review's
+`signoff/dac8.toml` and `signoff/blocks/*.toml`; `doc/design_review.rst` gives the review's
 figures. `tools/results_table.py build/signoff/dac8/spec/values.csv` prints every row at
 every corner from a run.
 
