@@ -35,6 +35,10 @@ vdc inn2 0 {vcm}
 xcap vdd2 0 inp2 inn2 vdd2 vdd2 outp2 dac8_cmp
 .control
 set num_threads=1
+* the latch resolves 1 mV at the input (13 to 18 mV at its own inputs) in about 0.3 ns while
+* its nodes swing 1.8 V: at the default reltol the time-step error decides some 1 mV
+* decisions (seen at ss_cold, notes/cmp-sim-accuracy.md, notes/cmp-input-cap.md)
+option reltol=1e-4
 op
 ac lin 1 1e6 1e6
 let cin = abs(imag(i(vac)))/(2*pi*1e6)*1e15

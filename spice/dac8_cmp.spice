@@ -6,14 +6,20 @@
 * Timing: the latch resets while CLK is high and decides on the falling edge of CLK; the
 * SR hold keeps the decision through the next high phase, until the next falling edge.
 *
-* Chain: bias (lvt diode + res_high_po, switched by EN) -> preamp stage 1 (lvt PMOS pair,
-* res_high_po loads) -> preamp stage 2 (lvt PMOS pair, res_high_po loads) -> PMOS-input
-* StrongARM latch (resets to VSS) -> inverters -> NAND SR hold -> output buffer.
+* Chain: bias (lvt diode + res_high_po, switched by EN) -> preamp stage 1 (lvt PMOS pair in
+* its own n-well W, bootstrapped to the tail node, res_high_po loads) -> preamp stage 2 (lvt
+* PMOS pair, res_high_po loads) -> PMOS-input StrongARM latch (resets to VSS) -> inverters
+* -> NAND SR hold -> output buffer.
 * Why PMOS throughout: the CAL nodes sit at 0.12..0.35 V (0.02..0.45 V with 100 mV spare),
 * below any NMOS threshold, and each preamp output sits at 0.2..0.45 V.
 * Why two resistive stages: one lvt stage with its drain below V(in) + V_SG - V_DSsat
 * reaches a gain of only 7..9 at ff_hot; two give >= 10 at every corner, so the latch and
 * stage 2 add little offset.
+* Input capacitance (CAL-node budget, <= 30 fF an input; notes/cmp-input-cap.md): in weak
+* inversion most of the gate's capacitance goes to the bulk (Cgb 33 of 46 fF with the well
+* at VDD), not to the drain (the Miller part, Cgd(1 + A1/2), is about 2 to 3 fF). The well
+* W therefore follows the tail node S1 (a fixed V_R above it), which moves by half of a
+* differential input, so Cgs and Cgb both count half.
 * Bias: I = (VDD - V_SG(lvt))/R_B; the preamp output levels are I*R_L, a resistor ratio
 * times (VDD - V_SG), so the res corner cancels.
 *
@@ -54,34 +60,46 @@ xmbs NR EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xmbp NB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- preamp stage 1 --------------------------------------------------------------
-* MT1: tail, 5 x MB, about 10 uA
-xmt1 S1 NB VT VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* MT1: tail, 1 x MB, about 2 uA; MW adds 2 x MB through RW, so the pair carries about
+* 5.7 uA at tt (2.9 uA a side: weak inversion, gm/I 17/V, Cgs small)
+xmt1 S1 NB VT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MW, RW: well bias of the pair, W = V(S1) + I(MW) x RW = S1 + 0.43 (ss_cold) .. 0.80 V
+* (ff_hot). The reverse body bias lowers Cgb (1.4 against 1.6 fF/um^2 with the well on
+* S1; tt: Cgg 40 fF, 0.53 of it reaches INP) and gives the body effect the headroom needs
+* at ff_hot (V_SG 0.28 -> 0.40 V). V_R tracks I_B, smallest at ss_cold, where MW keeps
+* about 0.2 V of V_SD up to V(in) = 0.35 V (0.11 V at 0.45 V).
+* RW (about 165 kOhm) against the well's own capacitance: tau about 10 ns, inside the
+* 45 ns CAL window. RW's current joins the tail at S1.
+xmw W NB VT VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrw W S1 VSS sky130_fd_pr__res_high_po w=0.35 l=165
+* CWELL: n-well of the pair to substrate, 120 aF/um2 (the kit's magic tech) over about
+* 150 um2; the kit has no n-well diode model
+cwell W VSS 20f
 * M1P/M1N: input pair, lvt for the 0.02..0.45 V input range (pfet_01v8, with half the
 * mismatch, needs 1.1 V of V_SG at ss_cold: no room for the tail at 0.45 V). W x L =
-* 25.6 um^2 sets sigma(dVth) = sqrt(2) x 10.9 mV um / 5.06 um = 3.0 mV of the 3.75 mV
-* budget, and with it the input capacitance, about 43 fF per input (1.7 fF/um^2 in weak
-* to moderate inversion, W/L = 62 at 5 uA a side). Bulk at VDD: the body effect adds
-* about 0.15 V of V_SG, the drain headroom that sets the stage gain. (A well tied to S1
-* would take the input to about 34 fF, but leaves 0.25 V of V_SG at ff_hot: stage gain
-* near 1 at 0.02 V.)
-xm1p D1N INP S1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.64 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm1n D1P INN S1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.64 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* R1N/R1P: loads, about 60 kOhm (0.31 V at tt, 0.22..0.39 V over the corners: at most
-* V(in) + V_SG - 0.1 V); 0.5 um wide so their mismatch (2.06 %um/sqrt(wl), 0.3 % each)
-* adds under 0.2 mV
-xr1n D1N VSS VSS sky130_fd_pr__res_high_po w=0.5 l=92.3
-xr1p D1P VSS VSS sky130_fd_pr__res_high_po w=0.5 l=92.3
+* 21.8 um^2: sigma(dVth) = sqrt(2) x 10.9 mV um / 4.66 um = 3.3 mV of the 3.75 mV budget,
+* the rest kept near 1 mV by stage 2 and the latch below. Input capacitance 23..27 fF
+* over the corners (43..45 fF at 25.6 um^2 with the well at VDD). Bulk W, one well.
+xm1p D1N INP S1 W sky130_fd_pr__pfet_01v8_lvt w=34 l=0.64 ad=9.86 as=9.86 pd=68.58 ps=68.58
+xm1n D1P INN S1 W sky130_fd_pr__pfet_01v8_lvt w=34 l=0.64 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* R1N/R1P: loads, about 75 kOhm (0.22 V at tt, 0.15..0.28 V over the corners: at most
+* V(in) + V_SG - 0.15 V at V(in) = 0.02 V, ff_hot); stage gain 2.6..3.6. 0.5 um wide so
+* their mismatch (2.06 %um/sqrt(wl), 0.27 % each) adds about 0.2 mV
+xr1n D1N VSS VSS sky130_fd_pr__res_high_po w=0.5 l=115
+xr1p D1P VSS VSS sky130_fd_pr__res_high_po w=0.5 l=115
 
 * ---- preamp stage 2 --------------------------------------------------------------
 * MT2: tail, 3 x MB, about 6 uA
 xmt2 S2 NB VT VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* M2P/M2N: W x L = 12 um^2, sigma(dVth) 4.4 mV, divided by the stage-1 gain (4..5):
-* 0.7 mV at the input. Twice the area would save 0.05 mV of total sigma and cost a
-* quarter of the preamp bandwidth (the CAL-node settling sees it).
-xm2p D2P D1N S2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm2n D2N D1P S2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* R2P/R2N: loads, about 125 kOhm (0.40 V at tt); stage-2 output pole with the latch
-* input, together with stage 1: 46 MHz at ss_hot
+* M2P/M2N: W x L = 48 um^2, sigma(dVth) 2.2 mV, divided by the stage-1 gain (2.6..3.6):
+* 0.6..0.85 mV at the input (at 12 um^2 it would be 1.2..1.7 mV). Its gate load on D1
+* (about 75 kOhm) leaves the preamp at 15..23 MHz (tau under 11 ns: settled in the 48 ns
+* before the decision; delay 0.9..2 ns).
+xm2p D2P D1N S2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6
+xm2n D2N D1P S2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6
+* R2P/R2N: loads, about 125 kOhm (0.40 V at tt; 0.28..0.51 V over the corners, the latch
+* input level); stage-2 output pole with the latch input, together with stage 1: 15 MHz
+* at ss_hot
 xr2p D2P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=134.6
 xr2n D2N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=134.6
 
@@ -89,7 +107,7 @@ xr2n D2N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=134.6
 * V(INP) > V(INN) -> D2P > D2N -> ML1 (gate D2N) conducts more -> LP rises, LN falls.
 * ML0: tail switch
 xml0 T CKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The latch's own offset reaches the input divided by the preamp gain (17..22); over 40
+* The latch's own offset reaches the input divided by the preamp gain (14..18); over 40
 * samples at tt its three pairs added 0.9 mV rms at half these areas, so each pair is
 * 1.5 to 2x larger (the kit's short nfet_01v8 draws about 40 mV at 0.5/0.15).
 * ML1/ML2: latch inputs, lvt for the 0.2..0.5 V levels, 1.5 um^2 each
