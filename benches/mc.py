@@ -18,6 +18,10 @@ switch). One ngspice session, one seed, two circuits:
    seed, so its devices draw the next numbers of the sample's one random sequence (with the
    seed again they would repeat the reference's draws). A circuit of its own keeps the 42 us
    transient off the 600 array devices (3.7 min a run with them, 18 s without).
+The array is the schematic one, spice/dac8_array.spice, included by this bench: the
+specification computes the yield "from each sample's schematic unit currents", and the drawn
+array's extraction (its layout key in signoff/dac8.toml) renumbers the sources, so their
+currents could not be read by name. The other cells come from $SIGNOFF_NETLIST.
 Then model/dac8_model.sv with rtl/dac8_logic.sv (Icarus Verilog, built in the run folder)
 calibrates on those currents, with the comparator offset and the noise
     noise = sqrt(noise_cmp^2 + 2 k T / C_CAL),  C_CAL = 100 fF per CAL node,
@@ -62,7 +66,7 @@ def fail(message):
 
 
 def array_netlist(netlist):
-    """Ports of dac8_array and its M1 instances (u, c), read from the cells' netlist."""
+    """Ports of dac8_array and its M1 instances (u, c), read from the schematic netlist."""
     text = Path(netlist).read_text()
     m = re.search(r"^\.subckt\s+dac8_array\b(.*?)^(?!\+)", text, re.M | re.S | re.I)
     if not m:
@@ -108,6 +112,9 @@ def m1(u, c):
     return f"@m.xarr.xm1_{u}_{c}.msky130_fd_pr__pfet_01v8[id]"
 
 
+SCHEMATIC_ARRAY = ROOT / "spice" / "dac8_array.spice"
+
+
 def decks(folder, header, netlist, vdd, ports, cells, i_test):
     """Circuit 1 (reference, array, loads; runs the control part) and circuit 2 (comparator)."""
     head2 = folder / "header_continued.spice"
@@ -144,6 +151,7 @@ def decks(folder, header, netlist, vdd, ports, cells, i_test):
         "* mc, circuit 1: reference, array (units 0..18 on OUT, spare on DUMP) and loads",
         f".include {header}",
         f".include {netlist}",
+        f".include {SCHEMATIC_ARRAY}",
         f"vvdd vdd 0 {vdd}",
         "xbgr vdd 0 vbp vbc tapp tapn dac8_bgr",
         "xop vdd 0 tapp tapn vbp dac8_opamp",
@@ -266,7 +274,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
-    ports, cells = array_netlist(netlist)
+    ports, cells = array_netlist(SCHEMATIC_ARRAY)
     i_test = 16 * 0.8 / 255 / 18e3          # 16 nominal LSB (0.8 V over 255 codes into 18 kOhm)
     decks(folder, header, netlist, vdd, ports, cells, i_test)
     log = run_spice(folder)
