@@ -44,6 +44,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
+from command_env import command_env  # noqa: E402
 from dac8ref.linearity import inl_dnl  # noqa: E402
 from dac8ref.order import order_inl  # noqa: E402
 
@@ -264,13 +265,7 @@ def run_model(folder, sample):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/mc")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells (run it through signoff)")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = command_env("mc")
     temp = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 

@@ -32,7 +32,6 @@ dk_err_lsb, sar_clipped, order_match, inl_units_lsb, sweep_settle_lsb, fs_v and 
 Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zero on any
 failed simulation, a transient that ended before the sweep did, or an unreadable result.
 """
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -41,6 +40,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
+from command_env import command_env  # noqa: E402
 from dac8ref.linearity import inl_dnl  # noqa: E402
 from dac8ref.order import greedy_order, ideal_d, output_levels, sub_value  # noqa: E402
 
@@ -55,9 +55,11 @@ SWEEP_STEP = 20e-9       # one code of the sweep: about 9 output time constants 
                          # 21 kOhm x 100 fF at ss_hot; review R6)
 SETTLED = 4e-9           # the sweep's settling check: the last 4 ns of each step
 MSB, BINARY = 15, 4
-# Known unit errors (MSB unit: nA into its cascode source; negative draws current out):
-# about +0.35, -0.3 and +0.2 LSB at tt (I_LSB 174 nA).
-KNOWN_ERRORS = {2: 60e-9, 7: -50e-9, 12: 35e-9}
+# Known unit errors (MSB unit: A into its cascode source; negative draws current out):
+# about +0.25, -0.15 and -0.1 LSB at tt (I_LSB 174 nA). They change the order and leave
+# the greedy a residue it can reach (about 0.15 LSB from 0.25 in the natural order), so the
+# typical INL still says what the array does.
+KNOWN_ERRORS = {2: 44e-9, 7: -26e-9, 12: -17e-9}
 COSIM_IN = ["dclk", "drst", "dcmp"] + [f"dcode{b}" for b in range(7, -1, -1)]
 
 
@@ -121,6 +123,9 @@ def deck(vdd, header, netlist, library, tl):
         f".include {ROOT}/spice/dac8_core.spice",
         # KLU: about twice as fast as the default sparse solver on this size of circuit.
         ".option klu",
+        # reltol 1e-4: each time point's Newton loop stops within 1e-4 of V, not 1e-3; at the
+        # default the sweep's settled points wandered by 0.03 LSB (0.1 mV) from point to point.
+        ".option reltol=1e-4",
         f"vvdd vdd 0 pwl(0 0 {RAMP} {vdd})",
         f"vrst rst_a 0 pwl(0 0 {tl.release} 0 {tl.release + 1e-9} {vdd})",
         # sel: 0 while the logic drives the core, 1 in the sweep.
@@ -229,13 +234,7 @@ def control(tl):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/startup")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells (run it through signoff)")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = command_env("startup")
     library = cosim_library(folder)
     tl = Timeline(vdd)
     (folder / "startup.sp").write_text("\n".join(deck(vdd, header, netlist, library, tl) + control(tl)) + "\n")
