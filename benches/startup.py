@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The `startup` bench of dac8 (a signoff command bench; also `make startup` and `make inl`).
 
-One ngspice transient per corner or mismatch sample, so the mismatch draw is one:
+One ngspice session per corner or mismatch sample, so the mismatch draw is one:
 1. power-up: VDD ramps from 0 to the corner's VDD in 1 us, the bench releases rst_n when VDD
    crosses 1.62 V, a 10 MHz clock runs, CODE holds 0xA5 (ten MSB units and two binary units:
    review R1), and the calibration logic runs in d_cosim through Verilator. Three MSB units
@@ -13,14 +13,18 @@ One ngspice transient per corner or mismatch sample, so the mismatch draw is one
    unit's route at each step is captured on a track-and-hold (an ideal switch and 0.1 pF), so
    the bench holds the order the calibration chose, as the rows "unit u is on at 16 m"; the
    SAR's last trial and decision of each configuration are read too (s1, s2 of every unit);
-3. the per-code sweep: multiplexers hand the route lines from the logic to a decoder in the
-   bench, the clock stops high (the latch row transparent), the comparator and sub-DAC are
-   held off, the 2 pF load is switched out, and a code staircase of 20 ns a step visits the
+3. the per-code sweep, a second transient of the same ngspice session (the same mismatch
+   draw), from an operating point at the corner's VDD: the order captured in step 2 is held
+   by sources, multiplexers hand the route lines to a decoder in the bench, the clock stays
+   high (the latch row transparent), the comparator and sub-DAC are held off, the 2 pF load
+   is switched out, and after 4 us of settling a code staircase of 20 ns a step visits the
    256 codes in the captured order, then the 256 codes in the natural order 0..14 (the
-   pre-calibration INL and the unit currents). Each code's output is read at the end of its
-   step, where it has settled: the bench prints the largest change over the last 4 ns of any
-   step. (Why no .op or .dc sweep: on this circuit ngspice falls back to gmin stepping at
-   every point, 10 to 30 s each; notes/sim-op-sweep.md.)
+   pre-calibration INL and the unit currents). It runs at reltol 1e-4 (the power-up at the
+   default): at 1e-3 a settled code wandered by 0.03 LSB from time point to time point.
+   Each code's output is read at the end of its step, where it has settled: the bench prints
+   the largest change over the last 4 ns of any step. (Why no .op or .dc sweep: on this
+   circuit ngspice falls back to gmin stepping at every point, 10 to 30 s each;
+   notes/sim-op-sweep.md.)
    Why the bench's own decoder and not the product's logic: the natural order, which the
    pre-calibration INL and the unit currents need, is an order the product never applies;
    and the logic takes one code a 100 ns clock. The read-back of step 2 and `order_match`
@@ -30,7 +34,7 @@ One ngspice transient per corner or mismatch sample, so the mismatch draw is one
 Prints t_ready_us, ready_err_lsb, power_mw, inl_lsb, dnl_lsb, inl_pre_lsb, dnl_pre_lsb,
 dk_err_lsb, sar_clipped, order_match, inl_units_lsb, sweep_settle_lsb, fs_v and the order.
 Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zero on any
-failed simulation, a transient that ended before the sweep did, or an unreadable result.
+failed simulation, a transient that ended early, or an unreadable result.
 """
 import subprocess
 import sys
@@ -51,6 +55,7 @@ V_RELEASE = 1.62         # rst_n is released when VDD crosses this
 HOLD_CODE = 0xA5         # a code with several MSB units on (review R1)
 HOLD_US = 36.0           # the read-back steps start this long after the release
 POWER_FROM, POWER_LEN = 0.5e-6, 2.0e-6   # power window after READY (comparator off)
+SWEEP_FROM = 4e-6        # the sweep transient's first code, after the reference has settled
 SWEEP_STEP = 20e-9       # one code of the sweep: about 9 output time constants (R_L C_out,
                          # 21 kOhm x 100 fF at ss_hot; review R6)
 SETTLED = 4e-9           # the sweep's settling check: the last 4 ns of each step
@@ -99,15 +104,18 @@ class Timeline:
         # is captured late in that clock's high phase.
         first = first_edge_after(self.steps)
         self.capture = [first + m * PERIOD + 20e-9 for m in range(16)]
-        self.sweep = first + 16 * PERIOD + 50e-9          # the multiplexers switch here
-        self.stop = self.sweep + 2 * 256 * SWEEP_STEP + SWEEP_STEP
+        self.stop = first + 16 * PERIOD + 50e-9           # the power-up transient ends here
+        # the sweep, a second transient from an operating point at the corner's VDD:
+        self.sweep = SWEEP_FROM                           # the multiplexers switch here
+        self.sweep_stop = self.sweep + 2 * 256 * SWEEP_STEP + SWEEP_STEP
 
     def edge(self, n):
         """Time of the n-th rising clock edge after the release of rst_n (n = 1 the first)."""
         return first_edge_after(self.release) + (n - 1) * PERIOD
 
     def step_end(self, k):
-        """End of step k of the sweep (k = 0..511): where code k % 256 is read."""
+        """End of step k of the sweep (k = 0..511), in the sweep's transient: where code
+        k % 256 is read."""
         return self.sweep + (k + 1) * SWEEP_STEP
 
 
@@ -123,13 +131,13 @@ def deck(vdd, header, netlist, library, tl):
         f".include {ROOT}/spice/dac8_core.spice",
         # KLU: about twice as fast as the default sparse solver on this size of circuit.
         ".option klu",
-        # reltol 1e-4: each time point's Newton loop stops within 1e-4 of V, not 1e-3; at the
-        # default the sweep's settled points wandered by 0.03 LSB (0.1 mV) from point to point.
-        ".option reltol=1e-4",
-        f"vvdd vdd 0 pwl(0 0 {RAMP} {vdd})",
+        # sweep_at: when the multiplexers hand the core to the sweep (never in the power-up
+        # transient); vdd_start: VDD at time 0 (0 in the power-up, the corner's in the sweep).
+        ".param sweep_at=1 vdd_start=0",
+        f"vvdd vdd 0 pwl(0 {{vdd_start}} {RAMP} {vdd})",
         f"vrst rst_a 0 pwl(0 0 {tl.release} 0 {tl.release + 1e-9} {vdd})",
         # sel: 0 while the logic drives the core, 1 in the sweep.
-        f"vsel sel 0 {pwl([(0, 0), (tl.sweep, 0), (tl.sweep + 0.1e-9, 1)])}",
+        "vsel sel 0 pwl(0 0 {sweep_at} 0 {sweep_at+1e-10} 1)",
         f"vclks clks 0 pulse(0 {vdd} {CLK_DELAY} 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})",
         "bclk clk 0 v = v(sel) > 0.5 ? v(vdd) : v(clks)",
     ]
@@ -161,6 +169,12 @@ def deck(vdd, header, netlist, library, tl):
         for u in range(MSB):
             lines.append(f"s{m}_{u} r_b{2 * u} h{m}_{u} cap{m} 0 track")
             lines.append(f"ch{m}_{u} h{m}_{u} 0 0.1p")
+    # The captured routes as the sweep transient sees them: g<m>_<u> = og<m>_<u>, which the
+    # control part sets from h<m>_<u> at the end of the power-up transient.
+    lines.append(".param " + " ".join(f"og{m}_{u}=0" for m in range(16) for u in range(MSB)))
+    for m in range(16):
+        for u in range(MSB):
+            lines.append(f"vg{m}_{u} g{m}_{u} 0 {{og{m}_{u}}}")
     # The sweep's code: step k (0..511) holds code k % 256; the natural order from step 256.
     points = [(0, 0), (tl.sweep, 0)]
     for k in range(1, 512):
@@ -180,7 +194,7 @@ def deck(vdd, header, netlist, library, tl):
         if index < 0 or index % 2 or u >= MSB + BINARY:
             lines.append(f"vf_{name} f_{name} 0 0")
         elif u < MSB:
-            captured = " + ".join(f"(v(code) > {16 * m - 0.5} && v(code) < {16 * m + 15.5} ? v(h{m}_{u}) : 0)"
+            captured = " + ".join(f"(v(code) > {16 * m - 0.5} && v(code) < {16 * m + 15.5} ? v(g{m}_{u}) : 0)"
                                   for m in range(16))
             lines.append(f"bf_{name} f_{name} 0 v = v(nat) > 0.5 ? (v(code) > {16 * (u + 1) - 0.5} ? v(vdd) : 0)"
                          f" : ({captured}) > {vdd / 2:g} ? v(vdd) : 0")
@@ -200,8 +214,13 @@ def deck(vdd, header, netlist, library, tl):
     return lines
 
 
-def control(tl):
-    """The .control part: the transient and the read-back of the SAR's results."""
+def control(tl, vdd):
+    """The .control part: the power-up transient with the read-back of the order and of the
+    SAR's results; then, in the same session (so the same mismatch draw), the sweep as a second
+    transient from an operating point at the corner's VDD, the captured order held by sources.
+    The sweep runs at reltol 1e-4: at the default 1e-3 the settled output of a code wandered
+    by 0.03 LSB (0.1 mV) from time point to time point (notes/sim-sweep-reltol.md); the
+    power-up transient keeps the default, which its figures do not need tighter."""
     probes = "v(out) v(vdd) v(rdy_b) i(vvdd) v(cmp_out) " + " ".join(f"v(m_s{i})" for i in range(5))
     c = [".control", "set num_threads=1",
          f"save {probes} " + " ".join(f"v(h{m}_{u})" for m in range(16) for u in range(MSB)),
@@ -211,7 +230,7 @@ def control(tl):
          "wrdata tran.txt v(out) v(vdd) v(rdy_b) i(vvdd)"]
     for m in range(16):
         for u in range(MSB):
-            c.append(f"meas tran o{m}_{u} find v(h{m}_{u}) at={tl.sweep:.9e}")
+            c.append(f"meas tran o{m}_{u} find v(h{m}_{u}) at={tl.stop - 1e-9:.9e}")
     c.append("echo order_bits_begin")
     for m in range(16):
         c.append("echo " + " ".join(f"$&o{m}_{u}" for u in range(MSB)))
@@ -229,7 +248,15 @@ def control(tl):
     for p in range(2 * MSB):
         c.append("echo " + " ".join(f"$&q{p}_{i}" for i in (4, 3, 2, 1, 0, "c")))
     c.append("echo sar_bits_end")
-    c += [".endc", ".end"]
+    # The sweep transient.
+    for m in range(16):
+        for u in range(MSB):
+            c.append(f"alterparam og{m}_{u} = $&o{m}_{u}")
+    c += [f"alterparam sweep_at = {tl.sweep:.9e}", f"alterparam vdd_start = {vdd:g}", "reset",
+          "option reltol=1e-4",
+          f"tran 5n {tl.sweep_stop:.9e}",
+          "wrdata sweep.txt v(out)",
+          ".endc", ".end"]
     return c
 
 
@@ -237,8 +264,9 @@ def main():
     folder, header, netlist, vdd = command_env("startup")
     library = cosim_library(folder)
     tl = Timeline(vdd)
-    (folder / "startup.sp").write_text("\n".join(deck(vdd, header, netlist, library, tl) + control(tl)) + "\n")
+    (folder / "startup.sp").write_text("\n".join(deck(vdd, header, netlist, library, tl) + control(tl, vdd)) + "\n")
     (folder / "tran.txt").unlink(missing_ok=True)
+    (folder / "sweep.txt").unlink(missing_ok=True)
     with open(folder / "ngspice.log", "w") as out:
         done = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     log = (folder / "ngspice.log").read_text(errors="replace")
@@ -261,7 +289,11 @@ def figures(folder, log, vdd, tl):
     tran = np.loadtxt(folder / "tran.txt")
     t, vout, vsup, rdy, isup = tran[:, 0], tran[:, 1], tran[:, 3], tran[:, 5], tran[:, 7]
     if t[-1] < tl.stop - 1e-9:
-        fail(f"the transient ended at {t[-1] * 1e6:.3f} us, before the sweep's end at {tl.stop * 1e6:.3f} us")
+        fail(f"the power-up transient ended at {t[-1] * 1e6:.3f} us, before its end at {tl.stop * 1e6:.3f} us")
+    sweep = np.loadtxt(folder / "sweep.txt")
+    t_sw, v_sw = sweep[:, 0], sweep[:, 1]
+    if t_sw[-1] < tl.sweep_stop - 1e-9:
+        fail(f"the sweep transient ended at {t_sw[-1] * 1e6:.3f} us, before its end at {tl.sweep_stop * 1e6:.3f} us")
     up = np.nonzero((rdy[1:] > vdd / 2) & (rdy[:-1] <= vdd / 2))[0]
     if len(up) == 0:
         fail("READY never rose")
@@ -287,8 +319,8 @@ def figures(folder, log, vdd, tl):
 
     # The sweep: code k % 256 at the end of step k; settled if it moved little over SETTLED.
     ends = np.array([tl.step_end(k) - 0.2e-9 for k in range(512)])
-    v_end = np.interp(ends, t, vout)
-    v_before = np.interp(ends - SETTLED, t, vout)
+    v_end = np.interp(ends, t_sw, v_sw)
+    v_before = np.interp(ends - SETTLED, t_sw, v_sw)
     cal, pre = inl_dnl(v_end[:256]), inl_dnl(v_end[256:])
     settle_lsb = np.max(np.abs(v_end - v_before)) / cal["lsb"]
 
