@@ -1,8 +1,20 @@
 * dac8_bgr: Banba sub-bandgap core of dac8 (architecture block 1a, review R4).
 * After "Contributions to the design of a digital-to-analog converter in CMOS technology",
 * section 2.1, eq. 2.4 to 2.6: each mirror branch carries
-*   I = V_T*ln(8)/R0 + V_EB/R1 = (V_EB + n*V_T)/R1,  n = (R1/R0)*ln(8),
+*   I = V_T*ln(24)/R0 + V_EB/R1 = (V_EB + n*V_T)/R1,  n = (R1/R0)*ln(24),
 * and the DAC's 256 LSB cells are further branches of the same mirror (1/32 of a branch each).
+* Mismatch (review R13, notes/ref-full-scale-mismatch.md): the loop holds V_A = V_B, so the
+* resistor currents are equal and a mirror error eps_A, eps_B of the branches falls wholly on
+* the bipolars: V_T*ln(I_Q1/I_Q2) moves by V_T*(eps_A - eps_B)*I/I_Q, and with
+* R0*I_Q = V_T*ln(N) the unit current K moves by
+*   dK/K = -eps_B - (eps_B - eps_A)/ln(N)      (N = 8: -1.48 eps_B + 0.48 eps_A;
+* simulated at ss_cold, 1 mV on one branch's gate moves that branch 1.56 % and K by -1.48x for B,
+* +0.55x for A)
+* eps_B enters once as the copy error of the branch that sets K, and the A/B difference once
+* more through the PTAT term, divided by ln(N). The op-amp's offset enters alike through
+* (1 + R1/R0)/alpha. So N = 24 (ln 24 = 3.18 against ln 8 = 2.08): R1/R0 falls from 9.6 to 6.3
+* for the same n, and full scale spreads 1.7 % (sigma, 40 seeds at ss_cold, reference alone)
+* against 2.5 % with N = 8.
 * Ports: VBP, VBC bias the mirror (op-amp output drives VBP); INP, INN are the taps of R2, R1
 * that go to the op-amp's INP, INN (INP = B side). V_A rises with I slower than V_B, so the loop
 * VBP -> I -> V_B - V_A -> OUT = VBP is negative for this polarity.
@@ -13,6 +25,9 @@
 * M1 = the array's source pfet_01v8 W=1 L=3, so I_branch = 32 * I_LSB = 5.58 uA at tt;
 * m=32 mult=32: the kit draws mismatch per mult, so each branch mismatches as 32 sources
 * (review R13: with m alone a branch drew like ONE source and full scale moved -20..+16 %).
+* Single W=1 L=3 devices, not stacks: a 2-series x 2-parallel stack of them (4x the area)
+* halves the branches' share, but in the kit's model its current against one W1L3 source moves
+* by -260 ppm/K (+2.6 % at -40 C, -0.8 % at 85 C), and full-scale drift went to 260 ppm/K.
 * M2 = the array's cascode density, 4 LSB currents a um (W=1 L=1, 8 of them for 32 cells),
 * so VBC gives the array's sources the same V_SD as these.
 XMA1 SA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,10 +35,15 @@ XMA2 A VBC SA VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=
 XMB1 SB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 B VBC SB VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- bipolars: Q1 1x at A, Q2 8x behind R0 at B; collector and base at VSS ----
-* 3 x 3 common centroid of W3p40L3p40 cells:   Q2 Q2 Q2
-*                                              Q2 Q1 Q2
-*                                              Q2 Q2 Q2
+* ---- bipolars: Q1 1x at A, Q2 24x behind R0 at B; collector and base at VSS ----
+* N = 24 (8 before): ln(N) divides the A/B mirror error's and the op-amp offset's way into full
+* scale (see the top). 5 x 5 common centroid of W3p40L3p40 cells, Q1 in the middle:
+*   Q2 Q2 Q2 Q2 Q2
+*   Q2 Q2 Q2 Q2 Q2
+*   Q2 Q2 Q1 Q2 Q2
+*   Q2 Q2 Q2 Q2 Q2
+*   Q2 Q2 Q2 Q2 Q2
+* Separate instances: the kit draws each cell's I_S and beta on its own.
 XQ1 VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2A VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2B VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -33,12 +53,29 @@ XQ2E VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2F VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2G VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2H VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2I VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2J VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2K VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2L VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2M VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2N VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2O VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2P VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2Q VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2R VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2S VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2T VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2U VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2V VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2W VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2X VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ---- resistors: one unit U = res_high_po w=1.41 l=85.55, about 20.0 kOhm at tt ----
 * R1 = R2 = 11 U in series (equal units: equal heads, equal TC, exact ratio); 220 kOhm sets
-* I = 5.58 uA at tt. R0 = one longer piece (l=98.1, 22.9 kOhm): R1/R0 = 9.61, n = 9.61*ln8 = 20.0,
+* I = 5.58 uA at tt. R0 = one longer piece (l=150, 34.9 kOhm): R1/R0 = 6.30, n = 6.30*ln24 = 20.0,
 * found by simulation (ref_tc: first-order drift of V_EB + n*V_T zero, ends of -40..85 C equal;
-* the thesis' n = 23 suits its own bipolars, not the kit's pnp_05v5 at 2.4 uA).
+* l = 145 and 152 gave 57 and 25 ppm/K at ss_cold, 150 gives 20; the thesis' n = 23 suits its
+* own bipolars, not the kit's pnp_05v5 at 2.4 uA).
 * Taps 2 U below A and B: alpha = 9/11 = 0.818, so the op-amp CM is 0.67 V at ss_cold
 * (V_EB 0.82 V) and 0.47 V at ff_hot (V_EB 0.58 V); higher alpha starves the op-amp's tail
 * at ss_cold (145 mV beyond Vdsat now). w = 1.41 for R1/R2 matching (0.05 % sigma).
@@ -67,7 +104,7 @@ XR209 R2_8 R2_9 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XR210 R2_9 R2_10 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XR211 R2_10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 * R0 (B to Q2's emitters)
-XR001 B E2 VSS sky130_fd_pr__res_high_po w=1.41 l=98.1
+XR001 B E2 VSS sky130_fd_pr__res_high_po w=1.41 l=150
 
 * ---- cascode bias VBC = VDD - V_SG(M1) - I_C*R_C = VBP - 0.34 V ----
 * XMCB is 8 unit sources at the unit's density, so its V_SG equals M1's at every corner;
@@ -105,7 +142,9 @@ XCVBC VDD VBC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 m=2 mult=2 ad=2.9 as=2.9
 * 2.4 uA in Q1 at tt): V_TH tracks V_EB and sits 2 to 4 V_T below V_A of the right state, and
 * above V_A of any state that an op-amp offset of 3 sigma could hold (those lie more than
 * 120 mV below, where f = V_B - V_A dips to about -30 mV; ref_start: without XSJ the
-* +3 sigma .op falls to zero current). While V_A < V_TH, XSJ injects
+* +3 sigma .op falls to zero current; figures with Q2 = 8 cells. With 24, ref_start at
+* +-4.4 mV, 3 sigma of the op-amp's offset as drawn in the loop, lands on the right state at
+* ss_cold and ff_hot). While V_A < V_TH, XSJ injects
 * current into A; the op-amp sees V_A above V_B and pulls VBP down until the mirror alone
 * holds V_A above V_TH. Then X = 0, Y = VDD and XSJ is off (V_SG = 0).
 * Always-on sources: three long pfets in series, gates at VSS: about 0.18 uA each at tt

@@ -30,7 +30,7 @@ XMP2 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * ---- stage 1 ----
 * tail 2 x I_B = 1 uA; its V_SD is 0.25 V at ss_cold (CM 0.67 V), 146 mV beyond Vdsat.
-* Its current over Cc sets the slew of VBP at start-up (0.3 V/us).
+* Its current over Cc sets the slew of VBP at start-up (0.23 V/us with 4.3 pF).
 XMT T PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair: lvt, own n-well tied to T (no body effect: V_SG about 0.7 V at ss_cold);
 * W*L = 256 um^2 -> sigma(Vth) = 10.9/sqrt(256) = 0.68 mV; W/L = 4 in weak inversion (gm/I);
@@ -51,9 +51,15 @@ XM5 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=6 mult=6 ad=2.32 as=2.32 pd=
 XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Miller compensation ----
-* Cc = 2 x 30x30 um MIM (3.6 pF): loop unity gain 0.3 to 0.7 MHz, phase margin >= 71 deg.
-* (1.8 pF lost 20 to 30 deg: XM5's gate on X adds to the second pole.)
+* Cc = 2 x 30x36 um MIM (4.3 pF): loop unity gain 0.4 to 0.8 MHz, phase margin >= 68 deg.
+* (1.8 pF lost 20 to 30 deg: XM5's gate on X adds to the second pole.) With Q2 = 24 cells in
+* dac8_bgr (R0 1.5x larger) the core's loop gain rose 1.4x: 3.6 pF left 60.7 deg at ff_hot,
+* -40 C; 4.3 pF gives 68 deg with ref_settle 3.9 us at ss_cold (5.0 pF: 74 deg but 4.2 us,
+* the tail's 1 uA slewing Cc).
+* Offset (in the loop, ss_cold, 40 seeds): 1.45 mV sigma, input pair 0.84 mV, load mirror 1.1 mV
+* (XM3/XM4 near weak inversion: gm3 > gm1). A larger pair or stacked load halves it but costs
+* 10 to 35 deg or, with a larger Cc, the 5 us start-up (notes/ref-full-scale-mismatch.md).
 * R_Z = 29 kOhm, about 2/gm5: the zero moves to the left half plane near 3 MHz.
 XRZ X CZ VSS sky130_fd_pr__res_high_po w=0.69 l=60
-XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=36 m=2
 .ends dac8_opamp

@@ -15,18 +15,21 @@ schematic, the array with one cascode per unit as netlisted on 2026-12-22).
 **Cause, cell sigma.** M1 (pfet_01v8 W 1 L 3, σ(V_th) 3.38 mV) works at gm/ID ≈ 15 at
 174 nA and ss_cold, not the 14 the array's size comment assumed: 15.2 × 3.38 mV = 5.1 %.
 
-**Cause, full scale.** The reference's A/B mirror branches. Operating points over 16 seeds
-at ss_cold (build/work/mc-dev/fsx; each deck a fresh draw): with `dac8_opamp` full scale
-spreads 3.2 %; with an ideal VCVS in its place still 2.4 % (branch current A 3.3 %, B 1.3 %);
-with the ideal op-amp and the A/B branch devices' mult raised a hundredfold (mismatch / 10)
-0.9 %. Two 32-cell branches sit about 0.9 % apart; the loop turns that into a tap error
-V_T ln(I_A / I_B), which reaches V_FS multiplied about 13 times, as an op-amp offset does.
-What remains (0.9 %) is the array-to-branch mirror ratio and the resistors.
+**Cause, full scale.** The reference's A/B mirror branches and the op-amp's offset, in
+about equal shares (notes/ref-full-scale-mismatch.md, 40 seeds at ss_cold with the
+reference alone: 2.49 % as drawn, 1.73 % with an ideal op-amp, op-amp offset 1.45 mV σ). The
+loop holds V_A = V_B, so a branch error lands wholly on the bipolars, and the unit current
+moves by dK/K = −ε_B − (ε_B − ε_A)/ln 8: B's error once as the copy of the branch that sets
+K, the A/B difference once more through the PTAT term. The op-amp's offset enters through
+(1 + R1/R0)/α. What remains with neither (0.3 %) is the resistors and the rest; the array's
+own 256 cells add about 0.3 %.
 
-**Fix (proposed, not applied: the array and the reference are the lead's blocks).**
-- Cell: M1 area up by (5.15 / 4.75)² ≈ 1.18, e.g. W 1 L 3.5 (about 4.75 %), checked against
-  the headroom at 1.62 V (array_headroom) and the OUT-node budget.
-- Full scale: the A/B branch pair's mismatch has to fall about 2.5 times for a spread near
-  1 % (about 6 times the area of each branch's M1 and M2 at the same mult rule, or another
-  way of taking the pair's error out of the loop); then the op-amp's share (3.2 % against
-  2.4 %), and `make mc SEEDS=40` again.
+**Fix, cell (proposed, not applied: the array is another worker's block).** M1 area up by
+(5.15 / 4.75)² ≈ 1.18, e.g. W 1 L 3.5 (about 4.75 %), checked against the headroom at
+1.62 V (array_headroom) and the OUT-node budget. The reference's branch sources must follow
+the array's M1 (they are the same device).
+
+**Fix, full scale (applied in dac8_bgr).** Q2 24 cells instead of 8 and R0 l = 150 (same n):
+ln 24 divides the A/B term and R1/R0 falls from 9.6 to 6.3, so the op-amp offset counts 0.69
+times as much. `mc` at ss_cold, 40 seeds: mean 0.7986 V, σ 1.72 %, 0.7734 to 0.8285 V, row
+met. Stacked branch sources and a larger op-amp did not work (notes/ref-full-scale-mismatch.md).
