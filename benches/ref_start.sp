@@ -1,28 +1,30 @@
 * ref_start: dac8 reference start-up and operating point with a +-3 sigma op-amp offset (review R4)
 * dac8_bgr + dac8_opamp as in dac8_core, 3.5 pF on VBP (the array's gates, so to VDD, their
 * sources; to ground it settles as fast: 3.9 us at ss_cold). VOFF sits in series
-* with the op-amp's INP: +-3 sigma of the lvt input pair, sigma = 10.9 mV*um/sqrt(32*8) = 0.681 mV.
+* with the op-amp's INP: +-3 sigma of the op-amp's whole input-referred offset in the loop,
+* sigma = 1.45 mV (input pair 0.84 mV, load mirror 1.1 mV: notes/ref-full-scale-mismatch.md;
+* the first cut took the pair's 0.681 mV alone).
 * The right state for an offset is reached by continuation (.dc of VOFF from the offset-free
 * .op); each case is compared with it: .op without nodesets, VDD ramps of 1 us and 100 us.
-* (A +-3 sigma offset itself moves the right state by -+2.4 %: printed as offset_shift_*_pct.)
-* PROBE: 32 unit cells (M1 W=1 L=3, M2 W=1 L=1) into 0.7 V, a copy of a reference branch.
+* (A +-3 sigma offset itself moves the right state by a few %: printed as offset_shift_*_pct.)
+* PROBE: 32 unit sources (M1 W=1 L=3) and their cascode (M2 W=1 L=1, 8 of them) into 0.7 V, a copy of a reference branch.
 .option method=gear
 .param tramp=1u
-* s3 (control block) = 3 sigma = 2.044 mV
+* s3 (control block) = 3 sigma = 4.35 mV
 
 VDD vdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
 XBGR vdd 0 vbp vbc tb ta dac8_bgr
 XOP vdd 0 tbo ta vbp dac8_opamp
 VOFF tbo tb DC 0
 CVBP vbp vdd 3.5p
-XP1 ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2 pd vbc ps vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 pd vbc ps vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VP pd 0 0.7
 .save v(vbp) v(vdd) i(vp) @m.xbgr.xsj.msky130_fd_pr__pfet_01v8[id]
 .control
 set num_threads=1
-set s3 = 2.044m
-set s3s = 0.2044m
+set s3 = 4.35m
+set s3s = 0.435m
 * ---- offset-free .op, and the right states for +-3 sigma by continuation ----
 op
 let x = i(vp)*1e6
