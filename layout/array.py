@@ -2,7 +2,7 @@
 """Draws dac8_array (spice/dac8_array.spice) on sky130A: build/gds/dac8_array.gds, top cell dac8_array.
 
 A script for this core alone. The picture, from the top:
-  grid     18 x 18 pfet_01v8 W1 L3: the 256 LSB sources M1 in the inner 16 x 16, a ring of dummies
+  grid     18 x 18 pfet_01v8 W1 L3.5: the 256 LSB sources M1 in the inner 16 x 16, a ring of dummies
            (gate, source and drain at VDD). Rows in mirrored pairs: the two rows' sources face a
            shared VDD band (n-tap strip), their drains face the next pair; a met1 VDD plate covers
            the pair but its drain bands (it shields the VBP poly from the NS tracks above).
@@ -28,7 +28,7 @@ cells in each of four columns (two symmetric column pairs, one outer, one inner,
 counts allow), rows interleaved; the binary units and the spare fill the central 4 x 4.
 IR drop in the source metal: a pair's VDD plate carries 32 sources (about 6 uA) across the grid
 through 1.5 um of met1 at the sources' contacts alone (36 squares at 0.125 ohm/sq; the plate is
-7 um), fed from both ends: under 5 uV between sources, under 0.01 % of a source's current at
+8 um), fed from both ends: under 5 uV between sources, under 0.01 % of a source's current at
 gm/I of 14 /V; the met4 straps add a top-to-bottom gradient of about 20 uV, which the common
 centroid cancels.
 
@@ -56,8 +56,11 @@ def casc_w(cells): return max(0.42, cells / 4)
 def sw_w(cells): return 0.55 if cells == 16 else 0.42
 
 # ---- pitches (um) ------------------------------------------------------------------------
+ML = 3.5            # source length (tools/gen_netlists.py M1_L): sigma(I)/I 4.53 % at ss_cold
 CP = 3.0            # column pitch: a 1 um source and up to 7 met2 tracks at 0.42
-PP = 8.5            # pitch of a mirrored pair of rows
+PP = 2 * ML + 2.5   # pitch of a mirrored pair of rows: two sources (ML + 0.58 of diffusion
+                    # each), the shared tap between their sources (0.41 and 0.27 to each),
+                    # 0.39 between the drains of neighbouring pairs: 9.5 um
 NCOL = NROW = 18    # with the dummy ring
 TRK0, TRKP, TRKW = 0.23, 0.42, 0.28   # track k of a column at x + TRK0 + k * TRKP
 
@@ -162,8 +165,9 @@ def row_y(gr):
     k, b = divmod(gr, 2)
     yk = k * PP
     if b == 0:
-        return yk, yk + 3.58, yk + 0.145, yk + 3.435, yk + 0.29, yk + 3.29
-    return yk + 4.53, yk + 8.11, yk + 7.965, yk + 4.675, yk + 4.82, yk + 7.82
+        return yk, yk + ML + 0.58, yk + 0.145, yk + ML + 0.435, yk + 0.29, yk + ML + 0.29
+    return (yk + ML + 1.53, yk + 2 * ML + 2.11, yk + 2 * ML + 1.965, yk + ML + 1.675,
+            yk + ML + 1.82, yk + 2 * ML + 1.82)
 
 
 def sd_contacts(x, yc, mcon=True):
@@ -302,26 +306,26 @@ def main():
     nsdm = []
     for k in range(NROW // 2):
         yk = k * PP
-        rect("tap", XI0 + 0.125, yk + 3.85, XI1 - 0.125, yk + 4.26)
-        nsdm.append((XI0, yk + 3.725, XI1, yk + 4.385))
+        rect("tap", XI0 + 0.125, yk + ML + 0.85, XI1 - 0.125, yk + ML + 1.26)
+        nsdm.append((XI0, yk + ML + 0.725, XI1, yk + ML + 1.385))
         x = XI0 + 0.4
         while x < XI1 - 0.4:
-            sq("licon", x, yk + 4.055, 0.17)
+            sq("licon", x, yk + ML + 1.055, 0.17)
             x += 0.6
-        rect("li", XI0 + 0.235, yk + 3.97, XI1 - 0.235, yk + 4.14)
+        rect("li", XI0 + 0.235, yk + ML + 0.97, XI1 - 0.235, yk + ML + 1.14)
         x = XI0 + 0.4
         while x < XI1 - 0.4:
-            sq("mcon", x, yk + 4.055, 0.17)
+            sq("mcon", x, yk + ML + 1.055, 0.17)
             x += 0.9
         # the VDD strap is a plate over both rows' gates too, all but the drain bands and the
         # VBP contacts: it holds the sources and shields the VBP poly from the NS tracks above
         # (NS follows VBC, which follows OUT through the cascodes: review R6)
-        rect("met1", XL0, yk + 3.305, XR1, yk + 4.805)
-        for y0, y1 in ((yk + 0.555, yk + 3.305), (yk + 4.805, yk + 7.555)):
+        rect("met1", XL0, yk + ML + 0.305, XR1, yk + ML + 1.805)
+        for y0, y1 in ((yk + 0.555, yk + ML + 0.305), (yk + ML + 1.805, yk + 2 * ML + 1.555)):
             rect("met1", XL0, y0, vbp_x - 0.5, y1)
             rect("met1", vbp_x + 0.5, y0, XR1, y1)
-        stack_1_to_4(XL0, yk + 0.75, XL, yk + 7.35)
-        stack_1_to_4(XR, yk + 0.75, XR1, yk + 7.35)
+        stack_1_to_4(XL0, yk + 0.75, XL, yk + 2 * ML + 1.35)
+        stack_1_to_4(XR, yk + 0.75, XR1, yk + 2 * ML + 1.35)
 
     # ---- the switch row --------------------------------------------------------------------
     ys_top = CH0 - (len(UNITS) - 1) * CHP - 1.0        # top of the switch row (tap strip)

@@ -30,3 +30,16 @@ What remains (0.9 %) is the array-to-branch mirror ratio and the resistors.
   1 % (about 6 times the area of each branch's M1 and M2 at the same mult rule, or another
   way of taking the pair's error out of the loop); then the op-amp's share (3.2 % against
   2.4 %), and `make mc SEEDS=40` again.
+
+**Applied, cell (branch cell-l35).** M1 L 3 → 3.5 µm at W 1 wherever it is the LSB cell's
+source (the array's 256, the reference's XMA1/XMB1/XMCB/XMCF, every sub-DAC source, the
+replicas in benches/ref_opamp.sp, array_nodes.sp, ref_start.sp, ref_tc.sp), so every mirror
+ratio holds; the grid's row-pair pitch follows L (8.5 → 9.5 µm, area 7,580 → 8,240 µm²).
+`make mc SEEDS=40` (same seeds): `mc_cell_sigma` 4.53 % (per sample 4.11 to 4.99 %), met
+but at the floor: it fell by 12 %, not the sqrt(3/3.5) = 7.4 % of the area alone, since
+gm/ID fell too (15.2 → 14.5 /V: a longer channel at the same current sits deeper in
+inversion). Interpolating as σ ∝ L^−0.83, L = 3.25 µm would give about 4.8 %, the middle of
+the range. `mc_full_scale` now met: 0.763 to 0.837 V, σ 2.15 % of 0.797 V (still above the
+1 to 2 % the architecture expects; the A/B branch fix above stands). mc_yield 40 of 40.
+Margins (ref_opamp): V_SG(M1) up 11 to 15 mV, unit M1 78 to 94 mV beyond V_DSsat (76 to 92
+before), the VBC sink 75 mV at ss_cold (84 before).
