@@ -17,7 +17,7 @@ import numpy as np
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 CORNERS = {"tt": ("tt", 27, 1.8), "ss_cold": ("ss", -40, 1.62), "ff_hot": ("ff", 85, 1.98)}
 A_VT = {"pfet_01v8": 5.86e-3, "pfet_01v8_lvt": 10.9e-3, "nfet_01v8": 3.36e-3}   # V um
-LENGTHS = {"pfet_01v8": [0.15, 0.5, 1, 2, 3, 3.5, 4, 8], "pfet_01v8_lvt": [0.35, 0.5, 1, 2, 4],
+LENGTHS = {"pfet_01v8": [0.15, 0.5, 1, 2, 3, 3.25, 3.5, 4, 8], "pfet_01v8_lvt": [0.35, 0.5, 1, 2, 4],
            "nfet_01v8": [0.15, 0.5, 1, 2, 4, 8]}
 
 
@@ -68,9 +68,9 @@ def main():
     for device in A_VT:
         for corner in CORNERS:
             rows = np.array(sweep(device, corner, folder))
-            # The point the LSB cell is sized at: 174 nA in W = 1 um (L = 3.5 um for the
+            # The point the LSB cell is sized at: 174 nA in W = 1 um (L = 3.25 um for the
             # pfet_01v8 source, L = 1 um for the others), sigma for that W x L.
-            length = 3.5 if device == "pfet_01v8" else 1
+            length = 3.25 if device == "pfet_01v8" else 1
             pick = rows[np.isclose(rows[:, 0], length)]
             k = np.argmin(np.abs(pick[:, 2] - 174e-9))
             print(f"{device} {corner}: W=1 L={length} at {pick[k, 2] * 1e9:.0f} nA: |V_GS|={pick[k, 1]:.3f} V "
