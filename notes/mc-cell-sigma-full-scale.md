@@ -29,7 +29,7 @@ ln 24 divides the A/B term and R1/R0 falls from 9.6 to 6.3, so the op-amp offset
 times as much. `mc` at ss_cold, 40 seeds: mean 0.7986 V, σ 1.72 %, 0.7734 to 0.8285 V, row
 met. Stacked branch sources and a larger op-amp did not work (notes/ref-full-scale-mismatch.md).
 
-**Applied, cell.** M1 L 3 → 3.5 µm, then 3.25 µm, at W 1 wherever it is the LSB cell's
+**Tried, cell, and undone.** M1 L 3 → 3.5 µm, then 3.25 µm, at W 1 wherever it is the LSB cell's
 source (the array's 256, the reference's XMA1/XMB1/XMCB/XMCF, every sub-DAC source, the
 replicas in benches/ref_opamp.sp, array_nodes.sp, ref_start.sp, ref_tc.sp), so every mirror
 ratio holds; the grid's row-pair pitch follows L (8.5 → 9.5 µm, area 7,580 → 8,240 µm²).
@@ -37,7 +37,8 @@ ratio holds; the grid's row-pair pitch follows L (8.5 → 9.5 µm, area 7,580 �
 but at the floor: it fell by 12 %, not the sqrt(3/3.5) = 7.4 % of the area alone, since
 gm/ID fell too (15.2 → 14.5 /V: a longer channel at the same current sits deeper in
 inversion). Interpolating as σ ∝ L^−0.83, L = 3.25 µm would give about 4.8 %, the middle of
-the range, so L is 3.25 µm in the end (figures in the README's run). With N = 8 still in
+the range: 4.80 % measured at L 3.25 (build/work/lead-mc40). L is back at 3 µm: at 3.25 the
+startup transient ran three times slower (notes/sim-source-l325.md); the row is pending. With N = 8 still in
 the reference, `mc_full_scale` was 0.763 to 0.837 V, σ 2.15 % of 0.797 V; mc_yield 40 of 40.
 Margins (ref_opamp): V_SG(M1) up 11 to 15 mV, unit M1 78 to 94 mV beyond V_DSsat (76 to 92
 before), the VBC sink 75 mV at ss_cold (84 before).

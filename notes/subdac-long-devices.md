@@ -8,8 +8,8 @@ Cause: the cells were single source devices of L = 12 um with W scaled to the we
 |V_th| near 1 V) the current depends steeply on V_th, and V_th of an L = 12 um pfet_01v8 is not
 that of the LSB cell's L = 3 um, so W/L did not set the ratio.
 
-Fix: every source device of the sub-DAC is the LSB cell's own M1 (W = 1, L = 3; L = 3.25 since
-notes/mc-cell-sigma-full-scale.md): 1 LSB is two
+Fix: every source device of the sub-DAC is the LSB cell's own M1 (W = 1, L = 3; see
+notes/mc-cell-sigma-full-scale.md for L): 1 LSB is two
 strings of two in series in parallel, 1/2 LSB two in series, 1/4 four, 1/8 eight; the cascodes
 are stacked the same way from the LSB cell's M2. At tt the step error fell to 0.008 LSB
 (budget 1/32) and the range to 0.997 LSB, monotonic.
