@@ -13,8 +13,7 @@ Runs named below:
 * **block runs of this issue** (2026-12-22, ``signoff sim signoff/dac8.toml BENCH --corner C``,
   schematic, the netlists of commit af34f1a and later): folders under ``build/work/`` named
   in each row.
-* **CI-final**: the in-session clean-clone run of the issue's final commit; the closing note
-  and the README's results table give its figures by corner.
+* **CI-fede59d**, **CI-e461339**, **tt3**: the runs the README's results name.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +29,7 @@ Runs named below:
        before READY
      - ready_err_lsb 0.071 (tt), 0.065 (ss_cold), 0.121 (ss_hot), 0.051 (ff_hot), limit 0.5
        (CI-586b3c4); logic_sim failures 0
-     - met; re-measured in CI-final
+     - met; re-measured where CI-fede59d finished (README)
    * - R2: the CAL nodes could not settle with the comparator attached
      - ``calnode`` (a 1-LSB sub-DAC step with the comparator clocked and enabled, residue at
        the deciding edge, limit 1/32 LSB); ``cmp_offset`` (40 mismatch samples, sigma <=
@@ -43,13 +42,13 @@ Runs named below:
        node it is switched to) and ``drv_timing`` (decode, make-before-break, no all-off state)
      - step error 0.008 LSB at tt, monotonic; drv all-off 0 ns, decode errors 0 at every
        corner (first cut's block runs)
-     - met; re-measured in CI-final
+     - met; re-measured where CI-fede59d finished (README)
    * - R4: the reference could stay at zero current
      - ``ref_start``: +-3 sigma offset source, VDD ramps of 1 us and 100 us, ``.op`` without
        nodesets, at every corner
      - state error <= 5e-4 %, start-up leakage <= 8e-9 %, VBP settled 3.88 us after VDD =
        1.62 V at ss_cold (first cut's block run)
-     - met; re-measured in CI-final
+     - met; re-measured where CI-fede59d finished (README)
    * - R5: the op-amp's error is multiplied thirteen times into full scale
      - ``drift`` (box method, -40 to 85 C, code 255 minus code 0) at tt, ss_cold, ff_hot;
        ``ref_opamp`` (gain, input error over temperature)
@@ -63,30 +62,33 @@ Runs named below:
        rows ``cal_dk`` (every corner) and ``cal_dk_mismatch`` (five samples at tt), limit
        1/8 LSB
      - see R8
-     - built; judged in CI-final
+     - built; met where run (see R8)
    * - R6: the OUT node carried 370 fF, so settling failed at ss_hot
      - ``dac8_array`` rebuilt (tools/gen_netlists.py): one cascode per unit at 4 LSB currents
        a um, switches W 0.55 (MSB) and 0.42 um; ``array_dc`` prints ``array_cout_ff`` (every
        unit on, row ``array_cout`` <= 100 fF) and ``array_knee_mv`` (row ``array_knee`` >= 50
        mV); ``ref_opamp`` prints the unit's M1, M2 and switch margins; ``settling``
-     - OUT 81.9 fF (tt), 48.2 fF (ss_cold) on the schematic (build/work/lead-arr-tt,
-       lead-arr-ss_cold); knee 607 mV (tt), 467 mV (ss_cold); M1 margin 92 mV (ss_cold), 76
-       mV (ss_hot); settling 280.3 ns at ss_hot, 238.4 ns at tt on the schematic
-       (build/work/lead-settle; 310 ns before)
-     - met on the schematic; on the extracted array in CI-final
+     - extracted array: OUT 52.0 to 88.9 fF over the corners with 2 pF on VBC (104 fF at
+       ss_hot without it; build/work/lead-blocks), knee 405 mV at ss_hot; M1 margin 76 mV
+       (ss_hot) to 92 mV (ss_cold, CI-fede59d); settling 267.3 ns at ss_hot, 228.5 at tt
+       (CI-fede59d; 310 ns before)
+     - met on the extracted array
    * - R7: the CAL nodes would not settle once the array was drawn
      - the switch row unloads the CAL nodes (switches of 0.55 and 0.42 um); ``calnode`` at
        ss_hot on the extracted array; CALA/CALB drawn as a pair
-     - in CI-final
-     - open until CI-final
+     - CALA and CALB 20.7 to 21.4 fF of the extracted array (signoff/array.toml,
+       array_nodes); comparator input 23 to 27 fF (notes/cmp-input-cap.md); residue 0.0037
+       LSB at ss_hot on the extracted array (build/work/lead-blocks)
+     - met
    * - R8: nothing showed that the transistor calibration chose the right order
      - ``startup`` adds known errors to three units at every corner (bench stimulus) and
        prints ``order_match`` (rows ``order_match``, ``order_match_mismatch``),
        ``inl_units_lsb`` (rows ``inl_units``, ``inl_units_mismatch``, <= 0.05 LSB) and the
        clamp-aware ``dk_err_lsb`` with ``sar_clipped``; a transient that ends early fails the
        bench; notes/cal-order-unsettled-sweep.md (sample 5 of CI-586b3c4)
-     - in CI-final
-     - built
+     - tt: order_match 1, cal_dk 0.027 LSB, inl_units 0.008 LSB, INL 0.295 -> 0.192 LSB
+       (tt3 of the README); ss_cold and two tt samples alike (CI-e461339 of the README)
+     - met where run; every corner in the next whole CI run
    * - R9: the power row leaves out the logic
      - the logic's flow and clock gate belong to the next issue
      - not measured yet
@@ -99,19 +101,22 @@ Runs named below:
    * - R11: CI would run past its limit
      - sweep back at 20 ns a code; ``mc`` on the model, not transients (23 s a sample); the
        README keeps each bench's time
-     - CI-final's time in the closing note
-     - see CI-final
+     - the startup bench is 46.5 min a run alone; nine at once take 60 to 80 min, so CI runs
+       past 90 minutes (README, bench times)
+     - open: CI over its 90-minute aim
    * - R12: the rows on the extracted array passed on the schematic
      - ``layout/array.py`` draws the array; ``signoff/array.toml`` (kind analog) runs drc,
        lvs and pex; ``dac8_array`` has its layout key in ``signoff/dac8.toml``
-     - in CI-final
-     - see ``signoff/pending``
+     - signoff/array.toml: SIGNOFF PASS (drc, lvs, pex, a planted open gate caught), area
+       7,580 um2; every bench of signoff/dac8.toml but mc simulates the extraction
+     - met
    * - R13: full scale moved by -20 % to +16 % over five mismatch samples
      - ``m=N mult=N`` on every matched parallel device (dac8_bgr, dac8_opamp); ``mc`` prints
        ``fs_v`` per sample, row ``mc_full_scale`` (0.76 to 0.84 V, every one of 40 samples at
        ss_cold)
-     - 2.5 % sigma, 0.751 to 0.838 V over 40 samples at ss_cold (build/work/mc-ss_cold)
-     - missed by two samples: pending (``dac8:spec:mc_full_scale``)
+     - 1.7 % sigma, 0.773 to 0.828 V over 40 samples at ss_cold with the reference's 1:24
+       core (CI-fede59d; 2.5 % and two samples out with 1:8: notes/ref-full-scale-mismatch.md)
+     - met
 
 
 Second review of the plan, case 1: no row showed that the transistor calibration finds a correct order
