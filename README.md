@@ -52,8 +52,9 @@ which uses the schematic array as the specification asks):
 * **CI-fede59d**: the in-session clean-clone `.ci/run` of commit fede59d (the final design),
   started 05:48 UTC. It was still running when the session had to stop: `make test` (203
   passed), the array's `signoff run signoff/array.toml` (SIGNOFF PASS: drc, lvs, pex,
-  `array_nodes`, the planted open gate caught) and every bench but `startup` and the
-  comparator's and array's block benches had finished; its verdict line was not reached.
+  `array_nodes`, the planted open gate caught) and every bench but the array's block benches
+  had finished, of `startup` only ff_hot (the others were in their sweep transient at 06:47
+  UTC); its verdict line was not reached.
 * **CI-e461339**: the clean-clone run of commit e461339 (LSB source at L 3.25 um, otherwise
   the final design), stopped after 80 minutes because its startup transients ran three times
   slower (notes/sim-source-l325.md); its finished startup runs are quoted where marked.
@@ -62,10 +63,10 @@ which uses the schematic array as the specification asks):
 
 | Specification row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| INL after calibration (`inl`) | <= 0.75 LSB | 0.192 | 0.206 | - | - | tt3; ss_cold CI-e461339 |
+| INL after calibration (`inl`) | <= 0.75 LSB | 0.192 | 0.206 | - | 0.181 | tt3; ss_cold CI-e461339; ff_hot CI-fede59d |
 | Mismatch yield (`mc_yield`) | >= 0.95 | - | 0.975 (39 of 40) | - | - | CI-fede59d |
-| READY time (`ready_time`) | <= 40 us | 32.43 | 32.43 | - | - | tt3; CI-e461339 |
-| Output error at READY (`ready_error`) | <= 0.5 LSB | 0.013 | 0.013 | - | - | tt3; CI-e461339 |
+| READY time (`ready_time`) | <= 40 us | 32.43 | 32.43 | - | 32.41 | tt3; CI-e461339; CI-fede59d |
+| Output error at READY (`ready_error`) | <= 0.5 LSB | 0.013 | 0.013 | - | 0.013 | tt3; CI-e461339; CI-fede59d |
 | Full-scale settling (`settling`) | <= 300 ns | 228.5 | 250.8 | 267.3 | 203.4 | CI-fede59d |
 | Full-scale drift, box (`drift`) | <= 80 ppm/C (stretch 40) | 23.3 | 23.4 | - | 22.5 | CI-fede59d |
 | Power at typical (`power`) | <= 0.3 mW | 0.121 (transistors; the logic is not counted yet) | - | - | - | tt3 |
@@ -77,7 +78,8 @@ which uses the schematic array as the specification asks):
 The tt and ss_cold startup figures carry the bench's known unit errors (+0.25, -0.15 and
 -0.1 LSB on three MSB units): pre-calibration INL 0.295 (tt), 0.314 (ss_cold), with
 `order_match` 1, `cal_dk` 0.027 and 0.038 LSB, `inl_units` 0.008 and 0.006 LSB and
-`sweep_settled` 0.0038 and 0.0026 LSB. Two tt mismatch samples of CI-e461339: INL 0.29 and
+`sweep_settled` 0.0038 and 0.0026 LSB. At ff_hot (CI-fede59d): INL 0.279 -> 0.181 LSB, order_match 1, cal_dk 0.038, inl_units
+0.015, sweep_settled 0.0038 LSB. Two tt mismatch samples of CI-e461339: INL 0.29 and
 0.32 LSB after calibration (0.42 and 0.64 before), order_match 1.
 
 Mismatch, `mc` at ss_cold, 40 samples (CI-fede59d): INL after calibration median 0.50 LSB,
@@ -142,4 +144,5 @@ Per run, from this issue's runs (wall time; runs shared the 8 cores with others)
 
 CI's time: the whole `.ci/run` takes longer than the 90 minutes aimed at (the startup bench's
 nine runs at once are the long pole: about 60 to 80 minutes); the in-session run of the final
-commit had not ended after 70 minutes when the session stopped.
+commit had reached the startup sweeps (the last part) after 60 minutes and was still
+running at 06:47 UTC, 59 minutes in, when the session had to stop.
