@@ -144,5 +144,5 @@ Per run, from this issue's runs (wall time; runs shared the 8 cores with others)
 
 CI's time: the whole `.ci/run` takes longer than the 90 minutes aimed at (the startup bench's
 nine runs at once are the long pole: about 60 to 80 minutes); the in-session run of the final
-commit had reached the startup sweeps (the last part) after 60 minutes and was still
-running at 06:47 UTC, 59 minutes in, when the session had to stop.
+commit was in the startup sweeps, its last part, at 06:47 UTC, 59 minutes in, when the
+session had to stop; about 75 minutes in all are expected.
