@@ -87,6 +87,8 @@ dc temp -40 85 12.5
 let fs = dc1.v255 - v(out)
 let fs_drift_ppm = (vecmax(fs) - vecmin(fs)) / (mean(fs) * 125) * 1e6
 let fs_mean_v = mean(fs)
+* full scale against temperature, for the datasheet's plot (doc/plots.py)
+wrdata drift_fs.txt fs
 print fs_drift_ppm
 print fs_mean_v
 .endc

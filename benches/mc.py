@@ -47,8 +47,9 @@ sys.path.insert(0, str(ROOT / "python"))
 from command_env import command_env  # noqa: E402
 from dac8ref.linearity import inl_dnl  # noqa: E402
 from dac8ref.order import order_inl  # noqa: E402
+sys.path.insert(0, str(ROOT / "tools"))
+from gen_netlists import UNITS as UNIT_CELLS  # noqa: E402  (LSB cells of units 0..19)
 
-UNIT_CELLS = [16] * 15 + [8, 4, 2, 1, 1]   # LSB cells of units 0..19
 INL_LIMIT = 0.75                          # LSB, the specification's
 C_CAL = 100e-15      # F per CAL node: comparator input (43 to 45 fF) + 60 fF of the rest on
                      # the schematic; the extracted budget is <= 120 fF, so 100 fF overstates

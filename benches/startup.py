@@ -32,7 +32,8 @@ One ngspice session per corner or mismatch sample, so the mismatch draw is one:
    logic's own, and the captured-order sweep must equal what the natural sweep's unit
    currents give in that order.
 Prints t_ready_us, ready_err_lsb, power_mw, inl_lsb, dnl_lsb, inl_pre_lsb, dnl_pre_lsb,
-dk_err_lsb, sar_clipped, order_match, inl_units_lsb, sweep_settle_lsb, fs_v and the order.
+dk_err_lsb, sar_clipped, order_match, inl_units_lsb, sweep_settle_lsb, fs_v, zero_v (V_OUT
+at code 0) and the order.
 Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zero on any
 failed simulation, a transient that ended early, or an unreadable result.
 """
@@ -368,6 +369,7 @@ def figures(folder, log, vdd, tl):
     print(f"inl_units_lsb = {inl_units:.4f}")
     print(f"sweep_settle_lsb = {settle_lsb:.5f}")
     print(f"fs_v = {v_end[255] - v_end[0]:.5f}")
+    print(f"zero_v = {v_end[0]:.6f}")
     print(f"v_hold_v = {v_settled:.5f}")
     print("order: " + " ".join(str(u) for u in order))
     print("reference order of the d_k read back: " + " ".join(str(u) for u in order_ref))

@@ -49,14 +49,15 @@ LAYER = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
-# ---- the netlist's units (tools/gen_netlists.py) -------------------------------------------
-UNITS = [16] * 15 + [8, 4, 2, 1] + [1]
-SPARE = 19
-def casc_w(cells): return max(0.42, cells / 4)
-def sw_w(cells): return 0.55 if cells == 16 else 0.42
+# ---- the netlist's units, from their generator -----------------------------------------------
+sys.path.insert(0, str(ROOT / "tools"))
+from gen_netlists import M1_L, SPARE, SW_W, UNITS, cascode_w as casc_w  # noqa: E402
+
+
+def sw_w(cells): return SW_W[cells]
 
 # ---- pitches (um) ------------------------------------------------------------------------
-ML = 3.0            # source length (tools/gen_netlists.py M1_L)
+ML = M1_L           # source length
 CP = 3.0            # column pitch: a 1 um source and up to 7 met2 tracks at 0.42
 PP = 2 * ML + 2.5   # pitch of a mirrored pair of rows: two sources (ML + 0.58 of diffusion
                     # each), the shared tap between their sources (0.41 and 0.27 to each),
