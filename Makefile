@@ -22,9 +22,9 @@ netlists:                     ## the generated netlists (array, analog top)
 
 cosim: build/cosim/dac8_cosim.so   ## the logic as a d_cosim library, through Verilator
 
-build/cosim/dac8_cosim.so: rtl/dac8_logic.sv rtl/dac8_cosim.sv
+build/cosim/dac8_cosim.so: rtl/dac8_logic.sv rtl/dac8_clkgate.sv rtl/dac8_cosim.sv
 	mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen $(abspath rtl/dac8_logic.sv) $(abspath rtl/dac8_cosim.sv) && mv .so dac8_cosim.so
+	cd build/cosim && ngspice vlnggen $(abspath rtl/dac8_logic.sv) $(abspath rtl/dac8_clkgate.sv) $(abspath rtl/dac8_cosim.sv) && mv .so dac8_cosim.so
 
 startup:                      ## the power-up transient: make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]
 	signoff sim $(CONFIG) startup --corner $(CORNER) $(AT) --samples $(SAMPLES) -j $(JOBS) --out build/work/startup-$(CORNER)

@@ -76,7 +76,7 @@ def fail(message):
 
 def cosim_library(folder):
     """Build the logic into a d_cosim library in the run folder (about 20 s)."""
-    sources = [str(ROOT / "rtl" / name) for name in ("dac8_logic.sv", "dac8_cosim.sv")]
+    sources = [str(ROOT / "rtl" / name) for name in ("dac8_logic.sv", "dac8_clkgate.sv", "dac8_cosim.sv")]
     log = folder / "vlnggen.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "vlnggen", *sources], cwd=folder, stdout=out, stderr=subprocess.STDOUT)

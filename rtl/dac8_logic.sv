@@ -20,6 +20,9 @@
 //   edge 321         apply: routes decoded from code through the order, cmp_en = 0
 //   edge 325         ready = 1
 // After the apply edge every rising edge decodes a new code. A new rst_n recalibrates.
+// Clock gate (review R9): from edge 326 on, the gated clock gclk stops every register but
+// the reset synchroniser and the route register (the path from code to the routes, on clk);
+// rst_n low clears ready, and gclk runs again from the next rising edge.
 //
 // SAR: trial x_0 = 0; after decision i = 0..4, x moves by +-STEP(i) = 4, 2, 2, 1, 1
 // (+ when cmp_out = 1), clamped to -8..8; decision 5 gives s = x + 1 if cmp_out else x,
@@ -166,8 +169,49 @@ module dac8_logic (
       run_route[2*(NMSB + b)] = code[3 - b];
   end
 
-  // ---- sequencer ----------------------------------------------------------------------------
+  // ---- clock gate ---------------------------------------------------------------------------
+  // Enable = !ready. ready is a gated register too: it is set on edge 325, while the enable
+  // is still on (ready was 0 until then), and holds from then on. ready rises only in S_RUN,
+  // where the sequencer's one remaining task was to set it: with ready = 1 no gated
+  // register would change again. rst_n low clears ready asynchronously (every gated register
+  // resets without a clock), so the enable is on again at once, and the latch passes it in
+  // the next low phase of clk: gclk runs from the next rising edge.
+  logic gclk;
+  dac8_clkgate u_clkgate (
+      .clk (clk),
+      .en  (!ready),
+      .gclk(gclk)
+  );
+
+  // ---- route register: on clk, never gated ----------------------------------------------
+  // route_d: the route of the next edge from the sequencer's state, as the timeline says; from
+  // the apply edge on the decoder's, so every rising edge after it registers a new code.
+  logic [39:0] route_d;
+  always_comb begin
+    route_d = route;
+    case (state)
+      S_WAIT:
+        if (wait_cnt == 6'(REF_WAIT - 2)) route_d = meas_route(4'd0, 1'b0);
+      S_MEAS:
+        if (ph == 3'd7) begin
+          if (!conf) route_d = meas_route(unit, 1'b1);
+          else if (unit == 4'(NMSB - 1)) route_d = '0;
+          else route_d = meas_route(unit + 4'd1, 1'b0);
+        end
+      S_ORDER:
+        if (step == 4'd15) route_d = run_route;             // the apply edge
+      default:
+        route_d = run_route;                                // S_RUN
+    endcase
+  end
+
   always_ff @(posedge clk or negedge rst_sync) begin
+    if (!rst_sync) route <= '0;
+    else route <= route_d;
+  end
+
+  // ---- sequencer: on gclk ------------------------------------------------------------------
+  always_ff @(posedge gclk or negedge rst_sync) begin
     if (!rst_sync) begin
       state    <= S_WAIT;
       wait_cnt <= '0;
@@ -182,7 +226,6 @@ module dac8_logic (
       acc      <= '0;
       rdy_cnt  <= '0;
       ready    <= 1'b0;
-      route    <= '0;
       sub      <= '0;
       cmp_en   <= 1'b0;
       for (int j = 0; j < NMSB; j++) begin
@@ -201,7 +244,6 @@ module dac8_logic (
             x      <= '0;
             sub    <= '0;
             cmp_en <= 1'b1;
-            route  <= meas_route(4'd0, 1'b0);
           end
         end
 
@@ -213,20 +255,17 @@ module dac8_logic (
             if (!conf) begin
               s1    <= s_final;
               conf  <= 1'b1;
-              route <= meas_route(unit, 1'b1);
             end else begin
               d15[unit] <= 9'(d_new) * 9'sd15;
               dsum    <= dsum + 9'(d_new);
               conf    <= 1'b0;
               if (unit == 4'(NMSB - 1)) begin
                 state   <= S_ORDER;
-                route   <= '0;
                 step    <= '0;
                 used    <= '0;
                 acc     <= -(11'(dsum) + 11'(d_new));   // S = 0
               end else begin
-                unit  <= unit + 4'd1;
-                route <= meas_route(unit + 4'd1, 1'b0);
+                unit    <= unit + 4'd1;
               end
             end
           end else if (ph >= 3'(SETTLE)) begin         // decisions 0..4: next trial
@@ -243,7 +282,6 @@ module dac8_logic (
             step        <= step + 4'd1;
           end else begin                               // the apply edge
             state   <= S_RUN;
-            route   <= run_route;
             sub     <= '0;
             cmp_en  <= 1'b0;
             rdy_cnt <= '0;
@@ -251,7 +289,6 @@ module dac8_logic (
         end
 
         default: begin                                 // S_RUN
-          route <= run_route;
           if (!ready) begin
             rdy_cnt <= rdy_cnt + 2'd1;
             if (rdy_cnt == 2'(READY_DELAY - 1)) ready <= 1'b1;

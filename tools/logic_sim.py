@@ -1,31 +1,48 @@
 #!/usr/bin/env python3
 """The `logic_sim` bench of dac8 (a signoff command bench with no_corners; also `make logic`).
 
-Run from the project's root:  python3 tools/logic_sim.py [--sets N] [--no-cosim]
+Run from the project's root:
+    python3 tools/logic_sim.py [--sets N] [--no-cosim] [--netlist FILE] [--work DIR]
 
 1. Writes build/work/logic/vectors.txt: seeded random sets of unit currents (5 % per LSB
    cell), CAL loads and comparator offsets, plus directed sets (equal units, ties, clipped
    and exact thresholds), each with the s1, s2 and ranks that python/dac8ref/order.py finds
    with the same integer comparator the bench uses. Some sets also get a wrong first or
    second SAR decision near its threshold, or a second rst_n pulse during calibration.
-2. Lints rtl/dac8_logic.sv with Verilator (-Wall) and reads it with Yosys (read_slang).
-3. Builds rtl/tb/dac8_logic_tb.sv with Icarus and runs it (see the bench for its checks).
+   Each set also carries the reference SAR's trials, which the bench checks on `sub`.
+2. Lints rtl/dac8_logic.sv and rtl/dac8_clkgate.sv with Verilator (-Wall) and reads them
+   with Yosys (read_slang).
+3. Builds rtl/tb/dac8_logic_tb.sv with Icarus and runs it (see the bench for its checks,
+   the clock gate's among them).
 4. Builds rtl/dac8_cosim.sv with `ngspice vlnggen` and runs a short ngspice deck with it:
    a calibration against an ideal comparator, with cmp_en, ready, sub and routes on both
    sides of the split output vectors checked at known edges (about 25 s; --no-cosim skips).
 
+--netlist FILE runs step 3 alone on a gate-level netlist of sky130_fd_sc_hd cells (top
+module dac8_logic) with the kit's functional cell models (-DFUNCTIONAL -DUNIT_DELAY=#1),
+the same bench and the same vectors, in build/work/logic-gl (so it can run beside the RTL
+run). Lint, read and cosim are RTL steps and are skipped there; the log says so. With
+--sets N both levels run the directed sets and the first N random ones (the log gives the
+count). The bench's checks through hierarchy (sar's s1 and 15 d) are skipped at gate
+level; the gate check probes the GCLK net of the kit's clock gate cell
+(sky130_fd_sc_hd__dlclkp) found in the netlist; a netlist without that cell cannot show
+the gate, and counts one failure (review R9 asks for the cell). --work DIR puts the work
+files in DIR instead.
+
 Prints exactly one line on stdout, `failures = N`: the failed checks (each counted once a
 set) plus failed lint, read or cosim steps. Exits non-zero, printing no count, only when
 it could not run (a missing tool, a build error, a bench that stopped early).
-Details go to build/work/logic/logic_sim.log.
+Details go to build/work/logic/logic_sim.log (build/work/logic-gl/logic_sim.log).
 """
 
 import argparse
+import os
 import random
 import re
 import shutil
 import subprocess
 import sys
+import time
 from fractions import Fraction
 from pathlib import Path
 
@@ -34,14 +51,19 @@ sys.path.insert(0, str(ROOT / "python"))
 from dac8ref.order import greedy_order, sar_round, sar_search  # noqa: E402
 
 WORK = ROOT / "build" / "work" / "logic"
+WORK_GL = ROOT / "build" / "work" / "logic-gl"
 RTL = ROOT / "rtl" / "dac8_logic.sv"
+CLKGATE = ROOT / "rtl" / "dac8_clkgate.sv"
 COSIM = ROOT / "rtl" / "dac8_cosim.sv"
 TB = ROOT / "rtl" / "tb" / "dac8_logic_tb.sv"
 TICKS = 64            # currents in 1/64 LSB
 R_NOM = 1000          # CAL loads, relative
 NEAR = 22 * R_NOM     # the bench's "near the threshold": 2.75 eighths (rtl/tb NEAR)
 SEED = 20240611
-TIMEOUT = 110         # seconds for the Icarus run
+TIMEOUT = 110         # seconds for the Icarus run on the RTL
+TIMEOUT_GL = 600      # seconds for the gate-level run
+N_RANDOM = 240        # random sets besides the directed ones, at both levels by default
+CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")   # under $PDK_ROOT
 
 LOG_LINES = []
 
@@ -76,17 +98,18 @@ def comparator(on_a, on_b, ra, rb, off):
 def expected(cur, ra, rb, off, flip):
     """s1, s2 and ranks of a set, as dac8ref finds them with the bench's comparator."""
     ref = sum(cur[15:20])
-    s1, s2 = [], []
+    s1, s2, trials = [], [], []
     for k in range(15):
         for on_a, on_b, out in ((cur[k], ref, s1), (ref, cur[k], s2)):
             margin = comparator(on_a, on_b, ra, rb, off)
-            s, _ = sar_search(lambda t: margin(t) > 0)
+            s, tried = sar_search(lambda t: margin(t) > 0)
             # the bench's wrong decision must not change the result (redundancy)
             if flip >= 0:
-                wrong, _ = sar_search(lambda t: margin(t) > 0,
-                                      flip=lambda i, t: i == flip and abs(margin(t)) < NEAR)
+                wrong, tried = sar_search(lambda t: margin(t) > 0,
+                                          flip=lambda i, t: i == flip and abs(margin(t)) < NEAR)
                 if wrong != s:
                     raise SystemExit(f"generator: flip {flip} not recovered by the reference SAR")
+            trials.append(tried[1:6])                  # trial 0 is 0; 1..5 go onto sub
             # with an ideal comparator the SAR rounds the exact threshold up (clipped at +-8)
             a = on_a * ra - on_b * rb + off
             star = Fraction(a, 8 * rb) if a > 0 else Fraction(a, 8 * ra)   # eighths
@@ -95,7 +118,7 @@ def expected(cur, ra, rb, off, flip):
             out.append(s)
     d = [a - b for a, b in zip(s1, s2)]
     _, rank = greedy_order(d)
-    return s1, s2, rank
+    return s1, s2, rank, trials
 
 
 def random_set(rng, spread=1.0):
@@ -144,6 +167,7 @@ def directed_sets():
 
 
 def write_vectors(path, n_random):
+    """The directed sets, then n_random seeded random ones (a shorter run's are the first)."""
     rng = random.Random(SEED)
     rows = []
     sets = [(s, -1, 0) for s in directed_sets()]
@@ -153,8 +177,9 @@ def write_vectors(path, n_random):
         reset_at = rng.randrange(5, 330) if i % 7 == 5 else 0
         sets.append((random_set(rng, spread), flip, reset_at))
     for (cur, ra, rb, off), flip, reset_at in sets:
-        s1, s2, rank = expected(cur, ra, rb, off, flip)
-        rows.append(" ".join(str(v) for v in [flip, reset_at, ra, rb, off, *cur, *s1, *s2, *rank]))
+        s1, s2, rank, trials = expected(cur, ra, rb, off, flip)
+        flat = [t for config in trials for t in config]
+        rows.append(" ".join(str(v) for v in [flip, reset_at, ra, rb, off, *cur, *s1, *s2, *rank, *flat]))
     path.write_text(f"{len(rows)}\n" + "\n".join(rows) + "\n")
     return len(rows)
 
@@ -163,33 +188,35 @@ def write_vectors(path, n_random):
 
 def run(cmd, cwd, timeout=120):
     log("$ " + " ".join(str(c) for c in cmd))
+    started = time.monotonic()
     try:
         done = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         cannot_run(f"{Path(str(cmd[0])).name} timed out after {timeout} s")
     log(done.stdout + done.stderr)
+    log(f"({time.monotonic() - started:.1f} s)")
     return done
 
 
 def lint():
     """Verilator -Wall and Yosys read_slang: failed checks, not a failure to run."""
     failures = 0
-    done = run(["verilator", "--lint-only", "-Wall", "--top-module", "dac8_cosim", RTL, COSIM], WORK)
+    done = run(["verilator", "--lint-only", "-Wall", "--top-module", "dac8_cosim", RTL, CLKGATE, COSIM], WORK)
     if done.returncode:
         log("FAIL lint: verilator")
         failures += 1
-    done = run(["yosys", "-q", "-p", f"read_slang {RTL} {COSIM} --top dac8_cosim; hierarchy -check; proc; check -assert"], WORK)
+    done = run(["yosys", "-q", "-p", f"read_slang {RTL} {CLKGATE} {COSIM} --top dac8_cosim; hierarchy -check; proc; check -assert"], WORK)
     if done.returncode:
         log("FAIL lint: yosys read_slang")
         failures += 1
     return failures
 
 
-def simulate(vectors, n_sets):
-    done = run(["iverilog", "-g2012", "-o", "tb.vvp", RTL, TB], WORK)
+def simulate(vectors, n_sets, sources=(RTL, CLKGATE), options=(), timeout=TIMEOUT):
+    done = run(["iverilog", "-g2012", *options, "-o", "tb.vvp", *sources, TB], WORK)
     if done.returncode:
         cannot_run("Icarus could not build the bench (see the log)")
-    done = run(["vvp", "-n", "tb.vvp", f"+vectors={vectors}"], WORK, timeout=TIMEOUT)
+    done = run(["vvp", "-n", "tb.vvp", f"+vectors={vectors}"], WORK, timeout=timeout)
     sets = re.search(r"^TB sets = (\d+)", done.stdout, re.M)
     count = re.search(r"^TB failures = (\d+)", done.stdout, re.M)
     if done.returncode or not sets or not count:
@@ -202,15 +229,17 @@ def simulate(vectors, n_sets):
 COSIM_DECK = """dac8_cosim smoke test: the logic in d_cosim against an ideal comparator
 * The comparator's threshold is s* = +2.5 eighths while unit 0 is on CALA (route[1:0] = 10),
 * else -3.5, so unit 0 measures s1 = 3, s2 = -3 (d = 6) and every other unit d = 0:
-* D_0 = 84, D_j = -6, and the order is 1..7, 0, 8..14. Code 0x5A is held throughout, so
-* after ready units 1..5 (ranks 0..4) and binary units 15 and 17 are on.
+* D_0 = 84, D_j = -6, and the order is 1..7, 0, 8..14. Code 0x5A is held until 33.6 us, so
+* after ready units 1..5 (ranks 0..4) and binary units 15 and 17 are on. Then code 0x42,
+* between edges 326 and 327 (clock gated since 326): on edge 327 units 5 (rank 4) and 15
+* turn off, units 1..4 stay on.
 vclk clk 0 pulse(0 1.8 50n 0.1n 0.1n 49.9n 100n)
 vrst rst 0 pwl(0 0 1.025u 0 1.026u 1.8)
 vc7 c7 0 0
 vc6 c6 0 1.8
 vc5 c5 0 0
-vc4 c4 0 1.8
-vc3 c3 0 1.8
+vc4 c4 0 pwl(0 1.8 33.6u 1.8 33.601u 0)
+vc3 c3 0 pwl(0 1.8 33.6u 1.8 33.601u 0)
 vc2 c2 0 0
 vc1 c1 0 1.8
 vc0 c0 0 0
@@ -249,6 +278,9 @@ meas tran u4_on find v(r8) at=33.5u
 meas tran u4_cal find v(r9) at=33.5u
 meas tran b15 find v(r30) at=33.5u
 meas tran b16 find v(r32) at=33.5u
+meas tran u5_new find v(r10) at=33.9u
+meas tran u4_new find v(r8) at=33.9u
+meas tran b15_new find v(r30) at=33.9u
 .endc
 .end
 """
@@ -262,7 +294,7 @@ def cosim():
     folder.mkdir(parents=True, exist_ok=True)
     for old in (folder / ".so", folder / "dac8_cosim.so"):
         old.unlink(missing_ok=True)
-    done = run(["ngspice", "vlnggen", RTL, COSIM], folder, timeout=300)
+    done = run(["ngspice", "vlnggen", RTL, CLKGATE, COSIM], folder, timeout=300)
     # vlnggen names the library after the first argument ending in ".v"; with only .sv
     # sources it writes ".so" (notes/logic-vlnggen-library-name.md)
     if (folder / ".so").exists():
@@ -304,14 +336,105 @@ def cosim():
     check("u4_cal", f["u4_cal"] < 0.9)
     check("b15", f["b15"] > 0.9)                                # code[3] = 1
     check("b16", f["b16"] < 0.9)                                # code[2] = 0
+    check("u5_new", f["u5_new"] < 0.9)                          # code 0x42: rank 4 off
+    check("u4_new", f["u4_new"] > 0.9)                          # rank 3 < 4: on
+    check("b15_new", f["b15_new"] < 0.9)                        # code[3] = 0
     return failures
 
 
+# ---- gate level ------------------------------------------------------------------------------
+
+def verilog_modules(text):
+    """{module name: body} of a netlist (comments removed)."""
+    text = re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", "", text, flags=re.S))
+    return {m.group(1): m.group(2) for m in
+            re.finditer(r"\bmodule\s+(\\\S+|\w+)(.*?)\bendmodule\b", text, re.S)}
+
+
+def gclk_probe(netlist_text):
+    """Hierarchical name (below the bench's `dut`) of the GCLK net of the kit's clock gate
+    cell, or None if the netlist has no sky130_fd_sc_hd__dlclkp. One level of hierarchy
+    between dac8_logic and the cell is followed (a kept dac8_clkgate)."""
+    cell = re.compile(r"\bsky130_fd_sc_hd__dlclkp_\d+\s+(\\\S+\s|\w+)\s*\((.*?)\)\s*;", re.S)
+    modules = verilog_modules(netlist_text)
+    found = []
+    for name, body in modules.items():
+        for m in cell.finditer(body):
+            pin = re.search(r"\.GCLK\s*\(\s*(\\\S+\s|[\w\[\]]+)\s*\)", m.group(2))
+            if pin:
+                found.append((name, pin.group(1).strip()))
+    if not found:
+        return None
+    if len(found) > 1:
+        cannot_run(f"the netlist has {len(found)} clock gate cells; the bench probes one")
+    module, net = found[0]
+    net = net + " " if net.startswith("\\") else net
+    if module == "dac8_logic":
+        return net
+    inst = re.search(rf"(?<![\w\\]){re.escape(module)}\s+(\\\S+\s|\w+)\s*\(", modules.get("dac8_logic", ""))
+    if not inst:
+        cannot_run(f"the clock gate cell is in module {module}, not found inside dac8_logic")
+    name = inst.group(1).strip()
+    name = name + " " if name.startswith("\\") else name
+    return f"{name}.{net}"
+
+
+def gate_level(netlist, n_random):
+    """Step 3 on a netlist: the failed checks."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        cannot_run("PDK_ROOT is not set (the cell models are under it)")
+    models = [Path(pdk) / CELLS / "primitives.v", Path(pdk) / CELLS / "sky130_fd_sc_hd.v"]
+    for path in [netlist, *models]:
+        if not path.is_file():
+            cannot_run(f"{path} does not exist")
+    text = netlist.read_text()
+    modules = verilog_modules(text)
+    if "dac8_logic" not in modules:
+        cannot_run(f"{netlist} has no module dac8_logic")
+    if re.search(r"\b(input|inout)\b[^;]*\bVPWR\b", modules["dac8_logic"]):
+        cannot_run(f"{netlist}: dac8_logic has power pins; the bench needs the netlist without them")
+    log("gate level: lint, read and cosim are RTL steps, skipped")
+    log(f"gate level: {netlist}, cells from {models[1]} (-DFUNCTIONAL -DUNIT_DELAY=#1)")
+    vectors = WORK / "vectors.txt"
+    n_sets = write_vectors(vectors, n_random)
+    log(f"{n_sets} sets ({n_random} random) in {vectors}")
+    options = ["-DGL", "-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+    probe = gclk_probe(text)
+    failures = 0
+    if probe is None:
+        log("FAIL gate: no sky130_fd_sc_hd__dlclkp in the netlist, so no gated clock to check")
+        failures += 1
+        options.append("-DNO_GCLK")
+    else:
+        log(f"gate level: gate check on dut.{probe}")
+        (WORK / "gclk_probe.svh").write_text(f"wire gclk_probe = dut.{probe};\n")
+        options += ['-DGCLK_PROBE_FILE="gclk_probe.svh"', "-I", WORK]
+    log("gate level: sar's checks through hierarchy (s1, 15 d) skipped; sar checks the trials on sub")
+    return failures + simulate(vectors, n_sets, sources=(*models, netlist), options=options, timeout=TIMEOUT_GL)
+
+
 def main():
+    global WORK
     parser = argparse.ArgumentParser(description="dac8 logic bench")
-    parser.add_argument("--sets", type=int, default=240, help="random sets (besides the directed ones)")
+    parser.add_argument("--sets", type=int, default=N_RANDOM, help="random sets (besides the directed ones)")
     parser.add_argument("--no-cosim", action="store_true", help="skip the d_cosim build and deck")
+    parser.add_argument("--netlist", type=Path, help="run the bench on this gate-level netlist")
+    parser.add_argument("--work", type=Path, help="work folder (build/work/logic, or logic-gl with --netlist)")
     args = parser.parse_args()
+    if args.netlist:
+        WORK = WORK_GL
+    if args.work:
+        WORK = args.work.resolve()
+    if args.netlist:
+        for tool in ("iverilog", "vvp"):
+            if not shutil.which(tool):
+                cannot_run(f"{tool} is not installed")
+        WORK.mkdir(parents=True, exist_ok=True)
+        failures = gate_level(args.netlist.resolve(), args.sets)
+        write_log()
+        print(f"failures = {failures}")
+        return 0
     for tool in ("iverilog", "vvp", "verilator", "yosys", "ngspice", "g++"):
         if not shutil.which(tool):
             cannot_run(f"{tool} is not installed")

@@ -3,6 +3,7 @@
 // Reads +vectors=FILE, written by tools/logic_sim.py from python/dac8ref/order.py:
 //   first line: number of sets
 //   one line a set: flip reset_at ra rb off i0 .. i19 s1_0 .. s1_14 s2_0 .. s2_14 rank0 .. rank14
+//                   then t_p_1 .. t_p_5 for p = 0 .. 29 (configuration p = 2k + c)
 //     i_u     unit currents in 1/64 LSB (units 0..14 MSB, 15..18 binary 8 4 2 1, 19 spare)
 //     ra, rb  CALA and CALB loads (relative, about 1000)
 //     off     comparator offset, in (1/64 LSB) x load units
@@ -10,6 +11,7 @@
 //             made less than NEAR from its threshold (a node not fully settled)
 //     reset_at 0, or the cycle of calibration at which rst_n is pulsed once more
 //     s1, s2, rank: what the reference finds.
+//     t_p_i   the SAR's trial i = 1..5 of configuration p (eighths), wrong decisions included
 // The comparator model decides at each falling edge from what the routes and sub put on
 // CALA and CALB: cmp_out = (I_A R_A - I_B R_B + off > 0), held until the next decision.
 // Every set begins with rst_n pulsed while the previous set is in operation, so each set
@@ -19,13 +21,25 @@
 // Checks, each counted at most once a set:
 //   timeline  route, sub and cmp_en as the timeline says, cycle by cycle, with code moving
 //             (code before the apply edge is ignored)
-//   sar       s1 and s2 of every unit equal the reference (comparator with offset, load
-//             mismatch, and the wrong early decisions of `flip`)
+//   sar       on the ports: sub carries the reference's five SAR trials of every
+//             configuration, one a cycle; through hierarchy (RTL only): s1 and 15 (s1 - s2) of
+//             every unit equal the reference (comparator with offset, load mismatch, and the
+//             wrong early decisions of `flip`)
 //   preready  routes equal the decoded code through the reference order on the apply edge
 //             and the three edges after it (the four cycles before ready)
 //   decode    the same for all 256 codes after ready
 //   ready     ready rises on edge 325 after the release of rst_n (<= 328), not before
-//   reset     rst_n low clears ready, cmp_en, sub and every route at once
+//   reset     rst_n low clears ready, cmp_en, sub and every route at once (within
+//             SETTLE ns: 1 on the RTL, 5 at gate level, where each flip-flop takes 1 ns)
+//   gate      the gated clock (review R9) rises on every edge from the release of rst_n up
+//             to edge 325 (so again after each rst_n pulse in operation) and on none after
+//             it, while route still takes a new code every edge (decode). It reads dut.gclk
+//             on the RTL; at gate level the GCLK net of the kit's clock gate cell, which
+//             tools/logic_sim.py finds in the netlist and names in an include file (define
+//             GCLK_PROBE_FILE); with NO_GCLK defined (a netlist without that cell) the bench
+//             leaves it out and says so, and tools/logic_sim.py counts that as a failure.
+// Define GL for a gate-level netlist: the checks through hierarchy (sar's s1 and 15 d) are
+// skipped there, and the bench prints that they are.
 // Prints "TB wrong decisions = N", "TB sets = N" and "TB failures = N"; details of each
 // failed check above them.
 
@@ -43,8 +57,14 @@ module dac8_logic_tb;
   localparam longint NEAR = 22 * 1000;     // 2.75 eighths of an LSB (loads about 1000)
 
   localparam int K_TIMELINE = 0, K_SAR = 1, K_PREREADY = 2, K_DECODE = 3, K_READY = 4, K_RESET = 5;
-  localparam int NK = 6;
-  string kname [NK] = '{"timeline", "sar", "preready", "decode", "ready", "reset"};
+  localparam int K_GATE = 6;
+  localparam int NK = 7;
+  string kname [NK] = '{"timeline", "sar", "preready", "decode", "ready", "reset", "gate"};
+`ifdef GL
+  localparam int SETTLE = 5;               // ns after an edge: unit-delay flip-flops, 1 ns each
+`else
+  localparam int SETTLE = 1;
+`endif
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -61,11 +81,26 @@ module dac8_logic_tb;
 
   always #(T / 2) clk = ~clk;              // rising edges at 50, 150, ...
 
+  // ---- the gated clock --------------------------------------------------------------------
+`ifdef GL
+`ifdef GCLK_PROBE_FILE
+  `include `GCLK_PROBE_FILE                // wire gclk_probe = dut.<the gate cell's GCLK net>;
+`endif
+`else
+  wire gclk_probe = dut.gclk;
+`endif
+  int gclk_rises = 0, rises_low = 0;       // rises so far; the count in the low phase of clk
+`ifndef NO_GCLK
+  always @(posedge gclk_probe) gclk_rises++;
+`endif
+  always @(negedge clk) rises_low = gclk_rises;
+
   // ---- the current set -------------------------------------------------------------------
   longint cur [NU];
   longint ra, rb, off;
   int     flip, reset_at;
   int     exp_s1 [NMSB], exp_s2 [NMSB], exp_rank [NMSB];
+  int     exp_trial [2 * NMSB][1:5];       // SAR trials 1..5 of each configuration
   int     set_no;
   bit     failed [NK];
   int     failures;
@@ -94,6 +129,13 @@ module dac8_logic_tb;
 
   function automatic int sub_value(input logic [4:0] s);
     return s[4] ? int'(s[3:0]) : -int'(s[3:0]);
+  endfunction
+
+  // sub of a signed trial (eighths): sign 1 = CALB for t > 0, and 0 for t = 0
+  function automatic logic [4:0] sub_code(input int t);
+    if (t > 0) return {1'b1, 4'(t)};
+    if (t < 0) return {1'b0, 4'(-t)};
+    return 5'd0;
   endfunction
 
   // ---- comparator model: decides at the falling edge -----------------------------------------
@@ -136,7 +178,13 @@ module dac8_logic_tb;
     c = code;                              // the code this edge registers
     if (running) begin
       n = n + 1;
-      #1;
+      #(SETTLE);
+`ifndef NO_GCLK
+      if (n <= READY_EDGE && gclk_rises != rises_low + 1)
+        fail(K_GATE, $sformatf("edge %0d: the gated clock rose %0d times, expected once", n, gclk_rises - rises_low));
+      if (n > READY_EDGE && gclk_rises != rises_low)
+        fail(K_GATE, $sformatf("edge %0d: the gated clock rose %0d times after ready, expected none", n, gclk_rises - rises_low));
+`endif
       if (n < M) begin
         if (route !== '0 || sub !== '0 || cmp_en !== 1'b0)
           fail(K_TIMELINE, $sformatf("edge %0d: route %h sub %b cmp_en %b in the reference wait", n, route, sub, cmp_en));
@@ -151,8 +199,12 @@ module dac8_logic_tb;
           fail(K_TIMELINE, $sformatf("edge %0d: sub %b during settle", n, sub));
         if (sub[3:0] > 4'd8 || sub === 5'b10000 || $isunknown(sub))
           fail(K_TIMELINE, $sformatf("edge %0d: sub %b not a legal value", n, sub));
+        if (ph >= 3 && sub !== sub_code(exp_trial[p][ph - 2]))
+          fail(K_SAR, $sformatf("edge %0d: unit %0d conf %0d trial %0d: sub %b, reference %0d", n, k, p % 2 + 1, ph - 2, sub, exp_trial[p][ph - 2]));
+`ifndef GL
         if (ph == 0 && p % 2 == 1 && dut.s1 !== 5'(exp_s1[k]))
           fail(K_SAR, $sformatf("unit %0d: s1 = %0d, reference %0d", k, $signed(dut.s1), exp_s1[k]));
+`endif
       end else if (n < APPLY) begin
         if (route !== '0 || sub !== '0 || cmp_en !== 1'b1)
           fail(K_TIMELINE, $sformatf("edge %0d: route %h sub %b cmp_en %b while ordering", n, route, sub, cmp_en));
@@ -164,11 +216,13 @@ module dac8_logic_tb;
         if (sub !== '0 || cmp_en !== 1'b0)
           fail(K_TIMELINE, $sformatf("edge %0d: sub %b cmp_en %b after the apply edge", n, sub, cmp_en));
       end
+`ifndef GL
       if (n >= M + 16 && n <= M + 240 && (n - M) % 16 == 0) begin
         k = (n - M) / 16 - 1;
         if (dut.d15[k] !== 9'(15 * (exp_s1[k] - exp_s2[k])))
           fail(K_SAR, $sformatf("unit %0d: 15 d = %0d, reference 15 (%0d - %0d)", k, $signed(dut.d15[k]), exp_s1[k], exp_s2[k]));
       end
+`endif
       if (ready === 1'b1 && ready_edge == 0) ready_edge = n;
       if ((n < READY_EDGE && ready !== 1'b0) || (n >= READY_EDGE && ready !== 1'b1))
         fail(K_READY, $sformatf("edge %0d: ready = %b", n, ready));
@@ -190,7 +244,7 @@ module dac8_logic_tb;
     @(posedge clk);
     #(offset_ns);
     rst_n = 1'b0;
-    #1;
+    #(SETTLE);
     if (ready !== 1'b0 || cmp_en !== 1'b0 || sub !== '0 || route !== '0)
       fail(K_RESET, $sformatf("rst_n low: ready %b cmp_en %b sub %b route %h", ready, cmp_en, sub, route));
     running = 1'b0;
@@ -204,10 +258,16 @@ module dac8_logic_tb;
   endtask
 
   // ---- main ---------------------------------------------------------------------------------
-  int fd, sets, got, mid_offset;
+  int fd, sets, got, mid_offset, trial;
   string path;
   initial begin
     failures = 0;
+`ifdef GL
+    $display("TB gate level: the sar checks through hierarchy (s1, 15 d) are skipped; sar checks the trials on sub");
+`endif
+`ifdef NO_GCLK
+    $display("TB gate check left out: no gated clock net to probe");
+`endif
     if (!$value$plusargs("vectors=%s", path)) begin
       $display("TB error: no +vectors=FILE");
       $finish;
@@ -224,6 +284,11 @@ module dac8_logic_tb;
       for (int k = 0; k < NMSB; k++) got = $fscanf(fd, "%d", exp_s1[k]);
       for (int k = 0; k < NMSB; k++) got = $fscanf(fd, "%d", exp_s2[k]);
       for (int k = 0; k < NMSB; k++) got = $fscanf(fd, "%d", exp_rank[k]);
+      for (int p = 0; p < 2 * NMSB; p++)
+        for (int i = 1; i <= 5; i++) begin
+          got = $fscanf(fd, "%d", trial);
+          exp_trial[p][i] = trial;
+        end
       if (got != 1) begin
         $display("TB error: vector file ends early at set %0d", set_no);
         $finish;
@@ -244,7 +309,7 @@ module dac8_logic_tb;
       if (ready_edge != READY_EDGE)
         fail(K_READY, $sformatf("ready rose on edge %0d, expected %0d (limit %0d)", ready_edge, READY_EDGE, READY_MAX));
       repeat (256) @(posedge clk);
-      #5;                                   // the monitor's last check
+      #(SETTLE + 4);                        // the monitor's last check
       running = 1'b0;                       // the logic keeps running: the next set's
                                             // rst_n pulse comes in operation
       for (int kind = 0; kind < NK; kind++) failures += failed[kind];
