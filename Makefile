@@ -10,12 +10,13 @@ SAMPLES ?= 0
 PYTHON  ?= python3
 AT      := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all tables netlists cosim startup inl settle drift logic test signoff pending mc layout pex model-check clean
+.PHONY: all tables netlists cosim startup inl settle drift power logic test signoff pending mc layout pex model-check clean
 
 all: netlists test
 
-tables:                       ## gm/ID, I_D/W, V_GS, V_DSsat, sigma(I)/I tables under build/tables
+tables:                       ## gm/ID tables, and the latch row's and comparator's delay tables, under build/tables
 	$(PYTHON) tools/tables.py
+	TABLE_JOBS=$(JOBS) $(PYTHON) tools/delay_tables.py
 
 netlists:                     ## the generated netlists (array, analog top)
 	$(PYTHON) tools/gen_netlists.py
@@ -36,6 +37,9 @@ settle:
 
 drift:
 	signoff sim $(CONFIG) drift --corner $(CORNER) -j $(JOBS) --out build/work/drift-$(CORNER)
+
+power:                        ## the supply current of each block after calibration, at tt
+	signoff sim $(CONFIG) power_split --corner tt -j 1 --out build/work/power_split
 
 logic:                        ## the logic's own bench
 	signoff sim $(CONFIG) logic_sim -j 1 --out build/work/logic_sim
