@@ -49,6 +49,7 @@ from dac8ref.linearity import inl_dnl  # noqa: E402
 from dac8ref.order import order_inl  # noqa: E402
 sys.path.insert(0, str(ROOT / "tools"))
 from gen_netlists import UNITS as UNIT_CELLS  # noqa: E402  (LSB cells of units 0..19)
+from model_check import sources as model_sources  # noqa: E402  (the model, the logic, its clock gate)
 
 INL_LIMIT = 0.75                          # LSB, the specification's
 C_CAL = 100e-15      # F per CAL node: comparator input (43 to 45 fF) + 60 fF of the rest on
@@ -244,8 +245,8 @@ def run_spice(folder):
 
 def run_model(folder, sample):
     (folder / "model_in.txt").write_text(sample)
-    build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", str(ROOT / "model" / "dac8_model.sv"),
-                            str(ROOT / "rtl" / "dac8_logic.sv")], cwd=folder, capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *model_sources()], cwd=folder,
+                           capture_output=True, text=True)
     (folder / "iverilog.log").write_text(build.stdout + build.stderr)
     if build.returncode:
         fail(f"iverilog failed; see {folder}/iverilog.log")

@@ -33,7 +33,8 @@ One ngspice session per corner or mismatch sample, so the mismatch draw is one:
    currents give in that order.
 Prints t_ready_us, ready_err_lsb, power_mw, inl_lsb, dnl_lsb, inl_pre_lsb, dnl_pre_lsb,
 dk_err_lsb, sar_clipped, order_match, inl_units_lsb, sweep_settle_lsb, fs_v, zero_v (V_OUT
-at code 0) and the order.
+at code 0), the order, and model_diff_lsb with model_order_match (the real-number model on
+this run's unit currents in the captured order: tools/model_check.py).
 Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zero on any
 failed simulation, a transient that ended early, or an unreadable result.
 """
@@ -375,6 +376,16 @@ def figures(folder, log, vdd, tl):
     print("reference order of the d_k read back: " + " ".join(str(u) for u in order_ref))
     print("d_k (1/16 LSB): " + " ".join(str(int(x)) for x in d))
     print("unit error (1/16 LSB): " + " ".join(f"{16 * (x - unit.mean()):.1f}" for x in unit))
+    # model_agreement: the model (model/dac8_model.sv with the logic) on this run's
+    # natural-sweep unit currents, in the captured order (tools/model_check.py says how)
+    sys.path.insert(0, str(ROOT / "tools"))
+    from model_check import ModelCheckError, model_diff
+    try:
+        agreement = model_diff(folder)
+    except ModelCheckError as err:
+        fail(f"the model's agreement could not be computed: {err}")
+    print(f"model_diff_lsb = {agreement['model_diff_lsb']:.4f}")
+    print(f"model_order_match = {agreement['model_order_match']}")
 
 
 if __name__ == "__main__":

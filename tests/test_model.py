@@ -3,7 +3,12 @@
 The model runs rtl/dac8_logic.sv in Icarus Verilog on a sample file; with no comparator
 noise and the sub-DAC cells given as exact eighths of I_LSB, its comparator is dac8ref's
 (offset in LSB_cal = I_LSB R, loads R (1 +- m/2)), so the SAR results, the order and the
-per-code output must be the reference's. Icarus missing is a failure, not a skip.
+per-code output must be the reference's. The model's other equations: the reference's
+I_LSB = (V_EB + n V_T) / R1 / K when the file gives no unit currents, the output's settling
+tau = R_L (2 pF + C_out), and +ranks (a given order decoded by the logic). Then
+tools/model_check.py on a synthetic startup run folder (the files benches/startup.py leaves)
+with a planted bow of known size in its captured-order sweep. Icarus missing is a failure,
+not a skip.
 """
 import re
 import shutil
@@ -16,8 +21,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "tools"))
 from dac8ref.linearity import inl_dnl  # noqa: E402
-from dac8ref.order import calibrate, order_inl  # noqa: E402
+from dac8ref.order import calibrate, order_inl, output_levels  # noqa: E402
+import model_check  # noqa: E402
 
 I_LSB = 174e-9
 R_CAL = 72e3
@@ -31,27 +38,39 @@ def model(tmp_path_factory):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH: the model cannot be tested")
     folder = tmp_path_factory.mktemp("model")
-    build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", str(ROOT / "model" / "dac8_model.sv"),
-                            str(ROOT / "rtl" / "dac8_logic.sv")], cwd=folder, capture_output=True, text=True)
+    # the logic's clock gate (rtl/dac8_clkgate.sv) is built with it when present
+    build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *model_check.sources()], cwd=folder,
+                           capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
 
-    def run(units, offset_cal=0.0, load_mismatch=0.0, name="set"):
-        def num(x):
-            return f"{float(x):.17g}"
+    def num(x):
+        return f"{float(x):.17g}"
+
+    def sim(name, lines, ranks=None):
+        (folder / f"{name}.in").write_text("\n".join(lines) + "\n")
+        args = ["vvp", "-n", "model.vvp", f"+in={name}.in", f"+out={name}.out"]
+        if ranks is not None:
+            (folder / f"{name}.ranks").write_text(" ".join(str(r) for r in ranks) + "\n")
+            args.append(f"+ranks={name}.ranks")
+        done = subprocess.run(args, cwd=folder, capture_output=True, text=True, timeout=60)
+        return done
+
+    def run(units, offset_cal=0.0, load_mismatch=0.0, name="set", ranks=None, extra=()):
         lines = ["# test set", f"r_l {num(R_L)}", f"r_d {num(R_L)}",
                  f"r_a {num(R_CAL * (1 + load_mismatch / 2))}", f"r_b {num(R_CAL * (1 - load_mismatch / 2))}",
-                 f"offset {num(offset_cal * I_LSB * R_CAL)}", "noise 0", "seed 1"]
-        lines += [f"unit {u} {num(i)}" for u, i in enumerate(units)]
-        lines += [f"sub {c} {num(I_LSB * 2 ** c / 8)}" for c in range(4)]
-        (folder / f"{name}.in").write_text("\n".join(lines) + "\n")
-        sim = subprocess.run(["vvp", "-n", "model.vvp", f"+in={name}.in", f"+out={name}.out"], cwd=folder,
-                             capture_output=True, text=True, timeout=60)
-        assert sim.returncode == 0 and "model_done = 1" in sim.stdout, sim.stdout + sim.stderr
+                 f"offset {num(offset_cal * I_LSB * R_CAL)}", "noise 0", "seed 1", *extra]
+        if units is not None:
+            lines += [f"unit {u} {num(i)}" for u, i in enumerate(units)]
+            lines += [f"sub {c} {num(I_LSB * 2 ** c / 8)}" for c in range(4)]
+        done = sim(name, lines, ranks)
+        assert done.returncode == 0 and "model_done = 1" in done.stdout, done.stdout + done.stderr
         out = np.loadtxt(folder / f"{name}.out")
-        rank = [int(r) for _, r in sorted((int(j), int(r)) for j, r in re.findall(r"^rank (\d+) (\d+)$", sim.stdout, re.M))]
-        d = [int(v) for _, v in sorted((int(k), int(v)) for k, v in re.findall(r"^d (\d+) (-?\d+)$", sim.stdout, re.M))]
-        return out, rank, d
+        rank = [int(r) for _, r in sorted((int(j), int(r)) for j, r in re.findall(r"^rank (\d+) (\d+)$", done.stdout, re.M))]
+        d = [int(v) for _, v in sorted((int(k), int(v)) for k, v in re.findall(r"^d (\d+) (-?\d+)$", done.stdout, re.M))]
+        figures = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+        return out, rank, d, figures
 
+    run.sim = sim
     return run
 
 
@@ -72,7 +91,7 @@ CASES = [  # (seed, offset in LSB_cal, load mismatch)
 @pytest.mark.parametrize("seed,offset,mismatch", CASES)
 def test_model_matches_reference(model, seed, offset, mismatch):
     units = unit_currents(seed)
-    out, rank, d = model(units, offset, mismatch, name=f"set{seed}")
+    out, rank, d, _ = model(units, offset, mismatch, name=f"set{seed}")
     assert out.shape == (256, 2) and np.array_equal(out[:, 0], np.arange(256))
 
     msb_err = units[:15] / I_LSB - 16
@@ -94,7 +113,157 @@ def test_model_calibration_improves_large_errors(model):
     """Units with planted errors of +-0.6 LSB in a bow: the order cuts the INL as dac8ref's."""
     units = np.array([I_LSB * c for c in CELLS], dtype=float)
     units[:15] += I_LSB * 0.6 * np.sin(np.arange(15) / 14 * np.pi) * np.where(np.arange(15) < 8, 1, -1)
-    out, rank, _ = model(units, name="bow")
+    out, rank, _, _ = model(units, name="bow")
     natural = order_inl(units[:15], units[15:19], list(range(15)))["inl_max"]
     after = inl_dnl(out[:, 1])["inl_max"]
     assert after < natural / 2
+
+
+# ---- the model's other equations ------------------------------------------------------------
+
+K_B, Q_E = 1.380649e-23, 1.602176634e-19
+
+
+def test_model_reference_equation(model):
+    """No unit currents: I_LSB = (V_EB + n V_T) / R1 / K, every unit its cells times I_LSB."""
+    v_eb, n, r1, k, temp = 0.65, 21.0, 230e3, 32, 85.0
+    out, rank, d, fig = model(None, name="nominal",
+                              extra=[f"v_eb {v_eb}", f"n {n}", f"r1 {r1}", f"k {k}", f"temp {temp}"])
+    i_lsb = (v_eb + n * K_B * (temp + 273.15) / Q_E) / r1 / k
+    assert fig["i_lsb_na"] == pytest.approx(i_lsb * 1e9, rel=1e-6)
+    assert np.allclose(out[:, 1], R_L * i_lsb * np.arange(256), rtol=1e-12, atol=1e-15)
+    assert fig["fs_v"] == pytest.approx(255 * R_L * i_lsb, rel=1e-6)
+    # equal units: each measures alike (V_A = V_B at s = 0 exactly, so rounding picks d), every
+    # D_k is 0 and the order is the natural one
+    assert d == [d[0]] * 15 and abs(d[0]) <= 1 and rank == list(range(15))
+
+
+def test_model_default_reference_is_tt():
+    """The stated defaults give the reference's 174 nA at tt (spice/dac8_bgr.spice: 5.58 uA a
+    branch of 32 cells) and 0.8 V full scale into 18 kOhm."""
+    i_lsb = (model_check.V_EB + model_check.N_PTAT * K_B * (model_check.TEMP + 273.15) / Q_E) \
+        / model_check.R1 / model_check.K_MIRROR
+    assert i_lsb == pytest.approx(5.58e-6 / 32, rel=2e-3)
+    assert 255 * R_L * i_lsb == pytest.approx(0.8, rel=2e-3)
+
+
+@pytest.mark.parametrize("c_out,c_load", [(88.9e-15, 2e-12), (0.0, 1e-12), (150e-15, 3e-12)])
+def test_model_settling(model, c_out, c_load):
+    """settle_ns of a full-scale step: tau ln(2 x 255), tau = R_L (C_L + C_out), in 0.1 ns steps."""
+    _, _, _, fig = model(None, name=f"settle{c_load:g}", extra=[f"c_out {c_out!r}", f"c_load {c_load!r}"])
+    tau = R_L * (c_load + c_out) * 1e9
+    assert fig["tau_ns"] == pytest.approx(tau, abs=1e-4)
+    assert 0 <= fig["settle_ns"] - tau * np.log(510) <= 0.1 + 1e-6
+
+
+def test_model_given_ranks(model):
+    """+ranks: the logic decodes every code in the given order; model_order_match says whether
+    the logic's own order was that one."""
+    units = unit_currents(3)
+    _, own_rank, _, own_fig = model(units, 0.1, 0.0, name="own")
+    assert "model_order_match" not in own_fig
+    given = [(r * 4) % 15 for r in range(15)]               # a permutation of 0..14
+    assert given != own_rank
+    out, rank, _, fig = model(units, 0.1, 0.0, name="given", ranks=given)
+    assert rank == own_rank and fig["model_order_match"] == 0
+    order = sorted(range(15), key=lambda j: given[j])
+    expected = order_inl(units[:15], units[15:19], order)
+    assert np.allclose(inl_dnl(out[:, 1])["inl"], expected["inl"], atol=1e-9)
+    out_same, _, _, fig_same = model(units, 0.1, 0.0, name="same", ranks=own_rank)
+    assert fig_same["model_order_match"] == 1
+    own_order = sorted(range(15), key=lambda j: own_rank[j])
+    assert np.allclose(inl_dnl(out_same[:, 1])["inl"],
+                       order_inl(units[:15], units[15:19], own_order)["inl"], atol=1e-9)
+
+
+def test_model_refuses_bad_input(model):
+    """Some but not all unit currents, or ranks that are no permutation: the model stops."""
+    units = unit_currents(1)
+    lines = [f"unit {u} {i!r}" for u, i in enumerate(units[:19])]
+    done = model.sim("partial", lines)
+    assert done.returncode != 0 or "model_done = 1" not in done.stdout
+    full = [f"unit {u} {i!r}" for u, i in enumerate(units)]
+    done = model.sim("badranks", full, ranks=[0] * 15)
+    assert done.returncode != 0 or "model_done = 1" not in done.stdout
+    done = model.sim("badkey", full + ["c_total 1e-12"])
+    assert done.returncode != 0 or "model_done = 1" not in done.stdout
+
+
+# ---- tools/model_check.py on a synthetic startup run -----------------------------------------
+
+def synthetic_run(folder, units, rank, bow_lsb=0.0, vdd=1.8, v_zero=2e-4):
+    """A startup run folder as benches/startup.py leaves it, from unit currents (A, into
+    R_L): startup.sp's VDD line, ngspice.log's order_bits block (captured ranks) and
+    sweep.txt (the captured-order sweep plus a planted bow of BOW_LSB at mid-scale, then the
+    natural-order sweep), each code flat over its step. Returns the two sweeps (volts)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    tl = model_check.startup_bench().Timeline(vdd)
+    (folder / "startup.sp").write_text(f"* synthetic\nvvdd vdd 0 pwl(0 {{vdd_start}} 1e-06 {vdd:g})\n")
+    bits = [[vdd if m > rank[u] else 0.0 for u in range(15)] for m in range(16)]
+    (folder / "ngspice.log").write_text("order_bits_begin\n" + "\n".join(" ".join(f"{b:g}" for b in row)
+                                                                      for row in bits) + "\norder_bits_end\n")
+    order = sorted(range(15), key=lambda u: rank[u])
+    lsb = R_L * units[:19].sum() / 255
+    codes = np.arange(256)
+    v_cal = v_zero + R_L * output_levels(units[:15], units[15:19], order) \
+        + bow_lsb * lsb * np.sin(np.pi * codes / 255)
+    v_nat = v_zero + R_L * output_levels(units[:15], units[15:19], list(range(15)))
+    volts = np.concatenate([v_cal, v_nat])
+    points = [(0.0, v_cal[0])]
+    for k in range(512):
+        start = tl.step_end(k) - model_check.startup_bench().SWEEP_STEP
+        points += [(start + 1e-9, volts[k]), (tl.step_end(k) - 0.05e-9, volts[k])]
+    points.append((tl.sweep_stop, volts[-1]))
+    np.savetxt(folder / "sweep.txt", np.array(points), fmt="%.12e")
+    return v_cal, v_nat
+
+
+@pytest.mark.parametrize("bow", [0.0, 0.08])
+def test_model_check_on_a_run(tmp_path, bow):
+    """model_diff reads a run's natural sweep, order and captured sweep: with the model right,
+    its figure is the bow planted in the captured sweep, and the order found is dac8ref's."""
+    units = unit_currents(11)
+    ref = calibrate(units[:15] / I_LSB - 16, units[15:].sum() / I_LSB - 16)
+    v_cal, v_nat = synthetic_run(tmp_path / "run", units, ref["rank"], bow_lsb=bow)
+    expected = np.max(np.abs(inl_dnl(v_cal)["inl"] - inl_dnl(v_cal - bow * (v_cal[-1] - v_cal[0]) / 255
+                                                              * np.sin(np.pi * np.arange(256) / 255))["inl"]))
+    got = model_check.model_diff(tmp_path / "run")
+    assert got["model_diff_lsb"] == pytest.approx(expected, abs=1e-6)
+    assert got["rank"] == ref["rank"]
+    assert got["inl_transistors_lsb"] == pytest.approx(inl_dnl(v_cal)["inl_max"], abs=1e-9)
+
+
+def test_model_check_order_mismatch(tmp_path):
+    """A captured order that the model's logic would not choose: model_order_match = 0, and
+    the model still decodes in the captured order (model_diff_lsb stays 0)."""
+    units = unit_currents(12)
+    ref = calibrate(units[:15] / I_LSB - 16, units[15:].sum() / I_LSB - 16)
+    rank = [(r + 1) % 15 for r in ref["rank"]]
+    synthetic_run(tmp_path / "run", units, rank)
+    got = model_check.model_diff(tmp_path / "run")
+    assert got["model_order_match"] == 0
+    assert got["model_diff_lsb"] < 1e-6
+
+
+def test_model_check_unfinished_run(tmp_path):
+    """A run folder without its sweep, or with a cut sweep, gives no figure."""
+    units = unit_currents(13)
+    rank = list(range(15))
+    synthetic_run(tmp_path / "run", units, rank)
+    (tmp_path / "run" / "sweep.txt").unlink()
+    with pytest.raises(model_check.ModelCheckError):
+        model_check.model_diff(tmp_path / "run")
+    synthetic_run(tmp_path / "cut", units, rank)
+    lines = (tmp_path / "cut" / "sweep.txt").read_text().splitlines()
+    (tmp_path / "cut" / "sweep.txt").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(model_check.ModelCheckError):
+        model_check.model_diff(tmp_path / "cut")
+
+
+def test_reference_check(tmp_path):
+    """The bench's figures on the repository's model: all within signoff/blocks/model.toml."""
+    r = model_check.reference_check(tmp_path)
+    assert r["ref_inl_diff_lsb"] < 1e-6
+    assert r["ref_order_match"] == 1
+    assert r["ref_fs_err_ppm"] < 1
+    assert r["ref_settle_err_ns"] <= 0.1

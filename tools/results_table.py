@@ -3,6 +3,10 @@
 signoff/dac8.toml (the specification's rows first, then the project's own), one column a
 corner, each cell the worst figure signoff judged there (over samples and repeated prints) ('-' where the row is not judged or the
 bench printed nothing). Usage: python3 tools/results_table.py build/signoff/dac8/spec/values.csv
+
+With --datasheet RUN it prints the datasheet's table instead: per row, the least and the
+largest figure over every corner and sample judged, the typical one (tt, no mismatch sample)
+and how many figures there were; RUN names the run in each line (commit and command).
 """
 import csv
 import sys
@@ -23,6 +27,23 @@ def rows():
     return found
 
 
+def datasheet(values_csv, run):
+    figures = {}
+    for line in csv.DictReader(open(values_csv)):
+        figures.setdefault(line["row"], []).append((line["where"].strip(), float(line["value"])))
+    print("| Row | Limit | Min | Typ (tt) | Max | Figures | Run |")
+    print("|---|---|---|---|---|---|---|")
+    for name, bound, unit, _ in rows():
+        got = figures.get(name)
+        if not got:
+            print(f"| {name} | {bound} {unit} | - | - | - | 0 | not judged in this run |")
+            continue
+        values = [v for _, v in got]
+        typ = [v for where, v in got if where == "tt"]
+        print(f"| {name} | {bound} {unit} | {min(values):.4g} | {typ[0] if typ else '-':{'.4g' if typ else ''}} | "
+              f"{max(values):.4g} | {len(values)} | {run} |")
+
+
 def main(values_csv):
     judged = {}
     for line in csv.DictReader(open(values_csv)):
@@ -38,4 +59,9 @@ def main(values_csv):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    if len(sys.argv) == 4 and sys.argv[2] == "--datasheet":
+        datasheet(sys.argv[1], sys.argv[3])
+    elif len(sys.argv) == 2:
+        main(sys.argv[1])
+    else:
+        sys.exit("usage: tools/results_table.py VALUES_CSV [--datasheet RUN]")
