@@ -41,8 +41,8 @@ drift:
 power:                        ## the supply current of each block after calibration, at tt
 	signoff sim $(CONFIG) power_split --corner tt -j 1 --out build/work/power_split
 
-logic:                        ## the logic's own bench
-	signoff sim $(CONFIG) logic_sim -j 1 --out build/work/logic_sim
+logic:                        ## the logic's bench on the RTL, then the Yosys and OpenROAD flow with the bench on its netlist
+	signoff sim $(CONFIG) logic_sim logic_flow -j 2 --out build/work/logic-benches
 
 test:                         ## the Python extractor and ordering reference
 	$(PYTHON) -m pytest -q tests
@@ -63,8 +63,9 @@ layout:                       ## draw dac8_array (build/gds/dac8_array.gds), the
 pex:                          ## the array's C-only extraction: build/extracted/dac8_array.spice
 	signoff extract signoff/array.toml dac8_array
 
-model-check:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+model-check:                  ## the model against dac8ref, then against one startup run: make model-check [RUN=folder] (default: the newest run under build/)
+	$(PYTHON) tools/model_check.py --reference
+	$(PYTHON) tools/model_check.py $(if $(RUN),$(RUN),--newest build)
 
 clean:
 	rm -rf build

@@ -22,7 +22,8 @@ The model runs on those currents (ideal comparator: no offset, no noise; nominal
 
     model_diff_lsb = max over codes |INL_model(c) - INL_transistors(c)|
     model_order_match = 1 if the model's logic, calibrating on those currents, found the
-                        captured order itself, else 0
+                        captured order itself, else 0 (bound by no row:
+                        notes/model-order-match.md)
 
 with INL by dac8ref.linearity's endpoint definition, each curve on its own endpoints.
 The function model_diff(run_folder) returns the same as a dict (benches/startup.py calls it
