@@ -1,7 +1,9 @@
 """What signoff hands a command bench (signoff help spec, "Scripts"): the run folder, the
-models header, the cells' netlist and the corner's supply. Shared by benches/startup.py and
-benches/mc.py."""
+models header, the cells' netlist and the corner's supply; and the one way the command
+benches run an ngspice deck. Shared by benches/startup.py, benches/mc.py and
+benches/power_split.py."""
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,3 +19,17 @@ def command_env(name):
               "(run it through signoff)", file=sys.stderr)
         sys.exit(1)
     return folder, header, netlist, float(os.environ["SIGNOFF_VDD"])
+
+
+def run_ngspice(folder, deck, fail):
+    """ngspice -b DECK in FOLDER, its output in FOLDER/ngspice.log; returns the log's text.
+    Calls fail(message) on a non-zero exit or an ngspice error in the log."""
+    with open(folder / "ngspice.log", "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    log = (folder / "ngspice.log").read_text(errors="replace")
+    if done.returncode:
+        fail(f"ngspice exited {done.returncode}; see {folder}/ngspice.log")
+    for bad in ("Timestep too small", "simulation(s) aborted", "no such vector", "failed!", "Error"):
+        if bad in log:
+            fail(f"ngspice: '{bad}'; see {folder}/ngspice.log")
+    return log

@@ -23,13 +23,12 @@ Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zer
 failed simulation or a figure it cannot read.
 """
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from command_env import command_env  # noqa: E402
+from command_env import command_env, run_ngspice  # noqa: E402
 
 CODE = 0xA5
 MSB = 15
@@ -104,14 +103,7 @@ def main():
         lines.append(f"meas tran i_{s.lower()} avg i(v{s.lower()}) from={T_FROM} to={T_TO}")
     lines += [".endc", ".end"]
     (folder / "power_split.sp").write_text("\n".join(lines) + "\n")
-    with open(folder / "ngspice.log", "w") as out:
-        done = subprocess.run(["ngspice", "-b", "power_split.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    log = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode:
-        fail(f"ngspice exited {done.returncode}; see {folder}/ngspice.log")
-    for bad in ("Timestep too small", "simulation(s) aborted", "no such vector", "failed!", "Error"):
-        if bad in log:
-            fail(f"ngspice: '{bad}'; see {folder}/ngspice.log")
+    log = run_ngspice(folder, "power_split.sp", fail)
     total = 0.0
     for s in supplies:
         m = re.search(rf"^i_{s.lower()}\s*=\s*(\S+)", log, re.M)

@@ -46,7 +46,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from command_env import command_env  # noqa: E402
+from command_env import command_env, run_ngspice  # noqa: E402
 from dac8ref.linearity import inl_dnl  # noqa: E402
 from dac8ref.order import greedy_order, ideal_d, output_levels, sub_value  # noqa: E402
 
@@ -269,14 +269,7 @@ def main():
     (folder / "startup.sp").write_text("\n".join(deck(vdd, header, netlist, library, tl) + control(tl, vdd)) + "\n")
     (folder / "tran.txt").unlink(missing_ok=True)
     (folder / "sweep.txt").unlink(missing_ok=True)
-    with open(folder / "ngspice.log", "w") as out:
-        done = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    log = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode:
-        fail(f"ngspice exited {done.returncode}; see {folder}/ngspice.log")
-    for bad in ("Timestep too small", "simulation(s) aborted", "no such vector", "failed!", "Error"):
-        if bad in log:
-            fail(f"ngspice: '{bad}'; see {folder}/ngspice.log")
+    log = run_ngspice(folder, "startup.sp", fail)
     figures(folder, log, vdd, tl)
 
 

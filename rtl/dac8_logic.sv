@@ -22,7 +22,8 @@
 // After the apply edge every rising edge decodes a new code. A new rst_n recalibrates.
 // Clock gate (review R9): from edge 326 on, the gated clock gclk stops every register but
 // the reset synchroniser and the route register (the path from code to the routes, on clk);
-// rst_n low clears ready, and gclk runs again from the next rising edge.
+// rst_n low clears ready, and gclk runs again from the next rising edge. The route
+// register has a gate of its own that passes only the edges where its value changes.
 //
 // SAR: trial x_0 = 0; after decision i = 0..4, x moves by +-STEP(i) = 4, 2, 2, 1, 1
 // (+ when cmp_out = 1), clamped to -8..8; decision 5 gives s = x + 1 if cmp_out else x,
@@ -183,7 +184,7 @@ module dac8_logic (
       .gclk(gclk)
   );
 
-  // ---- route register: on clk, never gated ----------------------------------------------
+  // ---- route register: on clk, gated only where it would hold ----------------------------
   // route_d: the route of the next edge from the sequencer's state, as the timeline says; from
   // the apply edge on the decoder's, so every rising edge after it registers a new code.
   logic [39:0] route_d;
@@ -205,7 +206,20 @@ module dac8_logic (
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_sync) begin
+  // Its own clock gate: rclk rises only at the edges where route_d differs from route, so
+  // with a code held after READY the 40 route registers and their clock branch stand still
+  // (they drew about half of the logic's 31 uW at 10 MHz: notes/flow-power-clock-tree.md).
+  // At the other edges the register would load the value it holds, so the routes are the
+  // same edge by edge; the gate's latch takes route_d while clk is low, so a new code set
+  // up before a rising edge reaches the routes on that edge.
+  logic rclk;
+  dac8_clkgate u_routegate (
+      .clk (clk),
+      .en  (route_d != route),
+      .gclk(rclk)
+  );
+
+  always_ff @(posedge rclk or negedge rst_sync) begin
     if (!rst_sync) route <= '0;
     else route <= route_d;
   end

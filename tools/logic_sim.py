@@ -352,9 +352,10 @@ def verilog_modules(text):
 
 
 def gclk_probe(netlist_text):
-    """Hierarchical name (below the bench's `dut`) of the GCLK net of the kit's clock gate
-    cell, or None if the netlist has no sky130_fd_sc_hd__dlclkp. One level of hierarchy
-    between dac8_logic and the cell is followed (a kept dac8_clkgate)."""
+    """Hierarchical name (below the bench's `dut`) of the GCLK net of the sequencer's clock
+    gate (instance u_clkgate of the RTL; the route register's gate u_routegate is not the one
+    the gate check probes), or None if the netlist has no sky130_fd_sc_hd__dlclkp. One level
+    of hierarchy between dac8_logic and the cell is followed (a kept dac8_clkgate)."""
     cell = re.compile(r"\bsky130_fd_sc_hd__dlclkp_\d+\s+(\\\S+\s|\w+)\s*\((.*?)\)\s*;", re.S)
     modules = verilog_modules(netlist_text)
     found = []
@@ -362,19 +363,31 @@ def gclk_probe(netlist_text):
         for m in cell.finditer(body):
             pin = re.search(r"\.GCLK\s*\(\s*(\\\S+\s|[\w\[\]]+)\s*\)", m.group(2))
             if pin:
-                found.append((name, pin.group(1).strip()))
+                found.append((name, m.group(1).strip(), pin.group(1).strip()))
     if not found:
         return None
-    if len(found) > 1:
-        cannot_run(f"the netlist has {len(found)} clock gate cells; the bench probes one")
-    module, net = found[0]
+    flat = [f for f in found if f[0] == "dac8_logic"]
+    if flat:
+        # flattened: the cell's own name keeps the RTL instance's (e.g. "\\u_clkgate.u_icg")
+        mine = [f for f in flat if "u_clkgate" in f[1]]
+        if len(mine) != 1:
+            cannot_run(f"{len(mine)} clock gate cells named after u_clkgate in dac8_logic; one expected")
+        net = mine[0][2]
+        return net + " " if net.startswith("\\") else net
+    modules_with_gate = {f[0] for f in found}
+    insts = []
+    for module in modules_with_gate:
+        for m in re.finditer(rf"(?<![\w\\]){re.escape(module)}\s+(\\\S+\s|\w+)\s*\(", modules.get("dac8_logic", "")):
+            insts.append((module, m.group(1).strip()))
+    mine = [i for i in insts if "u_clkgate" in i[1]]
+    if len(mine) != 1:
+        cannot_run(f"{len(mine)} instances named u_clkgate of a clock gate module in dac8_logic; one expected")
+    module, name = mine[0]
+    cells = [f for f in found if f[0] == module]
+    if len(cells) != 1:
+        cannot_run(f"module {module} holds {len(cells)} clock gate cells; one expected")
+    net = cells[0][2]
     net = net + " " if net.startswith("\\") else net
-    if module == "dac8_logic":
-        return net
-    inst = re.search(rf"(?<![\w\\]){re.escape(module)}\s+(\\\S+\s|\w+)\s*\(", modules.get("dac8_logic", ""))
-    if not inst:
-        cannot_run(f"the clock gate cell is in module {module}, not found inside dac8_logic")
-    name = inst.group(1).strip()
     name = name + " " if name.startswith("\\") else name
     return f"{name}.{net}"
 

@@ -1,0 +1,91 @@
+# Supply power of the routed dac8_logic after READY, at the typical corner (1.8 V, 25 C),
+# run by benches/logic_flow.py in its own openroad session:
+#   env DAC8_LIB (typical Liberty), DAC8_ODB, DAC8_SPEF, DAC8_SDC, DAC8_OUT,
+#       DAC8_CODE_ACTIVITY (transitions of each code bit per clock period)
+# The state after READY, as activities (set_power_activity):
+#   - clk runs at 10 MHz (the SDC's clock);
+#   - code[7:0]: each bit DAC8_CODE_ACTIVITY transitions a period, duty 0.5;
+#   - rst_n held high, cmp_out held (the comparator is off: cmp_en = 0): no transitions;
+#   - the sequencer's clock gate's enable (!ready) is 0, so its GCLK stops; OpenSTA propagates that to
+#     the gated clock tree, and every register on it holds: its outputs get no transitions
+#     (OpenSTA would otherwise give a register's output its D input's activity, whatever
+#     its clock does).
+# Prints lines "dac8_fig NAME VALUE" that the bench reads.
+foreach var {DAC8_LIB DAC8_ODB DAC8_SPEF DAC8_SDC DAC8_OUT DAC8_CODE_ACTIVITY} {
+  if { ![info exists ::env($var)] } { error "dac8: $var is not set" }
+}
+set out $::env(DAC8_OUT)
+
+read_liberty $::env(DAC8_LIB)
+read_db $::env(DAC8_ODB)
+read_sdc $::env(DAC8_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(DAC8_SPEF)
+
+set_power_activity -input_ports [get_ports {code[*]}] -activity $::env(DAC8_CODE_ACTIVITY) -duty 0.5
+set_power_activity -input_ports [get_ports rst_n] -density 0 -duty 1
+set_power_activity -input_ports [get_ports cmp_out] -density 0 -duty 0
+
+set icgs [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*"]
+set icg {}
+set route_icg {}
+foreach c $icgs {
+  if { [string match "*u_clkgate*" [get_full_name $c]] } { lappend icg $c }
+  if { [string match "*u_routegate*" [get_full_name $c]] } { lappend route_icg $c }
+}
+if { [llength $icgs] != 2 || [llength $icg] != 1 || [llength $route_icg] != 1 } {
+  error "dac8: clock gates [llength $icgs], u_clkgate [llength $icg], u_routegate [llength $route_icg]; one of each expected"
+}
+set gate_pin [get_pins -of_objects $icg -filter "lib_pin_name == GATE"]
+set gclk_pin [get_pins -of_objects $icg -filter "lib_pin_name == GCLK"]
+set_power_activity -pins $gate_pin -density 0 -duty 0
+# The route register's gate opens at the edges where the decoded route changes: never with
+# the code held (its enable, route_d != route, is then 0); with the code moving, its enable
+# keeps the activity OpenSTA propagates from the code inputs.
+if { $::env(DAC8_CODE_ACTIVITY) == 0 } {
+  set_power_activity -pins [get_pins -of_objects $route_icg -filter "lib_pin_name == GATE"] -density 0 -duty 0
+}
+
+# The registers behind the gate: follow GCLK's net through the clock tree's buffers and
+# inverters to the registers' clock pins.
+set registers {}
+foreach reg [all_registers -cells] { dict set registers [get_full_name $reg] 1 }
+set gated {}
+set tree 0
+set todo [list $gclk_pin]
+while { [llength $todo] > 0 } {
+  set drv [lindex $todo 0]
+  set todo [lrange $todo 1 end]
+  foreach load [get_pins -of_objects [get_nets -of_objects $drv] -filter "direction == input"] {
+    set cell [get_cells -of_objects $load]
+    set name [get_full_name $cell]
+    if { [dict exists $registers $name] } {
+      lappend gated $cell
+    } elseif { [regexp {^sky130_fd_sc_hd__diode_[0-9]+$} [get_property $cell ref_name]] } {
+      # an antenna diode of the router: no output
+    } else {
+      set lib [get_property $cell ref_name]
+      if { ![regexp {^sky130_fd_sc_hd__(clkbuf|clkinv|clkinvlp|buf|inv)_[0-9]+$} $lib] } {
+        error "dac8: the gated clock reaches $name ($lib), neither a register nor a clock buffer"
+      }
+      incr tree
+      # (the tree builder's dummy loads, clkinvlp, drive nothing)
+      foreach o [get_pins -of_objects $cell -filter "direction == output"] {
+        if { [llength [get_nets -quiet -of_objects $o]] > 0 } { lappend todo $o }
+      }
+    }
+  }
+}
+foreach reg $gated {
+  foreach o [get_pins -of_objects $reg -filter "direction == output"] {
+    set_power_activity -pins $o -density 0 -duty 0.5
+  }
+}
+puts "dac8_fig gated_registers [llength $gated]"
+puts "dac8_fig gated_tree_cells $tree"
+puts "dac8_fig registers [dict size $registers]"
+
+# The bench reads the total from power.rpt.
+report_power -digits 4 > $out/power.rpt
+report_power -instances [get_cells *] -digits 4 > $out/power_instances.rpt
+puts "dac8_fig done 1"
