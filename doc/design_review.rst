@@ -13,7 +13,9 @@ Runs named below:
 * **block runs of this issue** (2026-12-22, ``signoff sim signoff/dac8.toml BENCH --corner C``,
   schematic, the netlists of commit af34f1a and later): folders under ``build/work/`` named
   in each row.
-* **CI-fede59d**, **CI-e461339**, **tt3**: the runs the README's results name.
+* **CI-fede59d**, **CI-e461339**, **tt3**: the runs the README's results named before.
+* **CI-6b64ff0**: the in-session clean-clone ``.ci/run`` of commit 6b64ff0 (2026-12-22, from
+  18:09 UTC, empty HOME), the run the README's results and the datasheet now name.
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +92,19 @@ Runs named below:
        (tt3 of the README); ss_cold and two tt samples alike (CI-e461339 of the README)
      - met where run; every corner in the next whole CI run
    * - R9: the power row leaves out the logic
-     - the logic's flow and clock gate belong to the next issue
-     - not measured yet
-     - pending (``dac8:spec:logic_*``, ``datasheet``)
+     - ``rtl/dac8_logic.sv``: after READY a clock gate (``dac8_clkgate``, the kit's
+       sky130_fd_sc_hd__dlclkp_1 in the flow) stops 270 of its 308 registers, and the route
+       register's own gate passes only the edges where the route changes; ``logic_sim``
+       checks that the gated clock stops and that a new code still reaches the routes on the
+       next edge; ``logic_flow`` (Yosys and OpenROAD) reads the power at 10 MHz after READY,
+       row ``logic_power`` <= 15 uA; ``power_split`` bounds the transistors at 0.273 mW
+       (row ``power_transistors``), so that the sum stays within 0.3 mW; planted fault: the
+       route register on the gated clock
+     - logic 9.09 uA with the code held (32.49 uA with a random code every cycle), setup
+       slack 20.1 ns, hold slack 0.112 ns, no violations, 0 failures on the routed netlist
+       (CI-6b64ff0); transistors 0.121 mW (power_split, CI-6b64ff0): 0.137 mW in all
+       (notes/flow-power-clock-tree.md: 17.47 uA before the route register's gate)
+     - met
    * - R10: the poly resistors do make noise (finding wrong as stated); the CAL nodes' kT/C
      - ``mc`` adds 2kT/C of 100 fF per CAL node to the comparator's ``.noise``
      - 0.254 mV of kT/C at -40 C, 0.276 to 0.280 mV in all (mc run at ss_cold,
@@ -101,9 +113,11 @@ Runs named below:
    * - R11: CI would run past its limit
      - sweep back at 20 ns a code; ``mc`` on the model, not transients (23 s a sample); the
        README keeps each bench's time
-     - the startup bench is 46.5 min a run alone; nine at once take 60 to 80 min, so CI runs
-       past 90 minutes (README, bench times)
-     - open: CI over its 90-minute aim
+     - the startup bench is 46.5 min a run alone; in CI-6b64ff0, beside the new logic flow,
+       the nine runs took 97 minutes and more, the tt runs were stopped at the bench's 100
+       minutes and the run took 115 minutes (README, bench times; notes/ci-startup-timeout.md)
+     - open: CI over its 90-minute aim; the startup bench's limit is 140 minutes until the
+       bench is made cheaper
    * - R12: the rows on the extracted array passed on the schematic
      - ``layout/array.py`` draws the array; ``signoff/array.toml`` (kind analog) runs drc,
        lvs and pex; ``dac8_array`` has its layout key in ``signoff/dac8.toml``

@@ -37,90 +37,164 @@ the running sum of unit errors stays near zero. Supply 1.62 to 1.98 V, -40 to 85
 One block a file: `spice/dac8_*.spice` (hand-written, each size explained beside its device;
 `dac8_array` and the analog top `dac8_core` are written by `tools/gen_netlists.py`), the
 array's layout `layout/array.py` (gdstk; its picture `doc/array_layout.png`, made by
-`layout/plot.py`), the real-number model's calibration part `model/dac8_model.sv`,
-`rtl/dac8_logic.sv` with its d_cosim wrapper `rtl/dac8_cosim.sv`, the INL/DNL extractor and
-calibration reference `python/dac8ref/`, benches under `benches/`, the sign-off configuration
-`signoff/dac8.toml` (locked limits `signoff/dac8.limits.toml`, block rows in
-`signoff/blocks/`) and `signoff/array.toml` (the drawn array: DRC, LVS, extraction), design failures and their fixes under `notes/`, the design review table
-`doc/design_review.rst`.
+`layout/plot.py`), the real-number model `model/dac8_model.sv` (its checks
+`tools/model_check.py`), `rtl/dac8_logic.sv` with its clock gate `rtl/dac8_clkgate.sv` and
+its d_cosim wrapper `rtl/dac8_cosim.sv`, the logic's Yosys and OpenROAD flow under `flow/`
+(ORFS configuration, constraints, the clock gate on the kit's cell, timing and power
+scripts), the INL/DNL extractor and calibration reference `python/dac8ref/`, benches under
+`benches/`, the sign-off configuration `signoff/dac8.toml` (locked limits
+`signoff/dac8.limits.toml`, block rows in `signoff/blocks/`) and `signoff/array.toml` (the
+drawn array: DRC, LVS, extraction), design failures and their fixes under `notes/`, the
+design review table `doc/design_review.rst` and the datasheet `doc/datasheet.md` (its plots
+made by `doc/plots.py`).
 
 ## Results
 
-Figures of three runs, named in each row (2026-12-22, all on the extracted array but `mc`,
-which uses the schematic array as the specification asks):
+**CI-6b64ff0**: the in-session clean-clone `.ci/run` of commit 6b64ff0 (2026-12-22, from
+18:09 UTC, empty HOME; the later commits change docs and the startup bench's time limit
+only). It ended **SIGNOFF FAIL after 6873 s**: the six startup runs at tt (nominal and the
+five mismatch samples) had not finished after the bench's 100 minutes, so `inl`,
+`ready_time`, `ready_error`, `power`, `model_agreement` and the stretch INL have no tt figure
+from it (notes/ci-startup-timeout.md; the limit is now 140 minutes). Everything else finished
+and met its rows: `signoff run signoff/array.toml` SIGNOFF PASS (drc, lvs, pex, the array's
+rows, its planted fault), the three planted faults of `signoff/dac8.toml` caught, and every
+row below but `mc_cell_sigma` (pending). The table is `tools/results_table.py` on its
+`values.csv` (the worst figure at each corner; '-' where the row is not judged there or has
+no figure):
 
-* **CI-fede59d**: the in-session clean-clone `.ci/run` of commit fede59d (the final design),
-  started 05:48 UTC. It was still running when the session had to stop: `make test` (203
-  passed), the array's `signoff run signoff/array.toml` (SIGNOFF PASS: drc, lvs, pex,
-  `array_nodes`, the planted open gate caught) and every bench but the array's block benches
-  had finished, of `startup` only ff_hot (the others were in their sweep transient at 06:47
-  UTC); its verdict line was not reached.
-* **CI-e461339**: the clean-clone run of commit e461339 (LSB source at L 3.25 um, otherwise
-  the final design), stopped after 80 minutes because its startup transients ran three times
-  slower (notes/sim-source-l325.md); its finished startup runs are quoted where marked.
-* **tt3**: `signoff sim signoff/dac8.toml startup --corner tt --samples 0` on commit aa8490c
-  (L 3 um, the reference's former 1:8 core; build/work/lead-startup-tt3), 46.5 minutes.
+| Row | Bound | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| inl | <= 0.75 LSB | - | - | - | - |
+| mc_yield | >= 0.95  | - | 0.975 | - | - |
+| ready_time | <= 40 us | - | - | - | - |
+| ready_error | <= 0.5 LSB | - | - | - | - |
+| settling | <= 300 ns | 235.4 | 254.5 | 275.3 | 209.9 |
+| drift | <= 80 ppm/C | 23.29 | 23.45 | - | 22.52 |
+| power | <= 0.3 mW | - | - | - | - |
+| model_agreement | <= 0.15 LSB | - | - | - | - |
+| logic_failures | <= 0  | 0 | - | - | - |
+| logic_setup_slack | >= 0 ns | 20.11 | - | - | - |
+| logic_hold_slack | >= 0 ns | 0.112 | - | - | - |
+| logic_violations | <= 0  | 0 | - | - | - |
+| inl_typ_stretch | <= 0.35 (stretch) LSB | - | - | - | - |
+| drift_stretch | <= 40 (stretch) ppm/C | 23.29 | 23.45 | 23.45 | 22.52 |
+| cal_dk | <= 0.125 LSB | - | - | - | - |
+| cal_dk_mismatch | <= 0.125 LSB | - | - | - | - |
+| order_match | >= 1  | - | - | - | - |
+| order_match_mismatch | >= 1  | - | - | - | - |
+| inl_units | <= 0.05 LSB | - | - | - | - |
+| inl_units_mismatch | <= 0.05 LSB | - | - | - | - |
+| sweep_settled | <= 0.01 LSB | - | - | - | - |
+| array_rout | >= 6 GOhm | 30.35 | 57.74 | 20.27 | 21.69 |
+| array_headroom | <= 100 ppm | 11.66 | 9.262 | 21.5 | 13.3 |
+| subdac_step | <= 0.03125 LSB | 0.00807 | 0.00488 | 0.01076 | 0.00878 |
+| subdac_monotonic | >= 1  | 1 | 1 | 1 | 1 |
+| subdac_conducts | >= 0 V | 0.0005 | 0.0011 | 0.0005 | 0.0004 |
+| calnode_residue | <= 0.03125 LSB | 0.001182 | 0.003545 | 0.003635 | 0.0001334 |
+| array_cout | <= 100 fF | 81.66 | 51.47 | 87.41 | 88.33 |
+| array_knee | >= 50 mV | 607.1 | 463 | 407.1 | 748.9 |
+| cmp_offset_sigma | <= 3.75 mV | 2.805 | 3.009 | - | - |
+| cmp_offset_mean | >= -1.25 <= 1.25 mV | -0.4725 | - | - | - |
+| cmp_offset_nominal | >= -1.25 <= 1.25 mV | 0 | 0 | 0 | 0 |
+| cmp_hysteresis | <= 0.5 mV | 0.2 | 0.2 | 0.2 | 0.2 |
+| cmp_noise | <= 0.625 mV | 0.123 | 0.1143 | 0.1485 | 0.1409 |
+| cmp_gain | >= 10  | 17.61 | 13.89 | 13.78 | 14.76 |
+| cmp_gain_cm_low | >= 10  | 17.52 | 14.04 | 13.67 | 11.41 |
+| cmp_gain_cm_high | >= 10  | 17.35 | 13.07 | 13.38 | 14.62 |
+| cmp_delay | <= 20 ns | 1.196 | 1.971 | 1.764 | 0.8853 |
+| cmp_input_cap | <= 30 fF | 24.45 | 23.35 | 25.5 | 26.97 |
+| cmp_off_current | <= 10 nA | 2.33 | 1.273 | 3.298 | 3.912 |
+| cmp_on_current | <= 74 uA | 14.84 | 9.855 | 11.68 | 20.62 |
+| cmp_outp_en_low | <= 0.1 V | 8.855e-09 | 7.168e-09 | 1.589e-08 | 8.831e-08 |
+| drv_move | <= 5 ns | 2.397 | 3.273 | 3.195 | 1.985 |
+| drv_skew | <= 1 ns | 0.4854 | 0.8446 | 0.7802 | 0.3167 |
+| drv_overlap | >= 0.001 ns | 0.2669 | 0.4645 | 0.4422 | 0.1691 |
+| drv_alloff | <= 0 ns | 0 | 0 | 0 | 0 |
+| drv_leak | <= 0.01 V | 0.0002473 | 0.0001437 | 0.0002294 | 0.0001272 |
+| drv_decode | <= 0  | 0 | 0 | 0 | 0 |
+| drv_static_current | <= 50 nA | 1.866 | 2.25 | 2.821 | 10.4 |
+| drv_clock_current | <= 2 uA | 1.72 | - | - | - |
+| cmp_enable | <= 400 ns | 50 | 50 | 50 | 50 |
+| logic_power | <= 15 uA | 9.09 | - | - | - |
+| logic_gl_failures | <= 0  | 0 | - | - | - |
+| mc_cell_sigma | >= 4.5 <= 5 % | - | 5.132 | - | - |
+| mc_full_scale | >= 0.76 <= 0.84 V | - | - | - | - |
+| model_ref_inl | <= 0.001 LSB | 0 | - | - | - |
+| model_ref_order | >= 1  | 1 | - | - | - |
+| model_ref_fs | <= 1 ppm | 0 | - | - | - |
+| model_ref_settle | <= 0.1 ns | 0.085 | - | - | - |
+| power_transistors | <= 0.273 mW | 0.121 | - | - | - |
+| ref_branch_current | >= 4 <= 8 uA | 5.586 | 5.082 | 4.78 | 6.275 |
+| ref_state_error | <= 0.1 % | 7.727e-05 | 9.552e-05 | 9.258e-05 | 0.0003983 |
+| ref_startup_off | <= 0.1 % | 1.636e-11 | 2.867e-16 | 6.231e-09 | 8.194e-09 |
+| ref_settle | <= 5 us | - | 3.88 | - | - |
+| ref_opamp_gain | >= 80 dB | 86.84 | 85.04 | 85.04 | 82.69 |
+| ref_opamp_offset | <= 100 uV | 9.383 | 11.42 | 11.42 | 18.83 |
+| ref_opamp_error_drift | <= 60 uV | 11.42 | 13.06 | 13.06 | 13.82 |
+| ref_loop_phase_margin | >= 60 deg | 71.79 | 74.69 | 74.69 | 68.16 |
+| ref_opamp_headroom | >= 100 mV | - | 146.1 | 356.8 | 211 |
+| ref_unit_m1_headroom | >= 50 mV | 91.9 | 92.49 | 76.01 | 82.94 |
+| ref_unit_m2_headroom | >= 50 mV | 508.8 | 333.5 | 324.1 | 669.6 |
+| ref_unit_switch | >= 50 mV | 329.2 | 131 | 332.9 | 510.6 |
+| ref_vbc_sink | >= 50 mV | 323.6 | 83.18 | 225.5 | 562.4 |
+| ref_opamp_current | <= 10 uA | 6.279 | - | - | - |
+| ref_branches_current | <= 16 uA | 13.98 | - | - | - |
+| ref_startup_current | <= 0.5 uA | 0.3582 | - | - | - |
+| ref_curvature | <= 30 ppm/C | 17.38 | 17.54 | - | 18.02 |
 
-| Specification row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
-|---|---|---|---|---|---|---|
-| INL after calibration (`inl`) | <= 0.75 LSB | 0.192 | 0.206 | - | 0.181 | tt3; ss_cold CI-e461339; ff_hot CI-fede59d |
-| Mismatch yield (`mc_yield`) | >= 0.95 | - | 0.975 (39 of 40) | - | - | CI-fede59d |
-| READY time (`ready_time`) | <= 40 us | 32.43 | 32.43 | - | 32.41 | tt3; CI-e461339; CI-fede59d |
-| Output error at READY (`ready_error`) | <= 0.5 LSB | 0.013 | 0.013 | - | 0.013 | tt3; CI-e461339; CI-fede59d |
-| Full-scale settling (`settling`) | <= 300 ns | 228.5 | 250.8 | 267.3 | 203.4 | CI-fede59d |
-| Full-scale drift, box (`drift`) | <= 80 ppm/C (stretch 40) | 23.3 | 23.4 | - | 22.5 | CI-fede59d |
-| Power at typical (`power`) | <= 0.3 mW | 0.121 (transistors; the logic is not counted yet) | - | - | - | tt3 |
-| Model agreement (`model_agreement`) | <= 0.15 LSB | - | - | - | - | not built (pending) |
-| Logic bench (`logic_failures`) | 0 | 0 | - | - | - | CI-fede59d |
-| Logic flow slack and violations | >= 0 ns, 0 | - | - | - | - | not built (pending) |
-| Stretch: INL at typical, extracted | <= 0.35 LSB | 0.192 | - | - | - | tt3 |
+The startup bench at the other corners, from the same run's command logs (signoff did not
+judge them, since the bench's tt runs failed): INL after calibration 0.207 (ss_cold),
+0.223 (ss_hot), 0.181 LSB (ff_hot), before 0.315, 0.350, 0.279; DNL after 0.222, 0.243,
+0.198; READY 32.43, 32.43, 32.41 us, output error at READY 0.013, 0.026, 0.013 LSB;
+order_match 1, cal_dk 0.038, 0.047, 0.038 LSB, inl_units 0.007, 0.023, 0.015 LSB,
+sweep_settled 0.0025, 0.0070, 0.0038 LSB; full scale 0.7988, 0.7978, 0.7970 V, zero code
+1 uV or less; and the model on each run's unit currents in its order (model_diff_lsb)
+0.0066, 0.0225, 0.0148 LSB (row `model_agreement` <= 0.15 at tt).
 
-The tt and ss_cold startup figures carry the bench's known unit errors (+0.25, -0.15 and
--0.1 LSB on three MSB units): pre-calibration INL 0.295 (tt), 0.314 (ss_cold), with
-`order_match` 1, `cal_dk` 0.027 and 0.038 LSB, `inl_units` 0.008 and 0.006 LSB and
-`sweep_settled` 0.0038 and 0.0026 LSB. At ff_hot (CI-fede59d): INL 0.279 -> 0.181 LSB, order_match 1, cal_dk 0.038, inl_units
-0.015, sweep_settled 0.0038 LSB. Two tt mismatch samples of CI-e461339: INL 0.29 and
-0.32 LSB after calibration (0.42 and 0.64 before), order_match 1.
+At tt the figures come from **lead-startup-tt**, `signoff sim signoff/dac8.toml startup
+--corner tt --samples 2 -j 3` on commit d03c145 (the logic before its clock gate, the
+schematic array; build/work/lead-startup-tt, 68 minutes): INL 0.192 LSB (0.295 before),
+READY 32.43 us, error at READY 0.013 LSB, power 0.121 mW, order_match 1, cal_dk 0.027 LSB;
+two mismatch samples INL 0.346 and 0.561 LSB after calibration (0.649 and 1.015 before);
+`tools/model_check.py` on its three runs: model_diff_lsb 0.008, 0.0067, 0.0123 LSB.
 
-Mismatch, `mc` at ss_cold, 40 samples (CI-fede59d): INL after calibration median 0.50 LSB,
-worst 0.88 (sample 26, 1.06 before calibration); full scale 0.773 to 0.828 V, 1.7 % sigma
+Mismatch, `mc` at ss_cold, 40 samples (CI-6b64ff0): INL after calibration median 0.50 LSB,
+worst 0.88 (before calibration up to 1.09 over the samples), `mc_yield` 0.975 (39 of 40); full scale 0.773 to 0.828 V
 (`mc_full_scale` met); one LSB cell's sigma(I)/I 5.13 % on the mean (`mc_cell_sigma`,
-4.5 to 5.0 %: pending, notes/sim-source-l325.md).
+4.5 to 5.0 %: pending).
 
-Block rows of CI-fede59d: op-amp gain >= 82.7 dB, loop phase margin >= 68.2 deg, the unit's M1
-76 mV beyond V_DSsat at ss_hot (at least 50), reference start-up 3.88 us at ss_cold,
-comparator offset sigma 2.79 mV over 31 tt samples (the run was stopped before the rest).
-Block rows measured this issue on the same design before the run (build/work/lead-blocks):
-OUT-node capacitance 88.9 fF at most (ff_hot, extracted, row <= 100), knee 405 mV, CAL-node
-residue 0.0037 LSB at ss_hot (1/32), sub-DAC step error 0.010 LSB.
+Power at tt (CI-6b64ff0): transistors 0.121 mW by block (`power_split`: reference and op-amp
+37.1 uW, array 80.2 uW, sub-DAC 0.6 uW, latch row 3.0 uW, comparator 0), logic 9.09 uA =
+16.4 uW (`logic_flow`, code held, clock gated): 0.137 mW in all against 0.3 mW.
 
-`tools/results_table.py build/signoff/dac8/spec/values.csv` prints every row at every corner
-from a whole run, and `tools/bench_times.py build/signoff/dac8/spec` the bench times.
 Everything not met yet, and every part not built yet, is in `signoff/pending` with its
 reason, which CI prints.
 
 ## Set up and run
 
 The project needs `signoff`, the project's sign-off command, with ngspice, Verilator, Icarus
-Verilog, Magic, Netgen and the SKY130 kit under `$PDK_ROOT` (all on this kind of machine), and
-gdstk and numpy from PyPI. Only a run whose last line says SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`,
-which CI prints: every row not met and every part not built, each with its reason).
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd), Magic,
+Netgen and the SKY130 kit under `$PDK_ROOT` (all on this kind of machine), and gdstk, numpy
+and pytest from PyPI (matplotlib too, for `doc/plots.py` alone). Only a run whose last line
+says SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list (`signoff/pending`, which CI prints: every row not met and every part not built,
+each with its reason).
 
     make test                                # the tests: pytest on the extractor, the order reference and the model
 
-| Target | What it does | Time (8 cores, the last CI run's load) |
+| Target | What it does | Time (the run it was taken from) |
 |---|---|---|
-| `make test` | pytest: extractor, order reference, the model against dac8ref | about 1 s |
-| `make tables` | gm/ID, I_D/W, V_GS, V_DSsat, sigma(I)/I tables (`build/tables`) | about 1 min |
-| `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back and per-code sweep; one run unless SAMPLES is given | 46.5 min alone (tt3); 60 to 80 min with nine at once a run |
+| `make test` | pytest: extractor, order reference, the model against dac8ref, `tools/model_check.py` on synthetic runs | about 5 s (215 tests) |
+| `make tables` | gm/ID, I_D/W, V_GS, V_DSsat, sigma(I)/I tables, then the latch row's and the comparator's delay tables against load at the four corners (`build/tables`) | about 1 min, then 11 min on 2 cores (build/work/lead-delay, 2026-12-22) |
+| `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | 68 min for tt with two tt samples at once on 3 cores (build/work/lead-startup-tt); see the bench times for CI |
 | `make inl` | the same run; it prints INL and DNL before and after calibration | as `make startup` |
-| `make mc SEEDS=40` | 40 mismatch samples at ss_cold through the model and the RTL | about 23 s a sample on one core; 40 samples in about 8 min on 2 cores |
+| `make mc SEEDS=40` | 40 mismatch samples at ss_cold through the model and the RTL | about 23 s a sample on one core (46 s for 2 samples on 2 cores, build/work/lead-mc) |
 | `make layout` | draws the array and runs its DRC and LVS | under 1 min |
 | `make pex` | the array's C-only extraction (`build/extracted/dac8_array.spice`) | seconds |
-| `make logic` | the logic's own bench | a few minutes |
+| `make model-check [RUN=folder]` | the model against dac8ref, then against one startup run (default: the newest under `build/`) | a few seconds |
+| `make logic` | the logic bench on the RTL (with the d_cosim build), then the Yosys and OpenROAD flow with the bench on its routed netlist | 47 s, then 16 min (build/work/lead-flow) |
+| `make power` | the supply power of each block after calibration at tt | 2.2 min (build/work/lead-power2) |
 | `make signoff` | the whole sign-off run of `signoff/dac8.toml` | see CI |
-| `make model-check` | not built yet (`signoff/pending`) | - |
 
 `.ci/run` is CI: it checks every tool it uses, installs numpy, pytest and gdstk, checks that
 `spice/` is what its generator writes, runs `make test`, draws the array, runs
@@ -129,20 +203,31 @@ which CI prints: every row not met and every part not built, each with its reaso
 
 ### Bench times
 
-Per run, from this issue's runs (wall time; runs shared the 8 cores with others):
+Per run, from CI-6b64ff0 (`tools/bench_times.py`: wall time while sharing the 8 cores with
+the rest of the run; a startup run's 0.0 min is one that was stopped, its time not written):
 
-| Bench | Time a run | Runs in CI |
-|---|---|---|
-| startup | 46.5 min alone at tt (23 min power-up, 23 min sweep at reltol 1e-4); 60 to 80 min with nine at once | 9 (four corners, five tt samples) |
-| mc | 23 s (18 s of it the comparator's transient) | 40 |
-| cmp_offset | about 20 s | 82 (40 samples at tt and ss_cold, and the corners) |
-| settle | about 1 min | 4 |
-| array_dc | about 1 min | 4 |
-| calnode | about 1 min | 4 |
-| ref_opamp, ref_start, ref_tc, drift, subdac | seconds to 1 min | 4 each |
-| signoff/array.toml (drc, lvs, pex, array_nodes, fault) | 9 s in all | 1 |
+| Bench | Runs | Shortest run | Longest run |
+|---|---|---|---|
+| array_dc | 4 | 3.6 min | 8.9 min |
+| calnode | 4 | 2.4 min | 3.9 min |
+| cmp_noise | 4 | 0.0 min | 0.0 min |
+| cmp_offset | 84 | 0.5 min | 0.9 min |
+| cmp_timing | 4 | 0.4 min | 0.5 min |
+| drift | 4 | 7.3 min | 7.8 min |
+| drv_timing | 4 | 1.8 min | 2.0 min |
+| logic_flow | 1 | 32.2 min | 32.2 min |
+| logic_sim | 1 | 1.0 min | 1.0 min |
+| mc | 40 | 0.7 min | 1.0 min |
+| model_check | 1 | 0.0 min | 0.0 min |
+| power_split | 1 | 3.0 min | 3.0 min |
+| ref_opamp | 4 | 0.1 min | 0.2 min |
+| ref_start | 4 | 0.1 min | 0.2 min |
+| ref_tc | 3 | 0.1 min | 0.2 min |
+| settle | 4 | 2.6 min | 3.1 min |
+| startup | 9 | 0.0 min | 96.9 min |
+| subdac | 4 | 2.7 min | 3.8 min |
 
-CI's time: the whole `.ci/run` takes longer than the 90 minutes aimed at (the startup bench's
-nine runs at once are the long pole: about 60 to 80 minutes); the in-session run of the final
-commit was in the startup sweeps, its last part, at 06:47 UTC, 59 minutes in, when the
-session had to stop; about 75 minutes in all are expected.
+The startup runs at ss_cold, ss_hot and ff_hot took 97 minutes each (power-up transient 47
+minutes, sweep 50); at tt they were stopped at 100 minutes. Alone, a startup run takes 46.5
+minutes (tt3 of the previous results). CI-6b64ff0 took 6873 s (115 minutes) in all, over
+the 90 minutes aimed at (review R11, open; notes/ci-startup-timeout.md).
