@@ -11,16 +11,8 @@
 #     (OpenSTA would otherwise give a register's output its D input's activity, whatever
 #     its clock does).
 # Prints lines "dac8_fig NAME VALUE" that the bench reads.
-foreach var {DAC8_LIB DAC8_ODB DAC8_SPEF DAC8_SDC DAC8_OUT DAC8_CODE_ACTIVITY} {
-  if { ![info exists ::env($var)] } { error "dac8: $var is not set" }
-}
-set out $::env(DAC8_OUT)
-
-read_liberty $::env(DAC8_LIB)
-read_db $::env(DAC8_ODB)
-read_sdc $::env(DAC8_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(DAC8_SPEF)
+set extra {DAC8_CODE_ACTIVITY}
+source [file join [file dirname [info script]] read_routed.tcl]
 
 set_power_activity -input_ports [get_ports {code[*]}] -activity $::env(DAC8_CODE_ACTIVITY) -duty 0.5
 set_power_activity -input_ports [get_ports rst_n] -density 0 -duty 1

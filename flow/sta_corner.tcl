@@ -3,17 +3,9 @@
 #   env DAC8_LIB (Liberty), DAC8_ODB (6_final.odb), DAC8_SPEF (6_final.spef),
 #       DAC8_SDC (flow/constraint.sdc), DAC8_OUT (folder for the reports), DAC8_CORNER
 # Prints lines "dac8_fig NAME VALUE" that the bench reads.
-foreach var {DAC8_LIB DAC8_ODB DAC8_SPEF DAC8_SDC DAC8_OUT DAC8_CORNER} {
-  if { ![info exists ::env($var)] } { error "dac8: $var is not set" }
-}
+set extra {DAC8_CORNER}
+source [file join [file dirname [info script]] read_routed.tcl]
 set corner $::env(DAC8_CORNER)
-set out $::env(DAC8_OUT)
-
-read_liberty $::env(DAC8_LIB)
-read_db $::env(DAC8_ODB)
-read_sdc $::env(DAC8_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(DAC8_SPEF)
 
 # Paths and checks, for the reader.
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded \
