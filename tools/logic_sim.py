@@ -351,6 +351,11 @@ def verilog_modules(text):
             re.finditer(r"\bmodule\s+(\\\S+|\w+)(.*?)\bendmodule\b", text, re.S)}
 
 
+def spaced(name):
+    """A Verilog name as a hierarchical reference takes it: an escaped name ends in a space."""
+    return name + " " if name.startswith("\\") else name
+
+
 def gclk_probe(netlist_text):
     """Hierarchical name (below the bench's `dut`) of the GCLK net of the sequencer's clock
     gate (instance u_clkgate of the RTL; the route register's gate u_routegate is not the one
@@ -372,8 +377,7 @@ def gclk_probe(netlist_text):
         mine = [f for f in flat if "u_clkgate" in f[1]]
         if len(mine) != 1:
             cannot_run(f"{len(mine)} clock gate cells named after u_clkgate in dac8_logic; one expected")
-        net = mine[0][2]
-        return net + " " if net.startswith("\\") else net
+        return spaced(mine[0][2])
     modules_with_gate = {f[0] for f in found}
     insts = []
     for module in modules_with_gate:
@@ -386,10 +390,7 @@ def gclk_probe(netlist_text):
     cells = [f for f in found if f[0] == module]
     if len(cells) != 1:
         cannot_run(f"module {module} holds {len(cells)} clock gate cells; one expected")
-    net = cells[0][2]
-    net = net + " " if net.startswith("\\") else net
-    name = name + " " if name.startswith("\\") else name
-    return f"{name}.{net}"
+    return f"{spaced(name)}.{spaced(cells[0][2])}"
 
 
 def gate_level(netlist, n_random):

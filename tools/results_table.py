@@ -39,9 +39,8 @@ def datasheet(values_csv, run):
             print(f"| {name} | {bound} {unit} | - | - | - | 0 | not judged in this run |")
             continue
         values = [v for _, v in got]
-        typ = [v for where, v in got if where == "tt"]
-        print(f"| {name} | {bound} {unit} | {min(values):.4g} | {typ[0] if typ else '-':{'.4g' if typ else ''}} | "
-              f"{max(values):.4g} | {len(values)} | {run} |")
+        typ = next((f"{v:.4g}" for where, v in got if where == "tt"), "-")
+        print(f"| {name} | {bound} {unit} | {min(values):.4g} | {typ} | {max(values):.4g} | {len(values)} | {run} |")
 
 
 def main(values_csv):
