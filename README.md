@@ -52,8 +52,8 @@ made by `doc/plots.py`).
 
 **CI-6b64ff0**: the in-session clean-clone `.ci/run` of commit 6b64ff0 (2026-12-22, from
 18:09 UTC, empty HOME; the later commits change docs, the pending list, the startup bench's
-time limit and how the flow's timing and power scripts read the routed design, not the
-design). It ended **SIGNOFF FAIL after 6873 s**: the six startup runs at tt (nominal and the
+time limit, how the flow's timing and power scripts read the routed design, and two
+helpers' code, not the design; no CI run of the final commit was made). It ended **SIGNOFF FAIL after 6873 s**: the six startup runs at tt (nominal and the
 five mismatch samples) had not finished after the bench's 100 minutes, so `inl`,
 `ready_time`, `ready_error`, `power`, `model_agreement` and the stretch INL have no tt figure
 from it (notes/ci-startup-timeout.md; the limit is now 140 minutes). Everything else finished
