@@ -15,22 +15,23 @@ One ngspice session per corner or mismatch sample, so the mismatch draw is one:
    SAR's last trial and decision of each configuration are read too (s1, s2 of every unit);
 3. the per-code sweep, a second transient of the same ngspice session (the same mismatch
    draw), from an operating point at the corner's VDD: the order captured in step 2 is held
-   by sources, multiplexers hand the route lines to a decoder in the bench, the clock stays
-   high (the latch row transparent), the comparator and sub-DAC are held off, the 2 pF load
-   is switched out, and after 4 us of settling a code staircase of 20 ns a step visits the
-   256 codes in the captured order, then the 256 codes in the natural order 0..14 (the
-   pre-calibration INL and the unit currents). It runs at reltol 1e-4 (the power-up at the
-   default): at 1e-3 a settled code wandered by 0.03 LSB from time point to time point.
-   Each code's output is read at the end of its step, where it has settled: the bench prints
-   the largest change over the last 4 ns of any step. (Why no .op or .dc sweep: on this
-   circuit ngspice falls back to gmin stepping at every point, 10 to 30 s each;
-   notes/sim-op-sweep.md.)
-   Why the bench's own decoder and not the product's logic: the natural order, which the
-   pre-calibration INL and the unit currents need, is an order the product never applies;
-   and the logic takes one code a 100 ns clock. The read-back of step 2 and `order_match`
-   and `inl_units_lsb` tie the decoder here to the logic's: the captured routes are the
-   logic's own, and the captured-order sweep must equal what the natural sweep's unit
-   currents give in that order.
+   as parameters of the bench's PWL line sources, multiplexers hand the route lines to
+   them, the clock stays high (the latch row transparent), the comparator and sub-DAC are
+   held off, the 2 pF load is out, and after 1 us at code 0 a code staircase of 20 ns a
+   step visits the 256 codes in the captured order, then the 256 codes in the natural order
+   0..14 (the pre-calibration INL and the unit currents). It runs at reltol 1e-4 (the
+   power-up at the default): at 1e-3 a settled code wandered by 0.03 LSB from time point to
+   time point. Each code's output is read at the end of its step, where it has settled: the
+   bench prints the largest change over the last 4 ns of any step. (Why no .op or .dc
+   sweep: on this circuit ngspice falls back to gmin stepping at every point, 10 to 30 s
+   each; notes/sim-op-sweep.md. Why PWL lines and the sweep mode from the operating point:
+   the sweep's time, notes/sim-sweep-points.md.)
+   Why the bench's own lines and not the product's logic: the natural order, which the
+   unit currents need, is an order the product never applies; and the logic takes one
+   code a 100 ns clock. The read-back of step 2 and `order_match` and `inl_units_lsb` tie
+   the lines here to the logic's: the captured routes are the logic's own, and the
+   captured-order sweep must equal what the natural sweep's unit currents give in that
+   order.
 Prints t_ready_us, ready_err_lsb, power_mw, inl_lsb, dnl_lsb, inl_pre_lsb, dnl_pre_lsb,
 dk_err_lsb, sar_clipped, order_match, inl_units_lsb, sweep_settle_lsb, fs_v, zero_v (V_OUT
 at code 0), the order, and model_diff_lsb with model_order_match (the real-number model on
@@ -57,11 +58,19 @@ V_RELEASE = 1.62         # rst_n is released when VDD crosses this
 HOLD_CODE = 0xA5         # a code with several MSB units on (review R1)
 HOLD_US = 36.0           # the read-back steps start this long after the release
 POWER_FROM, POWER_LEN = 0.5e-6, 2.0e-6   # power window after READY (comparator off)
-SWEEP_FROM = 4e-6        # the sweep transient's first code, after the reference has settled
+SWEEP_FROM = 1e-6        # the sweep transient's first step starts here: code 0 held from the
+                         # operating point, so this only shows that OUT sits still
 SWEEP_STEP = 20e-9       # one code of the sweep: about 9 output time constants (R_L C_out,
                          # 21 kOhm x 100 fF at ss_hot; review R6)
+EDGE = 1e-9              # a sweep line's ramp from one code to the next
 SETTLED = 4e-9           # the sweep's settling check: the last 4 ns of each step
 MSB, BINARY = 15, 4
+# The sweep's steps: the 256 codes in the captured order, then the 256 in the natural order,
+# one LSB a step in both, so OUT moves as slowly as it does in the captured order (a natural
+# part of only the 20 codes that give the unit currents misread them by up to 0.07 LSB:
+# notes/sim-sweep-points.md).
+STEP_CODES = list(range(256)) * 2
+STEPS = len(STEP_CODES)
 # Known unit errors (MSB unit: A into its cascode source; negative draws current out):
 # about +0.25, -0.15 and -0.1 LSB at tt (I_LSB 174 nA). They change the order and leave
 # the greedy a residue it can reach (about 0.15 LSB from 0.25 in the natural order), so the
@@ -108,21 +117,33 @@ class Timeline:
         self.capture = [first + m * PERIOD + 20e-9 for m in range(16)]
         self.stop = first + 16 * PERIOD + 50e-9           # the power-up transient ends here
         # the sweep, a second transient from an operating point at the corner's VDD:
-        self.sweep = SWEEP_FROM                           # the multiplexers switch here
-        self.sweep_stop = self.sweep + 2 * 256 * SWEEP_STEP + SWEEP_STEP
+        self.sweep = SWEEP_FROM                           # step 0 starts here
+        self.sweep_stop = self.sweep + STEPS * SWEEP_STEP + SWEEP_STEP
 
     def edge(self, n):
         """Time of the n-th rising clock edge after the release of rst_n (n = 1 the first)."""
         return first_edge_after(self.release) + (n - 1) * PERIOD
 
     def step_end(self, k):
-        """End of step k of the sweep (k = 0..511), in the sweep's transient: where code
-        k % 256 is read."""
+        """End of step k of the sweep (k = 0..STEPS - 1), in the sweep's transient: where
+        code STEP_CODES[k] is read."""
         return self.sweep + (k + 1) * SWEEP_STEP
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.9e} {v:g}" for t, v in points) + ")"
+    """A PWL source's text; a level is a number or a brace expression of parameters."""
+    return "pwl(" + " ".join(f"{t:.9e} {v if isinstance(v, str) else f'{v:g}'}" for t, v in points) + ")"
+
+
+def step_points(tl, levels):
+    """PWL points of a sweep line holding levels[k] in step k, each change ramping in EDGE
+    from the step's start."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t = tl.sweep + k * SWEEP_STEP
+            points += [(t, levels[k - 1]), (t + EDGE, levels[k])]
+    return points
 
 
 def deck(vdd, header, netlist, library, tl):
@@ -133,13 +154,14 @@ def deck(vdd, header, netlist, library, tl):
         f".include {ROOT}/spice/dac8_core.spice",
         # KLU: about twice as fast as the default sparse solver on this size of circuit.
         ".option klu",
-        # sweep_at: when the multiplexers hand the core to the sweep (never in the power-up
-        # transient); vdd_start: VDD at time 0 (0 in the power-up, the corner's in the sweep).
-        ".param sweep_at=1 vdd_start=0",
+        # sweep_mode: 0 in the power-up transient, where the logic drives the core; 1 in the
+        # sweep transient, where the sweep's lines drive it from its operating point on (the
+        # clock held high, the 2 pF load out). vdd_start: VDD at time 0 (0 in the power-up,
+        # the corner's in the sweep).
+        ".param sweep_mode=0 vdd_start=0",
         f"vvdd vdd 0 pwl(0 {{vdd_start}} {RAMP} {vdd})",
         f"vrst rst_a 0 pwl(0 0 {tl.release} 0 {tl.release + 1e-9} {vdd})",
-        # sel: 0 while the logic drives the core, 1 in the sweep.
-        "vsel sel 0 pwl(0 0 {sweep_at} 0 {sweep_at+1e-10} 1)",
+        "vsel sel 0 {sweep_mode}",
         f"vclks clks 0 pulse(0 {vdd} {CLK_DELAY} 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})",
         "bclk clk 0 v = v(sel) > 0.5 ? v(vdd) : v(clks)",
     ]
@@ -171,23 +193,15 @@ def deck(vdd, header, netlist, library, tl):
         for u in range(MSB):
             lines.append(f"s{m}_{u} r_b{2 * u} h{m}_{u} cap{m} 0 track")
             lines.append(f"ch{m}_{u} h{m}_{u} 0 0.1p")
-    # The captured routes as the sweep transient sees them: g<m>_<u> = og<m>_<u>, which the
-    # control part sets from h<m>_<u> at the end of the power-up transient.
+    # The captured routes as the sweep transient sees them: og<m>_<u>, which the control part
+    # sets from h<m>_<u> at the end of the power-up transient.
     lines.append(".param " + " ".join(f"og{m}_{u}=0" for m in range(16) for u in range(MSB)))
-    for m in range(16):
-        for u in range(MSB):
-            lines.append(f"vg{m}_{u} g{m}_{u} 0 {{og{m}_{u}}}")
-    # The sweep's code: step k (0..511) holds code k % 256; the natural order from step 256.
-    points = [(0, 0), (tl.sweep, 0)]
-    for k in range(1, 512):
-        t = tl.sweep + k * SWEEP_STEP
-        points += [(t, (k - 1) % 256), (t + 0.1e-9, k % 256)]
-    lines.append(f"vcode code 0 {pwl(points)}")
-    t_natural = tl.sweep + 256 * SWEEP_STEP
-    lines.append(f"vnat nat 0 {pwl([(0, 0), (t_natural, 0), (t_natural + 0.1e-9, 1)])}")
     # The sweep's decoder, as the logic's: MSB unit u goes to OUT at code c when it did at
     # 16 (c >> 4) in the read-back (captured order), or when c >> 4 > u (natural order);
-    # binary unit 15 + k follows code bit 3 - k; every other line is held at 0.
+    # binary unit 15 + k follows code bit 3 - k; every other line is held at 0. Each line is
+    # a PWL source whose steps ramp in EDGE (the captured routes enter as the parameters
+    # og<m>_<u>): a decoder of behavioural sources switched within 0.1 ns and cost the sweep
+    # about 100 time points a step (notes/sim-sweep-points.md).
     bridged = {f"r{i}": f"r_b{i}" for i in range(40)} | {f"s{i}": f"s_b{i}" for i in range(5)} | {"en": "en_b"}
     for name, node in bridged.items():
         lines.append(f"bm_{name} m_{name} 0 v = v(sel) > 0.5 ? v(f_{name}) : v({node})")
@@ -195,15 +209,14 @@ def deck(vdd, header, netlist, library, tl):
         u = index // 2
         if index < 0 or index % 2 or u >= MSB + BINARY:
             lines.append(f"vf_{name} f_{name} 0 0")
-        elif u < MSB:
-            captured = " + ".join(f"(v(code) > {16 * m - 0.5} && v(code) < {16 * m + 15.5} ? v(g{m}_{u}) : 0)"
-                                  for m in range(16))
-            lines.append(f"bf_{name} f_{name} 0 v = v(nat) > 0.5 ? (v(code) > {16 * (u + 1) - 0.5} ? v(vdd) : 0)"
-                         f" : ({captured}) > {vdd / 2:g} ? v(vdd) : 0")
+            continue
+        if u < MSB:
+            levels = [f"{{og{k // 16}_{u}*{vdd:g}}}" for k in range(256)]
+            levels += [vdd if c >= 16 * (u + 1) else 0 for c in range(256)]
         else:
             bit = 3 - (u - MSB)
-            lines.append(f"bf_{name} f_{name} 0 v = v(vdd) * (floor(v(code) / {2 ** bit} + 0.01) "
-                         f"- 2 * floor(v(code) / {2 ** (bit + 1)} + 0.005))")
+            levels = [vdd * (c >> bit & 1) for c in STEP_CODES]
+        lines.append(f"vf_{name} f_{name} 0 {pwl(step_points(tl, levels))}")
     ports = ["vdd", "0", "out", "clk", "m_en", "cmp_out"] + [f"m_r{i}" for i in range(40)] + [f"m_s{i}" for i in range(5)]
     lines.append("xdac " + " ".join(ports[:6]))
     lines += ["+ " + " ".join(ports[i:i + 10]) for i in range(6, len(ports), 10)]
@@ -254,7 +267,7 @@ def control(tl, vdd):
     for m in range(16):
         for u in range(MSB):
             c.append(f"alterparam og{m}_{u} = $&o{m}_{u}")
-    c += [f"alterparam sweep_at = {tl.sweep:.9e}", f"alterparam vdd_start = {vdd:g}", "reset",
+    c += ["alterparam sweep_mode = 1", f"alterparam vdd_start = {vdd:g}", "reset",
           "option reltol=1e-4",
           f"tran 5n {tl.sweep_stop:.9e}",
           "wrdata sweep.txt v(out)",
@@ -271,6 +284,21 @@ def main():
     (folder / "sweep.txt").unlink(missing_ok=True)
     log = run_ngspice(folder, "startup.sp", fail)
     figures(folder, log, vdd, tl)
+
+
+def sweep_codes(tl, t_sw, v_sw):
+    """The sweep read (t_sw, v_sw: its V_OUT): each step's code at 0.2 ns before the step's
+    end, where it has settled. Returns v_cal and v_nat (the 256 codes in the captured and in
+    the natural order), unit_v and binary_v (the natural part's unit steps across R_L: MSB
+    unit k from code 16 k to 16 (k + 1), binary unit of weight w from 0 to w) and moved (the
+    largest change of any step over its last SETTLED, V)."""
+    ends = np.array([tl.step_end(k) - 0.2e-9 for k in range(STEPS)])
+    v_end = np.interp(ends, t_sw, v_sw)
+    moved = float(np.max(np.abs(v_end - np.interp(ends - SETTLED, t_sw, v_sw))))
+    v_nat = v_end[256:]
+    unit_v = np.array([v_nat[16 * (k + 1)] - v_nat[16 * k] for k in range(MSB)])
+    binary_v = np.array([v_nat[w] - v_nat[0] for w in (8, 4, 2, 1)])
+    return {"v_cal": v_end[:256], "v_nat": v_nat, "unit_v": unit_v, "binary_v": binary_v, "moved": moved}
 
 
 def block(log, name):
@@ -312,21 +340,13 @@ def figures(folder, log, vdd, tl):
         fail(f"the routes after READY are no thermometer order: ranks {list(rank)}")
     order = sorted(range(MSB), key=lambda u: rank[u])
 
-    # The sweep: code k % 256 at the end of step k; settled if it moved little over SETTLED.
-    ends = np.array([tl.step_end(k) - 0.2e-9 for k in range(512)])
-    v_end = np.interp(ends, t_sw, v_sw)
-    v_before = np.interp(ends - SETTLED, t_sw, v_sw)
-    cal, pre = inl_dnl(v_end[:256]), inl_dnl(v_end[256:])
-    settle_lsb = np.max(np.abs(v_end - v_before)) / cal["lsb"]
-
-    # The natural sweep's unit currents (volts across R_L): MSB unit k from code 16 k to
-    # 16 (k + 1), binary unit of weight w from code 0 to w.
-    v_pre = v_end[256:]
-    unit_v = np.array([v_pre[16 * (k + 1)] - v_pre[16 * k] for k in range(MSB)])
-    binary_v = np.array([v_pre[w] - v_pre[0] for w in (8, 4, 2, 1)])
+    sw = sweep_codes(tl, t_sw, v_sw)
+    cal, pre = inl_dnl(sw["v_cal"]), inl_dnl(sw["v_nat"])
+    settle_lsb = sw["moved"] / cal["lsb"]
+    unit_v, binary_v = sw["unit_v"], sw["binary_v"]
     unit = unit_v / pre["lsb"]                                    # LSB
     # Review R8: the captured-order sweep against what those currents give in that order.
-    predicted = inl_dnl(v_pre[0] + output_levels(unit_v, binary_v, order))
+    predicted = inl_dnl(sw["v_nat"][0] + output_levels(unit_v, binary_v, order))
     inl_units = np.max(np.abs(predicted["inl"] - cal["inl"]))
 
     # The SAR read back: s = clamp(last trial + decision) for every configuration p
@@ -362,8 +382,8 @@ def figures(folder, log, vdd, tl):
     print(f"order_match = {int(list(order) == list(order_ref))}")
     print(f"inl_units_lsb = {inl_units:.4f}")
     print(f"sweep_settle_lsb = {settle_lsb:.5f}")
-    print(f"fs_v = {v_end[255] - v_end[0]:.5f}")
-    print(f"zero_v = {v_end[0]:.6f}")
+    print(f"fs_v = {sw['v_cal'][255] - sw['v_cal'][0]:.5f}")
+    print(f"zero_v = {sw['v_cal'][0]:.6f}")
     print(f"v_hold_v = {v_settled:.5f}")
     print("order: " + " ".join(str(u) for u in order))
     print("reference order of the d_k read back: " + " ".join(str(u) for u in order_ref))

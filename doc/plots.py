@@ -29,7 +29,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 from dac8ref.linearity import inl_dnl  # noqa: E402
 from dac8ref.order import output_levels  # noqa: E402
-from startup import Timeline  # noqa: E402
+from startup import Timeline, sweep_codes  # noqa: E402
 
 DOC = ROOT / "doc"
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98}
@@ -52,12 +52,12 @@ def figure(log, name):
 
 
 def startup_codes(folder, corner):
-    """The startup sweep's per-code points: captured order (256), natural order (256)."""
+    """The startup sweep's per-code points: captured order (256), natural order (256)
+    (benches/startup.py's sweep_codes)."""
     tl = Timeline(VDD[corner])
     sweep = np.loadtxt(need(folder / "sweep.txt"))
-    ends = np.array([tl.step_end(k) - 0.2e-9 for k in range(512)])
-    v = np.interp(ends, sweep[:, 0], sweep[:, 1])
-    return v[:256], v[256:]
+    sw = sweep_codes(tl, sweep[:, 0], sweep[:, 1])
+    return sw["v_cal"], sw["v_nat"]
 
 
 def worst_mc(spec):

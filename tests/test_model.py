@@ -208,10 +208,11 @@ def synthetic_run(folder, units, rank, bow_lsb=0.0, vdd=1.8, v_zero=2e-4):
     v_cal = v_zero + R_L * output_levels(units[:15], units[15:19], order) \
         + bow_lsb * lsb * np.sin(np.pi * codes / 255)
     v_nat = v_zero + R_L * output_levels(units[:15], units[15:19], list(range(15)))
+    bench = model_check.startup_bench()
     volts = np.concatenate([v_cal, v_nat])
     points = [(0.0, v_cal[0])]
-    for k in range(512):
-        start = tl.step_end(k) - model_check.startup_bench().SWEEP_STEP
+    for k in range(bench.STEPS):
+        start = tl.step_end(k) - bench.SWEEP_STEP
         points += [(start + 1e-9, volts[k]), (tl.step_end(k) - 0.05e-9, volts[k])]
     points.append((tl.sweep_stop, volts[-1]))
     np.savetxt(folder / "sweep.txt", np.array(points), fmt="%.12e")

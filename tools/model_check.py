@@ -8,9 +8,9 @@
 RUN_FOLDER is one run of the startup bench (a corner or a mismatch sample: the folder that
 holds its startup.sp, ngspice.log and sweep.txt; benches/startup.py says what each holds).
 From it:
-- the transistors' per-code V_OUT of both sweeps of sweep.txt, each code read where the
-  startup bench reads it (the end of its step): codes in the captured order, then in the
-  natural order 0..14;
+- the transistors' per-code V_OUT of sweep.txt, each code read where the startup bench
+  reads it (the end of its step, benches/startup.py's sweep_codes): the 256 codes in the
+  captured order, then in the natural order 0..14;
 - the unit currents from the natural-order sweep: MSB unit k is the step from code 16 k to
   16 (k + 1), the binary unit of weight w the step from code 0 to w, over R_L (18 kOhm: the
   model multiplies by the same R_L, so its value drops out); the spare never reaches OUT,
@@ -188,9 +188,8 @@ def transistor_run(run_folder):
     if sweep.shape[1] < 2 or sweep[-1, 0] < tl.sweep_stop - 1e-9:
         raise ModelCheckError(f"{folder}/sweep.txt ends before the sweep's end at {tl.sweep_stop * 1e6:.3f} us")
     # each code where benches/startup.py reads it: 0.2 ns before the end of its step
-    ends = np.array([tl.step_end(k) - 0.2e-9 for k in range(512)])
-    v_end = np.interp(ends, sweep[:, 0], sweep[:, 1])
-    return {"v_cal": v_end[:256], "v_nat": v_end[256:], "rank": rank, "vdd": vdd}
+    sw = st.sweep_codes(tl, sweep[:, 0], sweep[:, 1])
+    return {"v_cal": sw["v_cal"], "v_nat": sw["v_nat"], "rank": rank, "vdd": vdd}
 
 
 def unit_currents(v_nat):

@@ -1,0 +1,38 @@
+# The startup bench's per-code sweep cost as much as its power-up transient
+
+**Seen.** A startup run took 46.5 minutes alone, half of it in the per-code sweep (23 min
+for 14.3 us of transient at reltol 1e-4), and in CI-6b64ff0 nine such runs beside the logic
+flow ran past the bench's limit (notes/ci-startup-timeout.md). The sweep of lead-startup-tt
+(tt, commit d03c145) wrote 53,783 time points: 4,913 in its first 4 us, where the bench
+clock still ran until the multiplexers switched, and about 95 for each of its 512 steps, 30
+of them inside the 0.1 ns edge of the code source, where the behavioural decoder's outputs
+jumped.
+
+**Cause.** Two things in the bench, none in the design: (1) the 4 us before the first
+step ran the 10 MHz clock, 40 clock cycles of edges, though the operating point at the
+corner's VDD already holds the settled core; (2) the decoder was behavioural sources of a
+0.1 ns code staircase, each output a step with no ramp.
+
+**Fix.** benches/startup.py: the sweep transient starts in sweep mode (clock high, the
+bench's lines driving, 2 pF out) from its operating point, with 1 us at code 0; every line is
+a PWL source that ramps in 1 ns, the captured order entering as parameters of those sources.
+Measured on cuts of the tt sweep (build/work/prof, the lead-startup-tt netlist, 64 or 84
+steps, rusage): 92 time points a step before, 60 and 59 with the PWL lines; 416 points for
+the first 1 us instead of 4,913 for 4 us. The whole sweep goes from 53,783 points to about
+30,600 (512 steps).
+
+**Tried and dropped: a natural part of 20 codes.** Only 20 codes of the natural order carry
+the unit currents (0, 1, 2, 4, 8, 16, 32 .. 240), so a sweep of 256 + 20 steps would have
+cost about half. Run lead-st1 (tt, 2026-12-22) showed why not: each of those steps moves
+OUT by 16 LSB in 20 ns instead of one, and the natural codes read up to 214 uV (0.07 LSB)
+off the full sweep's (lead-startup-tt; the captured part agreed within 4 uV), in a slow
+swing over the 20 steps (+47 uV at code 80, -214 uV at 240) that the last 4 ns of a step do
+not show: the bias lines recover from the larger steps over hundreds of ns. inl_units went
+from 0.008 to 0.036 LSB and model_diff from 0.008 to 0.036. The natural part stays one LSB
+a step over all 256 codes, as slow as the captured part.
+
+**Also tried.** On the same 64-step cut (the first 4 us as before): a 0.3 ns ramp, 64
+points a step; a 10 ns cap on the time step instead of 5 ns, 55 (kept at 5 ns: 8 % of the
+sweep). For the power-up transient (a 4 us cut): clock edges of 2 ns instead of 0.5 (13 %
+slower: more rejected points), the logic's bridge outputs at 1 ns instead of 0.2 (no
+change), Gear integration (22 % slower). The power-up stays as it was.
