@@ -12,7 +12,7 @@
 *     CAL node <= 120 fF with the comparator, the sub-DAC and R_A's own capacitance).
 vvdd vdd 0 {vdd}
 iref vbp 0 5.57u
-xrep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 m=32
+xrep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=32
 vbcs vbp vbc dc 0.34
 * VBP and VBC held at AC ground, so that each figure is its node's own capacitance, not
 * what the bias network's impedance at 1 MHz makes of the cascodes' gate overlap

@@ -20,7 +20,7 @@ ILG 0 opo DC 0 AC 0
 CVBP vbp vdd 3.5p
 * one MSB unit as dac8_array draws it (16 sources M1, one cascode M2 of W = 4, its OUT switch
 * on) with V_OUT = 0.85 V, a full scale 6 % above nominal (review R13)
-XU1 us vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1 us vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU2 ud vbc us vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU3 uo 0 ud vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
 VU uo 0 0.85

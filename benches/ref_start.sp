@@ -7,7 +7,7 @@
 * The right state for an offset is reached by continuation (.dc of VOFF from the offset-free
 * .op); each case is compared with it: .op without nodesets, VDD ramps of 1 us and 100 us.
 * (A +-3 sigma offset itself moves the right state by a few %: printed as offset_shift_*_pct.)
-* PROBE: 32 unit sources (M1 W=1 L=3) and their cascode (M2 W=1 L=1, 8 of them) into 0.7 V, a copy of a reference branch.
+* PROBE: 32 unit sources (M1 W=1 L=3.25) and their cascode (M2 W=1 L=1, 8 of them) into 0.7 V, a copy of a reference branch.
 .option method=gear
 .param tramp=1u
 * s3 (control block) = 3 sigma = 4.35 mV
@@ -17,7 +17,7 @@ XBGR vdd 0 vbp vbc tb ta dac8_bgr
 XOP vdd 0 tbo ta vbp dac8_opamp
 VOFF tbo tb DC 0
 CVBP vbp vdd 3.5p
-XP1 ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 pd vbc ps vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VP pd 0 0.7
 .save v(vbp) v(vdd) i(vp) @m.xbgr.xsj.msky130_fd_pr__pfet_01v8[id]

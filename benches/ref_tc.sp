@@ -7,7 +7,7 @@ VDD vdd 0 DC {vdd}
 XBGR vdd 0 vbp vbc tb ta dac8_bgr
 XOP vdd 0 tb ta vbp dac8_opamp
 CVBP vbp vdd 3.5p
-XP1 ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 pd vbc ps vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VP pd rl 0
 XRL1 rl rl1 0 sky130_fd_pr__res_high_po w=1.41 l=85.55

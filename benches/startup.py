@@ -18,8 +18,11 @@ One ngspice session per corner or mismatch sample, so the mismatch draw is one:
    as parameters of the bench's PWL line sources, multiplexers hand the route lines to
    them, the clock stays high (the latch row transparent), the comparator and sub-DAC are
    held off, the 2 pF load is out, and after 1 us at code 0 a code staircase of 20 ns a
-   step visits the 256 codes in the captured order, then the 256 codes in the natural order
-   0..14 (the pre-calibration INL and the unit currents). It runs at reltol 1e-4 (the
+   step visits the 256 codes in the captured order, then the 20 codes of the natural order
+   0..14 that give every unit's current (0, 1, 2, 4, 8, 16, 32 .. 240), 500 ns each. The
+   natural order's other levels, so its INL and DNL (pre-calibration: printed, bound by no
+   row of the specification), are those unit steps' sums, not swept codes; `inl_units_lsb`
+   bounds how far such sums lie from swept codes, in the captured order. It runs at reltol 1e-4 (the
    power-up at the default): at 1e-3 a settled code wandered by 0.03 LSB from time point to
    time point. Each code's output is read at the end of its step, where it has settled: the
    bench prints the largest change over the last 4 ns of any step. (Why no .op or .dc
@@ -65,12 +68,17 @@ SWEEP_STEP = 20e-9       # one code of the sweep: about 9 output time constants 
 EDGE = 1e-9              # a sweep line's ramp from one code to the next
 SETTLED = 4e-9           # the sweep's settling check: the last 4 ns of each step
 MSB, BINARY = 15, 4
-# The sweep's steps: the 256 codes in the captured order, then the 256 in the natural order,
-# one LSB a step in both, so OUT moves as slowly as it does in the captured order (a natural
-# part of only the 20 codes that give the unit currents misread them by up to 0.07 LSB:
-# notes/sim-sweep-points.md).
-STEP_CODES = list(range(256)) * 2
+# The sweep's steps: the 256 codes in the captured order, one step each, then the natural
+# order's codes that give every unit's current (MSB unit k: code 16 k to 16 (k + 1); binary
+# unit of weight w: code 0 to w), each held NAT_HOLD steps and read at the end of the last:
+# those steps move OUT by up to 16 LSB, and the bias lines take hundreds of ns to recover
+# from that (read after one step, they were up to 0.07 LSB off; after 500 ns, within
+# 0.003 LSB of a sweep of one LSB a step: notes/sim-sweep-points.md).
+NATURAL = [0, 1, 2, 4, 8] + [16 * k for k in range(1, MSB + 1)]
+NAT_HOLD = 25
+STEP_CODES = list(range(256)) + [c for c in NATURAL for _ in range(NAT_HOLD)]
 STEPS = len(STEP_CODES)
+READ_STEPS = list(range(256)) + [256 + NAT_HOLD * (i + 1) - 1 for i in range(len(NATURAL))]
 # Known unit errors (MSB unit: A into its cascode source; negative draws current out):
 # about +0.25, -0.15 and -0.1 LSB at tt (I_LSB 174 nA). They change the order and leave
 # the greedy a residue it can reach (about 0.15 LSB from 0.25 in the natural order), so the
@@ -146,6 +154,43 @@ def step_points(tl, levels):
     return points
 
 
+def subckt_nets(text, name):
+    """(ports, inner nets in the order of their first use) of subcircuit NAME in a netlist's
+    text, lower case; the devices' nets are the fields between the instance name and the
+    first model or parameter field."""
+    lines, body = [], None
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, body = [w.lower() for w in words[2:]], []
+        elif body is not None and words[0].lower().startswith(".ends"):
+            break
+        elif body is not None and words[0][0].lower() in "xmcrd":
+            for w in words[1:]:
+                if "=" in w or w.startswith("sky130_") or (w[0].lower() == "x" and w == words[-1]):
+                    break
+                if w.lower() not in ports and w.lower() not in body:
+                    body.append(w.lower())
+    if body is None:
+        fail(f"no subcircuit {name} in the netlist")
+    return ports, body
+
+
+def array_nets(netlist):
+    """The inner nets of dac8_array in the schematic's order (spice/dac8_array.spice), those
+    that the simulated netlist (schematic or extracted) has."""
+    _, schematic = subckt_nets((ROOT / "spice" / "dac8_array.spice").read_text(), "dac8_array")
+    _, simulated = subckt_nets(Path(netlist).read_text(), "dac8_array")
+    return [net for net in schematic if net in set(simulated)]
+
+
 def deck(vdd, header, netlist, library, tl):
     lines = [
         "* dac8 startup: power-up transient, order read-back and per-code sweep",
@@ -162,7 +207,10 @@ def deck(vdd, header, netlist, library, tl):
         f"vvdd vdd 0 pwl(0 {{vdd_start}} {RAMP} {vdd})",
         f"vrst rst_a 0 pwl(0 0 {tl.release} 0 {tl.release + 1e-9} {vdd})",
         "vsel sel 0 {sweep_mode}",
-        f"vclks clks 0 pulse(0 {vdd} {CLK_DELAY} 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})",
+        # The 10 MHz bench clock, rising at CLK_DELAY + n PERIOD, edges of about 0.6 ns: a smooth
+        # wave, so that its edges set no breakpoints (with a PWL pulse each of its four corners
+        # a period restarted the time step: 32 % more time points; notes/sim-sweep-points.md).
+        f"bclks clks 0 v = {vdd / 2:g} * (1 + tanh(80 * sin({2 * np.pi / PERIOD:.10e} * (time - {CLK_DELAY:g}))))",
         "bclk clk 0 v = v(sel) > 0.5 ? v(vdd) : v(clks)",
     ]
     # CODE: HOLD_CODE until the read-back, then 16 m for m = 0..15, one clock each, changing
@@ -212,11 +260,15 @@ def deck(vdd, header, netlist, library, tl):
             continue
         if u < MSB:
             levels = [f"{{og{k // 16}_{u}*{vdd:g}}}" for k in range(256)]
-            levels += [vdd if c >= 16 * (u + 1) else 0 for c in range(256)]
+            levels += [vdd if c >= 16 * (u + 1) else 0 for c in STEP_CODES[256:]]
         else:
             bit = 3 - (u - MSB)
             levels = [vdd * (c >> bit & 1) for c in STEP_CODES]
         lines.append(f"vf_{name} f_{name} 0 {pwl(step_points(tl, levels))}")
+    # The array's inner nets numbered before the core is expanded, in the schematic's order:
+    # the numbering fixes how KLU orders the matrix, and the order that the extraction
+    # happened to give took 2.7 times the Newton iterations at L 3.25 (notes/sim-klu-numbering.md).
+    lines += [f"inum{k} xdac.xarr.{net} 0 0" for k, net in enumerate(array_nets(netlist))]
     ports = ["vdd", "0", "out", "clk", "m_en", "cmp_out"] + [f"m_r{i}" for i in range(40)] + [f"m_s{i}" for i in range(5)]
     lines.append("xdac " + " ".join(ports[:6]))
     lines += ["+ " + " ".join(ports[i:i + 10]) for i in range(6, len(ports), 10)]
@@ -269,7 +321,8 @@ def control(tl, vdd):
             c.append(f"alterparam og{m}_{u} = $&o{m}_{u}")
     c += ["alterparam sweep_mode = 1", f"alterparam vdd_start = {vdd:g}", "reset",
           "option reltol=1e-4",
-          f"tran 5n {tl.sweep_stop:.9e}",
+          # a 20 ns cap on the time step: the natural codes' 500 ns holds take 25 points
+          f"tran 5n {tl.sweep_stop:.9e} 0 20n",
           "wrdata sweep.txt v(out)",
           ".endc", ".end"]
     return c
@@ -287,17 +340,19 @@ def main():
 
 
 def sweep_codes(tl, t_sw, v_sw):
-    """The sweep read (t_sw, v_sw: its V_OUT): each step's code at 0.2 ns before the step's
-    end, where it has settled. Returns v_cal and v_nat (the 256 codes in the captured and in
-    the natural order), unit_v and binary_v (the natural part's unit steps across R_L: MSB
-    unit k from code 16 k to 16 (k + 1), binary unit of weight w from 0 to w) and moved (the
-    largest change of any step over its last SETTLED, V)."""
-    ends = np.array([tl.step_end(k) - 0.2e-9 for k in range(STEPS)])
+    """The sweep read (t_sw, v_sw: its V_OUT): each code at 0.2 ns before the end of its
+    step (READ_STEPS), where it has settled. Returns v_cal (the 256 codes in the captured
+    order), unit_v and binary_v (the natural part's unit steps across R_L: MSB unit k from
+    code 16 k to 16 (k + 1), binary unit of weight w from 0 to w), v_nat (the 256
+    natural-order levels that those steps give from the natural code 0) and moved (the
+    largest change of any code read over its last SETTLED, V)."""
+    ends = np.array([tl.step_end(k) - 0.2e-9 for k in READ_STEPS])
     v_end = np.interp(ends, t_sw, v_sw)
     moved = float(np.max(np.abs(v_end - np.interp(ends - SETTLED, t_sw, v_sw))))
-    v_nat = v_end[256:]
-    unit_v = np.array([v_nat[16 * (k + 1)] - v_nat[16 * k] for k in range(MSB)])
-    binary_v = np.array([v_nat[w] - v_nat[0] for w in (8, 4, 2, 1)])
+    nat = dict(zip(NATURAL, v_end[256:]))
+    unit_v = np.array([nat[16 * (k + 1)] - nat[16 * k] for k in range(MSB)])
+    binary_v = np.array([nat[w] - nat[0] for w in (8, 4, 2, 1)])
+    v_nat = nat[0] + output_levels(unit_v, binary_v, list(range(MSB)))
     return {"v_cal": v_end[:256], "v_nat": v_nat, "unit_v": unit_v, "binary_v": binary_v, "moved": moved}
 
 

@@ -2,7 +2,7 @@
 """Draws dac8_array (spice/dac8_array.spice) on sky130A: build/gds/dac8_array.gds, top cell dac8_array.
 
 A script for this core alone. The picture, from the top:
-  grid     18 x 18 pfet_01v8 W1 L3: the 256 LSB sources M1 in the inner 16 x 16, a ring of dummies
+  grid     18 x 18 pfet_01v8 W1 L3.25: the 256 LSB sources M1 in the inner 16 x 16, a ring of dummies
            (gate, source and drain at VDD). Rows in mirrored pairs: the two rows' sources face a
            shared VDD band (n-tap strip), their drains face the next pair; a met1 VDD plate covers
            the pair but its drain bands (it shields the VBP poly from the NS tracks above).
@@ -61,7 +61,7 @@ ML = M1_L           # source length
 CP = 3.0            # column pitch: a 1 um source and up to 7 met2 tracks at 0.42
 PP = 2 * ML + 2.5   # pitch of a mirrored pair of rows: two sources (ML + 0.58 of diffusion
                     # each), the shared tap between their sources (0.41 and 0.27 to each),
-                    # 0.39 between the drains of neighbouring pairs: 8.5 um
+                    # 0.39 between the drains of neighbouring pairs: 9.0 um
 NCOL = NROW = 18    # with the dummy ring
 TRK0, TRKP, TRKW = 0.23, 0.42, 0.28   # track k of a column at x + TRK0 + k * TRKP
 

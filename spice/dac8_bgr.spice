@@ -22,8 +22,8 @@
 .subckt dac8_bgr VDD VSS VBP VBC INP INN
 
 * ---- mirror branches A and B: 32 LSB cells each ----
-* M1 = the array's source pfet_01v8 W=1 L=3 (the same device: notes/mc-cell-sigma-full-scale.md
-* on its L), so I_branch = 32 * I_LSB = 5.58 uA at tt;
+* M1 = the array's source pfet_01v8 W=1 L=3.25 (L 3 -> 3.25 with the array's, for the cell's sigma:
+* notes/mc-cell-sigma-full-scale.md), so I_branch = 32 * I_LSB = 5.58 uA at tt;
 * m=32 mult=32: the kit draws mismatch per mult, so each branch mismatches as 32 sources
 * (review R13: with m alone a branch drew like ONE source and full scale moved -20..+16 %).
 * Single W=1 L=3 devices, not stacks: a 2-series x 2-parallel stack of them (4x the area)
@@ -31,9 +31,9 @@
 * by -260 ppm/K (+2.6 % at -40 C, -0.8 % at 85 C), and full-scale drift went to 260 ppm/K.
 * M2 = the array's cascode density, 4 LSB currents a um (W=1 L=1, 8 of them for 32 cells),
 * so VBC gives the array's sources the same V_SD as these.
-XMA1 SA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1 SA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA2 A VBC SA VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB1 SB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1 SB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 B VBC SB VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- bipolars: Q1 1x at A, Q2 24x behind R0 at B; collector and base at VSS ----
@@ -115,7 +115,7 @@ XR001 B E2 VSS sky130_fd_pr__res_high_po w=1.41 l=150
 * cascode's; 12 U (6 U before) gives it back. ss_cold: VBP 0.44 V, VBC 0.14 V, M1 92 mV beyond
 * Vdsat (78 at ss_hot), the VBC sink XMCN2 75 mV beyond its Vdsat (ref_opamp; 84 mV at M1
 * L = 3: the longer M1's V_SG, 11 to 15 mV more, takes VBC down with VBP).
-XMCB DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRB01 DB RB_1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XRB02 RB_1 RB_2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XRB03 RB_2 RB_3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
@@ -130,7 +130,7 @@ XRB11 RB_10 RB_11 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XRB12 RB_11 VBC VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 * sink of I_C: an NMOS 1:1 mirror fed by an uncascoded branch of 8 unit sources, uncascoded
 * so that it conducts before VBC exists (start-up); W/L = 2 keeps Vdsat near 0.1 V (VBC 0.27 V).
-XMCF NF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCF NF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCN1 NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCN2 VBC NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VBC decoupling, 2 pF to VDD (pfet gate, inverted: V_SG >= 1.1 V at every corner): OUT moves

@@ -195,7 +195,8 @@ def synthetic_run(folder, units, rank, bow_lsb=0.0, vdd=1.8, v_zero=2e-4):
     """A startup run folder as benches/startup.py leaves it, from unit currents (A, into
     R_L): startup.sp's VDD line, ngspice.log's order_bits block (captured ranks) and
     sweep.txt (the captured-order sweep plus a planted bow of BOW_LSB at mid-scale, then the
-    natural-order sweep), each code flat over its step. Returns the two sweeps (volts)."""
+    natural order's codes as the bench holds them), each code flat over its step. Returns the
+    captured sweep and the natural order's 256 levels (volts)."""
     folder.mkdir(parents=True, exist_ok=True)
     tl = model_check.startup_bench().Timeline(vdd)
     (folder / "startup.sp").write_text(f"* synthetic\nvvdd vdd 0 pwl(0 {{vdd_start}} 1e-06 {vdd:g})\n")
@@ -209,7 +210,7 @@ def synthetic_run(folder, units, rank, bow_lsb=0.0, vdd=1.8, v_zero=2e-4):
         + bow_lsb * lsb * np.sin(np.pi * codes / 255)
     v_nat = v_zero + R_L * output_levels(units[:15], units[15:19], list(range(15)))
     bench = model_check.startup_bench()
-    volts = np.concatenate([v_cal, v_nat])
+    volts = np.concatenate([v_cal, [v_nat[c] for c in bench.STEP_CODES[256:]]])
     points = [(0.0, v_cal[0])]
     for k in range(bench.STEPS):
         start = tl.step_end(k) - bench.SWEEP_STEP

@@ -11,7 +11,7 @@ generated: edit this file, not them.
 from pathlib import Path
 
 # LSB cell, sized from `make tables` (build/tables): see the header written below.
-M1_W, M1_L = 1.0, 3.0      # source: sigma(I)/I 5.1 % at ss_cold over 40 mc samples (notes/sim-source-l325.md)
+M1_W, M1_L = 1.0, 3.25     # source: sigma(I)/I 4.8 % at ss_cold over 40 mc samples (L 3: 5.13 %, L 3.5: 4.53 %)
 M2_L = 1.0                 # cascode length: gain about 150 at the unit's current density
 CASC_DENSITY = 4           # LSB cells a um of cascode width (review R6: a small drain on NU)
 M2_WMIN = 0.42             # the kit's narrowest pfet_01v8
@@ -85,9 +85,9 @@ def array():
         "* the unit's switches in the switch row, so that only its drain NU<u> and the switches",
         "* move with OUT. Four active-low PMOS switches steer NU<u> to OUT, DUMP, CALA or CALB",
         "* (the spare: DUMP, CALA, CALB).",
-        f"* M1 pfet_01v8 W={M1_W:g} L={M1_L:g}: sigma(I)/I 5.1 % at ss_cold over 40 mc samples, over the plan's 5.0 (pending; A_VT",
-        "*   5.86 mV um, gm/ID about 14.5 at 174 nA), the plan's 4.5 to 5 %; L = 3 gave 5.15 %",
-        "*   (notes/mc-cell-sigma-full-scale.md). V_SG about 1.18 V there.",
+        f"* M1 pfet_01v8 W={M1_W:g} L={M1_L:g}: sigma(I)/I near 4.8 % at ss_cold over 40 mc samples (A_VT",
+        "*   5.86 mV um, gm/ID about 14.5 at 174 nA), the plan's 4.5 to 5 %; L = 3 gave 5.13 %, L = 3.5",
+        "*   4.53 % (notes/mc-cell-sigma-full-scale.md, notes/sim-klu-numbering.md). V_SG about 1.19 V there.",
         f"* M2 pfet_01v8 L={M2_L:g}, W = cells/{CASC_DENSITY} um (at least {M2_WMIN:g}): {CASC_DENSITY} LSB currents a um, the",
         "*   density of the reference's own branch cascodes, so VBC gives every unit the same",
         "*   V_SD on M1 as the reference's branches; a quarter of the drain a 1 um a cell cascode had.",

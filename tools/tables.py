@@ -68,9 +68,9 @@ def main():
     for device in A_VT:
         for corner in CORNERS:
             rows = np.array(sweep(device, corner, folder))
-            # The point the LSB cell is sized at: 174 nA in W = 1 um (L = 3 um for the
+            # The point the LSB cell is sized at: 174 nA in W = 1 um (L = 3.25 um for the
             # pfet_01v8 source, L = 1 um for the others), sigma for that W x L.
-            length = 3 if device == "pfet_01v8" else 1
+            length = 3.25 if device == "pfet_01v8" else 1
             pick = rows[np.isclose(rows[:, 0], length)]
             k = np.argmin(np.abs(pick[:, 2] - 174e-9))
             print(f"{device} {corner}: W=1 L={length} at {pick[k, 2] * 1e9:.0f} nA: |V_GS|={pick[k, 1]:.3f} V "

@@ -12,6 +12,6 @@ nearer weak inversion, so gm/ID rises and takes back most of what the area gives
 gave 1.6 % less sigma, not the 6.7 % that the area alone would. A longer source lowers
 gm/ID and adds area at once (L 3.25: 4.80 %, L 3.5: 4.53 %).
 
-**Fix.** Not taken yet: L 3.25 meets the row but made the startup transient three times
-slower (notes/sim-source-l325.md), and the startup bench already runs past CI's aim
-(notes/ci-startup-timeout.md). The row stays pending until the startup bench is cheaper.
+**Fix.** L 3.25 um (4.80 %), once the startup bench's slowdown at that length was traced to
+the simulator's numbering of the extracted array's nets, not to the design
+(notes/sim-klu-numbering.md).

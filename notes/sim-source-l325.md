@@ -20,3 +20,8 @@ benches, layout): the per-run time limit of the startup bench (100 minutes) and 
 minutes cannot take a threefold slower transient. `mc_cell_sigma` is pending with its
 figure. Next: find which model quantity steps at L 3.25 (or try L 3.5, whose transient was
 not timed), or raise W and L together at the same W/L.
+
+**Found later (notes/sim-klu-numbering.md).** Not the length: the schematic at L 3.25 runs as
+fast as at L 3; the extracted array's device order, which sets how ngspice numbers its nets
+and so how KLU orders the matrix, made Newton take 2.7 times the iterations. The startup bench
+now numbers the array's nets in the schematic's order, and L is 3.25 um again.

@@ -21,18 +21,30 @@ steps, rusage): 92 time points a step before, 60 and 59 with the PWL lines; 416 
 the first 1 us instead of 4,913 for 4 us. The whole sweep goes from 53,783 points to about
 30,600 (512 steps).
 
-**Tried and dropped: a natural part of 20 codes.** Only 20 codes of the natural order carry
-the unit currents (0, 1, 2, 4, 8, 16, 32 .. 240), so a sweep of 256 + 20 steps would have
-cost about half. Run lead-st1 (tt, 2026-12-22) showed why not: each of those steps moves
-OUT by 16 LSB in 20 ns instead of one, and the natural codes read up to 214 uV (0.07 LSB)
-off the full sweep's (lead-startup-tt; the captured part agreed within 4 uV), in a slow
-swing over the 20 steps (+47 uV at code 80, -214 uV at 240) that the last 4 ns of a step do
-not show: the bias lines recover from the larger steps over hundreds of ns. inl_units went
-from 0.008 to 0.036 LSB and model_diff from 0.008 to 0.036. The natural part stays one LSB
-a step over all 256 codes, as slow as the captured part.
+**A natural part of 20 codes, each held 500 ns.** Only 20 codes of the natural order carry the
+unit currents (0, 1, 2, 4, 8, 16, 32 .. 240). Swept one step (20 ns) each, run lead-st1 (tt,
+2026-12-22) misread them: each such step moves OUT by up to 16 LSB instead of one, and the
+natural codes read up to 214 uV (0.07 LSB) off a sweep of all 256 codes one LSB a step
+(lead-startup-tt; the captured part agreed within 4 uV), in a slow swing over the 20 steps
+(+47 uV at code 80, -214 uV at 240) that the last 4 ns of a step do not show: the bias lines
+recover from the larger steps over hundreds of ns (about 240 ns). inl_units went from 0.008
+to 0.036 LSB. Held 1 us each (build/work/prof3/sd.txt, the order of lead-st1), the natural
+codes read within 9 uV (0.003 LSB) of the 256-code sweep at the end of the hold and at its
+middle (500 ns); 20 ns after the step, up to 67 uV off. The bench holds each 500 ns (25
+steps) with a 20 ns cap on the time step; the natural order's 256 levels are the unit steps'
+sums (the pre-calibration INL, printed and bound by no row). The sweep goes to about 17,500
+time points.
 
-**Also tried.** On the same 64-step cut (the first 4 us as before): a 0.3 ns ramp, 64
-points a step; a 10 ns cap on the time step instead of 5 ns, 55 (kept at 5 ns: 8 % of the
-sweep). For the power-up transient (a 4 us cut): clock edges of 2 ns instead of 0.5 (13 %
-slower: more rejected points), the logic's bridge outputs at 1 ns instead of 0.2 (no
-change), Gear integration (22 % slower). The power-up stays as it was.
+**The power-up's clock.** A PWL pulse sets four breakpoints a period, and ngspice restarts its
+time step at each. A smooth clock of the same edges (VDD/2 (1 + tanh(80 sin(2 pi f (t -
+25 ns)))), about 0.6 ns from 10 to 90 %) took 3,747 accepted points and 18,241 iterations for
+the first 6 us against 5,506 and 19,853 (build/work/prof, psm against pa3, same load; OUT and
+the CAL nodes within a few uV of each other at every 0.5 us).
+
+**Also tried.** On a 64-step cut of the sweep (the first 4 us as before): a 0.3 ns ramp, 64
+points a step; a 3 ns ramp, 69; a 10 ns cap on the time step instead of 5 ns, 55; trtol 20 or
+40, no change; Gear, 33 % more iterations; bypass, no faster. For the power-up transient (a
+4 or 6 us cut): clock edges of 2 ns instead of 0.5 (13 % slower: more rejected points), the
+logic's bridge outputs at 1 ns instead of 0.2 (no change), Gear integration (22 % slower),
+a 20 ns cap on the time step (5 % faster, not taken), bypass (10 % faster, but the CAL
+nodes' difference moved by up to 9 uV, 5 % of the SAR's 1/16 LSB: not taken).
