@@ -207,10 +207,10 @@ def deck(vdd, header, netlist, library, tl):
         f"vvdd vdd 0 pwl(0 {{vdd_start}} {RAMP} {vdd})",
         f"vrst rst_a 0 pwl(0 0 {tl.release} 0 {tl.release + 1e-9} {vdd})",
         "vsel sel 0 {sweep_mode}",
-        # The 10 MHz bench clock, rising at CLK_DELAY + n PERIOD, edges of about 0.6 ns: a smooth
-        # wave, so that its edges set no breakpoints (with a PWL pulse each of its four corners
-        # a period restarted the time step: 32 % more time points; notes/sim-sweep-points.md).
-        f"bclks clks 0 v = {vdd / 2:g} * (1 + tanh(80 * sin({2 * np.pi / PERIOD:.10e} * (time - {CLK_DELAY:g}))))",
+        # The 10 MHz bench clock: a pulse, whose corners make ngspice restart its time step at
+        # every edge; a smooth clock of the same edges took 32 % fewer time points but misread the
+        # comparator's regeneration (notes/sim-sweep-points.md).
+        f"vclks clks 0 pulse(0 {vdd} {CLK_DELAY} 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})",
         "bclk clk 0 v = v(sel) > 0.5 ? v(vdd) : v(clks)",
     ]
     # CODE: HOLD_CODE until the read-back, then 16 m for m = 0..15, one clock each, changing

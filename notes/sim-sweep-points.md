@@ -35,11 +35,15 @@ steps) with a 20 ns cap on the time step; the natural order's 256 levels are the
 sums (the pre-calibration INL, printed and bound by no row). The sweep goes to about 17,500
 time points.
 
-**The power-up's clock.** A PWL pulse sets four breakpoints a period, and ngspice restarts its
-time step at each. A smooth clock of the same edges (VDD/2 (1 + tanh(80 sin(2 pi f (t -
-25 ns)))), about 0.6 ns from 10 to 90 %) took 3,747 accepted points and 18,241 iterations for
-the first 6 us against 5,506 and 19,853 (build/work/prof, psm against pa3, same load; OUT and
-the CAL nodes within a few uV of each other at every 0.5 us).
+**The power-up's clock: tried and dropped.** A PWL pulse sets four breakpoints a period, and
+ngspice restarts its time step at each. A smooth clock of the same edges (VDD/2 (1 +
+tanh(80 sin(2 pi f (t - 25 ns)))), about 0.6 ns from 10 to 90 %) took 3,747 accepted points
+and 18,241 iterations for the first 6 us against 5,506 and 19,853 (build/work/prof, psm
+against pa3, same load). But in the in-session CI run of commit 797eb52 the SAR read back
+nonsense at ss_cold and ss_hot (d_k of -7 to +6 sixteenths where the units had none,
+dk_err 0.45 and 0.30 LSB, order_match 0): without the breakpoints the integrator stepped
+over the start of the StrongARM latch's regeneration, which decides on a 0.2 mV difference.
+The bench keeps the pulse.
 
 **Also tried.** On a 64-step cut of the sweep (the first 4 us as before): a 0.3 ns ramp, 64
 points a step; a 3 ns ramp, 69; a 10 ns cap on the time step instead of 5 ns, 55; trtol 20 or
