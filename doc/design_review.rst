@@ -15,7 +15,13 @@ Runs named below:
   in each row.
 * **CI-fede59d**, **CI-e461339**, **tt3**: the runs the README's results named before.
 * **CI-6b64ff0**: the in-session clean-clone ``.ci/run`` of commit 6b64ff0 (2026-12-22, from
-  18:09 UTC, empty HOME), the run the README's results and the datasheet now name.
+  18:09 UTC, empty HOME).
+* **CI-57a9cc7**: the in-session clean-clone ``.ci/run`` of commit 57a9cc7 (2026-12-23, from
+  01:42 UTC, empty HOME; SIGNOFF PASS for both configurations, 68.8 minutes), the run the
+  README's results and the datasheet now name. In it, at every corner: order_match 1, cal_dk
+  0.027 to 0.048 LSB, inl_units 0.005 to 0.014 LSB (R8); settling 209.9 to 275.3 ns (R6);
+  the array drawn at L 3.25 um, 7,911 um2 (R12); full scale 0.775 to 0.828 V over the 40 mc
+  samples (R13); power 0.121 mW plus the logic's 16.4 uW (R9).
 
 .. list-table::
    :header-rows: 1
@@ -113,11 +119,12 @@ Runs named below:
    * - R11: CI would run past its limit
      - sweep back at 20 ns a code; ``mc`` on the model, not transients (23 s a sample); the
        README keeps each bench's time
-     - the startup bench is 46.5 min a run alone; in CI-6b64ff0, beside the new logic flow,
-       the nine runs took 97 minutes and more, the tt runs were stopped at the bench's 100
-       minutes and the run took 115 minutes (README, bench times; notes/ci-startup-timeout.md)
-     - open: CI over its 90-minute aim; the startup bench's limit is 140 minutes until the
-       bench is made cheaper
+     - the startup bench's sweep from its operating point with PWL lines and 20 natural codes
+       held 500 ns (notes/sim-sweep-points.md), the array's nets numbered in the schematic's
+       order (notes/sim-klu-numbering.md): startup runs of 51 to 55 min under CI load, and
+       CI-57a9cc7 (the clean-clone run of commit 57a9cc7, 2026-12-23, empty HOME) took 68.8
+       minutes in all, SIGNOFF PASS (README, bench times)
+     - met
    * - R12: the rows on the extracted array passed on the schematic
      - ``layout/array.py`` draws the array; ``signoff/array.toml`` (kind analog) runs drc,
        lvs and pex; ``dac8_array`` has its layout key in ``signoff/dac8.toml``

@@ -50,50 +50,45 @@ made by `doc/plots.py`).
 
 ## Results
 
-**CI-6b64ff0**: the in-session clean-clone `.ci/run` of commit 6b64ff0 (2026-12-22, from
-18:09 UTC, empty HOME; the later commits change docs, the pending list, the startup bench's
-time limit, how the flow's timing and power scripts read the routed design, and two
-helpers' code, not the design; no CI run of the final commit was made). It ended **SIGNOFF FAIL after 6873 s**: the six startup runs at tt (nominal and the
-five mismatch samples) had not finished after the bench's 100 minutes, so `inl`,
-`ready_time`, `ready_error`, `power`, `model_agreement` and the stretch INL have no tt figure
-from it (notes/ci-startup-timeout.md; the limit is now 140 minutes). Everything else finished
-and met its rows: `signoff run signoff/array.toml` SIGNOFF PASS (drc, lvs, pex, the array's
-rows, its planted fault), the three planted faults of `signoff/dac8.toml` caught, and every
-row below but `mc_cell_sigma` (pending). The table is `tools/results_table.py` on its
-`values.csv` (the worst figure at each corner; '-' where the row is not judged there or has
-no figure):
+**CI-57a9cc7**: the in-session clean-clone `.ci/run` of commit 57a9cc7 (2026-12-23, from
+01:42 UTC, empty HOME, 8 cores): **SIGNOFF PASS** for `signoff/array.toml` (drc, lvs, pex,
+the array's rows, its planted fault) and **SIGNOFF PASS** for `signoff/dac8.toml` (75 of 75
+rows, 3 of 3 planted faults caught), in 4128 s (68.8 min) in all. The commits after it change
+docs, plots and notes only. The table is `tools/results_table.py` on its `values.csv` (the
+worst figure at each corner; '-' where the row is not judged there; rows judged only on
+mismatch samples, as `model_agreement`, are in the datasheet's table and below):
 
 | Row | Bound | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| inl | <= 0.75 LSB | - | - | - | - |
+| inl | <= 0.75 LSB | 0.1897 | 0.2057 | 0.2206 | 0.1786 |
 | mc_yield | >= 0.95  | - | 0.975 | - | - |
-| ready_time | <= 40 us | - | - | - | - |
-| ready_error | <= 0.5 LSB | - | - | - | - |
-| settling | <= 300 ns | 235.4 | 254.5 | 275.3 | 209.9 |
-| drift | <= 80 ppm/C | 23.29 | 23.45 | - | 22.52 |
-| power | <= 0.3 mW | - | - | - | - |
+| ready_time | <= 40 us | 32.43 | 32.43 | 32.43 | 32.41 |
+| ready_error | <= 0.5 LSB | 0.0134 | 0.0133 | 0.0255 | 0.0142 |
+| settling | <= 300 ns | 235.4 | 255.5 | 275.3 | 209.9 |
+| drift | <= 80 ppm/C | 22.82 | 22.92 | - | 22.05 |
+| power | <= 0.3 mW | 0.121 | - | - | - |
 | model_agreement | <= 0.15 LSB | - | - | - | - |
 | logic_failures | <= 0  | 0 | - | - | - |
 | logic_setup_slack | >= 0 ns | 20.11 | - | - | - |
 | logic_hold_slack | >= 0 ns | 0.112 | - | - | - |
 | logic_violations | <= 0  | 0 | - | - | - |
-| inl_typ_stretch | <= 0.35 (stretch) LSB | - | - | - | - |
-| drift_stretch | <= 40 (stretch) ppm/C | 23.29 | 23.45 | 23.45 | 22.52 |
-| cal_dk | <= 0.125 LSB | - | - | - | - |
+| inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1897 | - | - | - |
+| drift_stretch | <= 40 (stretch) ppm/C | 22.82 | 22.92 | 22.92 | 22.05 |
+| cal_dk | <= 0.125 LSB | 0.0272 | 0.0383 | 0.0478 | 0.0373 |
 | cal_dk_mismatch | <= 0.125 LSB | - | - | - | - |
-| order_match | >= 1  | - | - | - | - |
+| order_match | >= 1  | 1 | 1 | 1 | 1 |
 | order_match_mismatch | >= 1  | - | - | - | - |
-| inl_units | <= 0.05 LSB | - | - | - | - |
+| inl_units | <= 0.05 LSB | 0.0087 | 0.005 | 0.0142 | 0.0122 |
 | inl_units_mismatch | <= 0.05 LSB | - | - | - | - |
-| sweep_settled | <= 0.01 LSB | - | - | - | - |
-| array_rout | >= 6 GOhm | 30.35 | 57.74 | 20.27 | 21.69 |
-| array_headroom | <= 100 ppm | 11.66 | 9.262 | 21.5 | 13.3 |
-| subdac_step | <= 0.03125 LSB | 0.00807 | 0.00488 | 0.01076 | 0.00878 |
+| sweep_settled | <= 0.01 LSB | 0.00369 | 0.00282 | 0.00705 | 0.00487 |
+| array_rout | >= 6 GOhm | 31.59 | 59.08 | 21.12 | 22.76 |
+| array_headroom | <= 100 ppm | 11.21 | 9.059 | 20.67 | 12.68 |
+| subdac_step | <= 0.03125 LSB | 0.00743 | 0.00431 | 0.01014 | 0.0082 |
 | subdac_monotonic | >= 1  | 1 | 1 | 1 | 1 |
 | subdac_conducts | >= 0 V | 0.0005 | 0.0011 | 0.0005 | 0.0004 |
-| calnode_residue | <= 0.03125 LSB | 0.001182 | 0.003545 | 0.003635 | 0.0001334 |
-| array_cout | <= 100 fF | 81.66 | 51.47 | 87.41 | 88.33 |
-| array_knee | >= 50 mV | 607.1 | 463 | 407.1 | 748.9 |
+| calnode_residue | <= 0.03125 LSB | 0.0009496 | 0.003549 | 0.003719 | 0.0001313 |
+| array_cout | <= 100 fF | 82.21 | 52 | 87.84 | 88.89 |
+| array_knee | >= 50 mV | 604.6 | 460.9 | 404.7 | 746.6 |
 | cmp_offset_sigma | <= 3.75 mV | 2.805 | 3.009 | - | - |
 | cmp_offset_mean | >= -1.25 <= 1.25 mV | -0.4725 | - | - | - |
 | cmp_offset_nominal | >= -1.25 <= 1.25 mV | 0 | 0 | 0 | 0 |
@@ -118,7 +113,7 @@ no figure):
 | cmp_enable | <= 400 ns | 50 | 50 | 50 | 50 |
 | logic_power | <= 15 uA | 9.09 | - | - | - |
 | logic_gl_failures | <= 0  | 0 | - | - | - |
-| mc_cell_sigma | >= 4.5 <= 5 % | - | 5.132 | - | - |
+| mc_cell_sigma | >= 4.5 <= 5 % | - | 4.797 | - | - |
 | mc_full_scale | >= 0.76 <= 0.84 V | - | - | - | - |
 | model_ref_inl | <= 0.001 LSB | 0 | - | - | - |
 | model_ref_order | >= 1  | 1 | - | - | - |
@@ -126,50 +121,43 @@ no figure):
 | model_ref_settle | <= 0.1 ns | 0.085 | - | - | - |
 | power_transistors | <= 0.273 mW | 0.121 | - | - | - |
 | ref_branch_current | >= 4 <= 8 uA | 5.586 | 5.082 | 4.78 | 6.275 |
-| ref_state_error | <= 0.1 % | 7.727e-05 | 9.552e-05 | 9.258e-05 | 0.0003983 |
+| ref_state_error | <= 0.1 % | 7.43e-05 | 4.831e-05 | 5.29e-05 | 6.54e-05 |
 | ref_startup_off | <= 0.1 % | 1.636e-11 | 2.867e-16 | 6.231e-09 | 8.194e-09 |
-| ref_settle | <= 5 us | - | 3.88 | - | - |
-| ref_opamp_gain | >= 80 dB | 86.84 | 85.04 | 85.04 | 82.69 |
-| ref_opamp_offset | <= 100 uV | 9.383 | 11.42 | 11.42 | 18.83 |
-| ref_opamp_error_drift | <= 60 uV | 11.42 | 13.06 | 13.06 | 13.82 |
-| ref_loop_phase_margin | >= 60 deg | 71.79 | 74.69 | 74.69 | 68.16 |
+| ref_settle | <= 5 us | - | 3.94 | - | - |
+| ref_opamp_gain | >= 80 dB | 86.91 | 85.11 | 85.11 | 82.84 |
+| ref_opamp_offset | <= 100 uV | 9.115 | 11.62 | 11.62 | 18.51 |
+| ref_opamp_error_drift | <= 60 uV | 11.35 | 13.01 | 13.01 | 13.71 |
+| ref_loop_phase_margin | >= 60 deg | 71.94 | 74.78 | 74.78 | 68.41 |
 | ref_opamp_headroom | >= 100 mV | - | 146.1 | 356.8 | 211 |
-| ref_unit_m1_headroom | >= 50 mV | 91.9 | 92.49 | 76.01 | 82.94 |
-| ref_unit_m2_headroom | >= 50 mV | 508.8 | 333.5 | 324.1 | 669.6 |
+| ref_unit_m1_headroom | >= 50 mV | 92.92 | 92.56 | 77.32 | 84.5 |
+| ref_unit_m2_headroom | >= 50 mV | 503.7 | 329.7 | 318.8 | 663.7 |
 | ref_unit_switch | >= 50 mV | 329.2 | 131 | 332.9 | 510.6 |
-| ref_vbc_sink | >= 50 mV | 323.6 | 83.18 | 225.5 | 562.4 |
+| ref_vbc_sink | >= 50 mV | 317.4 | 78.64 | 219 | 555.2 |
 | ref_opamp_current | <= 10 uA | 6.279 | - | - | - |
 | ref_branches_current | <= 16 uA | 13.98 | - | - | - |
 | ref_startup_current | <= 0.5 uA | 0.3582 | - | - | - |
-| ref_curvature | <= 30 ppm/C | 17.38 | 17.54 | - | 18.02 |
+| ref_curvature | <= 30 ppm/C | 17.37 | 17.54 | - | 18.02 |
 
-The startup bench at the other corners, from the same run's command logs (signoff did not
-judge them, since the bench's tt runs failed): INL after calibration 0.207 (ss_cold),
-0.223 (ss_hot), 0.181 LSB (ff_hot), before 0.315, 0.350, 0.279; DNL after 0.222, 0.243,
-0.198; READY 32.43, 32.43, 32.41 us, output error at READY 0.013, 0.026, 0.013 LSB;
-order_match 1, cal_dk 0.038, 0.047, 0.038 LSB, inl_units 0.007, 0.023, 0.015 LSB,
-sweep_settled 0.0025, 0.0070, 0.0038 LSB; full scale 0.7988, 0.7978, 0.7970 V, zero code
-1 uV or less; and the model on each run's unit currents in its order (model_diff_lsb)
-0.0066, 0.0225, 0.0148 LSB (row `model_agreement` <= 0.15 at tt).
+The startup bench over its nine runs (CI-57a9cc7, command logs; extracted array): INL after
+calibration 0.190 (tt), 0.206 (ss_cold), 0.221 (ss_hot), 0.179 LSB (ff_hot), before 0.292,
+0.314, 0.344, 0.274; READY 32.43, 32.43, 32.43, 32.41 us after VDD reached 1.62 V, output
+error at READY 0.013, 0.013, 0.026, 0.014 LSB; cal_dk 0.027, 0.038, 0.048, 0.037 LSB, no SAR
+clipped, order_match 1; full scale 0.7997, 0.7989, 0.7980, 0.7972 V, zero code 1 uV. The five
+tt mismatch samples: INL 0.303, 0.343, 0.384, 0.289, 0.322 LSB after calibration (0.514,
+0.713, 0.279, 0.422, 0.642 before), order_match 1 in all, cal_dk 0.025 to 0.061 LSB,
+model_diff_lsb (`model_agreement`, <= 0.15) 0.0070 to 0.0106 LSB, full scale 0.779 to
+0.812 V.
 
-At tt the figures come from **lead-startup-tt**, `signoff sim signoff/dac8.toml startup
---corner tt --samples 2 -j 3` on commit d03c145 (the logic before its clock gate, the
-schematic array; build/work/lead-startup-tt, 68 minutes): INL 0.192 LSB (0.295 before),
-READY 32.43 us, error at READY 0.013 LSB, power 0.121 mW, order_match 1, cal_dk 0.027 LSB;
-two mismatch samples INL 0.346 and 0.561 LSB after calibration (0.649 and 1.015 before);
-`tools/model_check.py` on its three runs: model_diff_lsb 0.008, 0.0067, 0.0123 LSB.
+Mismatch, `mc` at ss_cold, 40 samples (CI-57a9cc7): INL after calibration median 0.47 LSB,
+worst 0.79 (before calibration up to 1.02), `mc_yield` 0.975 (39 of 40); full scale 0.775 to
+0.828 V (`mc_full_scale` met); one LSB cell's sigma(I)/I 4.80 % on the mean (`mc_cell_sigma`,
+4.5 to 5.0 %: met at L 3.25 um, notes/sim-klu-numbering.md).
 
-Mismatch, `mc` at ss_cold, 40 samples (CI-6b64ff0): INL after calibration median 0.50 LSB,
-worst 0.88 (before calibration up to 1.09 over the samples), `mc_yield` 0.975 (39 of 40); full scale 0.773 to 0.828 V
-(`mc_full_scale` met); one LSB cell's sigma(I)/I 5.13 % on the mean (`mc_cell_sigma`,
-4.5 to 5.0 %: pending).
-
-Power at tt (CI-6b64ff0): transistors 0.121 mW by block (`power_split`: reference and op-amp
+Power at tt (CI-57a9cc7): transistors 0.121 mW by block (`power_split`: reference and op-amp
 37.1 uW, array 80.2 uW, sub-DAC 0.6 uW, latch row 3.0 uW, comparator 0), logic 9.09 uA =
 16.4 uW (`logic_flow`, code held, clock gated): 0.137 mW in all against 0.3 mW.
 
-Everything not met yet, and every part not built yet, is in `signoff/pending` with its
-reason, which CI prints.
+`signoff/pending` holds no row of the specification; what it still lists, CI prints.
 
 ## Set up and run
 
@@ -187,7 +175,7 @@ each with its reason).
 |---|---|---|
 | `make test` | pytest: extractor, order reference, the model against dac8ref, `tools/model_check.py` on synthetic runs | about 5 s (215 tests) |
 | `make tables` | gm/ID, I_D/W, V_GS, V_DSsat, sigma(I)/I tables, then the latch row's and the comparator's delay tables against load at the four corners (`build/tables`) | about 1 min, then 11 min on 2 cores (build/work/lead-delay, 2026-12-22) |
-| `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | 68 min for tt with two tt samples at once on 3 cores (build/work/lead-startup-tt); see the bench times for CI |
+| `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | about 30 min a run alone; 51 to 55 min a run in CI-57a9cc7 (see the bench times) |
 | `make inl` | the same run; it prints INL and DNL before and after calibration | as `make startup` |
 | `make mc SEEDS=40` | 40 mismatch samples at ss_cold through the model and the RTL | about 23 s a sample on one core (46 s for 2 samples on 2 cores, build/work/lead-mc) |
 | `make layout` | draws the array and runs its DRC and LVS | under 1 min |
@@ -204,31 +192,30 @@ each with its reason).
 
 ### Bench times
 
-Per run, from CI-6b64ff0 (`tools/bench_times.py`: wall time while sharing the 8 cores with
-the rest of the run; a startup run's 0.0 min is one that was stopped, its time not written):
+Per run, from CI-57a9cc7 (`tools/bench_times.py`: wall time while sharing the 8 cores with
+the rest of the run):
 
 | Bench | Runs | Shortest run | Longest run |
 |---|---|---|---|
-| array_dc | 4 | 3.6 min | 8.9 min |
-| calnode | 4 | 2.4 min | 3.9 min |
+| array_dc | 4 | 2.6 min | 7.0 min |
+| calnode | 4 | 2.4 min | 2.9 min |
 | cmp_noise | 4 | 0.0 min | 0.0 min |
-| cmp_offset | 84 | 0.5 min | 0.9 min |
-| cmp_timing | 4 | 0.4 min | 0.5 min |
-| drift | 4 | 7.3 min | 7.8 min |
-| drv_timing | 4 | 1.8 min | 2.0 min |
-| logic_flow | 1 | 32.2 min | 32.2 min |
-| logic_sim | 1 | 1.0 min | 1.0 min |
-| mc | 40 | 0.7 min | 1.0 min |
+| cmp_offset | 84 | 0.5 min | 0.6 min |
+| cmp_timing | 4 | 0.3 min | 0.4 min |
+| drift | 4 | 6.9 min | 8.0 min |
+| drv_timing | 4 | 1.4 min | 1.6 min |
+| logic_flow | 1 | 27.0 min | 27.0 min |
+| logic_sim | 1 | 0.9 min | 0.9 min |
+| mc | 40 | 0.6 min | 1.2 min |
 | model_check | 1 | 0.0 min | 0.0 min |
-| power_split | 1 | 3.0 min | 3.0 min |
-| ref_opamp | 4 | 0.1 min | 0.2 min |
+| power_split | 1 | 3.2 min | 3.2 min |
+| ref_opamp | 4 | 0.0 min | 0.1 min |
 | ref_start | 4 | 0.1 min | 0.2 min |
-| ref_tc | 3 | 0.1 min | 0.2 min |
-| settle | 4 | 2.6 min | 3.1 min |
-| startup | 9 | 0.0 min | 96.9 min |
-| subdac | 4 | 2.7 min | 3.8 min |
+| ref_tc | 3 | 0.1 min | 0.1 min |
+| settle | 4 | 2.7 min | 3.0 min |
+| startup | 9 | 50.9 min | 54.9 min |
+| subdac | 4 | 2.0 min | 3.6 min |
 
-The startup runs at ss_cold, ss_hot and ff_hot took 97 minutes each (power-up transient 47
-minutes, sweep 50); at tt they were stopped at 100 minutes. Alone, a startup run takes 46.5
-minutes (tt3 of the previous results). CI-6b64ff0 took 6873 s (115 minutes) in all, over
-the 90 minutes aimed at (review R11, open; notes/ci-startup-timeout.md).
+A startup run is estimated at about 30 minutes alone (the power-up transient took 22 alone in lead-st1; the sweep is estimated at about 8 from its time points;
+notes/sim-sweep-points.md); in CI its nine runs share the cores with everything else. The
+whole CI-57a9cc7 took 68.8 minutes, within the 90 aimed at (review R11).

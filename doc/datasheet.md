@@ -44,125 +44,123 @@ resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ff_hot (1.98 V, 85 
 
 ## Electrical characteristics
 
-Runs named: **CI-6b64ff0** is the clean-clone `.ci/run` of commit 6b64ff0 (2026-12-22, from
-18:09 UTC; `signoff run signoff/dac8.toml -j 10`); it ended SIGNOFF FAIL because the startup
-bench's six runs at tt ran past its time limit (notes/ci-startup-timeout.md), so this sheet
-has no tt startup figure from it. **lead-startup-tt** is `signoff sim signoff/dac8.toml
-startup --corner tt --samples 2 -j 3` on commit d03c145 (the logic before its clock gate,
-schematic array; build/work/lead-startup-tt).
+Run named: **CI-57a9cc7** is the clean-clone `.ci/run` of commit 57a9cc7 (2026-12-23, from
+01:42 UTC; `signoff run signoff/dac8.toml -j 10` after `signoff run signoff/array.toml`); both
+ended SIGNOFF PASS. Every figure below is from it unless a line says otherwise.
 
 ### Specification rows
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| INL after calibration | <= 0.75 LSB | 0.192 | 0.207 | 0.223 | 0.181 | tt: lead-startup-tt; others: CI-6b64ff0 startup command logs |
-| INL before calibration (not bound) | - | 0.295 | 0.315 | 0.350 | 0.279 | as above |
-| DNL after calibration | - | 0.204 | 0.222 | 0.243 | 0.198 | as above |
+| INL after calibration | <= 0.75 LSB | 0.190 | 0.206 | 0.221 | 0.179 | startup command logs |
+| INL before calibration (not bound) | - | 0.292 | 0.314 | 0.344 | 0.274 | as above |
+| DNL after calibration | - | 0.202 | 0.225 | 0.240 | 0.194 | as above |
 | READY after VDD = 1.62 V | <= 40 us | 32.43 | 32.43 | 32.43 | 32.41 | as above |
-| Output error at READY | <= 0.5 LSB | 0.013 | 0.013 | 0.026 | 0.013 | as above |
-| Full-scale step settling to 0.5 LSB, 2 pF | <= 300 ns | 235.4 | 254.5 | 275.3 | 209.9 | CI-6b64ff0, settle |
-| Full-scale drift, box method | <= 80 ppm/C | 23.3 | 23.4 | (ss: 23.4) | 22.5 | CI-6b64ff0, drift |
-| Full scale V(255) - V(0) | 0.8 V nominal | 0.7997 | 0.7988 | 0.7978 | 0.7970 | tt: lead-startup-tt; others: CI-6b64ff0 |
-| Zero-code output V(0) | - | <= 1 uV | <= 1 uV | <= 1 uV | <= 1 uV | as above |
-| Model agreement (model_diff_lsb) | <= 0.15 LSB | 0.008 | 0.0066 | 0.0225 | 0.0148 | as above (the row is judged on five tt samples: 0.0067 and 0.0123 on two, lead-startup-tt) |
+| Output error at READY | <= 0.5 LSB | 0.013 | 0.013 | 0.026 | 0.014 | as above |
+| Full-scale step settling to 0.5 LSB, 2 pF | <= 300 ns | 235.4 | 255.5 | 275.3 | 209.9 | settle |
+| Full-scale drift, box method | <= 80 ppm/C | 22.8 | 22.9 | (ss: 22.9) | 22.1 | drift |
+| Full scale V(255) - V(0) | 0.8 V nominal | 0.7997 | 0.7989 | 0.7980 | 0.7972 | startup |
+| Zero-code output V(0) | - | <= 1 uV | <= 1 uV | <= 1 uV | <= 1 uV | startup |
+| Model agreement (model_diff_lsb) | <= 0.15 LSB | 0.0087 | 0.0050 | 0.0142 | 0.0122 | startup; the row is judged on the five tt samples: 0.0070 to 0.0106 |
 
-Mismatch (CI-6b64ff0, `mc`, 40 samples at ss_cold, model and RTL on each sample's schematic
-unit currents): INL after calibration median 0.50 LSB, worst 0.88 LSB; 39 of 40 within
-0.75 LSB (`mc_yield` 0.975, at least 0.95); full scale 0.773 to 0.828 V, median 0.798 V,
-so a full-scale error within -3.3 % and +3.6 % of 0.8 V over the samples; one LSB cell's
-sigma(I)/I 5.13 % (its row, 4.5 to 5.0 %, is pending). Two tt samples of lead-startup-tt on
-the transistors: INL 0.346 and 0.561 LSB after calibration (0.649 and 1.015 before).
+Mismatch (`mc`, 40 samples at ss_cold, model and RTL on each sample's schematic unit
+currents): INL after calibration median 0.47 LSB, worst 0.79 LSB; 39 of 40 within 0.75 LSB
+(`mc_yield` 0.975, at least 0.95); full scale 0.775 to 0.828 V, median 0.798 V, so a
+full-scale error within -3.1 % and +3.5 % of 0.8 V over the samples; one LSB cell's
+sigma(I)/I 4.80 % (row 4.5 to 5.0 %). The five tt samples of the startup bench on the
+transistors: INL 0.289 to 0.384 LSB after calibration (0.279 to 0.713 before), full scale
+0.779 to 0.812 V.
 
 ### Every row of the sign-off run
 
-Printed by `tools/results_table.py VALUES_CSV --datasheet CI-6b64ff0` from CI-6b64ff0's
+Printed by `tools/results_table.py VALUES_CSV --datasheet CI-57a9cc7` from CI-57a9cc7's
 values.csv: the least and largest figure over the corners and samples judged, and the typical
-one. Rows of the startup bench show "not judged" here (see above).
+one.
 
 | Row | Limit | Min | Typ (tt) | Max | Figures | Run |
 |---|---|---|---|---|---|---|
-| inl | <= 0.75 LSB | - | - | - | 0 | not judged in this run |
-| mc_yield | >= 0.95  | 0.975 | - | 0.975 | 1 | CI-6b64ff0 |
-| ready_time | <= 40 us | - | - | - | 0 | not judged in this run |
-| ready_error | <= 0.5 LSB | - | - | - | 0 | not judged in this run |
-| settling | <= 300 ns | 203.4 | 235.4 | 275.3 | 8 | CI-6b64ff0 |
-| drift | <= 80 ppm/C | 22.52 | 23.29 | 23.45 | 3 | CI-6b64ff0 |
-| power | <= 0.3 mW | - | - | - | 0 | not judged in this run |
-| model_agreement | <= 0.15 LSB | - | - | - | 0 | not judged in this run |
-| logic_failures | <= 0  | 0 | 0 | 0 | 1 | CI-6b64ff0 |
-| logic_setup_slack | >= 0 ns | 20.11 | 20.11 | 20.11 | 1 | CI-6b64ff0 |
-| logic_hold_slack | >= 0 ns | 0.112 | 0.112 | 0.112 | 1 | CI-6b64ff0 |
-| logic_violations | <= 0  | 0 | 0 | 0 | 1 | CI-6b64ff0 |
-| inl_typ_stretch | <= 0.35 (stretch) LSB | - | - | - | 0 | not judged in this run |
-| drift_stretch | <= 40 (stretch) ppm/C | 22.52 | 23.29 | 23.45 | 4 | CI-6b64ff0 |
-| cal_dk | <= 0.125 LSB | - | - | - | 0 | not judged in this run |
-| cal_dk_mismatch | <= 0.125 LSB | - | - | - | 0 | not judged in this run |
-| order_match | >= 1  | - | - | - | 0 | not judged in this run |
-| order_match_mismatch | >= 1  | - | - | - | 0 | not judged in this run |
-| inl_units | <= 0.05 LSB | - | - | - | 0 | not judged in this run |
-| inl_units_mismatch | <= 0.05 LSB | - | - | - | 0 | not judged in this run |
-| sweep_settled | <= 0.01 LSB | - | - | - | 0 | not judged in this run |
-| array_rout | >= 6 GOhm | 20.27 | 30.35 | 57.74 | 4 | CI-6b64ff0 |
-| array_headroom | <= 100 ppm | 9.262 | 11.66 | 21.5 | 4 | CI-6b64ff0 |
-| subdac_step | <= 0.03125 LSB | 0.00488 | 0.00807 | 0.01076 | 4 | CI-6b64ff0 |
-| subdac_monotonic | >= 1  | 1 | 1 | 1 | 4 | CI-6b64ff0 |
-| subdac_conducts | >= 0 V | 0.0004 | 0.0005 | 0.0011 | 4 | CI-6b64ff0 |
-| calnode_residue | <= 0.03125 LSB | 0.0001334 | 0.001182 | 0.003635 | 4 | CI-6b64ff0 |
-| array_cout | <= 100 fF | 51.47 | 81.66 | 88.33 | 4 | CI-6b64ff0 |
-| array_knee | >= 50 mV | 407.1 | 607.1 | 748.9 | 4 | CI-6b64ff0 |
-| cmp_offset_sigma | <= 3.75 mV | 2.805 | - | 3.009 | 2 | CI-6b64ff0 |
-| cmp_offset_mean | >= -1.25 <= 1.25 mV | -0.4725 | - | -0.4725 | 1 | CI-6b64ff0 |
-| cmp_offset_nominal | >= -1.25 <= 1.25 mV | 0 | 0 | 0 | 4 | CI-6b64ff0 |
-| cmp_hysteresis | <= 0.5 mV | 0.2 | 0.2 | 0.2 | 4 | CI-6b64ff0 |
-| cmp_noise | <= 0.625 mV | 0.1143 | 0.123 | 0.1485 | 4 | CI-6b64ff0 |
-| cmp_gain | >= 10  | 13.78 | 17.61 | 17.61 | 4 | CI-6b64ff0 |
-| cmp_gain_cm_low | >= 10  | 11.41 | 17.52 | 17.52 | 4 | CI-6b64ff0 |
-| cmp_gain_cm_high | >= 10  | 13.07 | 17.35 | 17.35 | 4 | CI-6b64ff0 |
-| cmp_delay | <= 20 ns | 0.8853 | 1.196 | 1.971 | 4 | CI-6b64ff0 |
-| cmp_input_cap | <= 30 fF | 23.35 | 24.45 | 26.97 | 4 | CI-6b64ff0 |
-| cmp_off_current | <= 10 nA | 1.273 | 2.33 | 3.912 | 4 | CI-6b64ff0 |
-| cmp_on_current | <= 74 uA | 9.855 | 14.84 | 20.62 | 4 | CI-6b64ff0 |
-| cmp_outp_en_low | <= 0.1 V | 7.168e-09 | 8.855e-09 | 8.831e-08 | 4 | CI-6b64ff0 |
-| drv_move | <= 5 ns | 1.985 | 2.397 | 3.273 | 4 | CI-6b64ff0 |
-| drv_skew | <= 1 ns | 0.3167 | 0.4854 | 0.8446 | 4 | CI-6b64ff0 |
-| drv_overlap | >= 0.001 ns | 0.1691 | 0.2669 | 0.4645 | 4 | CI-6b64ff0 |
-| drv_alloff | <= 0 ns | 0 | 0 | 0 | 4 | CI-6b64ff0 |
-| drv_leak | <= 0.01 V | 0.0001272 | 0.0002473 | 0.0002473 | 4 | CI-6b64ff0 |
-| drv_decode | <= 0  | 0 | 0 | 0 | 4 | CI-6b64ff0 |
-| drv_static_current | <= 50 nA | 1.866 | 1.866 | 10.4 | 4 | CI-6b64ff0 |
-| drv_clock_current | <= 2 uA | 1.72 | 1.72 | 1.72 | 1 | CI-6b64ff0 |
-| cmp_enable | <= 400 ns | 50 | 50 | 50 | 4 | CI-6b64ff0 |
-| logic_power | <= 15 uA | 9.09 | 9.09 | 9.09 | 1 | CI-6b64ff0 |
-| logic_gl_failures | <= 0  | 0 | 0 | 0 | 1 | CI-6b64ff0 |
-| mc_cell_sigma | >= 4.5 <= 5 % | 5.132 | - | 5.132 | 1 | CI-6b64ff0 |
-| mc_full_scale | >= 0.76 <= 0.84 V | 0.7734 | - | 0.8285 | 40 | CI-6b64ff0 |
-| model_ref_inl | <= 0.001 LSB | 0 | 0 | 0 | 1 | CI-6b64ff0 |
-| model_ref_order | >= 1  | 1 | 1 | 1 | 1 | CI-6b64ff0 |
-| model_ref_fs | <= 1 ppm | 0 | 0 | 0 | 1 | CI-6b64ff0 |
-| model_ref_settle | <= 0.1 ns | 0.085 | 0.085 | 0.085 | 1 | CI-6b64ff0 |
-| power_transistors | <= 0.273 mW | 0.121 | 0.121 | 0.121 | 1 | CI-6b64ff0 |
-| ref_branch_current | >= 4 <= 8 uA | 4.78 | 5.586 | 6.275 | 4 | CI-6b64ff0 |
-| ref_state_error | <= 0.1 % | 7.727e-05 | 7.727e-05 | 0.0003983 | 4 | CI-6b64ff0 |
-| ref_startup_off | <= 0.1 % | 2.867e-16 | 1.636e-11 | 8.194e-09 | 4 | CI-6b64ff0 |
-| ref_settle | <= 5 us | 3.88 | - | 3.88 | 1 | CI-6b64ff0 |
-| ref_opamp_gain | >= 80 dB | 82.69 | 86.84 | 86.84 | 4 | CI-6b64ff0 |
-| ref_opamp_offset | <= 100 uV | 9.383 | 9.383 | 18.83 | 4 | CI-6b64ff0 |
-| ref_opamp_error_drift | <= 60 uV | 11.42 | 11.42 | 13.82 | 4 | CI-6b64ff0 |
-| ref_loop_phase_margin | >= 60 deg | 68.16 | 71.79 | 74.69 | 4 | CI-6b64ff0 |
-| ref_opamp_headroom | >= 100 mV | 146.1 | - | 356.8 | 3 | CI-6b64ff0 |
-| ref_unit_m1_headroom | >= 50 mV | 76.01 | 91.9 | 92.49 | 4 | CI-6b64ff0 |
-| ref_unit_m2_headroom | >= 50 mV | 324.1 | 508.8 | 669.6 | 4 | CI-6b64ff0 |
-| ref_unit_switch | >= 50 mV | 131 | 329.2 | 510.6 | 4 | CI-6b64ff0 |
-| ref_vbc_sink | >= 50 mV | 83.18 | 323.6 | 562.4 | 4 | CI-6b64ff0 |
-| ref_opamp_current | <= 10 uA | 6.279 | 6.279 | 6.279 | 1 | CI-6b64ff0 |
-| ref_branches_current | <= 16 uA | 13.98 | 13.98 | 13.98 | 1 | CI-6b64ff0 |
-| ref_startup_current | <= 0.5 uA | 0.3582 | 0.3582 | 0.3582 | 1 | CI-6b64ff0 |
-| ref_curvature | <= 30 ppm/C | 17.38 | 17.38 | 18.02 | 3 | CI-6b64ff0 |
+| inl | <= 0.75 LSB | 0.1786 | 0.1897 | 0.2206 | 4 | CI-57a9cc7 |
+| mc_yield | >= 0.95  | 0.975 | - | 0.975 | 1 | CI-57a9cc7 |
+| ready_time | <= 40 us | 32.41 | 32.43 | 32.43 | 4 | CI-57a9cc7 |
+| ready_error | <= 0.5 LSB | 0.0133 | 0.0134 | 0.0255 | 4 | CI-57a9cc7 |
+| settling | <= 300 ns | 203.4 | 235.4 | 275.3 | 8 | CI-57a9cc7 |
+| drift | <= 80 ppm/C | 22.05 | 22.82 | 22.92 | 3 | CI-57a9cc7 |
+| power | <= 0.3 mW | 0.121 | 0.121 | 0.121 | 1 | CI-57a9cc7 |
+| model_agreement | <= 0.15 LSB | 0.007 | - | 0.0106 | 5 | CI-57a9cc7 |
+| logic_failures | <= 0  | 0 | 0 | 0 | 1 | CI-57a9cc7 |
+| logic_setup_slack | >= 0 ns | 20.11 | 20.11 | 20.11 | 1 | CI-57a9cc7 |
+| logic_hold_slack | >= 0 ns | 0.112 | 0.112 | 0.112 | 1 | CI-57a9cc7 |
+| logic_violations | <= 0  | 0 | 0 | 0 | 1 | CI-57a9cc7 |
+| inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1897 | 0.1897 | 0.1897 | 1 | CI-57a9cc7 |
+| drift_stretch | <= 40 (stretch) ppm/C | 22.05 | 22.82 | 22.92 | 4 | CI-57a9cc7 |
+| cal_dk | <= 0.125 LSB | 0.0272 | 0.0272 | 0.0478 | 4 | CI-57a9cc7 |
+| cal_dk_mismatch | <= 0.125 LSB | 0.0245 | - | 0.0613 | 5 | CI-57a9cc7 |
+| order_match | >= 1  | 1 | 1 | 1 | 4 | CI-57a9cc7 |
+| order_match_mismatch | >= 1  | 1 | - | 1 | 5 | CI-57a9cc7 |
+| inl_units | <= 0.05 LSB | 0.005 | 0.0087 | 0.0142 | 4 | CI-57a9cc7 |
+| inl_units_mismatch | <= 0.05 LSB | 0.007 | - | 0.0106 | 5 | CI-57a9cc7 |
+| sweep_settled | <= 0.01 LSB | 0.00282 | 0.00369 | 0.00705 | 4 | CI-57a9cc7 |
+| array_rout | >= 6 GOhm | 21.12 | 31.59 | 59.08 | 4 | CI-57a9cc7 |
+| array_headroom | <= 100 ppm | 9.059 | 11.21 | 20.67 | 4 | CI-57a9cc7 |
+| subdac_step | <= 0.03125 LSB | 0.00431 | 0.00743 | 0.01014 | 4 | CI-57a9cc7 |
+| subdac_monotonic | >= 1  | 1 | 1 | 1 | 4 | CI-57a9cc7 |
+| subdac_conducts | >= 0 V | 0.0004 | 0.0005 | 0.0011 | 4 | CI-57a9cc7 |
+| calnode_residue | <= 0.03125 LSB | 0.0001313 | 0.0009496 | 0.003719 | 4 | CI-57a9cc7 |
+| array_cout | <= 100 fF | 52 | 82.21 | 88.89 | 4 | CI-57a9cc7 |
+| array_knee | >= 50 mV | 404.7 | 604.6 | 746.6 | 4 | CI-57a9cc7 |
+| cmp_offset_sigma | <= 3.75 mV | 2.805 | - | 3.009 | 2 | CI-57a9cc7 |
+| cmp_offset_mean | >= -1.25 <= 1.25 mV | -0.4725 | - | -0.4725 | 1 | CI-57a9cc7 |
+| cmp_offset_nominal | >= -1.25 <= 1.25 mV | 0 | 0 | 0 | 4 | CI-57a9cc7 |
+| cmp_hysteresis | <= 0.5 mV | 0.2 | 0.2 | 0.2 | 4 | CI-57a9cc7 |
+| cmp_noise | <= 0.625 mV | 0.1143 | 0.123 | 0.1485 | 4 | CI-57a9cc7 |
+| cmp_gain | >= 10  | 13.78 | 17.61 | 17.61 | 4 | CI-57a9cc7 |
+| cmp_gain_cm_low | >= 10  | 11.41 | 17.52 | 17.52 | 4 | CI-57a9cc7 |
+| cmp_gain_cm_high | >= 10  | 13.07 | 17.35 | 17.35 | 4 | CI-57a9cc7 |
+| cmp_delay | <= 20 ns | 0.8853 | 1.196 | 1.971 | 4 | CI-57a9cc7 |
+| cmp_input_cap | <= 30 fF | 23.35 | 24.45 | 26.97 | 4 | CI-57a9cc7 |
+| cmp_off_current | <= 10 nA | 1.273 | 2.33 | 3.912 | 4 | CI-57a9cc7 |
+| cmp_on_current | <= 74 uA | 9.855 | 14.84 | 20.62 | 4 | CI-57a9cc7 |
+| cmp_outp_en_low | <= 0.1 V | 7.168e-09 | 8.855e-09 | 8.831e-08 | 4 | CI-57a9cc7 |
+| drv_move | <= 5 ns | 1.985 | 2.397 | 3.273 | 4 | CI-57a9cc7 |
+| drv_skew | <= 1 ns | 0.3167 | 0.4854 | 0.8446 | 4 | CI-57a9cc7 |
+| drv_overlap | >= 0.001 ns | 0.1691 | 0.2669 | 0.4645 | 4 | CI-57a9cc7 |
+| drv_alloff | <= 0 ns | 0 | 0 | 0 | 4 | CI-57a9cc7 |
+| drv_leak | <= 0.01 V | 0.0001272 | 0.0002473 | 0.0002473 | 4 | CI-57a9cc7 |
+| drv_decode | <= 0  | 0 | 0 | 0 | 4 | CI-57a9cc7 |
+| drv_static_current | <= 50 nA | 1.866 | 1.866 | 10.4 | 4 | CI-57a9cc7 |
+| drv_clock_current | <= 2 uA | 1.72 | 1.72 | 1.72 | 1 | CI-57a9cc7 |
+| cmp_enable | <= 400 ns | 50 | 50 | 50 | 4 | CI-57a9cc7 |
+| logic_power | <= 15 uA | 9.09 | 9.09 | 9.09 | 1 | CI-57a9cc7 |
+| logic_gl_failures | <= 0  | 0 | 0 | 0 | 1 | CI-57a9cc7 |
+| mc_cell_sigma | >= 4.5 <= 5 % | 4.797 | - | 4.797 | 1 | CI-57a9cc7 |
+| mc_full_scale | >= 0.76 <= 0.84 V | 0.7748 | - | 0.8277 | 40 | CI-57a9cc7 |
+| model_ref_inl | <= 0.001 LSB | 0 | 0 | 0 | 1 | CI-57a9cc7 |
+| model_ref_order | >= 1  | 1 | 1 | 1 | 1 | CI-57a9cc7 |
+| model_ref_fs | <= 1 ppm | 0 | 0 | 0 | 1 | CI-57a9cc7 |
+| model_ref_settle | <= 0.1 ns | 0.085 | 0.085 | 0.085 | 1 | CI-57a9cc7 |
+| power_transistors | <= 0.273 mW | 0.121 | 0.121 | 0.121 | 1 | CI-57a9cc7 |
+| ref_branch_current | >= 4 <= 8 uA | 4.78 | 5.586 | 6.275 | 4 | CI-57a9cc7 |
+| ref_state_error | <= 0.1 % | 4.831e-05 | 7.43e-05 | 7.43e-05 | 4 | CI-57a9cc7 |
+| ref_startup_off | <= 0.1 % | 2.867e-16 | 1.636e-11 | 8.194e-09 | 4 | CI-57a9cc7 |
+| ref_settle | <= 5 us | 3.94 | - | 3.94 | 1 | CI-57a9cc7 |
+| ref_opamp_gain | >= 80 dB | 82.84 | 86.91 | 86.91 | 4 | CI-57a9cc7 |
+| ref_opamp_offset | <= 100 uV | 9.115 | 9.115 | 18.51 | 4 | CI-57a9cc7 |
+| ref_opamp_error_drift | <= 60 uV | 11.35 | 11.35 | 13.71 | 4 | CI-57a9cc7 |
+| ref_loop_phase_margin | >= 60 deg | 68.41 | 71.94 | 74.78 | 4 | CI-57a9cc7 |
+| ref_opamp_headroom | >= 100 mV | 146.1 | - | 356.8 | 3 | CI-57a9cc7 |
+| ref_unit_m1_headroom | >= 50 mV | 77.32 | 92.92 | 92.92 | 4 | CI-57a9cc7 |
+| ref_unit_m2_headroom | >= 50 mV | 318.8 | 503.7 | 663.7 | 4 | CI-57a9cc7 |
+| ref_unit_switch | >= 50 mV | 131 | 329.2 | 510.6 | 4 | CI-57a9cc7 |
+| ref_vbc_sink | >= 50 mV | 78.64 | 317.4 | 555.2 | 4 | CI-57a9cc7 |
+| ref_opamp_current | <= 10 uA | 6.279 | 6.279 | 6.279 | 1 | CI-57a9cc7 |
+| ref_branches_current | <= 16 uA | 13.98 | 13.98 | 13.98 | 1 | CI-57a9cc7 |
+| ref_startup_current | <= 0.5 uA | 0.3582 | 0.3582 | 0.3582 | 1 | CI-57a9cc7 |
+| ref_curvature | <= 30 ppm/C | 17.37 | 17.37 | 18.02 | 3 | CI-57a9cc7 |
 
 ## Power
 
 At tt, 1.8 V, 27 C, after calibration, comparator off, code held, 10 MHz clock running
-(CI-6b64ff0):
+(CI-57a9cc7):
 
 | Part | Power | Source |
 |---|---|---|
@@ -174,9 +172,9 @@ At tt, 1.8 V, 27 C, after calibration, comparator off, code held, 10 MHz clock r
 | Logic (standard cells, clock gated) | 16.4 uW (9.09 uA) | logic_flow (OpenROAD report_power, typical Liberty) |
 | **Total** | **0.137 mW** (limit 0.3 mW) | sum of the two benches |
 
-The startup bench's own power figure (transistors, its power window after READY) was
-0.121 mW at tt (lead-startup-tt). With a random code every cycle the logic draws 32.5 uA,
-with every code bit toggling every cycle 42.7 uA (logic_flow, CI-6b64ff0).
+The startup bench's own power figure (transistors, its power window after READY) is
+0.121 mW at tt. With a random code every cycle the logic draws 32.5 uA, with every code bit
+toggling every cycle 42.7 uA (logic_flow).
 
 ## Power-up and READY timing
 
@@ -200,14 +198,14 @@ reaches the switches on that edge. A new RST_N pulse recalibrates.
 
 | Part | Area | Source |
 |---|---|---|
-| Unit array with dummies (drawn) | 7,580 um2 (73.5 x 103.2 um) | layout/array.py, signoff/array.toml (CI-6b64ff0: drc, lvs, pex passed) |
+| Unit array with dummies (drawn) | 7,911 um2 (73.5 x 107.7 um) | layout/array.py, signoff/array.toml (CI-57a9cc7: drc, lvs, pex passed) |
 | Reference core (estimate) | about 16,500 um2 | tools/device_area.py |
 | Op-amp (estimate) | about 7,700 um2 | tools/device_area.py |
 | Loads (estimate) | about 3,000 um2 | tools/device_area.py |
 | Latch row (estimate) | about 2,100 um2 | tools/device_area.py |
 | Comparator (estimate) | about 3,600 um2 | tools/device_area.py |
 | Sub-DAC (estimate) | about 400 um2 | tools/device_area.py |
-| Logic, placed and routed | 30,718 um2 of cells in a 73,165 um2 die (40 % utilisation) | logic_flow (CI-6b64ff0; die area from its flow report, finish__design__die__area) |
+| Logic, placed and routed | 30,718 um2 of cells in a 73,165 um2 die (40 % utilisation) | logic_flow (CI-57a9cc7; die area from its flow report, finish__design__die__area) |
 
 The estimates are device footprints times 2 for wells, taps and wiring (an assumption, stated
 in tools/device_area.py), until those blocks are drawn. In all about 114,000 um2, of which the
@@ -215,7 +213,12 @@ logic is two thirds.
 
 ## Plots
 
-`doc/array_layout.png` (the drawn array, made by layout/plot.py). The curves (INL and DNL,
-start-up transient, full-scale step, full scale against temperature) are made by
-`doc/plots.py` from a whole run's folder; they are not committed yet, because no run of the
-final design has its tt startup runs whole (signoff/pending, `datasheet`).
+Made by `doc/plots.py` from CI-57a9cc7's run folder (`python3 doc/plots.py SPEC --stamp
+CI-57a9cc7`), each stamped with the run:
+
+- `doc/inl_dnl.png`: INL and DNL before and after calibration, tt (transistors, extracted
+  array) and the mc sample of largest INL (ss_cold sample 37, 0.786 LSB; model);
+- `doc/startup.png`: the power-up transient at tt (VDD, READY, OUT);
+- `doc/settle.png`: the full-scale step into 2 pF at tt with the +-0.5 LSB band;
+- `doc/fs_temp.png`: full scale against temperature at tt, ss_cold and ff_hot;
+- `doc/array_layout.png`: the drawn array (layout/plot.py).

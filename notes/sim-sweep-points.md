@@ -41,9 +41,13 @@ tanh(80 sin(2 pi f (t - 25 ns)))), about 0.6 ns from 10 to 90 %) took 3,747 acce
 and 18,241 iterations for the first 6 us against 5,506 and 19,853 (build/work/prof, psm
 against pa3, same load). But in the in-session CI run of commit 797eb52 the SAR read back
 nonsense at ss_cold and ss_hot (d_k of -7 to +6 sixteenths where the units had none,
-dk_err 0.45 and 0.30 LSB, order_match 0): without the breakpoints the integrator stepped
-over the start of the StrongARM latch's regeneration, which decides on a 0.2 mV difference.
-The bench keeps the pulse.
+dk_err 0.45 and 0.30 LSB, order_match 0). A 9.1 us cut of that ss_cold deck
+(build/work/dbg-sscold) read the first unit's two SAR results: with the pulse clock, with and
+without the bench's numbering of the array's nets (notes/sim-klu-numbering.md), the same bits
+(trial 0, decisions 0 and 1); with the smooth clock the second configuration's trial was 10
+of 16, as in the CI run. So the clock, not the numbering: probably, without the breakpoints,
+the integrator stepped over the start of the StrongARM latch's regeneration, which decides on
+a 0.2 mV difference (not examined further). The bench keeps the pulse.
 
 **Also tried.** On a 64-step cut of the sweep (the first 4 us as before): a 0.3 ns ramp, 64
 points a step; a 3 ns ramp, 69; a 10 ns cap on the time step instead of 5 ns, 55; trtol 20 or
