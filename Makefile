@@ -7,10 +7,12 @@ TEMP    ?=
 JOBS    ?= 2
 SEEDS   ?= 40
 SAMPLES ?= 0
+CROSSINGS := ss_cold_rlow,ff_hot_lowv,ff_hot_rhigh,sf_cold,fs_hot,ff_cold_hiv
+BENCHES ?= ref_start ref_opamp ref_tc array_dc subdac calnode cmp_offset cmp_noise cmp_timing drv_timing settle drift
 PYTHON  ?= python3
 AT      := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all tables netlists cosim startup inl settle drift power logic test signoff pending mc layout pex model-check clean
+.PHONY: all tables netlists cosim startup inl settle drift power logic test signoff pending mc layout pex model-check crossings clean
 
 all: netlists test
 
@@ -66,6 +68,9 @@ pex:                          ## the array's C-only extraction: build/extracted/
 model-check:                  ## the model against dac8ref, then against one startup run: make model-check [RUN=folder] (default: the newest run under build/)
 	$(PYTHON) tools/model_check.py --reference
 	$(PYTHON) tools/model_check.py $(if $(RUN),$(RUN),--newest build)
+
+crossings:                    ## the block benches at the six crossings, outside CI: make crossings [BENCHES="cmp_noise cmp_timing"]
+	signoff sim signoff/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/work/crossings
 
 clean:
 	rm -rf build
