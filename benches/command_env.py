@@ -21,15 +21,15 @@ def command_env(name):
     return folder, header, netlist, float(os.environ["SIGNOFF_VDD"])
 
 
-def run_ngspice(folder, deck, fail):
-    """ngspice -b DECK in FOLDER, its output in FOLDER/ngspice.log; returns the log's text.
+def run_ngspice(folder, deck, fail, log="ngspice.log"):
+    """ngspice -b DECK in FOLDER, its output in FOLDER/LOG; returns the log's text.
     Calls fail(message) on a non-zero exit or an ngspice error in the log."""
-    with open(folder / "ngspice.log", "w") as out:
+    with open(folder / log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    log = (folder / "ngspice.log").read_text(errors="replace")
+    text = (folder / log).read_text(errors="replace")
     if done.returncode:
-        fail(f"ngspice exited {done.returncode}; see {folder}/ngspice.log")
+        fail(f"ngspice exited {done.returncode}; see {folder}/{log}")
     for bad in ("Timestep too small", "simulation(s) aborted", "no such vector", "failed!", "Error"):
-        if bad in log:
-            fail(f"ngspice: '{bad}'; see {folder}/ngspice.log")
-    return log
+        if bad in text:
+            fail(f"ngspice: '{bad}'; see {folder}/{log}")
+    return text

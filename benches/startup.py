@@ -1,47 +1,21 @@
 #!/usr/bin/env python3
 """The `startup` bench of dac8 (a signoff command bench; also `make startup` and `make inl`).
 
-One ngspice session per corner or mismatch sample, so the mismatch draw is one:
-1. power-up: VDD ramps from 0 to the corner's VDD in 1 us, the bench releases rst_n when VDD
-   crosses 1.62 V, a 10 MHz clock runs, CODE holds 0xA5 (ten MSB units and two binary units:
-   review R1), and the calibration logic runs in d_cosim through Verilator. Three MSB units
-   carry known errors, ideal current sources of a few tenths of an LSB into their cascode
-   sources (KNOWN_ERRORS: a stimulus of this bench, not a part of the product), so that the
-   calibration has something to find at every corner, not only in the mismatch samples
-   (review R8);
-2. read-back: after READY the code steps through 16 m, m = 0..15, one clock each; each MSB
-   unit's route at each step is captured on a track-and-hold (an ideal switch and 0.1 pF), so
-   the bench holds the order the calibration chose, as the rows "unit u is on at 16 m"; the
-   SAR's last trial and decision of each configuration are read too (s1, s2 of every unit);
-3. the per-code sweep, a second transient of the same ngspice session (the same mismatch
-   draw), from an operating point at the corner's VDD: the order captured in step 2 is held
-   as parameters of the bench's PWL line sources, multiplexers hand the route lines to
-   them, the clock stays high (the latch row transparent), the comparator and sub-DAC are
-   held off, the 2 pF load is out, and after 1 us at code 0 a code staircase of 20 ns a
-   step visits the 256 codes in the captured order, then the 20 codes of the natural order
-   0..14 that give every unit's current (0, 1, 2, 4, 8, 16, 32 .. 240), 500 ns each. The
-   natural order's other levels, so its INL and DNL (pre-calibration: printed, bound by no
-   row of the specification), are those unit steps' sums, not swept codes; `inl_units_lsb`
-   bounds how far such sums lie from swept codes, in the captured order. It runs at reltol 1e-4 (the
-   power-up at the default): at 1e-3 a settled code wandered by 0.03 LSB from time point to
-   time point. Each code's output is read at the end of its step, where it has settled: the
-   bench prints the largest change over the last 4 ns of any step. (Why no .op or .dc
-   sweep: on this circuit ngspice falls back to gmin stepping at every point, 10 to 30 s
-   each; notes/sim-op-sweep.md. Why PWL lines and the sweep mode from the operating point:
-   the sweep's time, notes/sim-sweep-points.md.)
-   Why the bench's own lines and not the product's logic: the natural order, which the
-   unit currents need, is an order the product never applies; and the logic takes one
-   code a 100 ns clock. The read-back of step 2 and `order_match` and `inl_units_lsb` tie
-   the lines here to the logic's: the captured routes are the logic's own, and the
-   captured-order sweep must equal what the natural sweep's unit currents give in that
-   order.
-Prints t_ready_us, ready_err_lsb, power_mw, inl_lsb, dnl_lsb, inl_pre_lsb, dnl_pre_lsb,
-dk_err_lsb, sar_clipped, order_match, inl_units_lsb, sweep_settle_lsb, fs_v, zero_v (V_OUT
-at code 0), the order, and model_diff_lsb with model_order_match (the real-number model on
-this run's unit currents in the captured order: tools/model_check.py).
-Reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; works in $SIGNOFF_DIR; exits non-zero on any
-failed simulation, a transient that ended early, or an unreadable result.
+Everything of a corner or mismatch sample runs in one ngspice process, so every analysis
+sees the same mismatch draw: the power-up transient with the logic in d_cosim, then the
+per-code sweep as a second transient from an operating point, then the block operating
+point that the model takes its inputs from.
+
+The sweep drives the route lines from the bench's own PWL sources, not from the logic:
+the natural order that the unit currents need is one the product never applies, and the
+logic takes one code a 100 ns clock. The read-back of the captured routes, order_match and
+inl_units tie those lines to the logic's. The three known unit errors (KNOWN_ERRORS) are
+ideal current sources of the bench, so that the calibration has something to find at the
+nominal corners; they are no part of the product.
 """
+import math
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -85,6 +59,14 @@ READ_STEPS = list(range(256)) + [256 + NAT_HOLD * (i + 1) - 1 for i in range(len
 # typical INL still says what the array does.
 KNOWN_ERRORS = {2: 44e-9, 7: -26e-9, 12: -17e-9}
 COSIM_IN = ["dclk", "drst", "dcmp"] + [f"dcode{b}" for b in range(7, -1, -1)]
+CLOCK_CELL = "sky130_fd_sc_hd__clkbuf_4"
+LINE_CELL = "sky130_fd_sc_hd__buf_2"
+I_TEST_OUT = 0.8 / 18e3                   # A, full scale into the nominal R_L
+I_TEST_CAL = 16 * 0.8 / 255 / 18e3       # A, a nominal 16-LSB unit (0.2 V on R_A)
+C_CAL = 100e-15          # F, a CAL node with everything on it (the budget is 120 fF)
+K_B = 1.380649e-23
+MODEL_SEED = 1
+LOAD_NODES = {"out": "out", "dump": "xdac.dump", "cala": "xdac.cala", "calb": "xdac.calb"}
 
 
 def fail(message):
@@ -154,11 +136,11 @@ def step_points(tl, levels):
     return points
 
 
-def subckt_nets(text, name):
-    """(ports, inner nets in the order of their first use) of subcircuit NAME in a netlist's
-    text, lower case; the devices' nets are the fields between the instance name and the
-    first model or parameter field."""
-    lines, body = [], None
+def subckt_devices(text, name):
+    """(ports, devices) of subcircuit NAME in a netlist's text, lower case: each device as
+    (instance, nets), its nets the fields between the instance name and the first model or
+    parameter field."""
+    lines, devices, ports = [], None, None
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
@@ -168,19 +150,49 @@ def subckt_nets(text, name):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt" and words[1] == name:
-            ports, body = [w.lower() for w in words[2:]], []
-        elif body is not None and words[0].lower().startswith(".ends"):
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            ports, devices = [w.lower() for w in words[2:]], []
+        elif devices is not None and words[0].lower().startswith(".ends"):
             break
-        elif body is not None and words[0][0].lower() in "xmcrd":
+        elif devices is not None and words[0][0].lower() in "xmcrd":
+            nets = []
             for w in words[1:]:
                 if "=" in w or w.startswith("sky130_") or (w[0].lower() == "x" and w == words[-1]):
                     break
-                if w.lower() not in ports and w.lower() not in body:
-                    body.append(w.lower())
-    if body is None:
+                nets.append(w.lower())
+            devices.append((words[0].lower(), nets))
+    if devices is None:
         fail(f"no subcircuit {name} in the netlist")
+    return ports, devices
+
+
+def subckt_nets(text, name):
+    """(ports, inner nets in the order of their first use) of subcircuit NAME."""
+    ports, devices = subckt_devices(text, name)
+    body = []
+    for _, nets in devices:
+        body += [net for net in nets if net not in ports and net not in body]
     return ports, body
+
+
+def cascodes(text, name, count):
+    """The cascode devices (gate VBC) that carry each source's current out of its net
+    ns<k>, k = 0..count - 1, in subcircuit NAME: {k: [instances]}."""
+    found = {k: [] for k in range(count)}
+    for instance, nets in subckt_devices(text, name)[1]:
+        if len(nets) != 4 or nets[1] != "vbc":
+            continue
+        for k in range(count):
+            if f"ns{k}" in (nets[0], nets[2]):
+                found[k].append(instance)
+    missing = [k for k, devices in found.items() if not devices]
+    if missing:
+        fail(f"{name}: no cascode (gate VBC) at ns{missing[0]}")
+    return found
+
+
+def device_current(path, instance):
+    return f"@m.{path}.{instance}.msky130_fd_pr__pfet_01v8[id]"
 
 
 def array_nets(netlist):
@@ -269,7 +281,14 @@ def deck(vdd, header, netlist, library, tl):
     # the numbering fixes how KLU orders the matrix, and the order that the extraction
     # happened to give took 2.7 times the Newton iterations at L 3.25 (notes/sim-klu-numbering.md).
     lines += [f"inum{k} xdac.xarr.{net} 0 0" for k, net in enumerate(array_nets(netlist))]
-    ports = ["vdd", "0", "out", "clk", "m_en", "cmp_out"] + [f"m_r{i}" for i in range(40)] + [f"m_s{i}" for i in range(5)]
+    # CLK and the logic's lines reach the core through the kit's cells, as on the chip: the
+    # clock through a clock buffer, each line through the buffer at the logic's output.
+    lines.append(f"xbclk clk 0 0 vdd vdd l_clk {CLOCK_CELL}")
+    for name in bridged:
+        lines.append(f"xb_{name} m_{name} 0 0 vdd vdd l_{name} {LINE_CELL}")
+    # the comparator's output into the logic: one cell input
+    lines.append(f"xbcmp cmp_out 0 0 vdd vdd cmp_seen {LINE_CELL}")
+    ports = ["vdd", "0", "out", "l_clk", "l_en", "cmp_out"] + [f"l_r{i}" for i in range(40)] + [f"l_s{i}" for i in range(5)]
     lines.append("xdac " + " ".join(ports[:6]))
     lines += ["+ " + " ".join(ports[i:i + 10]) for i in range(6, len(ports), 10)]
     lines.append("+ dac8_core")
@@ -278,10 +297,16 @@ def deck(vdd, header, netlist, library, tl):
         lines.append(f"iknown{u} 0 xdac.xarr.ns{u} {amps:g}")
     # The 2 pF load, switched out for the sweep so that each code settles in a few ns.
     lines += ["cload out nload 2p", "bnsel nsel 0 v = 1 - v(sel)", "sload nload 0 nsel 0 track"]
+    # Test currents of the block operating point alone (op_mode 1): the loads are read at
+    # the levels they carry in use, full scale on OUT and a 16-LSB unit on each CAL node.
+    lines += [".param op_mode=0",
+              f"itest_out 0 out {{op_mode*{I_TEST_OUT:.6e}}}",
+              f"itest_a 0 xdac.cala {{op_mode*{I_TEST_CAL:.6e}}}",
+              f"itest_b 0 xdac.calb {{op_mode*{I_TEST_CAL:.6e}}}"]
     return lines
 
 
-def control(tl, vdd):
+def control(tl, vdd, netlist):
     """The .control part: the power-up transient with the read-back of the order and of the
     SAR's results; then, in the same session (so the same mismatch draw), the sweep as a second
     transient from an operating point at the corner's VDD, the captured order held by sources.
@@ -323,19 +348,96 @@ def control(tl, vdd):
           "option reltol=1e-4",
           # a 20 ns cap on the time step: the natural codes' 500 ns holds take 25 points
           f"tran 5n {tl.sweep_stop:.9e} 0 20n",
-          "wrdata sweep.txt v(out)",
-          ".endc", ".end"]
+          "wrdata sweep.txt v(out)"]
+    c += block_op(netlist)
+    c += [".endc", ".end"]
     return c
+
+
+def block_op(netlist):
+    """The block operating point, last in the session so that every device keeps its draw:
+    the core held in DC by the sweep's lines at code 0 (every unit and sub-DAC cell on DUMP),
+    the loads fed by the test currents. Prints each source's current at its cascode and the
+    load nodes, between block_op_begin and block_op_end."""
+    text = Path(netlist).read_text()
+    sources = [("unit", "xdac.xarr", cascodes(text, "dac8_array", MSB + BINARY + 1)),
+               ("sub", "xdac.xsub", cascodes(text, "dac8_subdac", 4))]
+    c = ["alterparam op_mode = 1", "reset", "save " + " ".join(f"v({n})" for n in LOAD_NODES.values())]
+    for kind, path, devices in sources:
+        c.append("save " + " ".join(device_current(path, d) for ds in devices.values() for d in ds))
+    c += ["op", "echo block_op_begin"]
+    for kind, path, devices in sources:
+        for k, ds in devices.items():
+            for j, d in enumerate(ds):
+                c += [f"let b_{kind}{k}_{j} = {device_current(path, d)}", f"echo {kind} {k} $&b_{kind}{k}_{j}"]
+    for name, node in LOAD_NODES.items():
+        c += [f"let b_{name} = v({node})", f"echo node {name} $&b_{name}"]
+    c.append("echo block_op_end")
+    return c
+
+
+def comparator(folder, header, netlist):
+    """The comparator's offset, hysteresis and noise as its block benches give them
+    (benches/cmp_offset.sp, benches/cmp_noise.sp) at this corner with no mismatch: the draw
+    of its devices inside the core cannot be repeated in a block, so the model takes the
+    block's nominal figures."""
+    nominal = folder / "header_nominal.spice"
+    nominal.write_text(re.sub(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+", r"\g<1>0",
+                              Path(header).read_text(), flags=re.M | re.I))
+    found = {}
+    for bench, names in (("cmp_offset", ("offset_mv", "hysteresis_mv")), ("cmp_noise", ("noise_mv",))):
+        body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+        text = [body[0], f".include {nominal}", f".include {netlist}"] + body[1:]
+        (folder / f"{bench}.sp").write_text("\n".join(text) + "\n")
+        log = run_ngspice(folder, f"{bench}.sp", fail, log=f"{bench}.log")
+        for name in names:
+            m = re.findall(rf"^{name} = (\S+)", log, re.M)
+            try:
+                found[name] = float(m[-1]) * 1e-3
+            except (IndexError, ValueError):
+                fail(f"the comparator's block bench {bench} printed no {name}")
+    return found
+
+
+def model_inputs(log, comparator_figures, temp):
+    """The model's sample (model/dac8_model.sv, +in) from the block operating point and the
+    comparator's block figures. The comparator's noise adds the CAL nodes' own kT/C."""
+    rows = block(log, "block_op")
+    units, cells, nodes = np.zeros(MSB + BINARY + 1), np.zeros(4), {}
+    try:
+        for row in rows:
+            kind, key, value = row.split()
+            if kind == "unit":
+                units[int(key)] += abs(float(value))
+            elif kind == "sub":
+                cells[int(key)] += abs(float(value))
+            elif kind == "node":
+                nodes[key] = float(value)
+    except ValueError:
+        fail(f"the block operating point does not parse: {row}")
+    if not np.all(units > 0) or not np.all(cells > 0) or sorted(nodes) != sorted(LOAD_NODES):
+        fail("the block operating point lacks a source's current or a load's voltage")
+    loads = {"r_l": nodes["out"] / I_TEST_OUT, "r_d": nodes["dump"] / (units.sum() + cells.sum()),
+             "r_a": nodes["cala"] / I_TEST_CAL, "r_b": nodes["calb"] / I_TEST_CAL}
+    noise = math.hypot(comparator_figures["noise_mv"], math.sqrt(2 * K_B * (temp + 273.15) / C_CAL))
+    lines = ["# block operating point of this run's core, the comparator's nominal block figures"]
+    lines += [f"{key} {value:.9e}" for key, value in loads.items()]
+    lines += [f"offset {-comparator_figures['offset_mv']:.9e}", f"noise {noise:.9e}", f"seed {MODEL_SEED}"]
+    lines += [f"unit {u} {i:.9e}" for u, i in enumerate(units)]
+    lines += [f"sub {c} {i:.9e}" for c, i in enumerate(cells)]
+    return "\n".join(lines) + "\n"
 
 
 def main():
     folder, header, netlist, vdd = command_env("startup")
     library = cosim_library(folder)
     tl = Timeline(vdd)
-    (folder / "startup.sp").write_text("\n".join(deck(vdd, header, netlist, library, tl) + control(tl, vdd)) + "\n")
+    (folder / "startup.sp").write_text("\n".join(deck(vdd, header, netlist, library, tl) + control(tl, vdd, netlist)) + "\n")
     (folder / "tran.txt").unlink(missing_ok=True)
     (folder / "sweep.txt").unlink(missing_ok=True)
     log = run_ngspice(folder, "startup.sp", fail)
+    found = comparator(folder, header, netlist)
+    (folder / "model_in.txt").write_text(model_inputs(log, found, float(os.environ["SIGNOFF_TEMP"])))
     figures(folder, log, vdd, tl)
 
 
@@ -354,6 +456,20 @@ def sweep_codes(tl, t_sw, v_sw):
     binary_v = np.array([nat[w] - nat[0] for w in (8, 4, 2, 1)])
     v_nat = nat[0] + output_levels(unit_v, binary_v, list(range(MSB)))
     return {"v_cal": v_end[:256], "v_nat": v_nat, "unit_v": unit_v, "binary_v": binary_v, "moved": moved}
+
+
+def sar_read_back(log, vdd):
+    """The SAR's results read back: s = clamp(last trial + decision) of every configuration
+    p (unit p // 2, loads swapped when p is odd), in eighths of an LSB; returns (s1, s2)."""
+    try:
+        sar = np.array([[float(x) > vdd / 2 for x in row.split()] for row in block(log, "sar_bits")], dtype=int)
+    except ValueError:
+        fail("the SAR read-back does not parse")
+    if sar.shape != (2 * MSB, 6):
+        fail(f"the SAR read-back has shape {sar.shape}, not ({2 * MSB}, 6)")
+    trial = np.array([sub_value(row[0], 8 * row[1] + 4 * row[2] + 2 * row[3] + row[4]) for row in sar])
+    found = np.clip(trial + sar[:, 5], -8, 8)
+    return found[0::2], found[1::2]
 
 
 def block(log, name):
@@ -404,14 +520,7 @@ def figures(folder, log, vdd, tl):
     predicted = inl_dnl(sw["v_nat"][0] + output_levels(unit_v, binary_v, order))
     inl_units = np.max(np.abs(predicted["inl"] - cal["inl"]))
 
-    # The SAR read back: s = clamp(last trial + decision) for every configuration p
-    # (unit p // 2; loads swapped when p is odd), d_k = s1 - s2 in sixteenths of an LSB.
-    sar = np.array([[float(x) > vdd / 2 for x in row.split()] for row in block(log, "sar_bits")], dtype=int)
-    if sar.shape != (2 * MSB, 6):
-        fail(f"the SAR read-back has shape {sar.shape}, not ({2 * MSB}, 6)")
-    trial = np.array([sub_value(row[0], 8 * row[1] + 4 * row[2] + 2 * row[3] + row[4]) for row in sar])
-    found = np.clip(trial + sar[:, 5], -8, 8)
-    s1, s2 = found[0::2], found[1::2]
+    s1, s2 = sar_read_back(log, vdd)
     d = s1 - s2
     order_ref, _ = greedy_order(d)
     # cal_dk (second review, case 1; review R8): each d_k against what a correct SAR returns
@@ -433,7 +542,7 @@ def figures(folder, log, vdd, tl):
     print(f"inl_pre_lsb = {pre['inl_max']:.4f}")
     print(f"dnl_pre_lsb = {pre['dnl_max']:.4f}")
     print(f"dk_err_lsb = {dk_err:.4f}")
-    print(f"sar_clipped = {int(np.sum(np.abs(found) == 8))}")
+    print(f"sar_clipped = {int(np.sum(np.abs(s1) == 8) + np.sum(np.abs(s2) == 8))}")
     print(f"order_match = {int(list(order) == list(order_ref))}")
     print(f"inl_units_lsb = {inl_units:.4f}")
     print(f"sweep_settle_lsb = {settle_lsb:.5f}")
@@ -444,16 +553,19 @@ def figures(folder, log, vdd, tl):
     print("reference order of the d_k read back: " + " ".join(str(u) for u in order_ref))
     print("d_k (1/16 LSB): " + " ".join(str(int(x)) for x in d))
     print("unit error (1/16 LSB): " + " ".join(f"{16 * (x - unit.mean()):.1f}" for x in unit))
-    # model_agreement: the model (model/dac8_model.sv with the logic) on this run's
-    # natural-sweep unit currents, in the captured order (tools/model_check.py says how)
+    # the model on this run's block operating point, calibrating on its own
     sys.path.insert(0, str(ROOT / "tools"))
     from model_check import ModelCheckError, model_diff
     try:
         agreement = model_diff(folder)
     except ModelCheckError as err:
         fail(f"the model's agreement could not be computed: {err}")
-    print(f"model_diff_lsb = {agreement['model_diff_lsb']:.4f}")
+    for name in ("model_diff_lsb", "model_dk_diff_lsb", "model_inl_own_diff_lsb", "model_draw_lsb",
+                 "inl_model_own_lsb"):
+        print(f"{name} = {agreement[name]:.4f}")
     print(f"model_order_match = {agreement['model_order_match']}")
+    print("model's own order: " + " ".join(str(u) for u in agreement["model_order"]))
+    print("model's d_k (1/16 LSB): " + " ".join(str(x) for x in agreement["model_d"]))
 
 
 if __name__ == "__main__":

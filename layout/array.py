@@ -49,14 +49,14 @@ LAYER = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
-# ---- the netlist's units, from their generator -----------------------------------------------
+# the netlist's units, from their generator
 sys.path.insert(0, str(ROOT / "tools"))
 from gen_netlists import M1_L, SPARE, SW_W, UNITS, cascode_w as casc_w  # noqa: E402
 
 
 def sw_w(cells): return SW_W[cells]
 
-# ---- pitches (um) ------------------------------------------------------------------------
+# pitches (um)
 ML = M1_L           # source length
 CP = 3.0            # column pitch: a 1 um source and up to 7 met2 tracks at 0.42
 PP = 2 * ML + 2.5   # pitch of a mirrored pair of rows: two sources (ML + 0.58 of diffusion
@@ -113,7 +113,7 @@ def stack_1_to_4(x0, y0, x1, y1):
     via_fill("via3", x0, y0, x1, y1, 0.2, 0.2, 0.1)
 
 
-# ---- the common-centroid map ---------------------------------------------------------------
+# the common-centroid map
 def unit_map():
     """m[r][c]: the unit of the source at map row r, column c (the grid without its dummies).
     The central 4 x 4 holds the binary units (8: 15, 4: 16, 2: 17, 1: 18) and the spare (19),
@@ -156,7 +156,7 @@ def check_map(m):
             assert abs(cy - 7.5) < 1e-9 and abs(cx - 7.5) < 1e-9, (u, cx, cy)
 
 
-# ---- grid geometry ---------------------------------------------------------------------------
+# grid geometry
 def colx(gc):
     return gc * CP
 
@@ -238,7 +238,7 @@ def main():
     XR = max(SX0 + sr_w, grid_w + 0.6) + 1.5
     XL0, XR1 = XL - 2.5, XR + 2.5          # outer edges
 
-    # ---- the grid: sources, dummies, VBP, VDD bands --------------------------------------
+    # the grid: sources, dummies, VBP, VDD bands
     tracks = {}          # (grid column, unit) -> x of its met2 track
     track_top = {}       # (grid column, unit) -> top y of that track
     for gc in range(1, NCOL - 1):
@@ -328,7 +328,7 @@ def main():
         stack_1_to_4(XL0, yk + 0.75, XL, yk + 2 * ML + 1.35)
         stack_1_to_4(XR, yk + 0.75, XR1, yk + 2 * ML + 1.35)
 
-    # ---- the switch row --------------------------------------------------------------------
+    # the switch row
     ys_top = CH0 - (len(UNITS) - 1) * CHP - 1.0        # top of the switch row (tap strip)
     rect("tap", XI0 + 0.125, ys_top - 0.41, XI1 - 0.125, ys_top)
     nsdm.append((XI0, ys_top - 0.535, XI1, ys_top + 0.125))
@@ -444,7 +444,7 @@ def main():
         sq("via3", nx, ny, 0.2)
         drop[u] = (nx, ny)
 
-    # ---- the channel: column tracks (met2) down to one met3 track a unit, met4 drops --------
+    # the channel: column tracks (met2) down to one met3 track a unit, met4 drops
     for u in range(len(UNITS)):
         yu = CH0 - u * CHP
         xs = [tx for (gc, uu), tx in tracks.items() if uu == u]
@@ -457,7 +457,7 @@ def main():
         sq("via3", nx, yu, 0.2)
         rect("met4", nx - 0.2, ny - 0.2, nx + 0.2, yu + 0.2)
 
-    # ---- VDD met4 straps, wells and implants -------------------------------------------------
+    # VDD met4 straps, wells and implants
     top = grid_top + 0.63
     rect("met4", XL0, y_bot, XL, top)
     rect("met4", XR, y_bot, XR1, top)

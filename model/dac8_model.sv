@@ -1,4 +1,4 @@
-// dac8_model: real-number model of dac8 (architecture, "Model"). rtl/dac8_logic.sv itself
+// dac8_model: real-number model of dac8. rtl/dac8_logic.sv itself
 // makes every decision; the analog side is the equations below, evaluated on one sample.
 //
 //   reference V_T = k T / q, T = temp + 273.15 K;
@@ -25,8 +25,7 @@
 //                 V_OUT(t) = V_inf + (V_0 - V_inf) exp(-(t - t_0) / tau),
 //                 tau = R_L (C_L + C_out),  C_L = 2 pF,
 //             C_out = 88.9 fF unless the file gives it: the extracted array's OUT-node
-//             capacitance with every unit on, its largest (ff_hot), as README.md quotes
-//             it (array_cout, build/work/lead-blocks).
+//             capacitance with every unit on, its largest (ff_hot, row array_cout).
 //   comparator decides at the falling clock edge while cmp_en = 1:
 //             cmp_out = (V_A - V_B + offset + noise * n > 0), n a fresh N(0, 1) draw
 //             ($dist_normal on the file's seed); cmp_out = 0 while cmp_en = 0.
@@ -36,17 +35,6 @@
 //             then holds code 0 for 2 us and steps to 255: settle_ns is the time from that
 //             route change until |V_OUT(t) - V_OUT(255)| <= LSB / 2, read in 0.1 ns steps
 //             of V_OUT(t) (the equation gives tau ln 510).
-//
-// Plusargs: +in=FILE (the sample: lines "KEY VALUE" or "unit U VALUE" / "sub C VALUE";
-// keys r_l r_d r_a r_b offset noise seed v_eb n r1 k temp c_out c_load; a lone '#' starts a
-// comment line), +out=FILE (256 lines "CODE V_OUT"), +ranks=FILE (optional: 15 integers,
-// the rank of MSB unit 0..14 in an order found elsewhere, e.g. the transistors' captured
-// order). Prints "rank J R" and "d K D" (d_k in sixteenths of an LSB) as the logic found
-// them, and "ready_ns = T". With +ranks, after READY the ranks are written into the
-// logic's rank registers (the logic writes them only while it orders, before READY), so
-// its own decoder decodes every code in that order; "model_order_match = 1" when the
-// logic's own order was that one. Then "i_lsb_na", "fs_v" (V_OUT(255) - V_OUT(0)),
-// "tau_ns" and "settle_ns".
 
 `timescale 1ns / 1ps
 
@@ -65,7 +53,7 @@ module dac8_model #(
   localparam real K_B = 1.380649e-23;  // J/K
   localparam real Q_E = 1.602176634e-19;      // C
 
-  // ---- the sample --------------------------------------------------------------------
+  // the sample
   real    i_unit [NU];                 // A
   real    i_sub [4];                   // A; < 0: not given, nominal
   real    r_l = R_L, r_d = R_D, r_a = R_A, r_b = R_B;        // ohms, the file's if given
@@ -89,7 +77,7 @@ module dac8_model #(
     return 1 << (NU - 2 - u);          // u = 15..18: 8, 4, 2, 1
   endfunction
 
-  // ---- the logic -----------------------------------------------------------------------
+  // the logic
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;           // pulsed low at 1 ns: the reset is an edge
   logic [7:0]  code = 8'd0;
@@ -104,7 +92,7 @@ module dac8_model #(
 
   always #(T_CLK / 2) clk = ~clk;
 
-  // ---- node currents and voltages from the routes ----------------------------------------
+  // node currents and voltages from the routes
   real i_out, i_dump, i_cala, i_calb;
   real v_out, v_dump, v_a, v_b;
 
@@ -129,7 +117,7 @@ module dac8_model #(
     v_b    = r_b * i_calb;
   endtask
 
-  // ---- the output's settling ---------------------------------------------------------------
+  // the output's settling
   real     tau = 0.0;                  // ns, R_L (C_L + C_out)
   real     v_0 = 0.0, v_inf = 0.0;     // V: where V_OUT was at t_0, where it goes
   realtime t_0 = 0.0;                  // ns, the last change of the routes
@@ -146,7 +134,7 @@ module dac8_model #(
     v_inf = v_out;
   end
 
-  // ---- comparator ----------------------------------------------------------------------
+  // comparator
   integer decisions = 0;
   always @(negedge clk) begin
     if (cmp_en) begin
@@ -160,7 +148,7 @@ module dac8_model #(
     end
   end
 
-  // ---- the sample file -----------------------------------------------------------------
+  // the sample file
   // Keys are read into a bit vector (Icarus compares those with string literals reliably).
   task automatic read_sample(input string path);
     integer         fd, k, got, given;
@@ -244,7 +232,9 @@ module dac8_model #(
     $fclose(fd);
   endtask
 
-  // ---- run -------------------------------------------------------------------------------
+  // run
+  // +in=FILE the sample, +out=FILE V_OUT of the 256 codes, +ranks=FILE an order found
+  // elsewhere (15 ranks), written into the logic's rank registers after READY
   initial begin
     string   in_path, out_path, ranks_path;
     integer  fo, cycles, steps, match;

@@ -1,37 +1,8 @@
 // dac8_logic: power-up calibration and order-mapped decoder of dac8.
-//
-// Units u = 0..14 are the MSB units (16 LSB), u = 15..18 the binary units 8, 4, 2, 1 LSB,
-// u = 19 the spare (1 LSB, never on OUT). Two route bits a unit:
-//   route[2u+1] = cal, route[2u] = side;  cal = 0: side 1 = OUT, 0 = DUMP;
-//                                         cal = 1: side 0 = CALA, 1 = CALB.
-// sub[4] = sign (1: sub-DAC current on CALB), sub[3:0] = magnitude 0..8 eighths of an LSB.
-// The signed sub-DAC value s (eighths) is > 0 on CALB. cmp_out = 1: V(CALA) > V(CALB), so
-// the SAR moves s up.
-//
-// Timeline (rising edges counted from the release of rst_n, 10 MHz):
-//   edges 1..64      reference wait (edges 1, 2 in the reset synchroniser); all units DUMP
-//   edge 65 + 8p     configuration p = 2k + c of MSB unit k (c = 0: k on CALA, binary units
-//                    and spare on CALB; c = 1: swapped), sub = 0, cmp_en = 1
-//                    +1, +2: settle (the comparator's decisions are not used)
-//                    +3 .. +8: SAR decisions 0..5 registered (each made at the falling
-//                    edge before); +8 is also the next configuration's edge
-//   edge 305         s2 of unit 14; all units DUMP, sub = 0
-//   edges 306..320   greedy order, one position a cycle
-//   edge 321         apply: routes decoded from code through the order, cmp_en = 0
-//   edge 325         ready = 1
-// After the apply edge every rising edge decodes a new code. A new rst_n recalibrates.
-// Clock gate (review R9): from edge 326 on, the gated clock gclk stops every register but
-// the reset synchroniser and the route register (the path from code to the routes, on clk);
-// rst_n low clears ready, and gclk runs again from the next rising edge. The route
-// register has a gate of its own that passes only the edges where its value changes.
-//
-// SAR: trial x_0 = 0; after decision i = 0..4, x moves by +-STEP(i) = 4, 2, 2, 1, 1
-// (+ when cmp_out = 1), clamped to -8..8; decision 5 gives s = x + 1 if cmp_out else x,
-// clamped. So s = clamp(ceil(s*)) for a threshold s*. The second 2 is the redundant step:
-// a wrong decision 0 or 1 less than 3 eighths from the threshold is recovered.
-// Order: d_k = s1 - s2 (sixteenths of an LSB), D_k = 15 d_k - sum(d); from the units left,
-// take the j with the smallest |S + D_j| (ties: lowest index), S the running sum.
-// MSB unit j is on when rank(j) < code[7:4]. Reference: python/dac8ref/order.py.
+// Units 0..14 are the MSB units (16 LSB), 15..18 the binary units 8, 4, 2, 1 and 19 the
+// spare (never on OUT). Route bits of unit u: {cal, side} = route[2u+1:2u]; cal = 0: side 1
+// OUT, 0 DUMP; cal = 1: side 0 CALA, 1 CALB. sub = {sign, magnitude}, sign 1 puts the
+// sub-DAC current on CALB, magnitude 0..8 eighths of an LSB. cmp_out = 1: V(CALA) > V(CALB).
 
 `timescale 1ns / 1ps
 
@@ -58,7 +29,7 @@ module dac8_logic (
     S_RUN                              // decoder
   } state_t;
 
-  // ---- reset: asserted asynchronously, released on a clock edge -------------------------
+  // reset: asserted asynchronously, released on a clock edge
   logic rst_meta, rst_sync;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -70,7 +41,7 @@ module dac8_logic (
     end
   end
 
-  // ---- state ------------------------------------------------------------------------------
+  // state
   state_t             state;
   logic [5:0]         wait_cnt;        // reference wait
   logic [3:0]         unit;            // MSB unit k under measurement
@@ -86,7 +57,7 @@ module dac8_logic (
   logic signed [10:0] acc;             // S - sum(d), S the running sum of D in the order
   logic [1:0]         rdy_cnt;
 
-  // ---- helpers ----------------------------------------------------------------------------
+  // clamp, SAR step, sub-DAC code, measurement routes
   function automatic logic signed [4:0] clamp8(input logic signed [5:0] v);
     if (v > 6'sd8) return 5'sd8;
     if (v < -6'sd8) return -5'sd8;
@@ -119,7 +90,11 @@ module dac8_logic (
     return r;
   endfunction
 
-  // ---- SAR ----------------------------------------------------------------------------------
+  // SAR
+  // Trial x_0 = 0; after decision i = 0..4, x moves by +-4, 2, 2, 1, 1 (+ when cmp_out = 1),
+  // clamped to -8..8; decision 5 gives s = x + 1 if cmp_out else x. The second 2 is the
+  // redundant step: a wrong decision 0 or 1 less than 3 eighths from the threshold is
+  // recovered.
   logic [2:0]        decision;
   logic signed [5:0] x_wide, x_moved, x_last;
   logic signed [4:0] x_next, s_final;
@@ -136,7 +111,9 @@ module dac8_logic (
   logic signed [5:0] d_new;
   assign d_new = 6'(s1) - 6'(s_final);
 
-  // ---- greedy selection -------------------------------------------------------------------
+  // greedy selection
+  // d_k = s1 - s2 (sixteenths of an LSB), D_k = 15 d_k - sum(d); from the units left, take
+  // the j with the smallest |S + D_j| (ties: lowest index), S the running sum.
   // S + D_j = (S - sum(d)) + 15 d_j = acc + 15 d_j, so no candidate subtracts sum(d).
   // Widths: sum(D) = 0, so some unit left has D_j of the sign opposite to S, and the
   // greedy keeps |S| <= max|D_j| <= 15*16 + 240 = 480; acc is within +-720 and
@@ -160,7 +137,7 @@ module dac8_logic (
     end
   end
 
-  // ---- decoder: MSB unit j on when rank(j) < code[7:4]; binary from code[3:0] --------------
+  // decoder: MSB unit j on when rank(j) < code[7:4]; binary from code[3:0]
   logic [39:0] run_route;
   always_comb begin
     run_route = '0;
@@ -170,7 +147,7 @@ module dac8_logic (
       run_route[2*(NMSB + b)] = code[3 - b];
   end
 
-  // ---- clock gate ---------------------------------------------------------------------------
+  // clock gate
   // Enable = !ready. ready is a gated register too: it is set on edge 325, while the enable
   // is still on (ready was 0 until then), and holds from then on. ready rises only in S_RUN,
   // where the sequencer's one remaining task was to set it: with ready = 1 no gated
@@ -184,7 +161,7 @@ module dac8_logic (
       .gclk(gclk)
   );
 
-  // ---- route register: on clk, gated only where it would hold ----------------------------
+  // route register: on clk, gated only where it would hold
   // route_d: the route of the next edge from the sequencer's state, as the timeline says; from
   // the apply edge on the decoder's, so every rising edge after it registers a new code.
   logic [39:0] route_d;
@@ -224,7 +201,15 @@ module dac8_logic (
     else route <= route_d;
   end
 
-  // ---- sequencer: on gclk ------------------------------------------------------------------
+  // sequencer: on gclk
+  // Rising edges counted from the release of rst_n:
+  //   1..64        reference wait (1 and 2 in the reset synchroniser), every unit on DUMP
+  //   65 + 8p      configuration p = 2k + c of MSB unit k (c = 1: loads swapped); +1 and +2
+  //                settle, +3 .. +8 register SAR decisions 0..5
+  //   305          s2 of unit 14; every unit on DUMP
+  //   306..320     greedy order, one position a cycle
+  //   321          apply: routes decoded from code through the order, cmp_en = 0
+  //   325          ready
   always_ff @(posedge gclk or negedge rst_sync) begin
     if (!rst_sync) begin
       state    <= S_WAIT;

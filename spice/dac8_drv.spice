@@ -26,7 +26,7 @@
 *
 * Device lines: x<name> d g s b <model> w l ad as pd ps; diffusion 0.29 um beside each gate.
 
-* ---- dac8_drv_lat: static latch, 8 transistors -----------------------------------------
+* dac8_drv_lat: static latch, 8 transistors
 * D -> Q through a transmission gate while CK is high (CKB low); QB = not Q; a clocked
 * inverter feeds QB back to Q only while CK is low, so the input never fights a keeper
 * (a plain keeper of minimum width won against the logic at ss_cold: notes/drv-keeper.md).
@@ -45,7 +45,7 @@ xmkn2 Q CKB KN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmkn1 KN QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac8_drv_lat
 
-* ---- dac8_drv_nand: skewed NAND2 line driver, 4 transistors ----------------------------
+* dac8_drv_nand: skewed NAND2 line driver, 4 transistors
 * Y falls (switch on) through two 0.84 um NMOS in series: about 0.1 ns into 5 fF.
 * Y rises (switch off) through one 0.42/1 PMOS (both, when both inputs fall): the old line
 * crosses VDD/2 0.17 ns (ff_hot) to 0.45 ns (ss_cold) after the new one, the
@@ -57,14 +57,14 @@ xmp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 
 xmp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac8_drv_nand
 
-* ---- dac8_drv_inv: skewed inverter line driver (DUMP lines of the spare and sub-DAC) ----
+* dac8_drv_inv: skewed inverter line driver (DUMP lines of the spare and sub-DAC)
 * Same pull-down strength as the NAND's two-high stack, same weak pull-up.
 .subckt dac8_drv_inv VDD VSS A Y
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac8_drv_inv
 
-* ---- dac8_drv_unit: decoder of one MSB/binary unit, 4 line drivers --------------------
+* dac8_drv_unit: decoder of one MSB/binary unit, 4 line drivers
 * C, CB = latched cal and its complement; S, SB = latched side and its complement.
 .subckt dac8_drv_unit VDD VSS C CB S SB SWO SWD SWA SWB
 xo VDD VSS CB S SWO dac8_drv_nand
@@ -73,7 +73,7 @@ xa VDD VSS C SB SWA dac8_drv_nand
 xb VDD VSS C S SWB dac8_drv_nand
 .ends dac8_drv_unit
 
-* ---- dac8_drv_sub: decoder of one sub-DAC cell, 3 line drivers ------------------------
+* dac8_drv_sub: decoder of one sub-DAC cell, 3 line drivers
 * M, MB = latched magnitude bit; G, GB = latched sign (1 = CALB) and its complement.
 .subckt dac8_drv_sub VDD VSS M MB G GB SSA SSB SSD
 xa VDD VSS M GB SSA dac8_drv_nand

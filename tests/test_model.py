@@ -7,8 +7,8 @@ per-code output must be the reference's. The model's other equations: the refere
 I_LSB = (V_EB + n V_T) / R1 / K when the file gives no unit currents, the output's settling
 tau = R_L (2 pF + C_out), and +ranks (a given order decoded by the logic). Then
 tools/model_check.py on a synthetic startup run folder (the files benches/startup.py leaves)
-with a planted bow of known size in its captured-order sweep. Icarus missing is a failure,
-not a skip.
+with a planted bow of known size in its captured-order sweep, a SAR read-back off by a known
+step, and block inputs of another draw. Icarus missing is a failure, not a skip.
 """
 import re
 import shutil
@@ -119,8 +119,7 @@ def test_model_calibration_improves_large_errors(model):
     assert after < natural / 2
 
 
-# ---- the model's other equations ------------------------------------------------------------
-
+# the model's other equations
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 
 
@@ -189,20 +188,26 @@ def test_model_refuses_bad_input(model):
     assert done.returncode != 0 or "model_done = 1" not in done.stdout
 
 
-# ---- tools/model_check.py on a synthetic startup run -----------------------------------------
-
-def synthetic_run(folder, units, rank, bow_lsb=0.0, vdd=1.8, v_zero=2e-4):
+# tools/model_check.py on a synthetic startup run
+def synthetic_run(folder, units, rank, s1, s2, bow_lsb=0.0, vdd=1.8, v_zero=2e-4, block_units=None):
     """A startup run folder as benches/startup.py leaves it, from unit currents (A, into
     R_L): startup.sp's VDD line, ngspice.log's order_bits block (captured ranks) and
+    sar_bits block (the SAR results S1, S2, each as its last trial with a decision of 0),
     sweep.txt (the captured-order sweep plus a planted bow of BOW_LSB at mid-scale, then the
-    natural order's codes as the bench holds them), each code flat over its step. Returns the
-    captured sweep and the natural order's 256 levels (volts)."""
+    natural order's codes as the bench holds them, each code flat over its step) and
+    model_in.txt (BLOCK_UNITS, default UNITS, as the block operating point gives them).
+    Returns the captured sweep and the natural order's 256 levels (volts)."""
     folder.mkdir(parents=True, exist_ok=True)
     tl = model_check.startup_bench().Timeline(vdd)
     (folder / "startup.sp").write_text(f"* synthetic\nvvdd vdd 0 pwl(0 {{vdd_start}} 1e-06 {vdd:g})\n")
     bits = [[vdd if m > rank[u] else 0.0 for u in range(15)] for m in range(16)]
-    (folder / "ngspice.log").write_text("order_bits_begin\n" + "\n".join(" ".join(f"{b:g}" for b in row)
-                                                                      for row in bits) + "\norder_bits_end\n")
+    sar = []
+    for s in np.ravel(np.column_stack([s1, s2])):
+        sign, magnitude = int(s > 0), abs(int(s))
+        sar.append([sign] + [(magnitude >> b) & 1 for b in (3, 2, 1, 0)] + [0])
+    (folder / "ngspice.log").write_text(
+        "order_bits_begin\n" + "\n".join(" ".join(f"{b:g}" for b in row) for row in bits) + "\norder_bits_end\n"
+        + "sar_bits_begin\n" + "\n".join(" ".join(f"{b * vdd:g}" for b in row) for row in sar) + "\nsar_bits_end\n")
     order = sorted(range(15), key=lambda u: rank[u])
     lsb = R_L * units[:19].sum() / 255
     codes = np.arange(256)
@@ -217,49 +222,96 @@ def synthetic_run(folder, units, rank, bow_lsb=0.0, vdd=1.8, v_zero=2e-4):
         points += [(start + 1e-9, volts[k]), (tl.step_end(k) - 0.05e-9, volts[k])]
     points.append((tl.sweep_stop, volts[-1]))
     np.savetxt(folder / "sweep.txt", np.array(points), fmt="%.12e")
+    given = units if block_units is None else block_units
+    (folder / "model_in.txt").write_text(model_check.sample_text(
+        given, sub=[given[:19].sum() / 255 * 2 ** c / 8 for c in range(4)], title="synthetic block inputs"))
     return v_cal, v_nat
+
+
+def calibrated(seed):
+    units = unit_currents(seed)
+    i_lsb = units.sum() / 256
+    return units, calibrate(units[:15] / i_lsb - 16, units[15:].sum() / i_lsb - 16)
 
 
 @pytest.mark.parametrize("bow", [0.0, 0.08])
 def test_model_check_on_a_run(tmp_path, bow):
-    """model_diff reads a run's natural sweep, order and captured sweep: with the model right,
-    its figure is the bow planted in the captured sweep, and the order found is dac8ref's."""
-    units = unit_currents(11)
-    ref = calibrate(units[:15] / I_LSB - 16, units[15:].sum() / I_LSB - 16)
-    v_cal, v_nat = synthetic_run(tmp_path / "run", units, ref["rank"], bow_lsb=bow)
-    expected = np.max(np.abs(inl_dnl(v_cal)["inl"] - inl_dnl(v_cal - bow * (v_cal[-1] - v_cal[0]) / 255
-                                                              * np.sin(np.pi * np.arange(256) / 255))["inl"]))
+    """With the model right and its inputs the run's own, model_diff is the bow planted in
+    the captured sweep, the d_k agree exactly, the draws agree, and the model's own INL is
+    the unbowed sweep's."""
+    units, ref = calibrated(11)
+    v_cal, _ = synthetic_run(tmp_path / "run", units, ref["rank"], ref["s1"], ref["s2"], bow_lsb=bow)
+    straight = v_cal - bow * (v_cal[-1] - v_cal[0]) / 255 * np.sin(np.pi * np.arange(256) / 255)
+    expected = np.max(np.abs(inl_dnl(v_cal)["inl"] - inl_dnl(straight)["inl"]))
     got = model_check.model_diff(tmp_path / "run")
     assert got["model_diff_lsb"] == pytest.approx(expected, abs=1e-6)
-    assert got["rank"] == ref["rank"]
+    assert got["rank"] == ref["rank"] and got["model_rank"] == ref["rank"]
+    assert got["model_order_match"] == 1
+    assert got["model_dk_diff_lsb"] == 0
+    assert got["model_draw_lsb"] < 1e-6
     assert got["inl_transistors_lsb"] == pytest.approx(inl_dnl(v_cal)["inl_max"], abs=1e-9)
+    assert got["model_inl_own_diff_lsb"] == pytest.approx(
+        abs(inl_dnl(straight)["inl_max"] - inl_dnl(v_cal)["inl_max"]), abs=1e-6)
+
+
+@pytest.mark.parametrize("unit,delta", [(3, 3), (9, -5)])
+def test_model_check_dk_difference(tmp_path, unit, delta):
+    """A read-back d_k off by DELTA sixteenths at one unit: model_dk_diff_lsb = |DELTA| / 16."""
+    units, ref = calibrated(14)
+    s1 = list(ref["s1"])
+    s1[unit] = int(np.clip(s1[unit] + delta, -8, 8))
+    moved = abs(s1[unit] - ref["s1"][unit])
+    synthetic_run(tmp_path / "run", units, ref["rank"], s1, ref["s2"])
+    got = model_check.model_diff(tmp_path / "run")
+    assert moved > 0
+    assert got["model_dk_diff_lsb"] == pytest.approx(moved / 16)
+
+
+@pytest.mark.parametrize("unit,delta_lsb", [(4, 0.5), (16, -0.25)])
+def test_model_check_other_draw(tmp_path, unit, delta_lsb):
+    """Block inputs that differ from the sweep's unit by DELTA_LSB: model_draw_lsb shows it."""
+    units, ref = calibrated(15)
+    lsb = units[:19].sum() / 255
+    other = units.copy()
+    other[unit] += delta_lsb * lsb
+    synthetic_run(tmp_path / "run", units, ref["rank"], ref["s1"], ref["s2"], block_units=other)
+    got = model_check.model_diff(tmp_path / "run")
+    assert got["model_draw_lsb"] == pytest.approx(abs(delta_lsb), rel=0.01)
 
 
 def test_model_check_order_mismatch(tmp_path):
     """A captured order that the model's logic would not choose: model_order_match = 0, and
     the model still decodes in the captured order (model_diff_lsb stays 0)."""
-    units = unit_currents(12)
-    ref = calibrate(units[:15] / I_LSB - 16, units[15:].sum() / I_LSB - 16)
+    units, ref = calibrated(12)
     rank = [(r + 1) % 15 for r in ref["rank"]]
-    synthetic_run(tmp_path / "run", units, rank)
+    synthetic_run(tmp_path / "run", units, rank, ref["s1"], ref["s2"])
     got = model_check.model_diff(tmp_path / "run")
     assert got["model_order_match"] == 0
     assert got["model_diff_lsb"] < 1e-6
 
 
-def test_model_check_unfinished_run(tmp_path):
-    """A run folder without its sweep, or with a cut sweep, gives no figure."""
-    units = unit_currents(13)
-    rank = list(range(15))
-    synthetic_run(tmp_path / "run", units, rank)
-    (tmp_path / "run" / "sweep.txt").unlink()
+@pytest.mark.parametrize("cut", ["sweep", "half_sweep", "model_in", "sar_bits", "one_unit"])
+def test_model_check_unfinished_run(tmp_path, cut):
+    """A run folder without its sweep, with a cut sweep, without its block inputs or its SAR
+    read-back, or with a unit missing from its inputs, gives no figure."""
+    units, ref = calibrated(13)
+    folder = tmp_path / "run"
+    synthetic_run(folder, units, list(range(15)), ref["s1"], ref["s2"])
+    if cut == "sweep":
+        (folder / "sweep.txt").unlink()
+    elif cut == "half_sweep":
+        lines = (folder / "sweep.txt").read_text().splitlines()
+        (folder / "sweep.txt").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    elif cut == "model_in":
+        (folder / "model_in.txt").unlink()
+    elif cut == "sar_bits":
+        log = (folder / "ngspice.log").read_text()
+        (folder / "ngspice.log").write_text(log[:log.index("sar_bits_begin")])
+    else:
+        text = (folder / "model_in.txt").read_text()
+        (folder / "model_in.txt").write_text(re.sub(r"^unit 7 .*\n", "", text, flags=re.M))
     with pytest.raises(model_check.ModelCheckError):
-        model_check.model_diff(tmp_path / "run")
-    synthetic_run(tmp_path / "cut", units, rank)
-    lines = (tmp_path / "cut" / "sweep.txt").read_text().splitlines()
-    (tmp_path / "cut" / "sweep.txt").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
-    with pytest.raises(model_check.ModelCheckError):
-        model_check.model_diff(tmp_path / "cut")
+        model_check.model_diff(folder)
 
 
 def test_reference_check(tmp_path):

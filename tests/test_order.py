@@ -20,8 +20,7 @@ def ideal(s_star):
     return lambda t: s_star > t
 
 
-# ---- SAR -----------------------------------------------------------------------------
-
+# SAR
 def test_sar_has_six_decisions():
     assert len(SAR_STEPS) + 1 == 6
     _, trials = sar_search(ideal(Fraction(3, 2)))
@@ -66,8 +65,7 @@ def test_redundancy_is_no_wider_than_claimed(index, margin):
     assert missed
 
 
-# ---- measurement ----------------------------------------------------------------------
-
+# measurement
 def test_measure_matches_closed_form():
     rng = np.random.default_rng(7)
     # Dyadic values keep the float comparator exact, so the closed form applies.
@@ -110,8 +108,7 @@ def test_noise_needs_a_generator():
     assert np.all(np.abs(s1) <= 2) and np.all(np.abs(s2) <= 2)
 
 
-# ---- mean removal and order -------------------------------------------------------------
-
+# mean removal and order
 def test_mean_removal():
     d = [3, -2, 0, 7, -16, 16, 5, 1, 1, -4, 2, 0, -9, 8, 4]
     big = mean_removed(d)

@@ -84,8 +84,7 @@ def write_log():
     (WORK / "logic_sim.log").write_text("\n".join(LOG_LINES) + "\n")
 
 
-# ---- vectors ----------------------------------------------------------------------------------
-
+# vectors
 def comparator(on_a, on_b, ra, rb, off):
     """cmp_out of the bench's model: integer margin I_A R_A - I_B R_B + off > 0."""
     def margin(t):
@@ -184,8 +183,7 @@ def write_vectors(path, n_random):
     return len(rows)
 
 
-# ---- steps ------------------------------------------------------------------------------------
-
+# steps
 def run(cmd, cwd, timeout=120):
     log("$ " + " ".join(str(c) for c in cmd))
     started = time.monotonic()
@@ -342,8 +340,7 @@ def cosim():
     return failures
 
 
-# ---- gate level ------------------------------------------------------------------------------
-
+# gate level
 def verilog_modules(text):
     """{module name: body} of a netlist (comments removed)."""
     text = re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", "", text, flags=re.S))

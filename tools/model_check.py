@@ -1,48 +1,11 @@
 #!/usr/bin/env python3
-"""The real-number model (model/dac8_model.sv) against the transistors, and against dac8ref.
+"""The real-number model (model/dac8_model.sv) against a startup run, and against dac8ref.
 
-    python3 tools/model_check.py RUN_FOLDER      (also `make model-check RUN=RUN_FOLDER`)
-    python3 tools/model_check.py --newest DIR    (the startup run folder under DIR whose
-                                                  sweep.txt is newest: make model-check)
+    python3 tools/model_check.py RUN_FOLDER | --newest DIR | --reference
 
-RUN_FOLDER is one run of the startup bench (a corner or a mismatch sample: the folder that
-holds its startup.sp, ngspice.log and sweep.txt; benches/startup.py says what each holds).
-From it:
-- the transistors' per-code V_OUT of sweep.txt, each code read where the startup bench
-  reads it (the end of its step, benches/startup.py's sweep_codes): the 256 codes in the
-  captured order, then in the natural order 0..14;
-- the unit currents from the natural-order sweep: MSB unit k is the step from code 16 k to
-  16 (k + 1), the binary unit of weight w the step from code 0 to w, over R_L (18 kOhm: the
-  model multiplies by the same R_L, so its value drops out); the spare never reaches OUT,
-  so it gets the natural sweep's LSB;
-- the captured order from the read-back block "order_bits" of ngspice.log (unit u is on at
-  code 16 m for m > rank(u)), and VDD from startup.sp.
-The model runs on those currents (ideal comparator: no offset, no noise; nominal loads) with
-+ranks set to the captured order, so its V_OUT per code is in the transistors' order. Prints
-
-    model_diff_lsb = max over codes |INL_model(c) - INL_transistors(c)|
-    model_order_match = 1 if the model's logic, calibrating on those currents, found the
-                        captured order itself, else 0 (bound by no row:
-                        notes/model-order-match.md)
-
-with INL by dac8ref.linearity's endpoint definition, each curve on its own endpoints.
-The function model_diff(run_folder) returns the same as a dict (benches/startup.py calls it
-on its own run folder).
-
-    python3 tools/model_check.py --reference     (the `model_check` bench, signoff/blocks/model.toml)
-
-The model's own equations on a fixed synthetic sample against python/dac8ref and against the
-equations as written in the model's header:
-- ref_inl_diff_lsb: max per-code |INL_model - INL_dac8ref| of a mismatch sample (seed 7,
-  5 % cell sigma, comparator offset +0.25 LSB_cal, loads R (1 +- 0.01 / 2)), in the order
-  the model's logic found, and again with +ranks set to a fixed other order;
-- ref_order_match: 1 if the logic's order and d_k equal dac8ref.order.calibrate's;
-- ref_fs_err_ppm: the model's full scale, with no unit currents in its file, against
-  255 R_L (V_EB + n V_T) / R1 / K at the model's stated values;
-- ref_settle_err_ns: the model's settle_ns against R_L (2 pF + C_out) ln(510), the time a
-  full-scale step of 255 LSB takes to come within 1/2 LSB.
-Every failure (a tool missing, a build or run that fails, a file not whole) exits non-zero
-and prints no figure.
+The model's inputs for a run are the block figures that the startup bench writes into the
+run folder (model_in.txt), never the sweep that the model is compared with. INL is
+dac8ref.linearity's endpoint definition, each curve on its own endpoints.
 """
 import math
 import os
@@ -143,8 +106,7 @@ def run(folder, name, text, ranks=None):
             "figures": figures}
 
 
-# ---- the transistors' run ----------------------------------------------------------------
-
+# the transistors' run
 def startup_bench():
     """benches/startup.py as a module, for its sweep timing (imported when used, so that the
     bench itself may import this file)."""
@@ -155,7 +117,7 @@ def startup_bench():
 
 def transistor_run(run_folder):
     """The startup run's sweeps (v_cal: captured order, v_nat: natural order, 256 codes
-    each) and its captured ranks."""
+    each, and the natural part's unit steps), its captured ranks and the d_k its SAR found."""
     folder = Path(run_folder)
     st = startup_bench()
     for name in ("startup.sp", "ngspice.log", "sweep.txt"):
@@ -180,6 +142,9 @@ def transistor_run(run_folder):
     rank = [int(r) for r in 15 - bits.sum(axis=0)]
     if sorted(rank) != list(range(MSB)) or not np.all(bits[1:] >= bits[:-1]):
         raise ModelCheckError(f"the captured routes are no thermometer order: ranks {rank}")
+    if "sar_bits_begin" not in log or "sar_bits_end" not in log:
+        raise ModelCheckError(f"{folder}/ngspice.log holds no sar_bits block")
+    s1, s2 = st.sar_read_back(log, vdd)
 
     try:
         sweep = np.loadtxt(folder / "sweep.txt", ndmin=2)
@@ -189,42 +154,60 @@ def transistor_run(run_folder):
         raise ModelCheckError(f"{folder}/sweep.txt ends before the sweep's end at {tl.sweep_stop * 1e6:.3f} us")
     # each code where benches/startup.py reads it: 0.2 ns before the end of its step
     sw = st.sweep_codes(tl, sweep[:, 0], sweep[:, 1])
-    return {"v_cal": sw["v_cal"], "v_nat": sw["v_nat"], "rank": rank, "vdd": vdd}
+    return {"v_cal": sw["v_cal"], "v_nat": sw["v_nat"], "steps": np.concatenate([sw["unit_v"], sw["binary_v"]]),
+            "rank": rank, "d": [int(x) for x in s1 - s2], "vdd": vdd}
 
 
-def unit_currents(v_nat):
-    """Units 0..19 (A) from the natural-order sweep: steps over R_L; the spare one LSB."""
-    lsb = inl_dnl(v_nat)["lsb"]
-    msb = [v_nat[16 * (k + 1)] - v_nat[16 * k] for k in range(MSB)]
-    binary = [v_nat[w] - v_nat[0] for w in (8, 4, 2, 1)]
-    return np.array(msb + binary + [lsb]) / R_L
+def sample_units(text):
+    """The unit currents and R_L of a model sample file's text."""
+    units = {int(u): float(i) for u, i in re.findall(r"^unit (\d+) (\S+)$", text, re.M)}
+    r_l = re.findall(r"^r_l (\S+)$", text, re.M)
+    if sorted(units) != list(range(len(CELLS))) or len(r_l) != 1:
+        raise ModelCheckError("the model's inputs hold no R_L or not the 20 unit currents")
+    return np.array([units[u] for u in range(len(CELLS))]), float(r_l[0])
 
 
 def model_diff(run_folder, work=None):
-    """The model against one startup run (see the top). WORK: where the model runs
-    (default RUN_FOLDER/model_check). Returns model_diff_lsb, model_order_match,
-    inl_model_lsb, inl_transistors_lsb, the captured order's ranks (rank), and the ranks
-    and d_k the model's logic found itself (model_rank, model_d)."""
+    """The model against one startup run. Its inputs are RUN_FOLDER/model_in.txt, which the
+    startup bench writes from the block operating point of the same core after the sweep and
+    from the comparator's block benches; the model calibrates on them through the logic and
+    chooses its own order. WORK: where the model runs (default RUN_FOLDER/model_check).
+    Returns
+        model_diff_lsb          per-code INL, model in the captured order against the sweep
+        model_dk_diff_lsb       largest |d_k| difference, the model's SAR against the read-back
+        model_inl_own_diff_lsb  the model's INL in its own order against the sweep's INL
+        model_draw_lsb          largest difference between a unit's block current times R_L
+                                and its step in the natural sweep (the same draw gives a few
+                                thousandths; another draw, tenths)
+        model_order_match       1 where the model's own order is the captured one
+    and inl_model_own_lsb, inl_transistors_lsb, rank, model_rank, model_order, model_d, d."""
     folder = Path(run_folder).resolve()
     work = Path(work) if work else folder / "model_check"
     tr = transistor_run(folder)
-    units = unit_currents(tr["v_nat"])
-    if not np.all(units > 0):
-        raise ModelCheckError(f"a unit of the natural sweep has no positive step: {units * R_L}")
+    if not (folder / "model_in.txt").is_file():
+        raise ModelCheckError(f"{folder} holds no model_in.txt: the run wrote no block inputs")
+    sample = (folder / "model_in.txt").read_text()
+    units, r_l = sample_units(sample)
     build(work)
-    res = run(work, "model", sample_text(units, title=f"units of the natural sweep of {folder}"), ranks=tr["rank"])
+    own = run(work, "own", sample)
+    given = run(work, "captured", sample, ranks=tr["rank"])
     try:
-        model, transistors = inl_dnl(res["v_out"]), inl_dnl(tr["v_cal"])
+        transistors = inl_dnl(tr["v_cal"])
+        model_given, model_own = inl_dnl(given["v_out"]), inl_dnl(own["v_out"])
     except ValueError as err:
         raise ModelCheckError(f"INL: {err}") from None
-    return {"model_diff_lsb": float(np.max(np.abs(model["inl"] - transistors["inl"]))),
-            "model_order_match": int(res["figures"]["model_order_match"]),
-            "inl_model_lsb": model["inl_max"], "inl_transistors_lsb": transistors["inl_max"],
-            "rank": tr["rank"], "model_rank": res["rank"], "model_d": res["d"]}
+    lsb = transistors["lsb"]
+    return {"model_diff_lsb": float(np.max(np.abs(model_given["inl"] - transistors["inl"]))),
+            "model_dk_diff_lsb": max(abs(a - b) for a, b in zip(own["d"], tr["d"])) / 16,
+            "model_inl_own_diff_lsb": abs(model_own["inl_max"] - transistors["inl_max"]),
+            "model_draw_lsb": float(np.max(np.abs(units[:MSB + 4] * r_l - tr["steps"]))) / lsb,
+            "model_order_match": int(given["figures"]["model_order_match"]),
+            "inl_model_own_lsb": model_own["inl_max"], "inl_transistors_lsb": transistors["inl_max"],
+            "rank": tr["rank"], "model_rank": own["rank"], "d": tr["d"], "model_d": own["d"],
+            "model_order": sorted(range(MSB), key=lambda j: own["rank"][j])}
 
 
-# ---- the model against dac8ref -------------------------------------------------------------
-
+# the model against dac8ref
 REF_SEED, REF_SIGMA, REF_OFFSET, REF_MISMATCH = 7, 0.05, 0.25, 0.01
 REF_RANKS = [14 - j for j in range(MSB)]  # a fixed order given by +ranks: units 14 down to 0
 
@@ -294,12 +277,13 @@ def main(argv):
             return 2
         r = model_diff(folder)
         print(f"run = {folder}")
-        print(f"model_diff_lsb = {r['model_diff_lsb']:.4f}")
+        for name in ("model_diff_lsb", "model_dk_diff_lsb", "model_inl_own_diff_lsb", "model_draw_lsb",
+                     "inl_model_own_lsb", "inl_transistors_lsb"):
+            print(f"{name} = {r[name]:.4f}")
         print(f"model_order_match = {r['model_order_match']}")
-        print(f"inl_model_lsb = {r['inl_model_lsb']:.4f}")
-        print(f"inl_transistors_lsb = {r['inl_transistors_lsb']:.4f}")
         print("captured order: " + " ".join(str(u) for u in sorted(range(MSB), key=lambda j: r["rank"][j])))
-        print("model's own order: " + " ".join(str(u) for u in sorted(range(MSB), key=lambda j: r["model_rank"][j])))
+        print("model's own order: " + " ".join(str(u) for u in r["model_order"]))
+        print("transistors' d_k (1/16 LSB): " + " ".join(str(x) for x in r["d"]))
         print("model's d_k (1/16 LSB): " + " ".join(str(x) for x in r["model_d"]))
         return 0
     except ModelCheckError as err:

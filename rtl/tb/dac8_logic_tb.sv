@@ -81,7 +81,7 @@ module dac8_logic_tb;
 
   always #(T / 2) clk = ~clk;              // rising edges at 50, 150, ...
 
-  // ---- the gated clock --------------------------------------------------------------------
+  // the gated clock
 `ifdef GL
 `ifdef GCLK_PROBE_FILE
   `include `GCLK_PROBE_FILE                // wire gclk_probe = dut.<the gate cell's GCLK net>;
@@ -95,7 +95,7 @@ module dac8_logic_tb;
 `endif
   always @(negedge clk) rises_low = gclk_rises;
 
-  // ---- the current set -------------------------------------------------------------------
+  // the current set
   longint cur [NU];
   longint ra, rb, off;
   int     flip, reset_at;
@@ -110,7 +110,7 @@ module dac8_logic_tb;
     failed[kind] = 1'b1;
   endtask
 
-  // ---- expected outputs ------------------------------------------------------------------
+  // expected outputs
   function automatic logic [39:0] meas_route(input int k, input int c);
     logic [39:0] r;
     r = '0;
@@ -138,7 +138,7 @@ module dac8_logic_tb;
     return 5'd0;
   endfunction
 
-  // ---- comparator model: decides at the falling edge -----------------------------------------
+  // comparator model: decides at the falling edge
   int n = 0;                               // rising edges since the release of rst_n
   int flips = 0;                           // wrong decisions made
   bit running = 1'b0;
@@ -169,7 +169,7 @@ module dac8_logic_tb;
     end else cmp_out <= margin > 0;
   end
 
-  // ---- cycle monitor ------------------------------------------------------------------------
+  // cycle monitor
   int ready_edge;
   always @(posedge clk) begin
     logic [7:0] c;
@@ -237,7 +237,7 @@ module dac8_logic_tb;
     else code <= 8'($urandom);
   end
 
-  // ---- reset helpers -------------------------------------------------------------------------
+  // reset tasks
   // Pull rst_n low at a given offset from a rising edge, check that everything clears at
   // once, then release it mid-way through a low clock phase (never on an edge).
   task automatic pulse_reset(input int offset_ns);
@@ -257,7 +257,7 @@ module dac8_logic_tb;
     rst_n = 1'b1;
   endtask
 
-  // ---- main ---------------------------------------------------------------------------------
+  // main
   int fd, sets, got, mid_offset, trial;
   string path;
   initial begin

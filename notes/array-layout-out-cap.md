@@ -33,8 +33,8 @@ at every corner (about 6 on the schematic); wiring on OUT 11.3 fF, on each NU 0.
 
 **Also met: the OUT figure depends on the reference's bias impedance.** `array_nodes` first took
 VBC from an ideal 0.34 V source off the replica's diode node, which is no AC ground at 1 MHz;
-it now holds VBP and VBC with 1 uF, so it gives the node's own capacitance. The lead's
-`array_dc` (the reference biasing the array, same 1 MHz measure) reads more, because OUT
+it now holds VBP and VBC with 1 uF, so it gives the node's own capacitance. The
+`array_dc` bench (the reference biasing the array, same 1 MHz measure) reads more, because OUT
 moves VBC through the cascodes' gate overlap and NU wiring (VBC gain 0.7 to 1.4 % of V(OUT)),
 NS follows VBC, and NS couples to VBP, whose motion is a real current change of all 255
 cells (gm about 0.6 mS: 0.03 % of V(OUT) on VBP is as much current as 100 fF at 1 MHz).

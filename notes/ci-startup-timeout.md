@@ -1,6 +1,6 @@
 # CI: the startup bench's tt runs ran past their 100 minutes
 
-**Seen.** The in-session clean-clone `.ci/run` of commit 6b64ff0 (CI-6b64ff0, 2026-12-22,
+**Seen.** The clean-clone `.ci/run` of commit 6b64ff0 (CI-6b64ff0, 2026-12-22,
 18:09 UTC, empty HOME) ended SIGNOFF FAIL after 6873 s: the six startup runs at tt (the
 nominal one and the five mismatch samples) had not finished after the bench's 100 minutes,
 so `inl`, `ready_time`, `ready_error`, `power` and `model_agreement` had no tt figure. Every

@@ -9,7 +9,7 @@ by loop variables, as a `$fscanf` target.
 
 **Fix.** The bench reads each trial into a plain `int` and copies it into the array.
 
-Planted by hand in a copy of the tree (build/work/helper-logic-fault*), each one caught:
+Each change below was applied to a copy of the tree and the logic bench run on it; each one was caught:
 
 | Change | Failures (RTL, directed sets and 10 random) | Checks |
 |---|---|---|

@@ -37,7 +37,7 @@ ratio holds; the grid's row-pair pitch follows L (8.5 → 9.5 µm, area 7,580 �
 but at the floor: it fell by 12 %, not the sqrt(3/3.5) = 7.4 % of the area alone, since
 gm/ID fell too (15.2 → 14.5 /V: a longer channel at the same current sits deeper in
 inversion). Interpolating as σ ∝ L^−0.83, L = 3.25 µm would give about 4.8 %, the middle of
-the range: 4.80 % measured at L 3.25 (build/work/lead-mc40). L is back at 3 µm: at 3.25 the
+the range: 4.80 % measured at L 3.25 (`make mc SEEDS=40`, 2026-12-22). L is back at 3 µm: at 3.25 the
 startup transient ran three times slower (notes/sim-source-l325.md); the row is pending. With N = 8 still in
 the reference, `mc_full_scale` was 0.763 to 0.837 V, σ 2.15 % of 0.797 V; mc_yield 40 of 40.
 Margins (ref_opamp): V_SG(M1) up 11 to 15 mV, unit M1 78 to 94 mV beyond V_DSsat (76 to 92

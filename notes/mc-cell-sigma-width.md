@@ -5,7 +5,7 @@ sub-DAC's W 1 / L 3 mirror devices widened alike (so that the unit current stays
 bench at ss_cold over 40 samples gave sigma(I)/I 5.05 % on the mean (5.13 % at W 1 um;
 row 4.5 to 5.0 %), mc_yield 0.975, full scale 0.774 to 0.829 V. Run: `signoff sim
 signoff/dac8.toml mc --corner ss_cold --samples 40 -j 8` on a copy of commit ac3d239 with
-those widths (build/work/lead-w115, schematic, 2026-12-22).
+those widths (schematic, 2026-12-22).
 
 **Cause.** sigma(I)/I = (gm/ID) A_VT / sqrt(W L). At a fixed current a wider source sits
 nearer weak inversion, so gm/ID rises and takes back most of what the area gives: 1.15 in W

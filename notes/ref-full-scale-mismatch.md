@@ -55,7 +55,7 @@ offset counts 0.69 times as much. Operating point, currents, taps and CM are unc
 152 gave 57, 20, 25 ppm/K at ss_cold.
 
 **Result.** Reference alone (the small deck, 40 seeds): 1.49 % with an ideal op-amp, 1.69 %
-with dac8_opamp. `mc` at ss_cold, 40 seeds (build/work/ref-mc): mean 0.7986 V, σ 1.72 %,
+with dac8_opamp. `mc` at ss_cold, 40 seeds (`make mc SEEDS=40`, 2026-12-22): mean 0.7986 V, σ 1.72 %,
 0.7734 to 0.8285 V, every sample within 0.76 to 0.84 V.
 
 **Second failure on the way: phase margin 60.7°.** With R0 1.5 times larger the core turns a
@@ -63,10 +63,10 @@ change of VBP into 1.4 times more V_B − V_A, so the loop's unity gain rose fro
 0.97 MHz (ff_hot, −40 °C) and `ref_loop_phase_margin` fell from 70.9° to 60.7° (limit 60).
 Fix: Cc from 2 × 30 × 30 to 2 × 30 × 36 µm MIM (3.6 → 4.3 pF): 68.2° at ff_hot, `ref_settle`
 3.90 µs at ss_cold (5.0 pF gave 73.7° and 4.18 µs). Every reference row and `drift` met again
-(build/work/ref-blocks); a DC change, so the mc figures above stand (rerun: the same).
+(block benches, 2026-12-22); a DC change, so the mc figures above stand (rerun: the same).
 
 **Open.** The op-amp's offset (1.45 mV σ in the loop at ss_cold, the load mirror's 1.1 mV
 first) is now about 0.8 % of full scale, next to 1.5 % from the branches. `ref_start` offsets
 the op-amp by ±2.04 mV, three times the input pair's σ alone; the op-amp's 3σ as drawn is
 about 4.4 mV. At ±4.4 mV the reference still lands on the right state at ss_cold and ff_hot
-(run by hand, build/work/ref-explore/st44), and the offset moves full scale by ∓3.5 %.
+(a startup run of 2026-12-22 at that offset), and the offset moves full scale by ∓3.5 %.

@@ -4,7 +4,7 @@
 three times slower than at L 3 (notes/sim-source-l325.md), so L went back to 3 and
 `mc_cell_sigma` stayed pending at 5.13 %.
 
-**Cause.** Not the design. Two helpers' runs (2026-12-22/23, build/work/helper-l325, 10 us
+**Cause.** Not the design. Two runs (2026-12-22/23, 10 us
 cuts of the tt power-up, `rusage`): the schematic design runs as fast at L 3.25 as at L 3
 (44,624 iterations, 12,000 accepted points in both), with no ringing and the reference loop's
 phase margin 69.0 against 69.8 degrees with the 256 real sources on VBP. Only the extracted
@@ -23,4 +23,4 @@ expanded, in the schematic's order, with zero-ampere current sources (`inum<k>`;
 nothing to the circuit): the simulated order no longer depends on the extraction's. A 10 us
 cut of the L 3.25 extracted array with this numbering at the top of the bench ran exactly as
 the schematic-numbered one (19,878 iterations at 6 us against 19,880; the extraction's own
-numbering 20,166 at 5 us and rising; build/work/helper-l325/h2/T1).
+numbering 20,166 at 5 us and rising).

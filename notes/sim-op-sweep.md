@@ -1,7 +1,7 @@
 # The per-code operating points could not be ngspice .op or .dc points
 
 Seen: the first `startup` bench took its 2 x 256 per-code operating points as `.dc` sweeps of
-a code source after the transient (in the same session, for the mismatch draw). Every point
+a code source after the transient (in the same ngspice run, for the mismatch draw). Every point
 fell back to gmin stepping (10 to 30 s a point: 1.5 to 4 hours a run). `alter` and a fresh
 `.op` per code did the same, since ngspice starts each `.op` from its initial junction
 guess, not from the last solution.
@@ -23,7 +23,7 @@ constant falls to R_L C_out, about 7 ns at ss_hot), and a staircase of 60 ns a c
 order the calibration chose (captured on track-and-holds during a read-back after READY),
 then in the natural order. Each code is read at the end of its step; the bench prints
 `sweep_settle_lsb`, the largest change over a step's last 4 ns, to show the points have
-settled. Open: ngspice's `.dc`/`.op` convergence on this circuit, for a later issue.
+settled. Open: ngspice's `.dc`/`.op` convergence on this circuit.
 
 Second failure of the same bench: with 20 ns a code, the CI run of the first cut printed
 `sweep_settle_lsb` = 0.296 LSB at ss_hot: near full scale each code change dips the output by

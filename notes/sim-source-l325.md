@@ -2,9 +2,9 @@
 
 Seen: the mc bench measured sigma(I)/I of one LSB cell at 5.15 % at ss_cold (40 samples,
 W 1 L 3) against the plan's 4.5 to 5.0 %. L 3.5 gave 4.53 % (40 samples, branch cell-l35,
-with the reference's former 1:8 core), L 3.25 gave 4.80 % (40 samples, build/work/lead-mc40,
+with the reference's former 1:8 core), L 3.25 gave 4.80 % (40 samples, `make mc SEEDS=40`,
 mc_yield 39 of 40, full scale 0.775 to 0.828 V), with every block row still met at every
-corner (build/work/lead-blocks). But the in-session CI run of commit e461339 (L 3.25) had
+corner (block benches at each corner, 2026-12-22). But the clean-clone CI run of commit e461339 (L 3.25) had
 not finished the power-up transient of tt, ff_hot and three of the five tt samples after 80
 minutes, where L 3 took 23 minutes for it; ss_hot took 62 (ss_cold and two samples 23 to 25).
 
