@@ -10,9 +10,12 @@ Run from the project's root:  python3 benches/logic_flow.py
    report. The flow works in build/flow (WORK_HOME), emptied of this design's earlier run
    first; its log is flow.log in the run folder.
 2. Times the final layout (6_final.odb with the flow's OpenRCX extraction 6_final.spef),
-   one openroad session a corner with one Liberty loaded (flow/sta_corner.tcl):
+   one openroad run a corner with one Liberty loaded (flow/sta_corner.tcl):
    slow ss_n40C_1v60 and fast ff_n40C_1v95 of $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
-   setup_slack_ns and hold_slack_ns are the worst over both corners and every path end.
+   flow/constraint.sdc derates every cell and net delay by 5 % (early 0.95, late 1.05), and
+   the flow repairs against the same SDC; its final SDC (6_final.sdc) must still carry both
+   derates. setup_slack_ns and hold_slack_ns are the worst over both corners and every path
+   end, derated. The cells at the block's ports go to port_cells.rpt.
 3. Reads the power at the typical corner (sky130_fd_sc_hd__tt_025C_1v80.lib, 1.8 V, 25 C)
    after READY with the clock gated (flow/power.tcl): clk at 10 MHz, rst_n and cmp_out
    held, the sequencer's clock gate's enable 0, so the gated clock tree and every register
@@ -87,7 +90,7 @@ def run(cmd, log, env=None, cwd=ROOT):
 
 
 def figures_of(text, log):
-    """The 'dac8_fig NAME VALUE' lines of an openroad session; 'done' must be there."""
+    """The 'dac8_fig NAME VALUE' lines of an openroad run; 'done' must be there."""
     figs = {}
     for m in re.finditer(r"^dac8_fig (\w+) (\S+)\s*$", text, re.M):
         try:
@@ -95,7 +98,7 @@ def figures_of(text, log):
         except ValueError:
             raise BenchError(f"{log}: figure {m.group(1)} = {m.group(2)} is not a number")
     if figs.get("done") != 1:
-        raise BenchError(f"{log}: the session did not reach its end")
+        raise BenchError(f"{log}: the run did not reach its end")
     return figs
 
 
@@ -127,6 +130,15 @@ def antenna_violations(text, log):
     if len(nets) != 1 or len(pins) != 1:
         raise BenchError(f"{log}: not one 'Found N net violations' and one 'Found N pin violations'")
     return int(nets[0]) + int(pins[0])
+
+
+def check_derates(sdc):
+    """The flow's final SDC must still hold the 5 % derate that flow/constraint.sdc sets."""
+    text = need(sdc).read_text()
+    for edge, factor in (("early", 0.95), ("late", 1.05)):
+        found = re.findall(rf"^set_timing_derate -{edge} (\S+)\s*$", text, re.M)
+        if len(found) != 1 or abs(float(found[0]) - factor) > 1e-6:
+            raise BenchError(f"{sdc}: no set_timing_derate -{edge} {factor}")
 
 
 def check_setup_warnings(report):
@@ -162,6 +174,7 @@ def main():
     odb = need(results / "6_final.odb")
     spef = need(results / "6_final.spef")
     netlist = need(results / "6_final.v")
+    check_derates(results / "6_final.sdc")
 
     violations = drc_markers(reports / "5_route_drc.rpt")
     setup, hold = [], []

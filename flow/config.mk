@@ -18,8 +18,9 @@ export ABC_AREA = 1
 # outputs left one-pin nets (RSZ-0104 in global routing); without them there are none.
 export ADDER_MAP_FILE =
 
-# Setup at the slow corner (1.60 V, -40 C), hold at the fast one (1.95 V, -40 C), both in
-# one session: the supply is 1.62 to 1.98 V and the temperature -40 to 85 C.
+# Setup at the slow corner (1.60 V, -40 C), hold at the fast one (1.95 V, -40 C), both
+# loaded at every step: the supply is 1.62 to 1.98 V and the temperature -40 to 85 C. The
+# repairs time against the 5 % derate of flow/constraint.sdc, which each step's SDC keeps.
 SC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

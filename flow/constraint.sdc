@@ -10,6 +10,11 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
+# 5 % derate on every cell and net delay, data and clock, at both corners. It sits here so
+# that the flow's repair times against it as well as the bench's timing runs.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
 # Inputs come from small drivers: the transceiver's register bank (code, rst_n) and the
 # comparator's output latch (cmp_out).
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]

@@ -1,7 +1,8 @@
-# One corner's timing of the routed dac8_logic, run by benches/logic_flow.py in its own
-# openroad session (one Liberty corner loaded):
+# One corner's timing of the routed dac8_logic, one Liberty corner loaded, run by
+# benches/logic_flow.py in an openroad process of its own:
 #   env DAC8_LIB (Liberty), DAC8_ODB (6_final.odb), DAC8_SPEF (6_final.spef),
-#       DAC8_SDC (flow/constraint.sdc), DAC8_OUT (folder for the reports), DAC8_CORNER
+#       DAC8_SDC (flow/constraint.sdc, with the 5 % derate), DAC8_OUT (folder for the
+#       reports), DAC8_CORNER
 # Prints lines "dac8_fig NAME VALUE" that the bench reads.
 set extra {DAC8_CORNER}
 source [file join [file dirname [info script]] read_routed.tcl]
@@ -26,8 +27,24 @@ puts "dac8_fig max_slew_violations [sta::max_slew_violation_count]"
 puts "dac8_fig max_cap_violations [sta::max_capacitance_violation_count]"
 puts "dac8_fig max_fanout_violations [sta::max_fanout_violation_count]"
 # Antenna rule check of the routed layout (its "Found N net/pin violations" lines are read
-# from this session's log).
+# from this run's log).
 check_antennas -report_file $out/antennas_$corner.log
+
+# Cells at the ports
+set block [ord::get_db_block]
+set report [open $out/port_cells.rpt w]
+puts $report [format "%-12s %-6s %-28s %-5s %s" port dir cell pin instance]
+foreach name [lsort -dictionary [lmap bterm [$block getBTerms] { $bterm getName }]] {
+  set bterm [$block findBTerm $name]
+  set net [$bterm getNet]
+  if { $net == "NULL" || [lsearch -exact {POWER GROUND} [$bterm getSigType]] >= 0 } { continue }
+  foreach iterm [$net getITerms] {
+    set inst [$iterm getInst]
+    puts $report [format "%-12s %-6s %-28s %-5s %s" $name [$bterm getIoType] \
+      [[$inst getMaster] getName] [[$iterm getMTerm] getName] [$inst getName]]
+  }
+}
+close $report
 
 # Standard-cell area of the core: every cell but fill, decap and tap cells.
 set area 0.0
