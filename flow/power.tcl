@@ -1,5 +1,5 @@
 # Supply power of the routed dac8_logic after READY, at the typical corner (1.8 V, 25 C),
-# run by benches/logic_flow.py in its own openroad session:
+# run by benches/logic_flow.py in an openroad process of its own:
 #   env DAC8_LIB (typical Liberty), DAC8_ODB, DAC8_SPEF, DAC8_SDC, DAC8_OUT,
 #       DAC8_CODE_ACTIVITY (transitions of each code bit per clock period)
 # The state after READY, as activities (set_power_activity):

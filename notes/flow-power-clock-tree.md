@@ -18,8 +18,9 @@ every cycle, the clock network read 12.7 uW with that set-up (11.8 uW with clkbu
 clkbuf_2, which needed 11 and 19 delay buffers instead of 6, so they were not taken).
 The delay buffers stay: `-delay_buffer_derate 0` and 0.01 left the same 6.
 
-**Left.** The final run (build/work/helper-flow-run, tt, code held, as the transistors'
-power is read) reads 31.44 uW, 17.47 uA against 15: the route register, 36 dfrtp cells
+**Left.** The last run before the route register's clock gate (`signoff sim
+signoff/dac8.toml logic_flow`, 2026-12-22, tt, code held, as the transistors' power is
+read) reads 31.44 uW, 17.47 uA against 15: the route register, 36 dfrtp cells
 clocked every cycle, 14.55 uW; the clock tree, 34 cells, 12.89 uW, of which the 8 delay
 buffers (clkbuf_4) of the balance about 4.3 uW; the reset synchroniser 1.02 uW; the clock
 gate 0.26 uW; the other 13,300 cells (fill and tap included) 2.72 uW. With a random code
@@ -32,8 +33,9 @@ flow cannot take them below 15 uA (the route register and its tree are 27 uW at 
 (rtl/dac8_logic.sv, u_routegate, enable route_d != route): it loads only at the edges where
 the decoded route changes, which gives the same routes edge by edge, so with the code held
 its 40 registers and their clock branch stand still. flow/power.tcl holds that gate's enable
-at 0 with the code held (and leaves OpenSTA's propagated activity otherwise). The flow run
-build/work/lead-flow (`signoff sim signoff/dac8.toml logic_flow`) then read power_ua 9.09 uA
+at 0 with the code held (and leaves OpenSTA's propagated activity otherwise). The run `signoff sim
+signoff/dac8.toml logic_flow` on the tree committed as 6b64ff0 (2026-12-22) then read
+power_ua 9.09 uA
 with the code held (row logic_power <= 15 uA met), 32.49 uA with a random code every cycle
 and 42.66 uA with every code bit toggling every cycle; setup slack 20.1 ns, hold slack
 0.112 ns, no violations, and the logic bench on its netlist 0 failures.

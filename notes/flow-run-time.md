@@ -13,7 +13,8 @@ stopped). With more of met1 and met2 held back in global routing (flow/fastroute
 began with 1,440 and took 512 s instead of 634 s; the whole flow was no faster (17.5 min,
 with an antenna repair and a second detailed route).
 
-**Left.** The final run (build/work/helper-flow-run): flow 17.4 min, the whole bench
+**Left.** The last run before the route register's clock gate (`signoff sim
+signoff/dac8.toml logic_flow`, 2026-12-22): flow 17.4 min, the whole bench
 (flow, two timing sessions, three power sessions, the logic bench on 6_final.v) 19.0 min
 of wall time. The bench's time is set to 40 minutes. Pin access and the first routing
 iteration are most of the time; the cell count (the greedy order's arithmetic) sets them.
