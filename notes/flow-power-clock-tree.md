@@ -33,9 +33,9 @@ flow cannot take them below 15 uA (the route register and its tree are 27 uW at 
 (rtl/dac8_logic.sv, u_routegate, enable route_d != route): it loads only at the edges where
 the decoded route changes, which gives the same routes edge by edge, so with the code held
 its 40 registers and their clock branch stand still. flow/power.tcl holds that gate's enable
-at 0 with the code held (and leaves OpenSTA's propagated activity otherwise). The run `signoff sim
-signoff/dac8.toml logic_flow` on the tree committed as 6b64ff0 (2026-12-22) then read
-power_ua 9.09 uA
-with the code held (row logic_power <= 15 uA met), 32.49 uA with a random code every cycle
-and 42.66 uA with every code bit toggling every cycle; setup slack 20.1 ns, hold slack
-0.112 ns, no violations, and the logic bench on its netlist 0 failures.
+at 0 with the code held (and leaves OpenSTA's propagated activity otherwise). The run
+`signoff sim signoff/dac8.toml logic_flow` on the tree committed as 6b64ff0 (2026-12-22)
+then read power_ua 9.09 uA with the code held (row logic_power <= 15 uA met), 32.49 uA
+with a random code every cycle and 42.66 uA with every code bit toggling every cycle,
+setup slack 20.1 ns, hold slack 0.112 ns, no violations, and the logic bench on its
+netlist 0 failures.
