@@ -15,6 +15,6 @@ with an antenna repair and a second detailed route).
 
 **Left.** The last run before the route register's clock gate (`signoff sim
 signoff/dac8.toml logic_flow`, 2026-12-22): flow 17.4 min, the whole bench
-(flow, two timing sessions, three power sessions, the logic bench on 6_final.v) 19.0 min
+(flow, two timing runs, three power runs, the logic bench on 6_final.v) 19.0 min
 of wall time. The bench's time is set to 40 minutes. Pin access and the first routing
 iteration are most of the time; the cell count (the greedy order's arithmetic) sets them.
