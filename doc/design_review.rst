@@ -1,27 +1,26 @@
 Design review table
 ===================
 
-The project's one review table: every finding of the plan's review (R1 to R5), of the second
-review of the plan (case 1) and of the review of the first cut (R6 to R13), each with the test
-or run that shows it, its figure, the run that made the figure, and its status. The findings
-themselves are in the lead's ``design-review.md``; this table is the project's answer.
+Every finding of the reviews of the plan (R1 to R5 and case 1 of the second review), of
+the first cut (R6 to R13) and of the landing that met the specification (R14 to R26), each
+with the test or run that covers it, its figure, the run that made the figure, and its
+status. The findings are in the design review document of the plan; this table is the
+project's answer.
 
 Runs named below:
 
-* **CI-586b3c4**: the in-session clean-clone ``.ci/run`` of commit 586b3c4 (2026-12-21,
-  schematic netlists, first cut).
-* **block runs of this issue** (2026-12-22, ``signoff sim signoff/dac8.toml BENCH --corner C``,
-  schematic, the netlists of commit af34f1a and later): folders under ``build/work/`` named
-  in each row.
-* **CI-fede59d**, **CI-e461339**, **tt3**: the runs the README's results named before.
-* **CI-6b64ff0**: the in-session clean-clone ``.ci/run`` of commit 6b64ff0 (2026-12-22, from
-  18:09 UTC, empty HOME).
-* **CI-57a9cc7**: the in-session clean-clone ``.ci/run`` of commit 57a9cc7 (2026-12-23, from
-  01:42 UTC, empty HOME; SIGNOFF PASS for both configurations, 68.8 minutes), the run the
-  README's results and the datasheet now name. In it, at every corner: order_match 1, cal_dk
-  0.027 to 0.048 LSB, inl_units 0.005 to 0.014 LSB (R8); settling 209.9 to 275.3 ns (R6);
-  the array drawn at L 3.25 um, 7,911 um2 (R12); full scale 0.775 to 0.828 V over the 40 mc
-  samples (R13); power 0.121 mW plus the logic's 16.4 uW (R9).
+* **CI-586b3c4**: ``.ci/run`` on a clean clone of commit 586b3c4 (2026-12-21, schematic
+  netlists, first cut).
+* **block runs of 2026-12-22**: ``signoff sim signoff/dac8.toml BENCH --corner C``,
+  schematic, the netlists of commit af34f1a and later.
+* **CI-fede59d**, **CI-e461339**: ``.ci/run`` on clean clones of those commits (2026-12-22).
+* **CI-6b64ff0**: ``.ci/run`` on a clean clone of commit 6b64ff0 (2026-12-22, from 18:09 UTC,
+  empty HOME).
+* **CI-57a9cc7**: ``.ci/run`` on a clean clone of commit 57a9cc7 (2026-12-23, from 01:42 UTC,
+  empty HOME; SIGNOFF PASS for both configurations, 68.8 minutes). In it, at every corner:
+  order_match 1, cal_dk 0.027 to 0.048 LSB, inl_units 0.005 to 0.014 LSB (R8); settling
+  209.9 to 275.3 ns (R6); the array drawn at L 3.25 um, 7,911 um2 (R12); full scale 0.775 to
+  0.828 V over the 40 mc samples (R13); power 0.121 mW plus the logic's 16.4 uW (R9).
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +41,7 @@ Runs named below:
      - ``calnode`` (a 1-LSB sub-DAC step with the comparator clocked and enabled, residue at
        the deciding edge, limit 1/32 LSB); ``cmp_offset`` (40 mismatch samples, sigma <=
        3.75 mV) and ``cmp_noise`` (<= 0.625 mV)
-     - residue 0.0031 LSB at ss_hot (first cut, build/work/lead-cal); offset sigma 3.33 mV
+     - residue 0.0031 LSB at ss_hot (first cut, block run of 2026-12-22); offset sigma 3.33 mV
        (tt), 3.47 mV (ss_cold); noise <= 0.19 mV (first cut's block run)
      - met on the schematic; extracted array: see R7
    * - R3: the sub-DAC had no DUMP and no driver
@@ -62,7 +61,7 @@ Runs named below:
        ``ref_opamp`` (gain, input error over temperature)
      - fs_drift_ppm 17.9 (tt), 18.2 (ss_cold), 17.0 (ff_hot), limit 80, stretch 40
        (CI-586b3c4); op-amp gain 84.8 dB, input-error change 13.0 uV at ss_cold
-       (build/work/lead-refop)
+       (block run of 2026-12-22)
      - met
    * - Second review, case 1: no row showed that the transistor calibration finds a correct
        order
@@ -77,7 +76,7 @@ Runs named below:
        unit on, row ``array_cout`` <= 100 fF) and ``array_knee_mv`` (row ``array_knee`` >= 50
        mV); ``ref_opamp`` prints the unit's M1, M2 and switch margins; ``settling``
      - extracted array: OUT 52.0 to 88.9 fF over the corners with 2 pF on VBC (104 fF at
-       ss_hot without it; build/work/lead-blocks), knee 405 mV at ss_hot; M1 margin 76 mV
+       ss_hot without it; block runs of 2026-12-22), knee 405 mV at ss_hot; M1 margin 76 mV
        (ss_hot) to 92 mV (ss_cold, CI-fede59d); settling 267.3 ns at ss_hot, 228.5 at tt
        (CI-fede59d; 310 ns before)
      - met on the extracted array
@@ -86,7 +85,7 @@ Runs named below:
        ss_hot on the extracted array; CALA/CALB drawn as a pair
      - CALA and CALB 20.7 to 21.4 fF of the extracted array (signoff/array.toml,
        array_nodes); comparator input 23 to 27 fF (notes/cmp-input-cap.md); residue 0.0037
-       LSB at ss_hot on the extracted array (build/work/lead-blocks)
+       LSB at ss_hot on the extracted array (block runs of 2026-12-22)
      - met
    * - R8: nothing showed that the transistor calibration chose the right order
      - ``startup`` adds known errors to three units at every corner (bench stimulus) and
@@ -95,7 +94,7 @@ Runs named below:
        clamp-aware ``dk_err_lsb`` with ``sar_clipped``; a transient that ends early fails the
        bench; notes/cal-order-unsettled-sweep.md (sample 5 of CI-586b3c4)
      - tt: order_match 1, cal_dk 0.027 LSB, inl_units 0.008 LSB, INL 0.295 -> 0.192 LSB
-       (tt3 of the README); ss_cold and two tt samples alike (CI-e461339 of the README)
+       (``make startup`` at tt, 2026-12-22); ss_cold and two tt samples alike (CI-e461339)
      - met where run; every corner in the next whole CI run
    * - R9: the power row leaves out the logic
      - ``rtl/dac8_logic.sv``: after READY a clock gate (``dac8_clkgate``, the kit's
@@ -114,7 +113,7 @@ Runs named below:
    * - R10: the poly resistors do make noise (finding wrong as stated); the CAL nodes' kT/C
      - ``mc`` adds 2kT/C of 100 fF per CAL node to the comparator's ``.noise``
      - 0.254 mV of kT/C at -40 C, 0.276 to 0.280 mV in all (mc run at ss_cold,
-       build/work/mc-ss_cold)
+       ``make mc SEEDS=40``, 2026-12-22)
      - met
    * - R11: CI would run past its limit
      - sweep back at 20 ns a code; ``mc`` on the model, not transients (23 s a sample); the
