@@ -27,6 +27,10 @@ export SLOW_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Every output drives a line into the analog top (the latch row, the comparator's enable):
+# a plain buffer at each port, so that the analog benches know the cell that drives them.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 # A small block: a few hundred registers and their logic.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
