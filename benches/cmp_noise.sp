@@ -7,8 +7,17 @@
 * Limit 0.05 LSB_cal = 0.625 mV rms. Also prints the DC gain from INP-INN to the latch
 * input (>= 10), the same at the input range ends 0.02 V and 0.45 V, and the output level.
 vdd vdd 0 {vdd}
-vck ck 0 {vdd}
-ven en 0 {vdd}
+vck ckin 0 {vdd}
+ven enin 0 {vdd}
+
+* clock and enable through the kit's cells, as on the chip: clkbuf_2 drives the CLK net
+* (about 30 fF), of which the latch row's share is a capacitor here (its input gate and
+* 10 fF of wire); CMP_EN is a buf_2 of the logic. The cells have a supply of their own, so
+* that i(vdd) is the comparator's alone.
+vddl vddl 0 {vdd}
+xck ckin 0 0 vddl vddl ck sky130_fd_sc_hd__clkbuf_2
+cck ck 0 12.5f
+xen enin 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 vip inp 0 dc 0.22 ac 1
 vin inn 0 dc 0.22
 xdut vdd 0 inp inn ck en outp dac8_cmp
@@ -19,10 +28,14 @@ op
 let vcm1 = (v(xdut.d1p)+v(xdut.d1n))/2
 let vcm2 = (v(xdut.d2p)+v(xdut.d2n))/2
 let vsd_t1 = v(vdd)-v(xdut.s1)
+let vsd_p2 = v(xdut.s2)-v(xdut.d2p)
+* i_static_ua counts the SR hold too, which .op may leave midway (up to 45 uA more, seen at
+* fs_hot and ff_cold_hiv); the comparator's on current is cmp_timing's i_en_high_ua
 let i_on = -i(vdd)*1e6
 echo "pre1_level_v = $&vcm1"
 echo "pre2_level_v = $&vcm2"
 echo "tail1_vsd_v = $&vsd_t1"
+echo "pair2_vsd_v = $&vsd_p2"
 echo "i_static_ua = $&i_on"
 ac dec 10 1e3 1e10
 let g2 = mag(v(xdut.d2p)-v(xdut.d2n))

@@ -1,32 +1,21 @@
 * dac8_cmp: calibration comparator (architecture block 4)
 *
-* Polarity (the interface dac8_logic relies on): OUTP = 1 (VDD) means V(INP) > V(INN),
-* INP = CALA, INN = CALB. OUTP = 0 when EN is low.
+* OUTP = 1 (VDD) means V(INP) > V(INN), with INP = CALA and INN = CALB; OUTP = 0 while EN is
+* low. The latch resets while CLK is high and decides on its falling edge; the SR hold keeps
+* the decision until the next falling edge.
 *
-* Timing: the latch resets while CLK is high and decides on the falling edge of CLK; the
-* SR hold keeps the decision through the next high phase, until the next falling edge.
-*
-* Chain: bias (lvt diode + res_high_po, switched by EN) -> preamp stage 1 (lvt PMOS pair in
-* its own n-well W, bootstrapped to the tail node, res_high_po loads) -> preamp stage 2 (lvt
-* PMOS pair, res_high_po loads) -> PMOS-input StrongARM latch (resets to VSS) -> inverters
-* -> NAND SR hold -> output buffer.
-* Why PMOS throughout: the CAL nodes sit at 0.12..0.35 V (0.02..0.45 V with 100 mV spare),
-* below any NMOS threshold, and each preamp output sits at 0.2..0.45 V.
-* Why two resistive stages: one lvt stage with its drain below V(in) + V_SG - V_DSsat
-* reaches a gain of only 7..9 at ff_hot; two give >= 10 at every corner, so the latch and
-* stage 2 add little offset.
-* Input capacitance (CAL-node budget, <= 30 fF an input; notes/cmp-input-cap.md): in weak
-* inversion most of the gate's capacitance goes to the bulk (Cgb 33 of 46 fF with the well
-* at VDD), not to the drain (the Miller part, Cgd(1 + A1/2), is about 2 to 3 fF). The well
-* W therefore follows the tail node S1 (a fixed V_R above it), which moves by half of a
-* differential input, so Cgs and Cgb both count half.
-* Bias: I = (VDD - V_SG(lvt))/R_B; the preamp output levels are I*R_L, a resistor ratio
-* times (VDD - V_SG), so the res corner cancels.
+* PMOS throughout, because the CAL nodes sit at 0.12 to 0.35 V (0.02 to 0.45 V with 100 mV
+* to spare), below any NMOS threshold. Stage 1 is an lvt pair whose well follows its tail node
+* (notes/cmp-input-cap.md), so Cgs and Cgb count half and the input stays within 30 fF.
+* Stage 2 is a regular-V_th pair: its gates sit at stage 1's level (0.12 to 0.25 V), and an
+* lvt pair there had only 85 mV of V_SD at fs_hot, which took the preamp's gain to 7
+* (notes/cmp-stage2-headroom.md).
+* Bias: I = (VDD - V_SG(lvt))/R_B and the preamp levels are I*R, so the res corner cancels.
 *
 * Device lines: x<name> d g s b <model> w l ad as pd ps; diffusion 0.29 um beside each gate.
 .subckt dac8_cmp VDD VSS INP INN CLK EN OUTP
 
-* ---- enable and clock gating ------------------------------------------------------
+* enable and clock gating
 * ENB = not EN. CKN = NOR(CLK, ENB) is high only while CLK is low and EN is high (latch
 * evaluates); CKI = not CKN resets the latch. With EN low CKN stays low whatever CLK does,
 * and the ENB PMOS sits next to VDD so a toggling CLK draws nothing from VDD.
@@ -42,7 +31,7 @@ xmck4 CKN CLK CKM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 p
 xmck5 CKI CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmck6 CKI CKN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* ---- bias ------------------------------------------------------------------------
+* bias
 * MH: header switch of the bias and both tails (regular-V_th pfet, on while EN is high).
 * With EN low the lvt tails, even at V_SG = 0, leaked 250 nA at ff_hot through the pairs
 * into the loads (notes/cmp-en-low-leakage.md); MH's own leakage is a few nA less.
@@ -59,7 +48,7 @@ xmbs NR EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * MBP: with EN low, holds NB at VDD, above VT: both tails are off with V_SG < 0
 xmbp NB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- preamp stage 1 --------------------------------------------------------------
+* preamp stage 1
 * MT1: tail, 1 x MB, about 2 uA; MW adds 2 x MB through RW, so the pair carries about
 * 5.7 uA at tt (2.9 uA a side: weak inversion, gm/I 17/V, Cgs small)
 xmt1 S1 NB VT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -82,28 +71,30 @@ cwell W VSS 20f
 * over the corners (43..45 fF at 25.6 um^2 with the well at VDD). Bulk W, one well.
 xm1p D1N INP S1 W sky130_fd_pr__pfet_01v8_lvt w=34 l=0.64 ad=9.86 as=9.86 pd=68.58 ps=68.58
 xm1n D1P INN S1 W sky130_fd_pr__pfet_01v8_lvt w=34 l=0.64 ad=9.86 as=9.86 pd=68.58 ps=68.58
-* R1N/R1P: loads, about 75 kOhm (0.22 V at tt, 0.15..0.28 V over the corners: at most
-* V(in) + V_SG - 0.15 V at V(in) = 0.02 V, ff_hot); stage gain 2.6..3.6. 0.5 um wide so
-* their mismatch (2.06 %um/sqrt(wl), 0.27 % each) adds about 0.2 mV
-xr1n D1N VSS VSS sky130_fd_pr__res_high_po w=0.5 l=115
-xr1p D1P VSS VSS sky130_fd_pr__res_high_po w=0.5 l=115
+* R1N/R1P: loads, about 65 kOhm (0.19 V at tt, 0.12..0.25 V over the corners and
+* crossings): M1 keeps V_SD above V_DSsat at V(in) = 0.02 V, fs_hot (75 kOhm left it 6 mV
+* there); stage gain 2.3..3.6. 0.5 um wide so their mismatch (2.06 %um/sqrt(wl), 0.29 %
+* each) adds about 0.2 mV
+xr1n D1N VSS VSS sky130_fd_pr__res_high_po w=0.5 l=100
+xr1p D1P VSS VSS sky130_fd_pr__res_high_po w=0.5 l=100
 
-* ---- preamp stage 2 --------------------------------------------------------------
+* preamp stage 2
 * MT2: tail, 3 x MB, about 6 uA
 xmt2 S2 NB VT VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* M2P/M2N: W x L = 48 um^2, sigma(dVth) 2.2 mV, divided by the stage-1 gain (2.6..3.6):
-* 0.6..0.85 mV at the input (at 12 um^2 it would be 1.2..1.7 mV). Its gate load on D1
-* (about 75 kOhm) leaves the preamp at 15..23 MHz (tau under 11 ns: settled in the 48 ns
-* before the decision; delay 0.9..2 ns).
-xm2p D2P D1N S2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6
-xm2n D2N D1P S2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6
-* R2P/R2N: loads, about 125 kOhm (0.40 V at tt; 0.28..0.51 V over the corners, the latch
-* input level); stage-2 output pole with the latch input, together with stage 1: 15 MHz
-* at ss_hot
-xr2p D2P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=134.6
-xr2n D2N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=134.6
+* M2P/M2N: regular V_th, so S2 sits a full V_SG (0.7 to 0.9 V) above D1 and the pair keeps
+* 0.4 V or more of V_SD at every corner. W x L = 24 um^2: sigma(dVth) 1.7 mV, divided by
+* the stage-1 gain (2.3..3.6), 0.5..0.75 mV at the input. Its gate load on D1 leaves the
+* preamp at 14..20 MHz (tau under 11 ns: settled in the 48 ns before the decision).
+xm2p D2P D1N S2 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm2n D2N D1P S2 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* R2P/R2N: loads, about 140 kOhm (0.43 V at tt; 0.28..0.56 V over the corners, the latch
+* input level). In weak inversion the stage gain is about the level over n V_T, so the
+* level is kept as high as the latch inputs allow: gain 12.8 or more at the cold
+* crossings
+xr2p D2P VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xr2n D2N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
 
-* ---- StrongARM latch, PMOS input, resets to VSS while CKI is high -----------------
+* StrongARM latch, PMOS input, resets to VSS while CKI is high
 * V(INP) > V(INN) -> D2P > D2N -> ML1 (gate D2N) conducts more -> LP rises, LN falls.
 * ML0: tail switch
 xml0 T CKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -126,7 +117,7 @@ xml8 LN CKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xml9 A CKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xml10 B CKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- output inverters of the latch, then a NAND SR hold ---------------------------
+* output inverters of the latch, then a NAND SR hold
 * LP and LN each drive one identical inverter, skewed to trip near 1.1 V (weak long NMOS,
 * wide PMOS: 2/0.2): LP and LN rise together to about 0.8 V before they split, and an inverter
 * that starts to switch then couples the state-dependent load of the hold back into the
@@ -149,10 +140,20 @@ xms8 QB RNB QT VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=
 xms9 QT Q QU VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xms10 QU EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* ---- output buffer: two inverters, the second 2x, for the logic input and wiring ----
+* output buffer: two inverters, the second 2x, for the logic input and wiring
 xmo1 QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmo2 QN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmo3 OUTP QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmo4 OUTP QN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
+
+* estimated wire loads, planned floorplan, 0.1 fF/um (met1 to met3 over the substrate);
+* plain capacitors, removed once the comparator is drawn. It sits beyond the sub-DAC and owns
+* the last stretch of CALA and CALB, its CLK branch from the latch row's clock entry, and
+* CMP_EN and CMP_OUT to the logic.
+cw_inp INP VSS 2f
+cw_inn INN VSS 2f
+cw_clk CLK VSS 10f
+cw_en EN VSS 10f
+cw_outp OUTP VSS 10f
 .ends dac8_cmp
