@@ -88,14 +88,16 @@ xd VDD VSS MB SSD dac8_drv_inv
 + SWA0 SWA1 SWA2 SWA3 SWA4 SWA5 SWA6 SWA7 SWA8 SWA9 SWA10 SWA11 SWA12 SWA13 SWA14 SWA15 SWA16 SWA17
 + SWA18 SWA19 SWB0 SWB1 SWB2 SWB3 SWB4 SWB5 SWB6 SWB7 SWB8 SWB9 SWB10 SWB11 SWB12 SWB13 SWB14 SWB15
 + SWB16 SWB17 SWB18 SWB19 SSA0 SSB0 SSD0 SSA1 SSB1 SSD1 SSA2 SSB2 SSD2 SSA3 SSB3 SSD3
-* Clock: CLK (system clock, one small gate on it) -> CKB1 -> CK (4x) -> CKB (4x). Each of
-* CK and CKB carries 45 transmission-gate and 45 keeper gates (about 70 fF with wiring).
+* Clock: CLK (system clock, one small gate on it) -> CKB1 -> CK (3x) -> CKB (3x). Each of
+* CK and CKB carries 45 transmission-gate and 45 keeper gates and 7.5 fF of wire. 3x, not
+* 4x: with the wire the 4x drivers took the row's clock current to 1.985 uA of its 2 uA at
+* tt; 3x draws 1.88 uA with the same switch timing (notes/drv-clock-wire-load.md).
 xc1n CKB1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1p CKB1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc2n CK CKB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xc2p CK CKB1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xc3n CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xc3p CKB CK VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xc2n CK CKB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xc2p CK CKB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xc3n CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xc3p CKB CK VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * Latches: ROUTE bit k -> RQk, RBk; SUB bit k -> SQk, SBk
 xlr0 VDD VSS R0 CK CKB RQ0 RB0 dac8_drv_lat
 xlr1 VDD VSS R1 CK CKB RQ1 RB1 dac8_drv_lat
@@ -171,4 +173,153 @@ xs0 VDD VSS SQ0 SB0 SQ4 SB4 SSA0 SSB0 SSD0 dac8_drv_sub
 xs1 VDD VSS SQ1 SB1 SQ4 SB4 SSA1 SSB1 SSD1 dac8_drv_sub
 xs2 VDD VSS SQ2 SB2 SQ4 SB4 SSA2 SSB2 SSD2 dac8_drv_sub
 xs3 VDD VSS SQ3 SB3 SQ4 SB4 SSA3 SSB3 SSD3 dac8_drv_sub
+
+* estimated wire loads, planned floorplan, 0.1 fF/um (met1 to met3 over the substrate);
+* plain capacitors, removed once the row is drawn and extracted. The row owns its CLK
+* branch, the logic's route and SUB lines up to its inputs, and every switch line up to the
+* array's switch row and the sub-DAC.
+* CLK from the logic's clock buffer to the row, 100 um
+cw_clk CLK VSS 10f
+* CK and CKB along the row, 75 um each
+cw_ck CK VSS 7.5f
+cw_ckb CKB VSS 7.5f
+* route and SUB lines from the logic's cells, 100 um each
+cw_r0 R0 VSS 10f
+cw_r1 R1 VSS 10f
+cw_r2 R2 VSS 10f
+cw_r3 R3 VSS 10f
+cw_r4 R4 VSS 10f
+cw_r5 R5 VSS 10f
+cw_r6 R6 VSS 10f
+cw_r7 R7 VSS 10f
+cw_r8 R8 VSS 10f
+cw_r9 R9 VSS 10f
+cw_r10 R10 VSS 10f
+cw_r11 R11 VSS 10f
+cw_r12 R12 VSS 10f
+cw_r13 R13 VSS 10f
+cw_r14 R14 VSS 10f
+cw_r15 R15 VSS 10f
+cw_r16 R16 VSS 10f
+cw_r17 R17 VSS 10f
+cw_r18 R18 VSS 10f
+cw_r19 R19 VSS 10f
+cw_r20 R20 VSS 10f
+cw_r21 R21 VSS 10f
+cw_r22 R22 VSS 10f
+cw_r23 R23 VSS 10f
+cw_r24 R24 VSS 10f
+cw_r25 R25 VSS 10f
+cw_r26 R26 VSS 10f
+cw_r27 R27 VSS 10f
+cw_r28 R28 VSS 10f
+cw_r29 R29 VSS 10f
+cw_r30 R30 VSS 10f
+cw_r31 R31 VSS 10f
+cw_r32 R32 VSS 10f
+cw_r33 R33 VSS 10f
+cw_r34 R34 VSS 10f
+cw_r35 R35 VSS 10f
+cw_r36 R36 VSS 10f
+cw_r37 R37 VSS 10f
+cw_r38 R38 VSS 10f
+cw_r39 R39 VSS 10f
+cw_s0 S0 VSS 10f
+cw_s1 S1 VSS 10f
+cw_s2 S2 VSS 10f
+cw_s3 S3 VSS 10f
+cw_s4 S4 VSS 10f
+* switch lines up to the array's switch row just above the row, 15 um each
+cw_swo0 SWO0 VSS 1.5f
+cw_swo1 SWO1 VSS 1.5f
+cw_swo2 SWO2 VSS 1.5f
+cw_swo3 SWO3 VSS 1.5f
+cw_swo4 SWO4 VSS 1.5f
+cw_swo5 SWO5 VSS 1.5f
+cw_swo6 SWO6 VSS 1.5f
+cw_swo7 SWO7 VSS 1.5f
+cw_swo8 SWO8 VSS 1.5f
+cw_swo9 SWO9 VSS 1.5f
+cw_swo10 SWO10 VSS 1.5f
+cw_swo11 SWO11 VSS 1.5f
+cw_swo12 SWO12 VSS 1.5f
+cw_swo13 SWO13 VSS 1.5f
+cw_swo14 SWO14 VSS 1.5f
+cw_swo15 SWO15 VSS 1.5f
+cw_swo16 SWO16 VSS 1.5f
+cw_swo17 SWO17 VSS 1.5f
+cw_swo18 SWO18 VSS 1.5f
+cw_swd0 SWD0 VSS 1.5f
+cw_swd1 SWD1 VSS 1.5f
+cw_swd2 SWD2 VSS 1.5f
+cw_swd3 SWD3 VSS 1.5f
+cw_swd4 SWD4 VSS 1.5f
+cw_swd5 SWD5 VSS 1.5f
+cw_swd6 SWD6 VSS 1.5f
+cw_swd7 SWD7 VSS 1.5f
+cw_swd8 SWD8 VSS 1.5f
+cw_swd9 SWD9 VSS 1.5f
+cw_swd10 SWD10 VSS 1.5f
+cw_swd11 SWD11 VSS 1.5f
+cw_swd12 SWD12 VSS 1.5f
+cw_swd13 SWD13 VSS 1.5f
+cw_swd14 SWD14 VSS 1.5f
+cw_swd15 SWD15 VSS 1.5f
+cw_swd16 SWD16 VSS 1.5f
+cw_swd17 SWD17 VSS 1.5f
+cw_swd18 SWD18 VSS 1.5f
+cw_swd19 SWD19 VSS 1.5f
+cw_swa0 SWA0 VSS 1.5f
+cw_swa1 SWA1 VSS 1.5f
+cw_swa2 SWA2 VSS 1.5f
+cw_swa3 SWA3 VSS 1.5f
+cw_swa4 SWA4 VSS 1.5f
+cw_swa5 SWA5 VSS 1.5f
+cw_swa6 SWA6 VSS 1.5f
+cw_swa7 SWA7 VSS 1.5f
+cw_swa8 SWA8 VSS 1.5f
+cw_swa9 SWA9 VSS 1.5f
+cw_swa10 SWA10 VSS 1.5f
+cw_swa11 SWA11 VSS 1.5f
+cw_swa12 SWA12 VSS 1.5f
+cw_swa13 SWA13 VSS 1.5f
+cw_swa14 SWA14 VSS 1.5f
+cw_swa15 SWA15 VSS 1.5f
+cw_swa16 SWA16 VSS 1.5f
+cw_swa17 SWA17 VSS 1.5f
+cw_swa18 SWA18 VSS 1.5f
+cw_swa19 SWA19 VSS 1.5f
+cw_swb0 SWB0 VSS 1.5f
+cw_swb1 SWB1 VSS 1.5f
+cw_swb2 SWB2 VSS 1.5f
+cw_swb3 SWB3 VSS 1.5f
+cw_swb4 SWB4 VSS 1.5f
+cw_swb5 SWB5 VSS 1.5f
+cw_swb6 SWB6 VSS 1.5f
+cw_swb7 SWB7 VSS 1.5f
+cw_swb8 SWB8 VSS 1.5f
+cw_swb9 SWB9 VSS 1.5f
+cw_swb10 SWB10 VSS 1.5f
+cw_swb11 SWB11 VSS 1.5f
+cw_swb12 SWB12 VSS 1.5f
+cw_swb13 SWB13 VSS 1.5f
+cw_swb14 SWB14 VSS 1.5f
+cw_swb15 SWB15 VSS 1.5f
+cw_swb16 SWB16 VSS 1.5f
+cw_swb17 SWB17 VSS 1.5f
+cw_swb18 SWB18 VSS 1.5f
+cw_swb19 SWB19 VSS 1.5f
+* sub-DAC switch lines, to its cells beside the grid, 50 um each
+cw_ssa0 SSA0 VSS 5f
+cw_ssb0 SSB0 VSS 5f
+cw_ssd0 SSD0 VSS 5f
+cw_ssa1 SSA1 VSS 5f
+cw_ssb1 SSB1 VSS 5f
+cw_ssd1 SSD1 VSS 5f
+cw_ssa2 SSA2 VSS 5f
+cw_ssb2 SSB2 VSS 5f
+cw_ssd2 SSD2 VSS 5f
+cw_ssa3 SSA3 VSS 5f
+cw_ssb3 SSB3 VSS 5f
+cw_ssd3 SSD3 VSS 5f
 .ends dac8_drv

@@ -63,4 +63,12 @@ xSD1 DUMP SSD1 NS1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 xSA0 CALA SSA0 NS0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xSB0 CALB SSB0 NS0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xSD0 DUMP SSD0 NS0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads, planned floorplan, 0.1 fF/um (met1 to met3 over the substrate);
+* plain capacitors, removed once the sub-DAC is drawn. It sits beside the grid, between the
+* loads and the comparator: CALA and CALB pass it as a pair (30 um each), and its DUMP tap
+* runs back to the DUMP net at the loads (30 um). To node 0, since the block has no VSS port.
+cw_cala CALA 0 3f
+cw_calb CALB 0 3f
+cw_dump DUMP 0 3f
 .ends dac8_subdac
