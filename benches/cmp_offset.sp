@@ -9,8 +9,17 @@
 * of offset_mv <= 3.75 mV (0.3 LSB_cal).
 .param vcm=0.22 vspan=0.04 t0=1u tr=20u
 vdd vdd 0 {vdd}
-vck ck 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
-ven en 0 {vdd}
+vck ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+ven enin 0 {vdd}
+
+* clock and enable through the kit's cells, as on the chip: clkbuf_2 drives the CLK net
+* (about 30 fF), of which the latch row's share is a capacitor here (its input gate and
+* 10 fF of wire); CMP_EN is a buf_2 of the logic. The cells have a supply of their own, so
+* that i(vdd) is the comparator's alone.
+vddl vddl 0 {vdd}
+xck ckin 0 0 vddl vddl ck sky130_fd_sc_hd__clkbuf_2
+cck ck 0 12.5f
+xen enin 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 vdif dif 0 pwl(0 {-vspan/2} {t0} {-vspan/2} {t0+tr} {vspan/2} {t0+tr+0.5u} {vspan/2}
 + {t0+2*tr+0.5u} {-vspan/2})
 bp srcp 0 v = {vcm} + v(dif)/2

@@ -14,8 +14,17 @@
 * (it charges the tail gates through R_B).
 .param vcm=0.22 vd1=1m vd2=6.25m
 vdd vdd 0 {vdd}
-vck ck 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
-ven en 0 pwl(0 {vdd} 3u {vdd} 3.002u 0 5u 0 5.002u {vdd})
+vck ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+ven enin 0 pwl(0 {vdd} 3u {vdd} 3.002u 0 5u 0 5.002u {vdd})
+
+* clock and enable through the kit's cells, as on the chip: clkbuf_2 drives the CLK net
+* (about 30 fF), of which the latch row's share is a capacitor here (its input gate and
+* 10 fF of wire); CMP_EN is a buf_2 of the logic. The cells have a supply of their own, so
+* that i(vdd) is the comparator's alone.
+vddl vddl 0 {vdd}
+xck ckin 0 0 vddl vddl ck sky130_fd_sc_hd__clkbuf_2
+cck ck 0 12.5f
+xen enin 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 * +-1 mV for 1.5 us, then +-6.25 mV; sign flips 2 ns after each rising edge (the route
 * and sub-DAC of the array move then)
 vsg sg 0 pulse(1 -1 2n 0.1n 0.1n 99.9n 200n)

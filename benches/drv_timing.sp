@@ -1,9 +1,10 @@
 * drv_timing: dac8_drv latch row and switch drivers, 10 MHz, 5 fF per line
 * Units 0, 1, 2 and the spare 19 step through OUT, DUMP, CALA and CALB (one- and two-bit
 * route changes), and sub-DAC cells 0 and 3 through DUMP, CALA and CALB with sign changes,
-* at the rising edges 100 .. 700 ns. The inputs come from a model of the logic's output
-* cell (two minimum sky130 inverters) and change 1 ns after each rising edge. Every one
-* of the 92 lines carries 5 fF (a 2/0.35 lvt PMOS switch gate and its wire).
+* at the rising edges 100 .. 700 ns. Every route and SUB line comes through the kit's
+* buf_2, as from the logic's cells, and changes 1 ns after each rising edge; CLK comes
+* through clkbuf_2. The row carries its own estimated wire loads; every one of the 92
+* lines carries 5 fF more (the widest switch gate, about 2 fF, with margin).
 * During the low phase of cycle 7 (760 to 790 ns) R1 (cal of unit 0) pulses: nothing may
 * move. The post script benches/drv_timing.py reads drv.txt and prints:
 *   move_ns     latest line crossing of VDD/2 after a rising edge (<= 5)
@@ -23,72 +24,104 @@
 .param td=1n tr=0.1n
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
-vck clk 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
-* logic output model: PWL -> two minimum inverters -> pin
-.subckt logic_out VDD IN OUT
-xn1 m IN 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xp1 m IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 OUT m 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xp2 OUT m VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends logic_out
+vck ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+
+* the clock buffer drives the chip's CLK net (about 30 fF): the row's own branch, and the
+* comparator's (its input gate and 10 fF of wire) as a capacitor
+xck ckin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+cck clk 0 14f
+
+* route and SUB lines, each from a buf_2 of the logic
 vr0 iR0 0 pwl(0 {1*vdd} {100n+td} {1*vdd} {100n+td+tr} {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd})
-xlr0 vdd iR0 R0 logic_out
+xbr0 iR0 0 0 vdd vdd R0 sky130_fd_sc_hd__buf_2
 vr1 iR1 0 pwl(0 {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {600n+td} {1*vdd} {600n+td+tr} {0*vdd} 760n 0 760.1n {vdd} 790n {vdd} 790.1n 0)
-xlr1 vdd iR1 R1 logic_out
+xbr1 iR1 0 0 vdd vdd R1 sky130_fd_sc_hd__buf_2
 vr2 iR2 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {500n+td} {0*vdd} {500n+td+tr} {1*vdd})
-xlr2 vdd iR2 R2 logic_out
+xbr2 iR2 0 0 vdd vdd R2 sky130_fd_sc_hd__buf_2
 vr3 iR3 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
-xlr3 vdd iR3 R3 logic_out
+xbr3 iR3 0 0 vdd vdd R3 sky130_fd_sc_hd__buf_2
 vr4 iR4 0 pwl(0 {1*vdd} {200n+td} {1*vdd} {200n+td+tr} {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
-xlr4 vdd iR4 R4 logic_out
+xbr4 iR4 0 0 vdd vdd R4 sky130_fd_sc_hd__buf_2
 vr5 iR5 0 pwl(0 {1*vdd} {100n+td} {1*vdd} {100n+td+tr} {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {500n+td} {0*vdd} {500n+td+tr} {1*vdd} {600n+td} {1*vdd} {600n+td+tr} {0*vdd})
-xlr5 vdd iR5 R5 logic_out
-vr6 R6 0 0
-vr7 R7 0 0
-vr8 R8 0 0
-vr9 R9 0 0
-vr10 R10 0 0
-vr11 R11 0 0
-vr12 R12 0 0
-vr13 R13 0 0
-vr14 R14 0 0
-vr15 R15 0 0
-vr16 R16 0 0
-vr17 R17 0 0
-vr18 R18 0 0
-vr19 R19 0 0
-vr20 R20 0 0
-vr21 R21 0 0
-vr22 R22 0 0
-vr23 R23 0 0
-vr24 R24 0 0
-vr25 R25 0 0
-vr26 R26 0 0
-vr27 R27 0 0
-vr28 R28 0 0
-vr29 R29 0 0
-vr30 R30 0 0
-vr31 R31 0 0
-vr32 R32 0 0
-vr33 R33 0 0
-vr34 R34 0 0
-vr35 R35 0 0
-vr36 R36 0 0
-vr37 R37 0 0
+xbr5 iR5 0 0 vdd vdd R5 sky130_fd_sc_hd__buf_2
+vr6 iR6 0 0
+xbr6 iR6 0 0 vdd vdd R6 sky130_fd_sc_hd__buf_2
+vr7 iR7 0 0
+xbr7 iR7 0 0 vdd vdd R7 sky130_fd_sc_hd__buf_2
+vr8 iR8 0 0
+xbr8 iR8 0 0 vdd vdd R8 sky130_fd_sc_hd__buf_2
+vr9 iR9 0 0
+xbr9 iR9 0 0 vdd vdd R9 sky130_fd_sc_hd__buf_2
+vr10 iR10 0 0
+xbr10 iR10 0 0 vdd vdd R10 sky130_fd_sc_hd__buf_2
+vr11 iR11 0 0
+xbr11 iR11 0 0 vdd vdd R11 sky130_fd_sc_hd__buf_2
+vr12 iR12 0 0
+xbr12 iR12 0 0 vdd vdd R12 sky130_fd_sc_hd__buf_2
+vr13 iR13 0 0
+xbr13 iR13 0 0 vdd vdd R13 sky130_fd_sc_hd__buf_2
+vr14 iR14 0 0
+xbr14 iR14 0 0 vdd vdd R14 sky130_fd_sc_hd__buf_2
+vr15 iR15 0 0
+xbr15 iR15 0 0 vdd vdd R15 sky130_fd_sc_hd__buf_2
+vr16 iR16 0 0
+xbr16 iR16 0 0 vdd vdd R16 sky130_fd_sc_hd__buf_2
+vr17 iR17 0 0
+xbr17 iR17 0 0 vdd vdd R17 sky130_fd_sc_hd__buf_2
+vr18 iR18 0 0
+xbr18 iR18 0 0 vdd vdd R18 sky130_fd_sc_hd__buf_2
+vr19 iR19 0 0
+xbr19 iR19 0 0 vdd vdd R19 sky130_fd_sc_hd__buf_2
+vr20 iR20 0 0
+xbr20 iR20 0 0 vdd vdd R20 sky130_fd_sc_hd__buf_2
+vr21 iR21 0 0
+xbr21 iR21 0 0 vdd vdd R21 sky130_fd_sc_hd__buf_2
+vr22 iR22 0 0
+xbr22 iR22 0 0 vdd vdd R22 sky130_fd_sc_hd__buf_2
+vr23 iR23 0 0
+xbr23 iR23 0 0 vdd vdd R23 sky130_fd_sc_hd__buf_2
+vr24 iR24 0 0
+xbr24 iR24 0 0 vdd vdd R24 sky130_fd_sc_hd__buf_2
+vr25 iR25 0 0
+xbr25 iR25 0 0 vdd vdd R25 sky130_fd_sc_hd__buf_2
+vr26 iR26 0 0
+xbr26 iR26 0 0 vdd vdd R26 sky130_fd_sc_hd__buf_2
+vr27 iR27 0 0
+xbr27 iR27 0 0 vdd vdd R27 sky130_fd_sc_hd__buf_2
+vr28 iR28 0 0
+xbr28 iR28 0 0 vdd vdd R28 sky130_fd_sc_hd__buf_2
+vr29 iR29 0 0
+xbr29 iR29 0 0 vdd vdd R29 sky130_fd_sc_hd__buf_2
+vr30 iR30 0 0
+xbr30 iR30 0 0 vdd vdd R30 sky130_fd_sc_hd__buf_2
+vr31 iR31 0 0
+xbr31 iR31 0 0 vdd vdd R31 sky130_fd_sc_hd__buf_2
+vr32 iR32 0 0
+xbr32 iR32 0 0 vdd vdd R32 sky130_fd_sc_hd__buf_2
+vr33 iR33 0 0
+xbr33 iR33 0 0 vdd vdd R33 sky130_fd_sc_hd__buf_2
+vr34 iR34 0 0
+xbr34 iR34 0 0 vdd vdd R34 sky130_fd_sc_hd__buf_2
+vr35 iR35 0 0
+xbr35 iR35 0 0 vdd vdd R35 sky130_fd_sc_hd__buf_2
+vr36 iR36 0 0
+xbr36 iR36 0 0 vdd vdd R36 sky130_fd_sc_hd__buf_2
+vr37 iR37 0 0
+xbr37 iR37 0 0 vdd vdd R37 sky130_fd_sc_hd__buf_2
 vr38 iR38 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
-xlr38 vdd iR38 R38 logic_out
+xbr38 iR38 0 0 vdd vdd R38 sky130_fd_sc_hd__buf_2
 vr39 iR39 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
-xlr39 vdd iR39 R39 logic_out
+xbr39 iR39 0 0 vdd vdd R39 sky130_fd_sc_hd__buf_2
 vs0 iS0 0 pwl(0 {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
-xls0 vdd iS0 S0 logic_out
+xbs0 iS0 0 0 vdd vdd S0 sky130_fd_sc_hd__buf_2
 vs1 iS1 0 pwl(0 {0*vdd})
-xls1 vdd iS1 S1 logic_out
+xbs1 iS1 0 0 vdd vdd S1 sky130_fd_sc_hd__buf_2
 vs2 iS2 0 pwl(0 {0*vdd})
-xls2 vdd iS2 S2 logic_out
+xbs2 iS2 0 0 vdd vdd S2 sky130_fd_sc_hd__buf_2
 vs3 iS3 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
-xls3 vdd iS3 S3 logic_out
+xbs3 iS3 0 0 vdd vdd S3 sky130_fd_sc_hd__buf_2
 vs4 iS4 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
-xls4 vdd iS4 S4 logic_out
+xbs4 iS4 0 0 vdd vdd S4 sky130_fd_sc_hd__buf_2
 xdut vddd 0 clk R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21
 + R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 R32 R33 R34 R35 R36 R37 R38 R39 S0 S1 S2 S3 S4 SWO0
 + SWO1 SWO2 SWO3 SWO4 SWO5 SWO6 SWO7 SWO8 SWO9 SWO10 SWO11 SWO12 SWO13 SWO14 SWO15 SWO16 SWO17
@@ -97,7 +130,7 @@ xdut vddd 0 clk R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R1
 + SWA13 SWA14 SWA15 SWA16 SWA17 SWA18 SWA19 SWB0 SWB1 SWB2 SWB3 SWB4 SWB5 SWB6 SWB7 SWB8 SWB9
 + SWB10 SWB11 SWB12 SWB13 SWB14 SWB15 SWB16 SWB17 SWB18 SWB19 SSA0 SSB0 SSD0 SSA1 SSB1 SSD1
 + SSA2 SSB2 SSD2 SSA3 SSB3 SSD3 dac8_drv
-* 5 fF on every line
+* switch gates
 cswo0 SWO0 0 5f
 cswo1 SWO1 0 5f
 cswo2 SWO2 0 5f

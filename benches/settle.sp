@@ -4,54 +4,103 @@
 * The post script (benches/settle.py) finds the last exit from +-0.5 LSB of each final value.
 .include spice/dac8_core.spice
 vvdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 25n 0.5n 0.5n 49.5n 100n)
-ven en 0 0
+vclk ckin 0 pulse(0 {vdd} 25n 0.5n 0.5n 49.5n 100n)
+ven enin 0 0
+* clock, enable, route and SUB lines through the kit's cells, as on the chip: clkbuf_2 on the
+* CLK net (the latch row and the comparator, about 30 fF), a buf_2 on every logic line
+xck ckin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+xen enin 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 * side bits of units 0..18 step 0 -> 1 at 1.026 us (code 0 -> 255) and back at 2.026 us
-vr0 r0 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr1 r1 0 0
-vr2 r2 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr3 r3 0 0
-vr4 r4 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr5 r5 0 0
-vr6 r6 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr7 r7 0 0
-vr8 r8 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr9 r9 0 0
-vr10 r10 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr11 r11 0 0
-vr12 r12 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr13 r13 0 0
-vr14 r14 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr15 r15 0 0
-vr16 r16 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr17 r17 0 0
-vr18 r18 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr19 r19 0 0
-vr20 r20 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr21 r21 0 0
-vr22 r22 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr23 r23 0 0
-vr24 r24 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr25 r25 0 0
-vr26 r26 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr27 r27 0 0
-vr28 r28 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr29 r29 0 0
-vr30 r30 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr31 r31 0 0
-vr32 r32 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr33 r33 0 0
-vr34 r34 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr35 r35 0 0
-vr36 r36 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
-vr37 r37 0 0
-vr38 r38 0 0
-vr39 r39 0 0
-vs0 s0 0 0
-vs1 s1 0 0
-vs2 s2 0 0
-vs3 s3 0 0
-vs4 s4 0 0
+vr0 ir0 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr0 ir0 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
+vr1 ir1 0 0
+xbr1 ir1 0 0 vdd vdd r1 sky130_fd_sc_hd__buf_2
+vr2 ir2 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr2 ir2 0 0 vdd vdd r2 sky130_fd_sc_hd__buf_2
+vr3 ir3 0 0
+xbr3 ir3 0 0 vdd vdd r3 sky130_fd_sc_hd__buf_2
+vr4 ir4 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr4 ir4 0 0 vdd vdd r4 sky130_fd_sc_hd__buf_2
+vr5 ir5 0 0
+xbr5 ir5 0 0 vdd vdd r5 sky130_fd_sc_hd__buf_2
+vr6 ir6 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr6 ir6 0 0 vdd vdd r6 sky130_fd_sc_hd__buf_2
+vr7 ir7 0 0
+xbr7 ir7 0 0 vdd vdd r7 sky130_fd_sc_hd__buf_2
+vr8 ir8 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr8 ir8 0 0 vdd vdd r8 sky130_fd_sc_hd__buf_2
+vr9 ir9 0 0
+xbr9 ir9 0 0 vdd vdd r9 sky130_fd_sc_hd__buf_2
+vr10 ir10 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr10 ir10 0 0 vdd vdd r10 sky130_fd_sc_hd__buf_2
+vr11 ir11 0 0
+xbr11 ir11 0 0 vdd vdd r11 sky130_fd_sc_hd__buf_2
+vr12 ir12 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr12 ir12 0 0 vdd vdd r12 sky130_fd_sc_hd__buf_2
+vr13 ir13 0 0
+xbr13 ir13 0 0 vdd vdd r13 sky130_fd_sc_hd__buf_2
+vr14 ir14 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr14 ir14 0 0 vdd vdd r14 sky130_fd_sc_hd__buf_2
+vr15 ir15 0 0
+xbr15 ir15 0 0 vdd vdd r15 sky130_fd_sc_hd__buf_2
+vr16 ir16 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr16 ir16 0 0 vdd vdd r16 sky130_fd_sc_hd__buf_2
+vr17 ir17 0 0
+xbr17 ir17 0 0 vdd vdd r17 sky130_fd_sc_hd__buf_2
+vr18 ir18 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr18 ir18 0 0 vdd vdd r18 sky130_fd_sc_hd__buf_2
+vr19 ir19 0 0
+xbr19 ir19 0 0 vdd vdd r19 sky130_fd_sc_hd__buf_2
+vr20 ir20 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr20 ir20 0 0 vdd vdd r20 sky130_fd_sc_hd__buf_2
+vr21 ir21 0 0
+xbr21 ir21 0 0 vdd vdd r21 sky130_fd_sc_hd__buf_2
+vr22 ir22 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr22 ir22 0 0 vdd vdd r22 sky130_fd_sc_hd__buf_2
+vr23 ir23 0 0
+xbr23 ir23 0 0 vdd vdd r23 sky130_fd_sc_hd__buf_2
+vr24 ir24 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr24 ir24 0 0 vdd vdd r24 sky130_fd_sc_hd__buf_2
+vr25 ir25 0 0
+xbr25 ir25 0 0 vdd vdd r25 sky130_fd_sc_hd__buf_2
+vr26 ir26 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr26 ir26 0 0 vdd vdd r26 sky130_fd_sc_hd__buf_2
+vr27 ir27 0 0
+xbr27 ir27 0 0 vdd vdd r27 sky130_fd_sc_hd__buf_2
+vr28 ir28 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr28 ir28 0 0 vdd vdd r28 sky130_fd_sc_hd__buf_2
+vr29 ir29 0 0
+xbr29 ir29 0 0 vdd vdd r29 sky130_fd_sc_hd__buf_2
+vr30 ir30 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr30 ir30 0 0 vdd vdd r30 sky130_fd_sc_hd__buf_2
+vr31 ir31 0 0
+xbr31 ir31 0 0 vdd vdd r31 sky130_fd_sc_hd__buf_2
+vr32 ir32 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr32 ir32 0 0 vdd vdd r32 sky130_fd_sc_hd__buf_2
+vr33 ir33 0 0
+xbr33 ir33 0 0 vdd vdd r33 sky130_fd_sc_hd__buf_2
+vr34 ir34 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr34 ir34 0 0 vdd vdd r34 sky130_fd_sc_hd__buf_2
+vr35 ir35 0 0
+xbr35 ir35 0 0 vdd vdd r35 sky130_fd_sc_hd__buf_2
+vr36 ir36 0 pwl(0 0 1.026u 0 1.0262u {vdd} 2.026u {vdd} 2.0262u 0)
+xbr36 ir36 0 0 vdd vdd r36 sky130_fd_sc_hd__buf_2
+vr37 ir37 0 0
+xbr37 ir37 0 0 vdd vdd r37 sky130_fd_sc_hd__buf_2
+vr38 ir38 0 0
+xbr38 ir38 0 0 vdd vdd r38 sky130_fd_sc_hd__buf_2
+vr39 ir39 0 0
+xbr39 ir39 0 0 vdd vdd r39 sky130_fd_sc_hd__buf_2
+vs0 is0 0 0
+xbs0 is0 0 0 vdd vdd s0 sky130_fd_sc_hd__buf_2
+vs1 is1 0 0
+xbs1 is1 0 0 vdd vdd s1 sky130_fd_sc_hd__buf_2
+vs2 is2 0 0
+xbs2 is2 0 0 vdd vdd s2 sky130_fd_sc_hd__buf_2
+vs3 is3 0 0
+xbs3 is3 0 0 vdd vdd s3 sky130_fd_sc_hd__buf_2
+vs4 is4 0 0
+xbs4 is4 0 0 vdd vdd s4 sky130_fd_sc_hd__buf_2
 xdac vdd 0 out clk en cmp_out
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9
 + r10 r11 r12 r13 r14 r15 r16 r17 r18 r19
