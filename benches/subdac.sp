@@ -4,7 +4,8 @@
 * first operating point to give the LSB on CALB. Then a .dc sweep of the code source over
 * -8..+8 eighths; B-sources decode it as dac8_drv does (magnitude bit c: cell c to CALA for
 * a negative code, CALB for a positive one; bit clear: DUMP). The post script
-* (benches/subdac.py) prints step errors, monotonicity and the cells' headroom.
+* (benches/subdac.py) prints step errors, monotonicity, the cells' headroom and their
+* saturation margin.
 vvdd vdd 0 {vdd}
 xbgr vdd 0 vbp vbc tapp tapn dac8_bgr
 xop vdd 0 tapp tapn vbp dac8_opamp
@@ -45,10 +46,13 @@ bgd3 gd3 0 v = v(vdd) * v(on3)
 set num_threads=1
 set appendwrite
 save v(cala) v(calb) v(dump) v(vdd) v(xsub.n10) v(xsub.ns0) v(xsub.n11) v(xsub.ns1) v(xsub.n12) v(xsub.ns2) v(xsub.n13) v(xsub.ns3) v(on0) v(on1) v(on2) v(on3)
+* saturation: the drain-end source and cascode of every cell (a stack saturates when its
+* drain-end device does), their source nodes and V_DSsat
+save v(xsub.m1_00_7) v(xsub.m1_10_3) v(xsub.m1_20_1) v(xsub.m1_30_1) v(xsub.m1_31_1) v(xsub.m2_00_7) v(xsub.m2_10_3) v(xsub.m2_20_1) v(xsub.m2_30_1) v(xsub.m2_31_1) @m.xsub.xm1_007.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_103.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_201.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_301.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_311.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_007.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_103.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_201.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_301.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_311.msky130_fd_pr__pfet_01v8[vdsat]
 op
-wrdata subdac.txt v(cala) v(calb) v(dump) v(vdd) v(xsub.n10) v(xsub.ns0) v(xsub.n11) v(xsub.ns1) v(xsub.n12) v(xsub.ns2) v(xsub.n13) v(xsub.ns3)
+wrdata subdac.txt v(cala) v(calb) v(dump) v(vdd) v(xsub.n10) v(xsub.ns0) v(xsub.n11) v(xsub.ns1) v(xsub.n12) v(xsub.ns2) v(xsub.n13) v(xsub.ns3) v(xsub.m1_00_7) v(xsub.m1_10_3) v(xsub.m1_20_1) v(xsub.m1_30_1) v(xsub.m1_31_1) v(xsub.m2_00_7) v(xsub.m2_10_3) v(xsub.m2_20_1) v(xsub.m2_30_1) v(xsub.m2_31_1) @m.xsub.xm1_007.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_103.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_201.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_301.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_311.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_007.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_103.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_201.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_301.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_311.msky130_fd_pr__pfet_01v8[vdsat]
 alter vlsb dc = 0
 dc vcode -8 8 1
-wrdata subdac.txt v(cala) v(calb) v(dump) v(vdd) v(xsub.n10) v(xsub.ns0) v(xsub.n11) v(xsub.ns1) v(xsub.n12) v(xsub.ns2) v(xsub.n13) v(xsub.ns3)
+wrdata subdac.txt v(cala) v(calb) v(dump) v(vdd) v(xsub.n10) v(xsub.ns0) v(xsub.n11) v(xsub.ns1) v(xsub.n12) v(xsub.ns2) v(xsub.n13) v(xsub.ns3) v(xsub.m1_00_7) v(xsub.m1_10_3) v(xsub.m1_20_1) v(xsub.m1_30_1) v(xsub.m1_31_1) v(xsub.m2_00_7) v(xsub.m2_10_3) v(xsub.m2_20_1) v(xsub.m2_30_1) v(xsub.m2_31_1) @m.xsub.xm1_007.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_103.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_201.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_301.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm1_311.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_007.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_103.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_201.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_301.msky130_fd_pr__pfet_01v8[vdsat] @m.xsub.xm2_311.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end
