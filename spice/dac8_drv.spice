@@ -26,7 +26,7 @@
 *
 * Device lines: x<name> d g s b <model> w l ad as pd ps; diffusion 0.29 um beside each gate.
 
-* ---- dac8_drv_lat: static latch, 8 transistors -----------------------------------------
+* dac8_drv_lat: static latch, 8 transistors
 * D -> Q through a transmission gate while CK is high (CKB low); QB = not Q; a clocked
 * inverter feeds QB back to Q only while CK is low, so the input never fights a keeper
 * (a plain keeper of minimum width won against the logic at ss_cold: notes/drv-keeper.md).
@@ -45,26 +45,43 @@ xmkn2 Q CKB KN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmkn1 KN QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac8_drv_lat
 
-* ---- dac8_drv_nand: skewed NAND2 line driver, 4 transistors ----------------------------
+* dac8_drv_nand: skewed NAND2 line driver, 4 transistors
 * Y falls (switch on) through two 0.84 um NMOS in series: about 0.1 ns into 5 fF.
-* Y rises (switch off) through one 0.42/1 PMOS (both, when both inputs fall): the old line
-* crosses VDD/2 0.17 ns (ff_hot) to 0.45 ns (ss_cold) after the new one, the
-* make-before-break margin; L = 0.6 left 0.11 ns at ff_hot.
+* Y rises (switch off) through one 0.42/0.8 PMOS (both, when both inputs fall), so the old
+* line crosses VDD/2 after the new one: the make-before-break margin. L = 0.8 for a unit
+* line (its switch gates and 1.5 fF of wire); L = 1 made the rise so slow at ss_cold that
+* one- and two-input rises spread by 1 ns (notes/drv-skew-wire-load.md); L = 0.6 left
+* 0.11 ns of margin at ff_hot.
 .subckt dac8_drv_nand VDD VSS A B Y
 xmn1 Y A YN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn2 YN B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac8_drv_nand
 
-* ---- dac8_drv_inv: skewed inverter line driver (DUMP lines of the spare and sub-DAC) ----
+* dac8_drv_nand_sub: the same for a sub-DAC line, which carries 5 fF of wire to the sub-DAC
+* beside the grid; pull-up L = 0.52 keeps its rise with the unit lines'
+.subckt dac8_drv_nand_sub VDD VSS A B Y
+xmn1 Y A YN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn2 YN B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dac8_drv_nand_sub
+
+* dac8_drv_inv: skewed inverter line driver (DUMP lines of the spare and sub-DAC)
 * Same pull-down strength as the NAND's two-high stack, same weak pull-up.
 .subckt dac8_drv_inv VDD VSS A Y
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac8_drv_inv
 
-* ---- dac8_drv_unit: decoder of one MSB/binary unit, 4 line drivers --------------------
+* dac8_drv_inv_sub: the sub-DAC's DUMP lines, pull-up as dac8_drv_nand_sub
+.subckt dac8_drv_inv_sub VDD VSS A Y
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dac8_drv_inv_sub
+
+* dac8_drv_unit: decoder of one MSB/binary unit, 4 line drivers
 * C, CB = latched cal and its complement; S, SB = latched side and its complement.
 .subckt dac8_drv_unit VDD VSS C CB S SB SWO SWD SWA SWB
 xo VDD VSS CB S SWO dac8_drv_nand
@@ -73,12 +90,12 @@ xa VDD VSS C SB SWA dac8_drv_nand
 xb VDD VSS C S SWB dac8_drv_nand
 .ends dac8_drv_unit
 
-* ---- dac8_drv_sub: decoder of one sub-DAC cell, 3 line drivers ------------------------
+* dac8_drv_sub: decoder of one sub-DAC cell, 3 line drivers
 * M, MB = latched magnitude bit; G, GB = latched sign (1 = CALB) and its complement.
 .subckt dac8_drv_sub VDD VSS M MB G GB SSA SSB SSD
-xa VDD VSS M GB SSA dac8_drv_nand
-xb VDD VSS M G SSB dac8_drv_nand
-xd VDD VSS MB SSD dac8_drv_inv
+xa VDD VSS M GB SSA dac8_drv_nand_sub
+xb VDD VSS M G SSB dac8_drv_nand_sub
+xd VDD VSS MB SSD dac8_drv_inv_sub
 .ends dac8_drv_sub
 
 .subckt dac8_drv VDD VSS CLK R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23
