@@ -7,8 +7,10 @@ $SIGNOFF_NETLIST (the drawn array's extraction where signoff has it), the models
 $SIGNOFF_HEADER. The state is the one the startup bench's `power_mw` is measured in: a code
 held (0xA5, natural order: MSB units 0..9 and binary units 4 and 1 on OUT, every other unit
 on DUMP, no unit on a CAL node, sub-DAC word 0), the 10 MHz clock running into the latch
-row, the comparator off (CMP_EN low), 2 pF on OUT. VDD ramps from 0 in 1 us; the mean of
-each source's current over 6 to 8 us (the reference is up within 4 us at every corner)
+row, the comparator off (CMP_EN low), 2 pF on OUT. CLK comes through a clkbuf_2 and every
+logic line through a buf_2, on a supply of their own that is not summed. VDD ramps from 0
+in 1 us; the mean of each source's current over 6 to 8 us (the reference is up within 4 us
+at every corner)
 times VDD gives:
 
   p_ref_uw     reference core and its op-amp (dac8_bgr, dac8_opamp)
@@ -89,11 +91,17 @@ def main():
              f"vvdd vdd 0 pwl(0 0 1u {vdd})"]
     for s in supplies:
         lines.append(f"v{s.lower()} {s.lower()} 0 pwl(0 0 1u {vdd})")
-    lines.append(f"vclk clk 0 pulse(0 {vdd} 1.025u 0.5n 0.5n 49.5n 100n)")
-    lines.append("vcmpen cmp_en 0 0")
+    # CLK through a clock buffer and every logic line through a buf_2, as on the chip; the
+    # cells sit on VDD_LOGIC, which is not summed (their power is the logic's)
+    lines.append(f"vvddl vdd_logic 0 pwl(0 0 1u {vdd})")
+    lines.append(f"vclk clk_in 0 pulse(0 {vdd} 1.025u 0.5n 0.5n 49.5n 100n)")
+    lines.append("xck clk_in 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__clkbuf_2")
+    lines.append("vcmpen cmp_en_in 0 0")
+    lines.append("xcmpen cmp_en_in 0 0 vdd_logic vdd_logic cmp_en sky130_fd_sc_hd__buf_2")
     bits = route_levels()
     for name, level in bits.items():
-        lines.append(f"b{name.lower()} {name.lower()} 0 v = {level} * v(vdd)")
+        lines.append(f"b{name.lower()} {name.lower()}_in 0 v = {level} * v(vdd_logic)")
+        lines.append(f"xb{name.lower()} {name.lower()}_in 0 0 vdd_logic vdd_logic {name.lower()} sky130_fd_sc_hd__buf_2")
     ports = [s.lower() for s in supplies] + ["vdd", "0", "out", "clk", "cmp_en", "cmp_out"] + [n.lower() for n in bits]
     lines.append("xdac " + " ".join(ports[:10]))
     lines += ["+ " + " ".join(ports[i:i + 10]) for i in range(10, len(ports), 10)]
