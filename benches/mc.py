@@ -133,7 +133,11 @@ def decks(folder, header, netlist, vdd, ports, cells, i_test):
         f".include {netlist}",
         f"vvdd vdd 0 {vdd}",
         f".param vcm={VCM} vspan=0.04 t0=1u tr=20u",
-        f"vck ck 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)",
+        # the clock through the kit's clock buffer, as benches/cmp_offset.sp drives it
+        f"vck ckin 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)",
+        f"vddl vddl 0 {vdd}",
+        "xck ckin 0 0 vddl vddl ck sky130_fd_sc_hd__clkbuf_2",
+        "cck ck 0 12.5f",
         "vdif dif1 0 pwl(0 {-vspan/2} {t0} {-vspan/2} {t0+tr} {vspan/2} {t0+tr+0.5u} {vspan/2}",
         "+ {t0+2*tr+0.5u} {-vspan/2})",
         # vac: 0 V in the ramp; in the noise run it moves the input to the balance point
