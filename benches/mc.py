@@ -1,37 +1,14 @@
 #!/usr/bin/env python3
 """The `mc` bench of dac8 (a signoff command bench; also `make mc SEEDS=40`).
 
-One run is one mismatch sample ($SIGNOFF_HEADER sets `.option seed=N` and the kit's mismatch
-switch). One ngspice session, one seed, two circuits:
-1. the schematic reference (dac8_bgr + dac8_opamp), the array (dac8_array) with units 0..18
-   on OUT and the spare on DUMP, and the loads (dac8_loads), `.op` at the corner: the drain
-   current of every LSB source M1 (instances xM1_<u>_<c>) gives the 256 cell currents and
-   the 20 unit currents; R_L and R_D from their voltage and current; R_A and R_B from a test
-   current of 16 nominal LSB (an ideal source of the bench) into CALA and CALB.
-2. the comparator (dac8_cmp) as benches/cmp_offset.sp measures it: each input behind 72 kOhm
-   and 60 fF, a ramp of V(INP) - V(INN) up and down at 0.2 mV a clock; the offset is the
-   mean of the two trip points. Then, at the input that balances it, CLK held high (latch in
-   reset), its preamp's `.noise` as benches/cmp_noise.sp: output noise of the stage-2
-   drains, 10 kHz to 10 GHz, over the DC gain. The 72 kOhm resistors are noiseless here: the
-   CAL nodes' own noise is added as kT/C below (review R10).
-   The comparator is a second circuit of the same session: its header copy drops only the
-   seed, so its devices draw the next numbers of the sample's one random sequence (with the
-   seed again they would repeat the reference's draws). A circuit of its own keeps the 42 us
-   transient off the 600 array devices (3.7 min a run with them, 18 s without).
-The array is the schematic one, spice/dac8_array.spice, included by this bench: the
-specification computes the yield "from each sample's schematic unit currents", and the drawn
-array's extraction (its layout key in signoff/dac8.toml) renumbers the sources, so their
-currents could not be read by name. The other cells come from $SIGNOFF_NETLIST.
-Then model/dac8_model.sv with rtl/dac8_logic.sv (Icarus Verilog, built in the run folder)
-calibrates on those currents, with the comparator offset and the noise
-    noise = sqrt(noise_cmp^2 + 2 k T / C_CAL),  C_CAL = 100 fF per CAL node,
-and writes V_OUT of the 256 codes in the order the logic chose.
-
-Prints "name = number": inl_lsb (after calibration, endpoint fit, dac8ref.linearity),
-inl_pre_lsb (natural order 0..14, from the unit currents), fs_v (V(255) - V(0) of the model),
-cell_sigma_pct (sigma / mean of the 256 cell currents), inl_pass (1 if inl_lsb <= 0.75),
-and cmp_offset_mv, cmp_noise_mv (the comparator's figures as used). Exits non-zero, printing
-no figure, when a simulation fails or a result cannot be read.
+One mismatch sample a run. The comparator is a second circuit of the same ngspice run, and
+its header copy drops only the seed, so its devices draw the next numbers of the sample's
+one random sequence (with the seed again they would repeat the reference's draws); a
+circuit of its own keeps its 42 us transient off the 600 array devices. The array is the
+schematic one, as the yield is computed from each sample's schematic unit currents (the
+extraction renumbers the sources, so their currents could not be read by name). The CAL
+nodes' own kT/C is added to the comparator's noise, since the 72 kOhm sources of its
+offset ramp are noiseless here.
 """
 import math
 import os
@@ -280,7 +257,7 @@ def main():
     decks(folder, header, netlist, vdd, ports, cells, i_test)
     log = run_spice(folder)
 
-    # ---- circuit 1: cell and unit currents, loads ----------------------------------------
+    # circuit 1: cell and unit currents, loads
     cell_i = np.array([value(log, m1(u, c)) for u, c in cells])
     if not np.all(cell_i > 0):
         fail("an LSB cell conducts no current (reference not started?)")
@@ -293,7 +270,7 @@ def main():
         if not 1e3 < r < 1e6:
             fail(f"{name} = {r:g} Ohm is not a load")
 
-    # ---- circuit 2: comparator -------------------------------------------------------------
+    # circuit 2: comparator
     trip = value(log, "mc_offset_v")        # V(INP) - V(INN) at which OUTP turns
     gain = value(log, "mc_gain")
     noise_cmp = value(log, "mc_noise_v")
@@ -302,7 +279,7 @@ def main():
     noise_ktc = math.sqrt(2 * K_B * (temp + 273.15) / C_CAL)
     noise = math.hypot(noise_cmp, noise_ktc)
 
-    # ---- the model -------------------------------------------------------------------------
+    # the model
     lines = [f"# mc sample: corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {seed}",
              f"r_l {r_l:.9e}", f"r_d {r_d:.9e}", f"r_a {r_a:.9e}", f"r_b {r_b:.9e}",
              # the model's comparator: cmp_out = (V_A - V_B + offset + noise > 0)

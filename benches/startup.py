@@ -59,7 +59,7 @@ READ_STEPS = list(range(256)) + [256 + NAT_HOLD * (i + 1) - 1 for i in range(len
 # typical INL still says what the array does.
 KNOWN_ERRORS = {2: 44e-9, 7: -26e-9, 12: -17e-9}
 COSIM_IN = ["dclk", "drst", "dcmp"] + [f"dcode{b}" for b in range(7, -1, -1)]
-CLOCK_CELL = "sky130_fd_sc_hd__clkbuf_4"
+CLOCK_CELL = "sky130_fd_sc_hd__clkbuf_2"     # as the block benches: the CLK net is about 30 fF
 LINE_CELL = "sky130_fd_sc_hd__buf_2"     # the flow's cell at the logic's ports (flow/config.mk)
 I_TEST_OUT = 0.8 / 18e3                   # A, full scale into the nominal R_L
 I_TEST_CAL = 16 * 0.8 / 255 / 18e3       # A, a nominal 16-LSB unit (0.2 V on R_A)
@@ -308,7 +308,7 @@ def deck(vdd, header, netlist, library, tl):
 
 def control(tl, vdd, netlist):
     """The .control part: the power-up transient with the read-back of the order and of the
-    SAR's results; then, in the same session (so the same mismatch draw), the sweep as a second
+    SAR's results; then, in the same ngspice run (so the same mismatch draw), the sweep as a second
     transient from an operating point at the corner's VDD, the captured order held by sources.
     The sweep runs at reltol 1e-4: at the default 1e-3 the settled output of a code wandered
     by 0.03 LSB (0.1 mV) from time point to time point (notes/sim-sweep-reltol.md); the
@@ -355,7 +355,7 @@ def control(tl, vdd, netlist):
 
 
 def block_op(netlist):
-    """The block operating point, last in the session so that every device keeps its draw:
+    """The block operating point, last in the ngspice run so that every device keeps its draw:
     the core held in DC by the sweep's lines at code 0 (every unit and sub-DAC cell on DUMP),
     the loads fed by the test currents. Prints each source's current at its cascode and the
     load nodes, between block_op_begin and block_op_end."""
