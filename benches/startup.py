@@ -13,8 +13,6 @@ inl_units tie those lines to the logic's. The three known unit errors (KNOWN_ERR
 ideal current sources of the bench, so that the calibration has something to find at the
 nominal corners; they are no part of the product.
 """
-import math
-import os
 import re
 import subprocess
 import sys
@@ -63,9 +61,6 @@ CLOCK_CELL = "sky130_fd_sc_hd__clkbuf_2"     # as the block benches: the CLK net
 LINE_CELL = "sky130_fd_sc_hd__buf_2"     # the flow's cell at the logic's ports (flow/config.mk)
 I_TEST_OUT = 0.8 / 18e3                   # A, full scale into the nominal R_L
 I_TEST_CAL = 16 * 0.8 / 255 / 18e3       # A, a nominal 16-LSB unit (0.2 V on R_A)
-C_CAL = 100e-15          # F, a CAL node with everything on it (the budget is 120 fF)
-K_B = 1.380649e-23
-MODEL_SEED = 1
 LOAD_NODES = {"out": "out", "dump": "xdac.dump", "cala": "xdac.cala", "calb": "xdac.calb"}
 
 
@@ -399,9 +394,11 @@ def comparator(folder, header, netlist):
     return found
 
 
-def model_inputs(log, comparator_figures, temp):
+def model_inputs(log, comparator_figures):
     """The model's sample (model/dac8_model.sv, +in) from the block operating point and the
-    comparator's block figures. The comparator's noise adds the CAL nodes' own kT/C."""
+    comparator's block offset. The model's comparator noise is 0 here: ngspice's devices
+    are silent in a transient, so the transistors it is compared with decide without noise
+    (the mc bench, which computes the yield, adds the block's noise and the CAL nodes' kT/C)."""
     rows = block(log, "block_op")
     units, cells, nodes = np.zeros(MSB + BINARY + 1), np.zeros(4), {}
     try:
@@ -419,10 +416,9 @@ def model_inputs(log, comparator_figures, temp):
         fail("the block operating point lacks a source's current or a load's voltage")
     loads = {"r_l": nodes["out"] / I_TEST_OUT, "r_d": nodes["dump"] / (units.sum() + cells.sum()),
              "r_a": nodes["cala"] / I_TEST_CAL, "r_b": nodes["calb"] / I_TEST_CAL}
-    noise = math.hypot(comparator_figures["noise_mv"], math.sqrt(2 * K_B * (temp + 273.15) / C_CAL))
-    lines = ["# block operating point of this run's core, the comparator's nominal block figures"]
+    lines = ["# block operating point of this run's core, the comparator's nominal block offset"]
     lines += [f"{key} {value:.9e}" for key, value in loads.items()]
-    lines += [f"offset {-comparator_figures['offset_mv']:.9e}", f"noise {noise:.9e}", f"seed {MODEL_SEED}"]
+    lines += [f"offset {-comparator_figures['offset_mv']:.9e}", "noise 0", "seed 1"]
     lines += [f"unit {u} {i:.9e}" for u, i in enumerate(units)]
     lines += [f"sub {c} {i:.9e}" for c, i in enumerate(cells)]
     return "\n".join(lines) + "\n"
@@ -437,8 +433,10 @@ def main():
     (folder / "sweep.txt").unlink(missing_ok=True)
     log = run_ngspice(folder, "startup.sp", fail)
     found = comparator(folder, header, netlist)
-    (folder / "model_in.txt").write_text(model_inputs(log, found, float(os.environ["SIGNOFF_TEMP"])))
+    (folder / "model_in.txt").write_text(model_inputs(log, found))
     figures(folder, log, vdd, tl)
+    print(f"model_cmp_offset_mv = {found['offset_mv'] * 1e3:.3f}")
+    print(f"model_cmp_noise_mv = {found['noise_mv'] * 1e3:.4f}")
 
 
 def sweep_codes(tl, t_sw, v_sw):
