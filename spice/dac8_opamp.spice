@@ -8,7 +8,7 @@
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (one finger, source/drain 0.29 um long).
 .subckt dac8_opamp VDD VSS INP INN OUT
 
-* ---- bias: weak-inversion beta multiplier, I_B = n*V_T*ln(8)/R_S, about 0.5 uA at tt ----
+* bias: weak-inversion beta multiplier, I_B = n*V_T*ln(8)/R_S, about 0.5 uA at tt
 * XMBS (three long pfets in series, gates at VSS) leaks about 0.18 uA into N1 at all times,
 * so the zero-current state is no solution (DC start-up).
 XMBSA MBS_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,34 +23,36 @@ XRS1 RS RS1 VSS sky130_fd_pr__res_high_po w=0.69 l=74
 XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.69 l=74
 XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po w=0.69 l=74
 XRS4 RS3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=74
-* PMOS mirror 1:1; PB is the gate of every PMOS source below. W/L = 1 at 0.5 uA per unit keeps
-* Vdsat near 0.1 V (tail at ss_cold); W*L = 4 um^2 keeps PB light (the bias is up ~1 us after VDD).
-XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS mirror 1:1; PB is the gate of every PMOS source below. W/L = 4 at 0.5 uA per unit puts
+* Vdsat near 0.06 V at -40 C, which the tail needs at sf_cold (W/L = 1 left it 99 mV beyond Vdsat).
+* L = 2 keeps XM6's gm/gds near 900. PB now carries 160 um^2 of gate: ref_settle 4.2 us at ss_cold.
+XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- stage 1 ----
-* tail 2 x I_B = 1 uA; its V_SD is 0.25 V at ss_cold (CM 0.67 V), 146 mV beyond Vdsat.
+* stage 1
+* tail 2 x I_B = 1 uA; V_SD 0.19 V at sf_cold (CM 0.67 V), 131 mV beyond Vdsat.
 * Its current over Cc sets the slew of VBP at start-up (0.23 V/us with 4.3 pF).
-XMT T PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pair: lvt, own n-well tied to T (no body effect: V_SG about 0.7 V at ss_cold);
-* W*L = 256 um^2 -> sigma(Vth) = 10.9/sqrt(256) = 0.68 mV; W/L = 4 in weak inversion (gm/I);
-* L = 8 for output resistance (stage 1 gain).
-XM1 D1 INN T T sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM2 X INP T T sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMT T PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pair: lvt, n-well at VDD. With the well at T the pair's drains sat only 0.22 V below T at
+* fs_hot, 85 C (V_SG 0.27 V), and gain fell to 76.7 dB; the body effect adds about 0.11 V of V_SG
+* there and 0.01 V at -40 C, where V_SB is small. W/L = 8 takes back at -40 C what the body
+* effect costs the tail; W*L = 288 um^2: sigma(Vth) = 10.9/sqrt(288) = 0.64 mV.
+XM1 D1 INN T VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM2 X INP T VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * load mirror: nfet_01v8 (gm/gds about 250 at L = 4, the lvt only 150 at L = 8);
-* W/L = 2 keeps V_GS low, so the pair keeps V_SD 0.29 V at ff_hot 85 C (CM 0.47 V);
+* W/L = 2 keeps V_GS low, so the pair keeps V_SD 0.34 V at fs_hot 85 C (CM 0.49 V);
 * W*L = 32 um^2: sigma(Vth) = 3.36/sqrt(32) = 0.6 mV.
 XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM4 X D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- stage 2 ----
+* stage 2
 * XM5 = 6 x XM3 and XM6 = 6 x XMP1 (3 uA = 6 x I_tail/2): equal current density, so no
 * systematic offset when X sits at V_GS(XM3) (|INP - INN| <= 19 uV in the loop).
 * gm5 (about 60 uS) against 3.5 pF plus the core's gates puts the second pole near 2 MHz.
 XM5 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- Miller compensation ----
+* Miller compensation
 * Cc = 2 x 30x36 um MIM (4.3 pF): loop unity gain 0.4 to 0.8 MHz, phase margin >= 68 deg.
 * (1.8 pF lost 20 to 30 deg: XM5's gate on X adds to the second pole.) With Q2 = 24 cells in
 * dac8_bgr (R0 1.5x larger) the core's loop gain rose 1.4x: 3.6 pF left 60.7 deg at ff_hot,
@@ -62,4 +64,5 @@ XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd
 * R_Z = 29 kOhm, about 2/gm5: the zero moves to the left half plane near 3 MHz.
 XRZ X CZ VSS sky130_fd_pr__res_high_po w=0.69 l=60
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=36 m=2
+
 .ends dac8_opamp
