@@ -21,7 +21,7 @@
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt dac8_bgr VDD VSS VBP VBC INP INN
 
-* ---- mirror branches A and B: 32 LSB cells each ----
+* mirror branches A and B: 32 LSB cells each
 * M1 = the array's source pfet_01v8 W=1 L=3.25 (L 3 -> 3.25 with the array's, for the cell's sigma:
 * notes/mc-cell-sigma-full-scale.md), so I_branch = 32 * I_LSB = 5.58 uA at tt;
 * m=32 mult=32: the kit draws mismatch per mult, so each branch mismatches as 32 sources
@@ -36,7 +36,7 @@ XMA2 A VBC SA VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=
 XMB1 SB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 B VBC SB VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- bipolars: Q1 1x at A, Q2 24x behind R0 at B; collector and base at VSS ----
+* bipolars: Q1 1x at A, Q2 24x behind R0 at B; collector and base at VSS
 * N = 24 (8 before): ln(N) divides the A/B mirror error's and the op-amp offset's way into full
 * scale (see the top). 5 x 5 common centroid of W3p40L3p40 cells, Q1 in the middle:
 *   Q2 Q2 Q2 Q2 Q2
@@ -71,7 +71,7 @@ XQ2V VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2W VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2X VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* ---- resistors: one unit U = res_high_po w=1.41 l=85.55, about 20.0 kOhm at tt ----
+* resistors: one unit U = res_high_po w=1.41 l=85.55, about 20.0 kOhm at tt
 * R1 = R2 = 11 U in series (equal units: equal heads, equal TC, exact ratio); 220 kOhm sets
 * I = 5.58 uA at tt. R0 = one longer piece (l=150, 34.9 kOhm): R1/R0 = 6.30, n = 6.30*ln24 = 20.0,
 * found by simulation (ref_tc: first-order drift of V_EB + n*V_T zero, ends of -40..85 C equal;
@@ -107,7 +107,7 @@ XR211 R2_10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 * R0 (B to Q2's emitters)
 XR001 B E2 VSS sky130_fd_pr__res_high_po w=1.41 l=150
 
-* ---- cascode bias VBC = VDD - V_SG(M1) - I_C*R_C = VBP - 0.34 V ----
+* cascode bias VBC = VDD - V_SG(M1) - I_C*R_C = VBP - 0.34 V
 * XMCB is 8 unit sources at the unit's density, so its V_SG equals M1's at every corner;
 * R_C = 12 U carries I_C = 8 I_LSB = 1.39 uA: 0.34 V (a ratio of R1: constant over corners),
 * which M1 gets as V_SD on top of V_SG(M1) - V_SG(M2). The cascodes run at 4 LSB currents a um
@@ -139,7 +139,7 @@ XMCN2 VBC NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * notes/array-layout-out-cap.md). With R_C (240 kOhm) its time constant is 0.5 us.
 XCVBC VDD VBC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ---- start-up (review R4): acts in DC ----
+* start-up (review R4): acts in DC
 * A comparator weighs V_A against V_TH = V_EB of Q3 at a small current (about 0.18 uA against
 * 2.4 uA in Q1 at tt): V_TH tracks V_EB and sits 2 to 4 V_T below V_A of the right state, and
 * above V_A of any state that an op-amp offset of 3 sigma could hold (those lie more than
@@ -176,4 +176,5 @@ XSU3C Y VSS SU3_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd
 XSV VBC X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * injector: a few uA at V_SG = VDD; off (V_SG = 0) in the right state
 XSJ A Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends dac8_bgr
