@@ -177,4 +177,33 @@ XSV VBC X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 * injector: a few uA at V_SG = VDD; off (V_SG = 0) in the right state
 XSJ A Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* estimated wire loads
+* Plain C to the substrate at 0.1 fF/um (met1 to met3), from the planned floorplan: the
+* reference (about 200 x 100 um, op-amp included) sits 20 um left of the drawn array
+* (73.5 x 107.7 um), tops aligned, and the sub-DAC beside the array's lower left corner, where
+* CALA and CALB leave the switch row. The array's own VBP line and VBC bus are in its
+* extraction; these are the runs outside it.
+* VBP: the op-amp's pin to the mirror row's gates (XMA1, XMB1, XMCB, XMCF), 60 um
+CWVBP1 VBP VSS 6f
+* VBP: out to the array's pin on its top edge, 40 um
+CWVBP2 VBP VSS 4f
+* VBP: down the array's left edge to the sub-DAC, 110 um
+CWVBP3 VBP VSS 11f
+* VBC: over the mirror row to XMA2, XMB2, R_C, the sink and the decoupling device, 40 um
+CWVBC1 VBC VSS 4f
+* VBC: down the array's left edge to the left end of its switch row's VBC bus, 130 um
+CWVBC2 VBC VSS 13f
+* VBC: on to the sub-DAC, 20 um
+CWVBC3 VBC VSS 2f
+* taps: the R1 and R2 strips to the op-amp's INP and INN pins, 60 um each
+CWINP INP VSS 6f
+CWINN INN VSS 6f
+* A: branch A to Q1 at the centre of the 5 x 5, R1's top and the start-up comparator, 80 um
+CWA A VSS 8f
+* B: branch B to R2's top and R0, 60 um
+CWB B VSS 6f
+* E2: R0 to the 24 emitters of Q2 around Q1, 120 um
+CWE2 E2 VSS 12f
+* DB: the replica XMCB to R_C's top, 40 um
+CWDB DB VSS 4f
 .ends dac8_bgr

@@ -65,4 +65,20 @@ XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=6 mult=6 ad=2.32 as=2.32 pd
 XRZ X CZ VSS sky130_fd_pr__res_high_po w=0.69 l=60
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=36 m=2
 
+* estimated wire loads
+* Plain C to the substrate at 0.1 fF/um (met1 to met3), from a planned block of about
+* 70 x 45 um (the two MIM plates, the pair's quad, stage 2 beside them). The taps' run from
+* the reference's resistors to the INP and INN pins is in dac8_bgr; these are the op-amp's own.
+* INP and INN pins to the pair's quad, 30 um each
+CWINP INP VSS 3f
+CWINN INN VSS 3f
+* tail to the quad's sources, 30 um; D1 across the quad to the load mirror, 30 um
+CWT T VSS 3f
+CWD1 D1 VSS 3f
+* X from the quad past XM4 to XM5's six gates and R_Z, 40 um
+CWX X VSS 4f
+* PB from the bias to the tail and XM6's six fingers, 60 um
+CWPB PB VSS 6f
+* OUT from XM5 and XM6 to the MIM plates and the pin, 40 um
+CWOUT OUT VSS 4f
 .ends dac8_opamp
