@@ -34,7 +34,9 @@ let array_fs_ua = i[2] * 1e6
 echo array_rout_gohm = "$&array_rout_gohm"
 echo array_headroom_ppm = "$&array_headroom_ppm"
 echo array_fs_ua = "$&array_fs_ua"
-dc vout 0.8 1.6 0.02
+* knee search up to VDD: at ff, 1.98 V, -40 C the knee lies beyond 1.6 V
+let vtop = @vvdd[dc]
+dc vout 0.8 $&vtop 0.02
 let i = i(vout)
 let lost = 1 - i / i[0]
 meas dc vknee when lost=1e-3 cross=1
