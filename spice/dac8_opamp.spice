@@ -25,14 +25,15 @@ XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po w=0.69 l=74
 XRS4 RS3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=74
 * PMOS mirror 1:1; PB is the gate of every PMOS source below. W/L = 4 at 0.5 uA per unit puts
 * Vdsat near 0.06 V at -40 C, which the tail needs at sf_cold (W/L = 1 left it 99 mV beyond Vdsat).
-* L = 2 keeps XM6's gm/gds near 900. PB now carries 160 um^2 of gate: ref_settle 4.2 us at ss_cold.
-XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP2 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L = 1.5 keeps XM6's gm/gds at 640 or more and PB at 90 um^2 of gate: ref_settle 3.4 us at
+* ss_cold (W 8 L 2: 4.2 us; W 4 L 1: 2.8 us but 82.0 dB at sf_cold).
+XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP2 N1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * stage 1
 * tail 2 x I_B = 1 uA; V_SD 0.19 V at sf_cold (CM 0.67 V), 131 mV beyond Vdsat.
 * Its current over Cc sets the slew of VBP at start-up (0.23 V/us with 4.3 pF).
-XMT T PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT T PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * pair: lvt, n-well at VDD. With the well at T the pair's drains sat only 0.22 V below T at
 * fs_hot, 85 C (V_SG 0.27 V), and gain fell to 76.7 dB; the body effect adds about 0.11 V of V_SG
 * there and 0.01 V at -40 C, where V_SB is small. W/L = 8 takes back at -40 C what the body
@@ -50,7 +51,7 @@ XM4 X D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.
 * systematic offset when X sits at V_GS(XM3) (|INP - INN| <= 19 uV in the loop).
 * gm5 (about 60 uS) against 3.5 pF plus the core's gates puts the second pole near 2 MHz.
 XM5 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Miller compensation
 * Cc = 2 x 30x36 um MIM (4.3 pF): loop unity gain 0.4 to 0.8 MHz, phase margin >= 68 deg.
