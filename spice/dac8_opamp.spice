@@ -54,12 +54,12 @@ XM5 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=6 mult=6 ad=2.32 as=2.32 pd=
 XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Miller compensation
-* Cc = 2 x 30x36 um MIM (4.3 pF): loop unity gain 0.4 to 0.8 MHz, phase margin >= 68 deg.
+* Cc = 2 x 30x36 um MIM (4.3 pF): loop unity gain 0.4 to 0.8 MHz, phase margin >= 64.9 deg.
 * (1.8 pF lost 20 to 30 deg: XM5's gate on X adds to the second pole.) With Q2 = 24 cells in
 * dac8_bgr (R0 1.5x larger) the core's loop gain rose 1.4x: 3.6 pF left 60.7 deg at ff_hot,
 * -40 C; 4.3 pF gives 68 deg with ref_settle 3.9 us at ss_cold (5.0 pF: 74 deg but 4.2 us,
 * the tail's 1 uA slewing Cc).
-* Offset (in the loop, ss_cold, 40 seeds): 1.45 mV sigma, input pair 0.84 mV, load mirror 1.1 mV
+* Offset, pair at W 32 L 8 (loop, ss_cold, 40 seeds): 1.45 mV sigma, pair 0.84 mV, load 1.1 mV
 * (XM3/XM4 near weak inversion: gm3 > gm1). A larger pair or stacked load halves it but costs
 * 10 to 35 deg or, with a larger Cc, the 5 us start-up (notes/ref-full-scale-mismatch.md).
 * R_Z = 29 kOhm, about 2/gm5: the zero moves to the left half plane near 3 MHz.
