@@ -133,11 +133,12 @@ XRB12 RB_11 VBC VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XMCF NF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCN1 NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCN2 VBC NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* VBC decoupling, 2 pF to VDD (pfet gate, inverted: V_SG >= 1.1 V at every corner): OUT moves
+* VBC decoupling, 4 pF to VDD (pfet gate, inverted: V_SG >= 1.1 V at every corner): OUT moves
 * VBC through the cascodes' gate overlap, NS follows and couples to VBP, a current change of
-* every cell; a stiff VBC keeps that off OUT (104 -> 86 fF at ss_hot, extracted array:
-* notes/array-layout-out-cap.md). With R_C (240 kOhm) its time constant is 0.5 us.
-XCVBC VDD VBC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* every cell; a stiff VBC keeps that off OUT (104 -> 86 fF at ss_hot with 2 pF, extracted
+* array: notes/array-layout-out-cap.md). 2 pF left 102.5 fF at ff, 1.62 V, 85 C; 4 pF gives
+* 97.1 (notes/array-out-cap-ff-hot-lowv.md). With R_C (240 kOhm) its time constant is 1 us.
+XCVBC VDD VBC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * start-up (review R4): acts in DC
 * A comparator weighs V_A against V_TH = V_EB of Q3 at a small current (about 0.18 uA against
