@@ -25,7 +25,7 @@ VP pd 0 0.7
 set num_threads=1
 set s3 = 4.35m
 set s3s = 0.435m
-* ---- offset-free .op, and the right states for +-3 sigma by continuation ----
+* offset-free .op, and the right states for +-3 sigma by continuation
 op
 let x = i(vp)*1e6
 echo i_ref_ua = "$&x"
@@ -46,7 +46,7 @@ let x = ($ineg - $i0)/$i0*100
 echo offset_shift_neg_pct = "$&x"
 set emax = 0
 set kmax = 0
-* ---- .op without nodesets at +-3 sigma ----
+* .op without nodesets at +-3 sigma
 foreach sg 1 -1
   if $sg > 0
     set nm = pos
@@ -71,7 +71,7 @@ foreach sg 1 -1
   let x = max($kmax,k)
   set kmax = $&x
 end
-* ---- VDD ramps: 1 us (settling measured) and 100 us, both offset signs ----
+* VDD ramps: 1 us (settling measured) and 100 us, both offset signs
 set tset = 0
 foreach tr 1 100
   alterparam tramp = {$tr}u

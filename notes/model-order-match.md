@@ -1,33 +1,28 @@
-# Model: its own order differs from the transistors' at two of three tt runs
+# Model: its own order differs from the transistors' on mismatch samples
 
-**Seen.** `tools/model_check.py` on the three runs of the lead's startup run at tt
-(build/work/lead-startup-tt/spec/startup: nominal, samples 1 and 2; schematic array):
+**Seen.** With the model fed the unit steps of the run's own natural sweep and forced to the
+captured order, `model_diff_lsb` equalled `inl_units_lsb` to the last digit in every run
+(CI-57a9cc7), and calibrating on its own the model chose another order on every mismatch
+sample: its d_k differed from the transistors' read-back by 1 or 2 sixteenths of an LSB
+at a few units, and after the mean is removed that turns the greedy order elsewhere.
 
-| Run | model_diff_lsb | inl_units_lsb (bench) | model_order_match |
-|---|---|---|---|
-| tt | 0.0080 | 0.0080 | 1 |
-| tt_sample_1 | 0.0067 | 0.0067 | 0 |
-| tt_sample_2 | 0.0123 | 0.0123 | 0 |
+**Cause.** That comparison never exercised the model's calibration path: its inputs were
+the sweep it was judged against, and its order was given.
 
-With the captured order given (+ranks) the model agrees with the transistors well within
-the 0.15 LSB of `model_agreement`; but calibrating on its own, the model's logic chose
-another order on both mismatch samples. Its d_k against those the bench read back
-(sixteenths of an LSB):
+**Fix.** The model's inputs now come from a block operating point of the same core and
+draw, run last in the startup bench's ngspice run (every unit's and sub-DAC cell's current
+at its cascode, R_L, R_A and R_B from test currents), and from the comparator's block
+benches at the corner without mismatch. The model calibrates on them through the RTL and
+chooses its own order. `model_draw_lsb` shows that the inputs are the core's draw (each
+unit's block current times R_L against its natural-sweep step). The rows
+`model_dk_diff` (at most 1/8 LSB) and `model_inl_own` (at most 0.15 LSB) bound what the
+yield depends on; `model_order_match` is printed and bound by no row, since each of the 30
+SAR results is a threshold rounded to 1/8 LSB and the comparator's draw inside the core
+cannot be repeated in a block.
 
-    sample 1  transistors  -3  2 -1 -1  3 -1 -1 -5 -1 -5  0 -3 -5  1 -1
-              model        -3  3  1 -1  3 -1 -1 -5 -1 -5  1 -3 -5  1 -1
-    sample 2  transistors   4  0  8  7  0 -2  3 -6  4  3 -3  6 -2 -1  3
-              model         3 -1  7  7 -1 -3  3 -7  3  1 -3  5 -3 -1  1
-
-**Cause.** The model measures each unit as its step on OUT in the natural sweep, with an
-ideal comparator (no offset, no noise, nominal loads) and the spare at the sweep's LSB; the
-chip measures the unit on a CAL load with its own comparator, and each s is rounded to an
-eighth in both. The d_k differ by 1 or 2 at a few units, and after the mean is removed
-that is enough to turn the greedy order elsewhere. Which of those differences gives it was
-not isolated, except that a comparator offset alone does not: on sample 1, offsets from
--0.5 to +0.5 LSB_cal in steps of 1/16 gave only two sets of d_k, neither the transistors'.
-
-**Fix.** None in the model: the specification judges the model with the same order, which
-is what +ranks gives it, and the transistors' own order is checked against dac8ref by the
-bench's `order_match` (1 on all three). `model_order_match` is printed for what it says,
-and is bound by no row.
+The model's comparator has no noise in this comparison: ngspice's devices are silent in a
+transient, so the transistors decide without noise. With the block's noise (0.31 mV rms
+with the CAL nodes' kT/C) the d_k of tt sample 1 differed by 2 sixteenths at one unit;
+without it, by at most 1 (`signoff sim signoff/dac8.toml startup --corner tt --samples 2`
+at 56e64e9, 2026-12-23). The one sixteenth that remains is the core comparator's own
+offset, which moves where each SAR result rounds.
