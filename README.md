@@ -50,7 +50,7 @@ made by `doc/plots.py`).
 
 ## Results
 
-**CI-57a9cc7**: the in-session clean-clone `.ci/run` of commit 57a9cc7 (2026-12-23, from
+**CI-57a9cc7**: the clean-clone `.ci/run` of commit 57a9cc7 (2026-12-23, from
 01:42 UTC, empty HOME, 8 cores): **SIGNOFF PASS** for `signoff/array.toml` (drc, lvs, pex,
 the array's rows, its planted fault) and **SIGNOFF PASS** for `signoff/dac8.toml` (75 of 75
 rows, 3 of 3 planted faults caught), in 4128 s (68.8 min) in all. The commits after it change
@@ -174,15 +174,15 @@ each with its reason).
 | Target | What it does | Time (the run it was taken from) |
 |---|---|---|
 | `make test` | pytest: extractor, order reference, the model against dac8ref, `tools/model_check.py` on synthetic runs | about 5 s (215 tests) |
-| `make tables` | gm/ID, I_D/W, V_GS, V_DSsat, sigma(I)/I tables, then the latch row's and the comparator's delay tables against load at the four corners (`build/tables`) | about 1 min, then 11 min on 2 cores (build/work/lead-delay, 2026-12-22) |
+| `make tables` | gm/ID, I_D/W, V_GS, V_DSsat, sigma(I)/I tables, then the latch row's and the comparator's delay tables against load at the four corners (`build/tables`) | about 1 min, then 11 min on 2 cores (`make tables`, 2026-12-22) |
 | `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | about 30 min a run alone; 51 to 55 min a run in CI-57a9cc7 (see the bench times) |
 | `make inl` | the same run; it prints INL and DNL before and after calibration | as `make startup` |
-| `make mc SEEDS=40` | 40 mismatch samples at ss_cold through the model and the RTL | about 23 s a sample on one core (46 s for 2 samples on 2 cores, build/work/lead-mc) |
+| `make mc SEEDS=40` | 40 mismatch samples at ss_cold through the model and the RTL | about 23 s a sample on one core (46 s for 2 samples on 2 cores, 2026-12-22) |
 | `make layout` | draws the array and runs its DRC and LVS | under 1 min |
 | `make pex` | the array's C-only extraction (`build/extracted/dac8_array.spice`) | seconds |
 | `make model-check [RUN=folder]` | the model against dac8ref, then against one startup run (default: the newest under `build/`) | a few seconds |
-| `make logic` | the logic bench on the RTL (with the d_cosim build), then the Yosys and OpenROAD flow with the bench on its routed netlist | 47 s, then 16 min (build/work/lead-flow) |
-| `make power` | the supply power of each block after calibration at tt | 2.2 min (build/work/lead-power2) |
+| `make logic` | the logic bench on the RTL (with the d_cosim build), then the Yosys and OpenROAD flow with the bench on its routed netlist | 47 s, then 16 min (`make logic`, 2026-12-22) |
+| `make power` | the supply power of each block after calibration at tt | 2.2 min (`make power`, 2026-12-22) |
 | `make signoff` | the whole sign-off run of `signoff/dac8.toml` | see CI |
 
 `.ci/run` is CI: it checks every tool it uses, installs numpy, pytest and gdstk, checks that
@@ -216,6 +216,6 @@ the rest of the run):
 | startup | 9 | 50.9 min | 54.9 min |
 | subdac | 4 | 2.0 min | 3.6 min |
 
-A startup run is estimated at about 30 minutes alone (the power-up transient took 22 alone in lead-st1; the sweep is estimated at about 8 from its time points;
+A startup run is estimated at about 30 minutes alone (the power-up transient took 22 alone in a tt run of 2026-12-22; the sweep is estimated at about 8 from its time points;
 notes/sim-sweep-points.md); in CI its nine runs share the cores with everything else. The
 whole CI-57a9cc7 took 68.8 minutes, within the 90 aimed at (review R11).

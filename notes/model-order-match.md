@@ -23,6 +23,7 @@ cannot be repeated in a block.
 The model's comparator has no noise in this comparison: ngspice's devices are silent in a
 transient, so the transistors decide without noise. With the block's noise (0.31 mV rms
 with the CAL nodes' kT/C) the d_k of tt sample 1 differed by 2 sixteenths at one unit;
-without it, by at most 1 (`signoff sim signoff/dac8.toml startup --corner tt --samples 2`
-at 56e64e9, 2026-12-23). The one sixteenth that remains is the core comparator's own
+without it, by at most 1 on both samples (`signoff sim signoff/dac8.toml startup --corner tt
+--samples 2` at 56e64e9, 2026-12-23, and `tools/model_check.py` run again on its folders with
+the noise set to 0). The one sixteenth that remains is the core comparator's own
 offset, which moves where each SAR result rounds.
