@@ -138,6 +138,66 @@ Runs named below:
        core (CI-fede59d; 2.5 % and two samples out with 1:8: notes/ref-full-scale-mismatch.md)
      - met
 
+   * - R14: ``model_agreement`` compared the transistors with themselves
+     - ``startup``: the model's inputs from a block operating point of the same core and
+       draw, run last in the bench's ngspice run (unit and sub-DAC currents at their
+       cascodes, R_L, R_A, R_B from test currents), and the comparator's offset from its
+       block benches at the corner without mismatch; the model calibrates through the RTL
+       and chooses its own order. Rows ``model_dk_diff`` (<= 1/8 LSB), ``model_inl_own``
+       (<= 0.15 LSB), ``model_draw`` (<= 0.05 LSB), each at every corner and on the five tt
+       samples; ``model_order_match`` printed (notes/model-order-match.md)
+     - @R14@
+     - @R14S@
+   * - R15: the logic's slack had no derate
+     - ``flow/constraint.sdc`` sets ``set_timing_derate -early 0.95 -late 1.05``, which every
+       step of the flow and both timing corners read; ``logic_flow`` stops where the final
+       SDC lacks it; a buf_2 at every port (notes/flow-derate-removal.md,
+       notes/flow-port-cells.md)
+     - @R15@
+     - @R15S@
+   * - R16: no planted fault in a circuit
+     - ``tests/cases/fault_opamp_pair_length.patch`` (one op-amp input device at L 8 instead
+       of 6, caught by ``ref_opamp_offset``) and ``tests/cases/fault_load_rl_length.patch``
+       (R_L drawn 70 um long, caught by ``mc_full_scale`` through the model's block inputs)
+     - @R16@
+     - @R16S@
+   * - R17: the crossings were not run
+     - ``make crossings`` (``signoff/crossings.toml``): every block bench at the six
+       crossings; the comparator's second stage on a regular-V_th pair
+       (notes/cmp-stage2-headroom.md), the op-amp's pair well at VDD and its sources at W/L 4
+       (notes/ref-opamp-crossings.md), the latch row's pull-ups (notes/drv-skew-wire-load.md),
+       ``array_dc``'s knee search up to VDD (notes/array-dc-knee-range.md)
+     - every bounded block row met at the six crossings; see the crossings table below
+     - met, with the rows bound at tt alone listed below
+   * - R18: project files spoke of a lead, helpers and an issue
+     - runs named by command, commit and date; no ruled comment lines; the opening summaries
+       of the startup and mc benches, the model and the RTL cut
+     - no project file names them (the before-stop check of the tree)
+     - met
+   * - R19: the sub-DAC's cascode saturation was bound by no row
+     - ``subdac`` prints each cell's source and cascode margin in every one of the 17 states;
+       row ``subdac_saturation`` (>= 50 mV)
+     - @R19@
+     - @R19S@
+   * - R20 to R24: power-down and mute
+     - not built yet; ``signoff/pending`` lists the modes
+     - -
+     - open
+   * - R25: clocks and logic outputs came from ideal sources
+     - CLK through a sky130_fd_sc_hd__clkbuf_2 and every route, SUB and CMP_EN line through
+       the buf_2 that the flow puts at the logic's ports, as transistors, in ``startup``,
+       ``cmp_offset``, ``cmp_timing``, ``drv_timing``, ``calnode``, ``settle``,
+       ``power_split`` and the comparator of ``mc``; a bench holding one block loads the
+       clock buffer with the other blocks' share of the net
+     - @R25@
+     - @R25S@
+   * - R26: the undrawn blocks carried no estimated wire loads
+     - each undrawn block's schematic carries its share of the planned floorplan's wires at
+       0.1 fF/um, the length beside each (notes/wire-loads-floorplan.md): CALA and CALB
+       10.5 fF a node, VBP and VBC, the taps, CLK, the route and switch lines, OUT and DUMP
+     - @R26@
+     - @R26S@
+
 
 Second review of the plan, case 1: no row showed that the transistor calibration finds a correct order
 -----------------------------------------------------------------------------------------------------
@@ -163,3 +223,224 @@ What the project does:
   bench's known errors) and ``cal_dk_mismatch`` (the five samples at typical) bound it at
   1/8 LSB; ``order_match`` compares the captured order with ``dac8ref``'s greedy order of
   the d_k read back.
+
+
+Crossings
+---------
+
+Each block's benches once at the six crossings that the ranges allow (``make crossings``,
+``signoff/crossings.toml``): ss_cold_rlow (ss, 1.62 V, -40 C, resistors and capacitors low),
+ff_hot_lowv (ff, 1.62 V, 85 C, low), ff_hot_rhigh (ff, 1.62 V, 85 C, high), sf_cold (sf,
+1.62 V, -40 C, high), fs_hot (fs, 1.62 V, 85 C, high) and ff_cold_hiv (ff, 1.98 V, -40 C,
+low). Runs: ``signoff sim signoff/crossings.toml BENCH --corner CROSSINGS --samples 0`` on
+2026-12-23, the comparator and sub-DAC benches at 4a719ad, the latch row, CAL-node and
+settling benches at 76d58c7, the reference, op-amp, array and drift benches at 96fb179
+(schematic blocks, extracted array). The first run of the same benches (at f716d9d) missed
+the comparator's gain (7.1 at fs_hot; 3.9 at its low input common mode there, 8.9 and 9.4 at
+fast-hot low supply), the op-amp's gain (76.7 dB at fs_hot) and headroom (99.0 mV at
+sf_cold), and could not find the array's knee at ff_cold_hiv. The least figure over each
+row's items, at each crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bound)
+     - ss_cold_rlow
+     - ff_hot_lowv
+     - ff_hot_rhigh
+     - sf_cold
+     - fs_hot
+     - ff_cold_hiv
+   * - cmp_gain (>= 10)
+     - 14.6
+     - 17.2
+     - 18.6
+     - 13.7
+     - 19.8
+     - 35.9
+   * - cmp_gain_cm_low (>= 10)
+     - 14.8
+     - 15.7
+     - 16.6
+     - 13.8
+     - 13.9
+     - 36.1
+   * - cmp_gain_cm_high (>= 10)
+     - 13.6
+     - 16.9
+     - 18.5
+     - 12.8
+     - 19.8
+     - 35.5
+   * - cmp_noise (<= 0.625 mV)
+     - 0.130
+     - 0.161
+     - 0.151
+     - 0.130
+     - 0.149
+     - 0.090
+   * - cmp_delay (<= 20 ns)
+     - 2.03
+     - 1.34
+     - 1.34
+     - 1.97
+     - 1.53
+     - 0.79
+   * - cmp_input_cap (<= 30 fF)
+     - 25.4
+     - 28.8
+     - 28.1
+     - 25.3
+     - 28.6
+     - 25.2
+   * - cmp_enable (<= 400 ns)
+     - 50
+     - 50
+     - 150
+     - 50
+     - 50
+     - 150
+   * - drv_move (<= 5 ns)
+     - 3.00
+     - 2.20
+     - 2.20
+     - 2.88
+     - 2.35
+     - 1.81
+   * - drv_skew (<= 1 ns)
+     - 0.79
+     - 0.46
+     - 0.46
+     - 0.76
+     - 0.51
+     - 0.29
+   * - drv_overlap (>= 0.001 ns)
+     - 0.44
+     - 0.254
+     - 0.254
+     - 0.46
+     - 0.254
+     - 0.154
+   * - calnode_residue (<= 0.03125 LSB)
+     - 0.00016
+     - 0.00094
+     - 0.0057
+     - 0.0024
+     - 0.0091
+     - 0.0014
+   * - subdac_step (<= 0.03125 LSB)
+     - 0.0057
+     - 0.0082
+     - 0.0115
+     - 0.0048
+     - 0.0109
+     - 0.0054
+   * - subdac_saturation (>= 50 mV)
+     - 159
+     - 166
+     - 174
+     - 163
+     - 176
+     - 193
+   * - settling (<= 300 ns)
+     - 192.7
+     - 213.4
+     - 283.5
+     - 256.3
+     - 281.8
+     - 196.5
+   * - array_cout (<= 100 fF)
+     - 49.5
+     - 97.1
+     - 94.1
+     - 38.3
+     - 94.0
+     - 72.9
+   * - array_knee (>= 50 mV)
+     - 420.6
+     - 383.8
+     - 423.2
+     - 464.9
+     - 409.5
+     - 804.6
+   * - array_rout (>= 6 GOhm)
+     - 28.8
+     - 10.8
+     - 21.0
+     - 78.6
+     - 19.9
+     - 41.5
+   * - drift (<= 80 ppm/C)
+     - 24.0
+     - 23.1
+     - 22.2
+     - 20.7
+     - 23.3
+     - 22.2
+   * - ref_curvature (<= 30 ppm/C)
+     - 18.0
+     - 18.1
+     - 17.5
+     - 19.3
+     - 18.1
+     - 18.1
+   * - ref_opamp_gain (>= 80 dB)
+     - 84.8
+     - 86.1
+     - 85.5
+     - 83.1
+     - 85.2
+     - 87.4
+   * - ref_opamp_headroom (>= 100 mV)
+     - 153.4
+     - 338.5
+     - 346.5
+     - 130.6
+     - 253.5
+     - 542.4
+   * - ref_loop_phase_margin (>= 60 deg)
+     - 65.5
+     - 65.1
+     - 73.0
+     - 73.0
+     - 73.0
+     - 66.2
+   * - ref_opamp_offset (<= 100 uV)
+     - 17.1
+     - 12.2
+     - 11.4
+     - 18.1
+     - 10.7
+     - 13.8
+   * - ref_unit_m1_headroom (>= 50 mV)
+     - 74.8
+     - 70.1
+     - 87.9
+     - 93.6
+     - 83.2
+     - 110
+   * - ref_vbc_sink (>= 50 mV)
+     - 54.6
+     - 211.8
+     - 245.5
+     - 51.1
+     - 276.5
+     - 411.2
+   * - ref_settle (<= 5 us)
+     - 3.09
+     - 2.09
+     - 2.98
+     - 3.78
+     - 2.92
+     - 1.95
+
+Every other bounded block row (comparator offset and hysteresis at no mismatch, off and on
+current, the latch row's decode, all-off time, leakage and static current, the sub-DAC's
+monotonicity, the array's headroom, the reference's state error, branch current and
+start-up leakage, the op-amp's error drift, the unit's cascode and switch margins) held at
+all six crossings. Three rows that the architecture bounds at tt alone (its power budget
+at 1.8 V, 27 C) are over their tt figures at some crossings, for information and not
+mended: ``ref_branches_current`` 16.85 uA at ss_cold_rlow and 16.70 at ff_cold_hiv (16 at
+tt), ``ref_startup_current`` 0.622 uA at ff_cold_hiv (0.5), ``drv_clock_current`` 2.11 uA at
+ff_cold_hiv (2). The whole circuit (``startup``) is not run at the crossings: its rows are
+judged at the four corners in CI.
