@@ -43,8 +43,9 @@ its d_cosim wrapper `rtl/dac8_cosim.sv`, the logic's Yosys and OpenROAD flow und
 (ORFS configuration, constraints, the clock gate on the kit's cell, timing and power
 scripts), the INL/DNL extractor and calibration reference `python/dac8ref/`, benches under
 `benches/`, the sign-off configuration `signoff/dac8.toml` (locked limits
-`signoff/dac8.limits.toml`, block rows in `signoff/blocks/`) and `signoff/array.toml` (the
-drawn array: DRC, LVS, extraction), design failures and their fixes under `notes/`, the
+`signoff/dac8.limits.toml`, block rows in `signoff/blocks/`), `signoff/array.toml` (the
+drawn array: DRC, LVS, extraction) and `signoff/crossings.toml` (the six crossings of the
+block benches, outside CI), design failures and their fixes under `notes/`, the
 design review table `doc/design_review.rst` and the datasheet `doc/datasheet.md` (its plots
 made by `doc/plots.py`).
 
@@ -183,6 +184,7 @@ each with its reason).
 | `make model-check [RUN=folder]` | the model against dac8ref, then against one startup run (default: the newest under `build/`) | a few seconds |
 | `make logic` | the logic bench on the RTL (with the d_cosim build), then the Yosys and OpenROAD flow with the bench on its routed netlist | 47 s, then 16 min (`make logic`, 2026-12-22) |
 | `make power` | the supply power of each block after calibration at tt | 2.2 min (`make power`, 2026-12-22) |
+| `make crossings [BENCHES=...]` | every block bench at the six crossings (`signoff/crossings.toml`), outside CI | not timed as one run: six runs of each block bench (their times below) |
 | `make signoff` | the whole sign-off run of `signoff/dac8.toml` | see CI |
 
 `.ci/run` is CI: it checks every tool it uses, installs numpy, pytest and gdstk, checks that
