@@ -59,8 +59,8 @@ KNOWN_ERRORS = {2: 44e-9, 7: -26e-9, 12: -17e-9}
 COSIM_IN = ["dclk", "drst", "dcmp"] + [f"dcode{b}" for b in range(7, -1, -1)]
 CLOCK_CELL = "sky130_fd_sc_hd__clkbuf_2"     # as the block benches: the CLK net is about 30 fF
 LINE_CELL = "sky130_fd_sc_hd__buf_2"     # the flow's cell at the logic's ports (flow/config.mk)
-I_TEST_OUT = 0.8 / 18e3                   # A, full scale into the nominal R_L
 I_TEST_CAL = 16 * 0.8 / 255 / 18e3       # A, a nominal 16-LSB unit (0.2 V on R_A)
+BLOCK_HOLD = 3e-6        # the block operating point is read this long after the sweep
 LOAD_NODES = {"out": "out", "dump": "xdac.dump", "cala": "xdac.cala", "calb": "xdac.calb"}
 
 
@@ -104,6 +104,8 @@ class Timeline:
         # the sweep, a second transient from an operating point at the corner's VDD:
         self.sweep = SWEEP_FROM                           # step 0 starts here
         self.sweep_stop = self.sweep + STEPS * SWEEP_STEP + SWEEP_STEP
+        # the block operating point: the last natural code held, the CAL test currents on
+        self.block_end = self.sweep_stop + BLOCK_HOLD
 
     def edge(self, n):
         """Time of the n-th rising clock edge after the release of rst_n (n = 1 the first)."""
@@ -292,12 +294,10 @@ def deck(vdd, header, netlist, library, tl):
         lines.append(f"iknown{u} 0 xdac.xarr.ns{u} {amps:g}")
     # The 2 pF load, switched out for the sweep so that each code settles in a few ns.
     lines += ["cload out nload 2p", "bnsel nsel 0 v = 1 - v(sel)", "sload nload 0 nsel 0 track"]
-    # Test currents of the block operating point alone (op_mode 1): the loads are read at
-    # the levels they carry in use, full scale on OUT and a 16-LSB unit on each CAL node.
-    lines += [".param op_mode=0",
-              f"itest_out 0 out {{op_mode*{I_TEST_OUT:.6e}}}",
-              f"itest_a 0 xdac.cala {{op_mode*{I_TEST_CAL:.6e}}}",
-              f"itest_b 0 xdac.calb {{op_mode*{I_TEST_CAL:.6e}}}"]
+    # Test currents of the block operating point after the sweep: R_A and R_B are read at
+    # the level a 16-LSB unit puts on them in calibration.
+    ramp = pwl([(0, 0), (tl.sweep_stop, 0), (tl.sweep_stop + 10e-9, f"{{sweep_mode*{I_TEST_CAL:.6e}}}")])
+    lines += [f"itest_a 0 xdac.cala {ramp}", f"itest_b 0 xdac.calb {ramp}"]
     return lines
 
 
@@ -342,31 +342,42 @@ def control(tl, vdd, netlist):
     c += ["alterparam sweep_mode = 1", f"alterparam vdd_start = {vdd:g}", "reset",
           "option reltol=1e-4",
           # a 20 ns cap on the time step: the natural codes' 500 ns holds take 25 points
-          f"tran 5n {tl.sweep_stop:.9e} 0 20n",
+          *block_saves(netlist),
+          f"tran 5n {tl.block_end:.9e} 0 20n",
           "wrdata sweep.txt v(out)"]
-    c += block_op(netlist)
+    c += block_op(netlist, tl)
     c += [".endc", ".end"]
     return c
 
 
-def block_op(netlist):
-    """The block operating point, last in the ngspice run so that every device keeps its draw:
-    the core held in DC by the sweep's lines at code 0 (every unit and sub-DAC cell on DUMP),
-    the loads fed by the test currents. Prints each source's current at its cascode and the
-    load nodes, between block_op_begin and block_op_end."""
+def block_sources(netlist):
+    """(kind, path, {k: cascode instances}) of the array's units and the sub-DAC's cells."""
     text = Path(netlist).read_text()
-    sources = [("unit", "xdac.xarr", cascodes(text, "dac8_array", MSB + BINARY + 1)),
-               ("sub", "xdac.xsub", cascodes(text, "dac8_subdac", 4))]
-    c = ["alterparam op_mode = 1", "reset", "save " + " ".join(f"v({n})" for n in LOAD_NODES.values())]
-    for kind, path, devices in sources:
-        c.append("save " + " ".join(device_current(path, d) for ds in devices.values() for d in ds))
-    c += ["op", "echo block_op_begin"]
-    for kind, path, devices in sources:
+    return [("unit", "xdac.xarr", cascodes(text, "dac8_array", MSB + BINARY + 1)),
+            ("sub", "xdac.xsub", cascodes(text, "dac8_subdac", 4))]
+
+
+def block_saves(netlist):
+    names = [f"v({n})" for n in LOAD_NODES.values()]
+    names += [device_current(path, d) for _, path, devices in block_sources(netlist) for ds in devices.values() for d in ds]
+    return ["save " + " ".join(names)]
+
+
+def block_op(netlist, tl):
+    """The block operating point, at the end of the sweep transient so that every device
+    keeps its draw: the core held in DC by the sweep's lines at the last natural code (MSB
+    units on OUT, binary units, spare and sub-DAC cells on DUMP) and the CAL test currents
+    on. (A separate .op with test currents fell back to a transient operating point at
+    ss_cold and ran past the bench's limit.) Prints each source's current at its cascode
+    and the load nodes, between block_op_begin and block_op_end."""
+    at = f"at={tl.block_end - 1e-9:.9e}"
+    c = ["echo block_op_begin"]
+    for kind, path, devices in block_sources(netlist):
         for k, ds in devices.items():
             for j, d in enumerate(ds):
-                c += [f"let b_{kind}{k}_{j} = {device_current(path, d)}", f"echo {kind} {k} $&b_{kind}{k}_{j}"]
+                c += [f"let b_{kind}{k}_{j} = {device_current(path, d)}", f"meas tran {kind}_{k}_{j} find b_{kind}{k}_{j} {at}"]
     for name, node in LOAD_NODES.items():
-        c += [f"let b_{name} = v({node})", f"echo node {name} $&b_{name}"]
+        c += [f"let b_{name} = v({node})", f"meas tran node_{name} find b_{name} {at}"]
     c.append("echo block_op_end")
     return c
 
@@ -399,23 +410,26 @@ def model_inputs(log, comparator_figures):
     comparator's block offset. The model's comparator noise is 0 here: ngspice's devices
     are silent in a transient, so the transistors it is compared with decide without noise
     (the mc bench, which computes the yield, adds the block's noise and the CAL nodes' kT/C)."""
-    rows = block(log, "block_op")
     units, cells, nodes = np.zeros(MSB + BINARY + 1), np.zeros(4), {}
-    try:
-        for row in rows:
-            kind, key, value = row.split()
-            if kind == "unit":
-                units[int(key)] += abs(float(value))
-            elif kind == "sub":
-                cells[int(key)] += abs(float(value))
-            elif kind == "node":
+    for row in block(log, "block_op"):
+        m = re.match(r"^(unit|sub|node)_(\w+?)(?:_\d+)?\s*=\s*(\S+)", row)
+        if not m:
+            continue
+        kind, key, value = m.groups()
+        try:
+            if kind == "node":
                 nodes[key] = float(value)
-    except ValueError:
-        fail(f"the block operating point does not parse: {row}")
+            else:
+                (units if kind == "unit" else cells)[int(key)] += abs(float(value))
+        except ValueError:
+            fail(f"the block operating point does not parse: {row}")
     if not np.all(units > 0) or not np.all(cells > 0) or sorted(nodes) != sorted(LOAD_NODES):
         fail("the block operating point lacks a source's current or a load's voltage")
-    loads = {"r_l": nodes["out"] / I_TEST_OUT, "r_d": nodes["dump"] / (units.sum() + cells.sum()),
+    loads = {"r_l": nodes["out"] / units[:MSB].sum(), "r_d": nodes["dump"] / (units[MSB:].sum() + cells.sum()),
              "r_a": nodes["cala"] / I_TEST_CAL, "r_b": nodes["calb"] / I_TEST_CAL}
+    for key, value in loads.items():
+        if not 1e3 < value < 1e6:
+            fail(f"the block operating point gives {key} = {value:g} Ohm: no load")
     lines = ["# block operating point of this run's core, the comparator's nominal block offset"]
     lines += [f"{key} {value:.9e}" for key, value in loads.items()]
     lines += [f"offset {-comparator_figures['offset_mv']:.9e}", "noise 0", "seed 1"]
