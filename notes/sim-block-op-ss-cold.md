@@ -8,9 +8,8 @@ a transient operating point that had not ended 20 minutes later, so the run woul
 past the bench's 80 minutes. At ss_hot the same fallback ended in time.
 
 **Cause.** Not the design. The sweep's own operating point, of the same circuit without the
-test currents, converges at every corner by source stepping; the test current into OUT
-drove the unit switches and cascodes of every unit out of their working region while the
-sources were stepped.
+test currents, converges at every corner by source stepping. The test currents are the
+difference between the two; which of them stopped the stepping was not isolated.
 
 **Fix.** No separate `.op`. The sweep transient runs 3 us past its last step with that
 step's code held (the MSB units on OUT, the binary units, the spare and the sub-DAC cells on
