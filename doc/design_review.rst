@@ -169,7 +169,7 @@ Runs named below:
        ``array_dc``'s knee search up to VDD (notes/array-dc-knee-range.md)
      - every bounded block row met at the six crossings; see the crossings table below
      - met, with the rows bound at tt alone listed below
-   * - R18: project files spoke of a lead, helpers and an issue
+   * - R18: project files spoke of people and runs outside the project
      - runs named by command, commit and date; no ruled comment lines; the opening summaries
        of the startup and mc benches, the model and the RTL cut
      - no project file names them (the before-stop check of the tree)

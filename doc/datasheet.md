@@ -28,7 +28,9 @@ be so. The project's open items are in `signoff/pending`.
 
 Internal nets between the calibration logic (`rtl/dac8_logic.sv`) and the analog top
 (`spice/dac8_core.spice`): ROUTE[39:0] and SUB[4:0] into the latch row, CMP_EN to and CMP_OUT
-from the comparator.
+from the comparator. Each output of the logic is a sky130_fd_sc_hd__buf_2 at its port
+(flow/config.mk), and the benches drive the analog blocks through that cell and CLK through
+a clkbuf_2.
 
 ## Operating conditions
 
