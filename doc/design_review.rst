@@ -21,6 +21,9 @@ Runs named below:
   order_match 1, cal_dk 0.027 to 0.048 LSB, inl_units 0.005 to 0.014 LSB (R8); settling
   209.9 to 275.3 ns (R6); the array drawn at L 3.25 um, 7,911 um2 (R12); full scale 0.775 to
   0.828 V over the 40 mc samples (R13); power 0.121 mW plus the logic's 16.4 uW (R9).
+* **CI-52cb945**: ``.ci/run`` on a clean clone of commit 52cb945 (2026-12-23, from 09:10 UTC,
+  empty HOME; SIGNOFF PASS for both configurations, 85 of 85 rows and 5 of 5 planted faults
+  of signoff/dac8.toml, 66.1 minutes), the run that the README and the datasheet now name.
 
 .. list-table::
    :header-rows: 1
@@ -146,21 +149,27 @@ Runs named below:
        and chooses its own order. Rows ``model_dk_diff`` (<= 1/8 LSB), ``model_inl_own``
        (<= 0.15 LSB), ``model_draw`` (<= 0.05 LSB), each at every corner and on the five tt
        samples; ``model_order_match`` printed (notes/model-order-match.md)
-     - @R14@
-     - @R14S@
+     - model_diff_lsb 0.0050 to 0.0139 LSB; model_dk_diff 0 at the four corners, 1/16 LSB on
+       each tt sample; model_inl_own 0.0043 to 0.0790 LSB; model_draw 0.0018 to 0.0057 LSB;
+       the model's own order equals the captured one at the four corners, on none of the
+       five samples (CI-52cb945)
+     - met
    * - R15: the logic's slack had no derate
      - ``flow/constraint.sdc`` sets ``set_timing_derate -early 0.95 -late 1.05``, which every
        step of the flow and both timing corners read; ``logic_flow`` stops where the final
        SDC lacks it; a buf_2 at every port (notes/flow-derate-removal.md,
        notes/flow-port-cells.md)
-     - @R15@
-     - @R15S@
+     - setup slack 20.10 ns, hold slack 0.092 ns with the derate, no violations, 0
+       gate-level failures (CI-52cb945); without repair the old layout had a hold slack of
+       -0.166 ns at the slow corner, 50 reset removal checks
+     - met
    * - R16: no planted fault in a circuit
      - ``tests/cases/fault_opamp_pair_length.patch`` (one op-amp input device at L 8 instead
        of 6, caught by ``ref_opamp_offset``) and ``tests/cases/fault_load_rl_length.patch``
        (R_L drawn 70 um long, caught by ``mc_full_scale`` through the model's block inputs)
-     - @R16@
-     - @R16S@
+     - both caught, with the logic's two, the model's one and the layout's one: faults 5 of 5
+       (CI-52cb945) and 1 of 1 (signoff/array.toml)
+     - met
    * - R17: the crossings were not run
      - ``make crossings`` (``signoff/crossings.toml``): every block bench at the six
        crossings; the comparator's second stage on a regular-V_th pair
@@ -177,8 +186,8 @@ Runs named below:
    * - R19: the sub-DAC's cascode saturation was bound by no row
      - ``subdac`` prints each cell's source and cascode margin in every one of the 17 states;
        row ``subdac_saturation`` (>= 50 mV)
-     - @R19@
-     - @R19S@
+     - least margin 165 mV (ss_hot) to 180 mV (ff_hot); 159 mV at ss_cold_rlow (CI-52cb945, crossings)
+     - met
    * - R20 to R24: power-down and mute
      - not built yet; ``signoff/pending`` lists the modes
      - -
@@ -189,14 +198,17 @@ Runs named below:
        ``cmp_offset``, ``cmp_timing``, ``drv_timing``, ``calnode``, ``settle``,
        ``power_split`` and the comparator of ``mc``; a bench holding one block loads the
        clock buffer with the other blocks' share of the net
-     - @R25@
-     - @R25S@
+     - drv_move 3.00 ns, drv_skew 0.79 ns at ss_cold (latch row's pull-ups at L 0.8,
+       notes/drv-skew-wire-load.md); cmp_delay at most 2.04 ns; ready_error at most 0.023 LSB
+       (CI-52cb945)
+     - met
    * - R26: the undrawn blocks carried no estimated wire loads
      - each undrawn block's schematic carries its share of the planned floorplan's wires at
        0.1 fF/um, the length beside each (notes/wire-loads-floorplan.md): CALA and CALB
        10.5 fF a node, VBP and VBC, the taps, CLK, the route and switch lines, OUT and DUMP
-     - @R26@
-     - @R26S@
+     - calnode residue at most 0.0061 LSB (ss_hot); settling at most 275.4 ns; loop phase
+       margin at least 66.2 deg; drv_clock_current 1.88 uA at tt (CI-52cb945)
+     - met on the schematic blocks
 
 
 Second review of the plan, case 1: no row showed that the transistor calibration finds a correct order

@@ -51,68 +51,77 @@ made by `doc/plots.py`).
 
 ## Results
 
-**CI-57a9cc7**: the clean-clone `.ci/run` of commit 57a9cc7 (2026-12-23, from
-01:42 UTC, empty HOME, 8 cores): **SIGNOFF PASS** for `signoff/array.toml` (drc, lvs, pex,
-the array's rows, its planted fault) and **SIGNOFF PASS** for `signoff/dac8.toml` (75 of 75
-rows, 3 of 3 planted faults caught), in 4128 s (68.8 min) in all. The commits after it change
-docs, plots and notes only. The table is `tools/results_table.py` on its `values.csv` (the
+**CI-52cb945**: the clean-clone `.ci/run` of commit 52cb945 (2026-12-23, from 09:10 UTC, empty
+HOME, 8 cores): **SIGNOFF PASS** for `signoff/array.toml` (drc, lvs, pex, the array's rows,
+its planted fault) and **SIGNOFF PASS** for `signoff/dac8.toml` (85 of 85 rows, 5 of 5 planted faults caught), in 3964 s
+(66.1 min) in all. The table is `tools/results_table.py` on its `values.csv` (the
 worst figure at each corner; '-' where the row is not judged there; rows judged only on
 mismatch samples, as `model_agreement`, are in the datasheet's table and below):
 
 | Row | Bound | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| inl | <= 0.75 LSB | 0.1897 | 0.2057 | 0.2206 | 0.1786 |
-| mc_yield | >= 0.95  | - | 0.975 | - | - |
+| inl | <= 0.75 LSB | 0.1899 | 0.2059 | 0.2213 | 0.1794 |
+| mc_yield | >= 0.95  | - | 1 | - | - |
 | ready_time | <= 40 us | 32.43 | 32.43 | 32.43 | 32.41 |
-| ready_error | <= 0.5 LSB | 0.0134 | 0.0133 | 0.0255 | 0.0142 |
-| settling | <= 300 ns | 235.4 | 255.5 | 275.3 | 209.9 |
-| drift | <= 80 ppm/C | 22.82 | 22.92 | - | 22.05 |
-| power | <= 0.3 mW | 0.121 | - | - | - |
+| ready_error | <= 0.5 LSB | 0.0102 | 0.0123 | 0.0227 | 0.009 |
+| settling | <= 300 ns | 235.2 | 255.7 | 275.4 | 210.7 |
+| drift | <= 80 ppm/C | 22.8 | 22.83 | - | 22.23 |
+| power | <= 0.3 mW | 0.1224 | - | - | - |
 | model_agreement | <= 0.15 LSB | - | - | - | - |
 | logic_failures | <= 0  | 0 | - | - | - |
-| logic_setup_slack | >= 0 ns | 20.11 | - | - | - |
-| logic_hold_slack | >= 0 ns | 0.112 | - | - | - |
+| logic_setup_slack | >= 0 ns | 20.1 | - | - | - |
+| logic_hold_slack | >= 0 ns | 0.092 | - | - | - |
 | logic_violations | <= 0  | 0 | - | - | - |
-| inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1897 | - | - | - |
-| drift_stretch | <= 40 (stretch) ppm/C | 22.82 | 22.92 | 22.92 | 22.05 |
-| cal_dk | <= 0.125 LSB | 0.0272 | 0.0383 | 0.0478 | 0.0373 |
+| inl_typical | <= 0.75 LSB | 0.1899 | - | - | - |
+| reference_loop_stability | >= 60 deg | 70.01 | 73 | 73 | 66.15 |
+| reference_startup | <= 0.1 % | 7.274e-05 | 6.665e-05 | 9.893e-05 | 0.0003593 |
+| inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1899 | - | - | - |
+| drift_stretch | <= 40 (stretch) ppm/C | 22.8 | 22.83 | 22.83 | 22.23 |
+| cal_dk | <= 0.125 LSB | 0.0286 | 0.0383 | 0.0478 | 0.0394 |
 | cal_dk_mismatch | <= 0.125 LSB | - | - | - | - |
 | order_match | >= 1  | 1 | 1 | 1 | 1 |
 | order_match_mismatch | >= 1  | - | - | - | - |
-| inl_units | <= 0.05 LSB | 0.0087 | 0.005 | 0.0142 | 0.0122 |
+| inl_units | <= 0.05 LSB | 0.0115 | 0.0041 | 0.016 | 0.0138 |
 | inl_units_mismatch | <= 0.05 LSB | - | - | - | - |
-| sweep_settled | <= 0.01 LSB | 0.00369 | 0.00282 | 0.00705 | 0.00487 |
-| array_rout | >= 6 GOhm | 31.59 | 59.08 | 21.12 | 22.76 |
-| array_headroom | <= 100 ppm | 11.21 | 9.059 | 20.67 | 12.68 |
+| sweep_settled | <= 0.01 LSB | 0.00615 | 0.00322 | 0.00639 | 0.00446 |
+| model_dk_diff | <= 0.125 LSB | 0 | 0 | 0 | 0 |
+| model_dk_diff_mismatch | <= 0.125 LSB | - | - | - | - |
+| model_inl_own | <= 0.15 LSB | 0.0079 | 0.0043 | 0.0128 | 0.0101 |
+| model_inl_own_mismatch | <= 0.15 LSB | - | - | - | - |
+| model_draw | <= 0.05 LSB | 0.0057 | 0.0018 | 0.0035 | 0.0044 |
+| model_draw_mismatch | <= 0.05 LSB | - | - | - | - |
+| array_rout | >= 6 GOhm | 31.59 | 59.07 | 21.12 | 22.76 |
+| array_headroom | <= 100 ppm | 11.21 | 9.06 | 20.67 | 12.68 |
 | subdac_step | <= 0.03125 LSB | 0.00743 | 0.00431 | 0.01014 | 0.0082 |
 | subdac_monotonic | >= 1  | 1 | 1 | 1 | 1 |
 | subdac_conducts | >= 0 V | 0.0005 | 0.0011 | 0.0005 | 0.0004 |
-| calnode_residue | <= 0.03125 LSB | 0.0009496 | 0.003549 | 0.003719 | 0.0001313 |
-| array_cout | <= 100 fF | 82.21 | 52 | 87.84 | 88.89 |
+| subdac_saturation | >= 0.05 V | 0.179 | 0.1686 | 0.1652 | 0.1795 |
+| calnode_residue | <= 0.03125 LSB | 0.002204 | 0.003457 | 0.006083 | 8.679e-05 |
+| array_cout | <= 100 fF | 78.45 | 49.5 | 83.86 | 84.32 |
 | array_knee | >= 50 mV | 604.6 | 460.9 | 404.7 | 746.6 |
-| cmp_offset_sigma | <= 3.75 mV | 2.805 | 3.009 | - | - |
-| cmp_offset_mean | >= -1.25 <= 1.25 mV | -0.4725 | - | - | - |
+| cmp_offset_sigma | <= 3.75 mV | 3.132 | 3.251 | - | - |
+| cmp_offset_mean | >= -1.25 <= 1.25 mV | -0.495 | - | - | - |
 | cmp_offset_nominal | >= -1.25 <= 1.25 mV | 0 | 0 | 0 | 0 |
 | cmp_hysteresis | <= 0.5 mV | 0.2 | 0.2 | 0.2 | 0.2 |
-| cmp_noise | <= 0.625 mV | 0.123 | 0.1143 | 0.1485 | 0.1409 |
-| cmp_gain | >= 10  | 17.61 | 13.89 | 13.78 | 14.76 |
-| cmp_gain_cm_low | >= 10  | 17.52 | 14.04 | 13.67 | 11.41 |
-| cmp_gain_cm_high | >= 10  | 17.35 | 13.07 | 13.38 | 14.62 |
-| cmp_delay | <= 20 ns | 1.196 | 1.971 | 1.764 | 0.8853 |
-| cmp_input_cap | <= 30 fF | 24.45 | 23.35 | 25.5 | 26.97 |
-| cmp_off_current | <= 10 nA | 2.33 | 1.273 | 3.298 | 3.912 |
-| cmp_on_current | <= 74 uA | 14.84 | 9.855 | 11.68 | 20.62 |
-| cmp_outp_en_low | <= 0.1 V | 8.855e-09 | 7.168e-09 | 1.589e-08 | 8.831e-08 |
-| drv_move | <= 5 ns | 2.397 | 3.273 | 3.195 | 1.985 |
-| drv_skew | <= 1 ns | 0.4854 | 0.8446 | 0.7802 | 0.3167 |
-| drv_overlap | >= 0.001 ns | 0.2669 | 0.4645 | 0.4422 | 0.1691 |
+| cmp_noise | <= 0.625 mV | 0.1266 | 0.1236 | 0.1628 | 0.133 |
+| cmp_gain | >= 10  | 21.48 | 15.43 | 15.09 | 27 |
+| cmp_gain_cm_low | >= 10  | 21.45 | 15.6 | 15.04 | 23.63 |
+| cmp_gain_cm_high | >= 10  | 21.2 | 14.55 | 14.7 | 27.09 |
+| cmp_delay | <= 20 ns | 1.228 | 2.036 | 1.86 | 0.8905 |
+| cmp_input_cap | <= 30 fF | 26.26 | 25.21 | 27.33 | 28.67 |
+| cmp_off_current | <= 10 nA | 2.177 | 1.43 | 2.897 | 3.893 |
+| cmp_on_current | <= 74 uA | 14.7 | 9.742 | 11.6 | 20.43 |
+| cmp_outp_en_low | <= 0.1 V | 3.517e-09 | 3.193e-09 | 9.642e-09 | 8.4e-08 |
+| drv_move | <= 5 ns | 2.156 | 2.999 | 2.764 | 1.82 |
+| drv_skew | <= 1 ns | 0.4398 | 0.7911 | 0.694 | 0.2925 |
+| drv_overlap | >= 0.001 ns | 0.2377 | 0.44 | 0.3786 | 0.1511 |
 | drv_alloff | <= 0 ns | 0 | 0 | 0 | 0 |
-| drv_leak | <= 0.01 V | 0.0002473 | 0.0001437 | 0.0002294 | 0.0001272 |
+| drv_leak | <= 0.01 V | 9.619e-05 | 0.0002805 | 0.0003931 | 8.975e-05 |
 | drv_decode | <= 0  | 0 | 0 | 0 | 0 |
-| drv_static_current | <= 50 nA | 1.866 | 2.25 | 2.821 | 10.4 |
-| drv_clock_current | <= 2 uA | 1.72 | - | - | - |
+| drv_static_current | <= 50 nA | 2.402 | 2.028 | 2.848 | 7.015 |
+| drv_clock_current | <= 2 uA | 1.877 | - | - | - |
 | cmp_enable | <= 400 ns | 50 | 50 | 50 | 50 |
-| logic_power | <= 15 uA | 9.09 | - | - | - |
+| logic_power | <= 15 uA | 9.11 | - | - | - |
 | logic_gl_failures | <= 0  | 0 | - | - | - |
 | mc_cell_sigma | >= 4.5 <= 5 % | - | 4.797 | - | - |
 | mc_full_scale | >= 0.76 <= 0.84 V | - | - | - | - |
@@ -120,45 +129,67 @@ mismatch samples, as `model_agreement`, are in the datasheet's table and below):
 | model_ref_order | >= 1  | 1 | - | - | - |
 | model_ref_fs | <= 1 ppm | 0 | - | - | - |
 | model_ref_settle | <= 0.1 ns | 0.085 | - | - | - |
-| power_transistors | <= 0.273 mW | 0.121 | - | - | - |
+| power_transistors | <= 0.273 mW | 0.1214 | - | - | - |
 | ref_branch_current | >= 4 <= 8 uA | 5.586 | 5.082 | 4.78 | 6.275 |
-| ref_state_error | <= 0.1 % | 7.43e-05 | 4.831e-05 | 5.29e-05 | 6.54e-05 |
-| ref_startup_off | <= 0.1 % | 1.636e-11 | 2.867e-16 | 6.231e-09 | 8.194e-09 |
-| ref_settle | <= 5 us | - | 3.94 | - | - |
-| ref_opamp_gain | >= 80 dB | 86.91 | 85.11 | 85.11 | 82.84 |
-| ref_opamp_offset | <= 100 uV | 9.115 | 11.62 | 11.62 | 18.51 |
-| ref_opamp_error_drift | <= 60 uV | 11.35 | 13.01 | 13.01 | 13.71 |
-| ref_loop_phase_margin | >= 60 deg | 71.94 | 74.78 | 74.78 | 68.41 |
-| ref_opamp_headroom | >= 100 mV | - | 146.1 | 356.8 | 211 |
-| ref_unit_m1_headroom | >= 50 mV | 92.92 | 92.56 | 77.32 | 84.5 |
+| ref_state_error | <= 0.1 % | 7.274e-05 | 6.665e-05 | 9.893e-05 | 0.0003593 |
+| ref_startup_off | <= 0.1 % | 1.636e-11 | 2.867e-16 | 6.231e-09 | 8.195e-09 |
+| ref_settle | <= 5 us | - | 3.754 | - | - |
+| ref_opamp_gain | >= 80 dB | 86.63 | 84.36 | 84.36 | 87.39 |
+| ref_opamp_offset | <= 100 uV | 6.883 | 16.42 | 16.42 | 13.79 |
+| ref_opamp_error_drift | <= 60 uV | 12.43 | 15.28 | 15.28 | 11.31 |
+| ref_loop_phase_margin | >= 60 deg | 70.01 | 73 | 73 | 66.15 |
+| ref_opamp_headroom | >= 100 mV | - | 170.4 | 452.4 | 393.3 |
+| ref_unit_m1_headroom | >= 50 mV | 92.92 | 92.55 | 77.32 | 84.5 |
 | ref_unit_m2_headroom | >= 50 mV | 503.7 | 329.7 | 318.8 | 663.7 |
 | ref_unit_switch | >= 50 mV | 329.2 | 131 | 332.9 | 510.6 |
-| ref_vbc_sink | >= 50 mV | 317.4 | 78.64 | 219 | 555.2 |
-| ref_opamp_current | <= 10 uA | 6.279 | - | - | - |
+| ref_vbc_sink | >= 50 mV | 317.4 | 78.65 | 219 | 555.2 |
+| ref_opamp_current | <= 10 uA | 6.313 | - | - | - |
 | ref_branches_current | <= 16 uA | 13.98 | - | - | - |
 | ref_startup_current | <= 0.5 uA | 0.3582 | - | - | - |
-| ref_curvature | <= 30 ppm/C | 17.37 | 17.54 | - | 18.02 |
+| ref_curvature | <= 30 ppm/C | 17.43 | 17.47 | - | 18.05 |
 
-The startup bench over its nine runs (CI-57a9cc7, command logs; extracted array): INL after
-calibration 0.190 (tt), 0.206 (ss_cold), 0.221 (ss_hot), 0.179 LSB (ff_hot), before 0.292,
-0.314, 0.344, 0.274; READY 32.43, 32.43, 32.43, 32.41 us after VDD reached 1.62 V, output
-error at READY 0.013, 0.013, 0.026, 0.014 LSB; cal_dk 0.027, 0.038, 0.048, 0.037 LSB, no SAR
-clipped, order_match 1; full scale 0.7997, 0.7989, 0.7980, 0.7972 V, zero code 1 uV. The five
-tt mismatch samples: INL 0.303, 0.343, 0.384, 0.289, 0.322 LSB after calibration (0.514,
-0.713, 0.279, 0.422, 0.642 before), order_match 1 in all, cal_dk 0.025 to 0.061 LSB,
-model_diff_lsb (`model_agreement`, <= 0.15) 0.0070 to 0.0106 LSB, full scale 0.779 to
-0.812 V.
+The startup bench over its nine runs (CI-52cb945, command logs; extracted array, every other block
+schematic with its estimated wire loads, CLK and the logic's lines through the kit's cells):
+INL after calibration 0.190, 0.206, 0.221, 0.179 LSB at tt, ss_cold, ss_hot and ff_hot, before
+0.293, 0.314, 0.345, 0.274; READY 32.43, 32.43, 32.43, 32.41 us after VDD reached 1.62 V, output
+error at READY 0.010, 0.012, 0.023, 0.009 LSB; cal_dk 0.029, 0.038, 0.048, 0.039 LSB, order_match 1; full
+scale 0.7997, 0.7988, 0.7979, 0.7971 V. The five tt mismatch samples: INL 0.438, 0.528, 0.253, 0.323, 0.349 LSB after
+calibration (0.934, 0.702, 0.328, 0.592, 0.463 before), order_match 1 in all, cal_dk 0.035 to 0.066 LSB,
+full scale 0.787 to 0.809 V.
 
-Mismatch, `mc` at ss_cold, 40 samples (CI-57a9cc7): INL after calibration median 0.47 LSB,
-worst 0.79 (before calibration up to 1.02), `mc_yield` 0.975 (39 of 40); full scale 0.775 to
-0.828 V (`mc_full_scale` met); one LSB cell's sigma(I)/I 4.80 % on the mean (`mc_cell_sigma`,
-4.5 to 5.0 %: met at L 3.25 um, notes/sim-klu-numbering.md).
+The model against the transistors (CI-52cb945). The model's inputs are a block operating point
+of the same core and draw, read at the end of the startup bench's sweep (each unit's and
+sub-DAC cell's current at its cascode, R_L, R_A and R_B), and the comparator's offset from
+its block bench at the corner without mismatch, since its draw inside the core cannot be
+repeated in a block. The model calibrates through the RTL and chooses its own order.
+`model_diff_lsb` (`model_agreement`, the captured order) 0.0050 to 0.0139 LSB;
+`model_dk_diff_lsb` 0.0000 to 0.0000 at the four corners and
+0.0625 to 0.0625 on the samples (row <= 1/8 LSB); `model_inl_own_diff_lsb`
+0.0043 to 0.0790 LSB (row <= 0.15); `model_draw_lsb`
+0.0018 to 0.0057 LSB (row <= 0.05: the inputs are the core's draw). The
+model's own order equals the captured one in 4 of the 9 runs (the four corners, where
+only the bench's three known unit errors differ, and none of the five samples: the d_k
+differ by one sixteenth of an LSB at a few units, where the core's comparator offset moves
+the rounding; notes/model-order-match.md).
 
-Power at tt (CI-57a9cc7): transistors 0.121 mW by block (`power_split`: reference and op-amp
-37.1 uW, array 80.2 uW, sub-DAC 0.6 uW, latch row 3.0 uW, comparator 0), logic 9.09 uA =
-16.4 uW (`logic_flow`, code held, clock gated): 0.137 mW in all against 0.3 mW.
+Mismatch, `mc` at ss_cold, 40 samples (CI-52cb945): INL after calibration median
+0.49 LSB, worst 0.74; `mc_yield` 1.000
+(40 of 40); full scale 0.775 to 0.826 V
+(`mc_full_scale` met); one LSB cell's sigma(I)/I 4.80 % on the mean
+(`mc_cell_sigma`, 4.5 to 5.0 %).
 
-`signoff/pending` holds no row of the specification; what it still lists, CI prints.
+Power at tt (CI-52cb945): transistors 0.121 mW by block (`power_split`:
+reference and op-amp 37.2 uW, array 80.2 uW, sub-DAC
+0.6 uW, latch row 3.4 uW, comparator 0.0), logic
+9.11 uA = 16.4 uW (`logic_flow`, code held, clock gated):
+0.138 mW in all against 0.3 mW. The logic: setup slack
+20.102 ns and hold slack 0.092 ns with the 5 % derate at the slow and fast
+Liberty corners, no violations, 30,510 um2 of cells.
+
+The commits after 52cb945 change notes and documents only. The crossings of the block
+benches, outside CI, are tabled in `doc/design_review.rst`.
+
+`signoff/pending` holds no row of the specification. It lists the parts of the plan not built yet (the power-down and mute modes, the layouts of the blocks other than the array); CI prints it.
 
 ## Set up and run
 
@@ -176,14 +207,14 @@ each with its reason).
 |---|---|---|
 | `make test` | pytest: extractor, order reference, the model against dac8ref, `tools/model_check.py` on synthetic runs | about 5 s (215 tests) |
 | `make tables` | gm/ID, I_D/W, V_GS, V_DSsat, sigma(I)/I tables, then the latch row's and the comparator's delay tables against load at the four corners (`build/tables`) | about 1 min, then 11 min on 2 cores (`make tables`, 2026-12-22) |
-| `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | about 30 min a run alone; 51 to 55 min a run in CI-57a9cc7 (see the bench times) |
+| `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | 43 min a run beside about six other jobs (2026-12-23); 45 to 50 min a run in CI-52cb945 (see the bench times) |
 | `make inl` | the same run; it prints INL and DNL before and after calibration | as `make startup` |
 | `make mc SEEDS=40` | 40 mismatch samples at ss_cold through the model and the RTL | about 23 s a sample on one core (46 s for 2 samples on 2 cores, 2026-12-22) |
 | `make layout` | draws the array and runs its DRC and LVS | under 1 min |
 | `make pex` | the array's C-only extraction (`build/extracted/dac8_array.spice`) | seconds |
 | `make model-check [RUN=folder]` | the model against dac8ref, then against one startup run (default: the newest under `build/`) | a few seconds |
-| `make logic` | the logic bench on the RTL (with the d_cosim build), then the Yosys and OpenROAD flow with the bench on its routed netlist | 47 s, then 16 min (`make logic`, 2026-12-22) |
-| `make power` | the supply power of each block after calibration at tt | 2.2 min (`make power`, 2026-12-22) |
+| `make logic` | the logic bench on the RTL (with the d_cosim build), then the Yosys and OpenROAD flow with the bench on its routed netlist | 0.4 min, then 11.8 min (CI-52cb945) |
+| `make power` | the supply power of each block after calibration at tt | 2.4 min (CI-52cb945) |
 | `make crossings [BENCHES=...]` | every block bench at the six crossings (`signoff/crossings.toml`), outside CI | not timed as one run: six runs of each block bench (their times below) |
 | `make signoff` | the whole sign-off run of `signoff/dac8.toml` | see CI |
 
@@ -194,30 +225,31 @@ each with its reason).
 
 ### Bench times
 
-Per run, from CI-57a9cc7 (`tools/bench_times.py`: wall time while sharing the 8 cores with
+Per run, from CI-52cb945 (`tools/bench_times.py`: wall time while sharing the 8 cores with
 the rest of the run):
 
 | Bench | Runs | Shortest run | Longest run |
 |---|---|---|---|
-| array_dc | 4 | 2.6 min | 7.0 min |
-| calnode | 4 | 2.4 min | 2.9 min |
+| array_dc | 4 | 1.1 min | 2.2 min |
+| calnode | 4 | 1.5 min | 1.8 min |
 | cmp_noise | 4 | 0.0 min | 0.0 min |
-| cmp_offset | 84 | 0.5 min | 0.6 min |
-| cmp_timing | 4 | 0.3 min | 0.4 min |
-| drift | 4 | 6.9 min | 8.0 min |
-| drv_timing | 4 | 1.4 min | 1.6 min |
-| logic_flow | 1 | 27.0 min | 27.0 min |
-| logic_sim | 1 | 0.9 min | 0.9 min |
-| mc | 40 | 0.6 min | 1.2 min |
+| cmp_offset | 84 | 0.4 min | 0.8 min |
+| cmp_timing | 4 | 0.2 min | 0.4 min |
+| drift | 4 | 3.3 min | 3.9 min |
+| drv_timing | 4 | 0.9 min | 1.0 min |
+| logic_flow | 1 | 11.8 min | 11.8 min |
+| logic_sim | 1 | 0.4 min | 0.4 min |
+| mc | 40 | 0.5 min | 0.8 min |
 | model_check | 1 | 0.0 min | 0.0 min |
-| power_split | 1 | 3.2 min | 3.2 min |
+| power_split | 1 | 2.4 min | 2.4 min |
 | ref_opamp | 4 | 0.0 min | 0.1 min |
-| ref_start | 4 | 0.1 min | 0.2 min |
+| ref_start | 4 | 0.1 min | 0.1 min |
 | ref_tc | 3 | 0.1 min | 0.1 min |
-| settle | 4 | 2.7 min | 3.0 min |
-| startup | 9 | 50.9 min | 54.9 min |
-| subdac | 4 | 2.0 min | 3.6 min |
+| settle | 4 | 1.8 min | 2.1 min |
+| startup | 9 | 45.0 min | 49.8 min |
+| subdac | 4 | 0.6 min | 1.2 min |
 
-A startup run is estimated at about 30 minutes alone (the power-up transient took 22 alone in a tt run of 2026-12-22; the sweep is estimated at about 8 from its time points;
-notes/sim-sweep-points.md); in CI its nine runs share the cores with everything else. The
-whole CI-57a9cc7 took 68.8 minutes, within the 90 aimed at (review R11).
+The nine startup runs share the cores with everything else; one run took 43 minutes with
+about six other jobs beside it (`signoff sim signoff/dac8.toml startup --corner tt` at
+56e64e9, 2026-12-23). The whole CI-52cb945 took 66.1 minutes, within the 90 aimed at
+(review R11).

@@ -46,8 +46,8 @@ resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ff_hot (1.98 V, 85 
 
 ## Electrical characteristics
 
-Run named: **CI-57a9cc7** is the clean-clone `.ci/run` of commit 57a9cc7 (2026-12-23, from
-01:42 UTC; `signoff run signoff/dac8.toml -j 10` after `signoff run signoff/array.toml`); both
+Run named: **CI-52cb945** is the clean-clone `.ci/run` of commit 52cb945 (2026-12-23, from
+09:10 UTC; `signoff run signoff/dac8.toml -j 10` after `signoff run signoff/array.toml`); both
 ended SIGNOFF PASS. Every figure below is from it unless a line says otherwise.
 
 ### Specification rows
@@ -55,128 +55,146 @@ ended SIGNOFF PASS. Every figure below is from it unless a line says otherwise.
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | INL after calibration | <= 0.75 LSB | 0.190 | 0.206 | 0.221 | 0.179 | startup command logs |
-| INL before calibration (not bound) | - | 0.292 | 0.314 | 0.344 | 0.274 | as above |
-| DNL after calibration | - | 0.202 | 0.225 | 0.240 | 0.194 | as above |
+| INL before calibration (not bound) | - | 0.293 | 0.314 | 0.345 | 0.274 | as above |
+| DNL after calibration | - | 0.203 | 0.225 | 0.240 | 0.196 | as above |
 | READY after VDD = 1.62 V | <= 40 us | 32.43 | 32.43 | 32.43 | 32.41 | as above |
-| Output error at READY | <= 0.5 LSB | 0.013 | 0.013 | 0.026 | 0.014 | as above |
-| Full-scale step settling to 0.5 LSB, 2 pF | <= 300 ns | 235.4 | 255.5 | 275.3 | 209.9 | settle |
-| Full-scale drift, box method | <= 80 ppm/C | 22.8 | 22.9 | (ss: 22.9) | 22.1 | drift |
-| Full scale V(255) - V(0) | 0.8 V nominal | 0.7997 | 0.7989 | 0.7980 | 0.7972 | startup |
+| Output error at READY | <= 0.5 LSB | 0.010 | 0.012 | 0.023 | 0.009 | as above |
+| Full-scale step settling to 0.5 LSB, 2 pF | <= 300 ns | 235.2 | 255.7 | 275.4 | 210.7 | settle |
+| Full-scale drift, box method | <= 80 ppm/C | 22.8 | 22.8 | (ss: 22.8) | 22.2 | drift |
+| Full scale V(255) - V(0) | 0.8 V nominal | 0.7997 | 0.7989 | 0.7979 | 0.7971 | startup |
 | Zero-code output V(0) | - | <= 1 uV | <= 1 uV | <= 1 uV | <= 1 uV | startup |
-| Model agreement (model_diff_lsb) | <= 0.15 LSB | 0.0087 | 0.0050 | 0.0142 | 0.0122 | startup; the row is judged on the five tt samples: 0.0070 to 0.0106 |
+| Model agreement (model_diff_lsb) | <= 0.15 LSB | 0.0086 | 0.0050 | 0.0139 | 0.0120 | startup; the row is judged on the five tt samples: 0.0087 to 0.0116 |
+| Model's own calibration: d_k difference | <= 0.125 LSB | 0 | 0 | 0 | 0 | startup; 0.0625 on each of the five tt samples |
+| Model's own calibration: INL difference | <= 0.15 LSB | 0.0079 | 0.0043 | 0.0128 | 0.0101 | startup; 0.0056 to 0.0790 on the tt samples |
 
 Mismatch (`mc`, 40 samples at ss_cold, model and RTL on each sample's schematic unit
-currents): INL after calibration median 0.47 LSB, worst 0.79 LSB; 39 of 40 within 0.75 LSB
-(`mc_yield` 0.975, at least 0.95); full scale 0.775 to 0.828 V, median 0.798 V, so a
-full-scale error within -3.1 % and +3.5 % of 0.8 V over the samples; one LSB cell's
+currents): INL after calibration median 0.49 LSB, worst 0.74 LSB; 40 of 40 within 0.75 LSB
+(`mc_yield` 1.000, at least 0.95); full scale 0.775 to 0.826 V, median 0.798 V, so a
+full-scale error within -3.1 % and +3.3 % of 0.8 V over the samples; one LSB cell's
 sigma(I)/I 4.80 % (row 4.5 to 5.0 %). The five tt samples of the startup bench on the
-transistors: INL 0.289 to 0.384 LSB after calibration (0.279 to 0.713 before), full scale
-0.779 to 0.812 V.
+transistors: INL 0.253 to 0.528 LSB after calibration (0.328 to 0.934 before), full scale
+0.787 to 0.809 V.
+
+The model's inputs in the startup bench are a block operating point of the same core and
+draw, read at the end of its sweep, and the comparator's offset from its block bench at the
+corner with no mismatch (its draw inside the core cannot be repeated in a block); its
+comparator has no noise there, because the transistors' transient has none. The `mc` bench
+adds the block's noise and the CAL nodes' kT/C.
 
 ### Every row of the sign-off run
 
-Printed by `tools/results_table.py VALUES_CSV --datasheet CI-57a9cc7` from CI-57a9cc7's
+Printed by `tools/results_table.py VALUES_CSV --datasheet CI-52cb945` from CI-52cb945's
 values.csv: the least and largest figure over the corners and samples judged, and the typical
 one.
 
 | Row | Limit | Min | Typ (tt) | Max | Figures | Run |
 |---|---|---|---|---|---|---|
-| inl | <= 0.75 LSB | 0.1786 | 0.1897 | 0.2206 | 4 | CI-57a9cc7 |
-| mc_yield | >= 0.95  | 0.975 | - | 0.975 | 1 | CI-57a9cc7 |
-| ready_time | <= 40 us | 32.41 | 32.43 | 32.43 | 4 | CI-57a9cc7 |
-| ready_error | <= 0.5 LSB | 0.0133 | 0.0134 | 0.0255 | 4 | CI-57a9cc7 |
-| settling | <= 300 ns | 203.4 | 235.4 | 275.3 | 8 | CI-57a9cc7 |
-| drift | <= 80 ppm/C | 22.05 | 22.82 | 22.92 | 3 | CI-57a9cc7 |
-| power | <= 0.3 mW | 0.121 | 0.121 | 0.121 | 1 | CI-57a9cc7 |
-| model_agreement | <= 0.15 LSB | 0.007 | - | 0.0106 | 5 | CI-57a9cc7 |
-| logic_failures | <= 0  | 0 | 0 | 0 | 1 | CI-57a9cc7 |
-| logic_setup_slack | >= 0 ns | 20.11 | 20.11 | 20.11 | 1 | CI-57a9cc7 |
-| logic_hold_slack | >= 0 ns | 0.112 | 0.112 | 0.112 | 1 | CI-57a9cc7 |
-| logic_violations | <= 0  | 0 | 0 | 0 | 1 | CI-57a9cc7 |
-| inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1897 | 0.1897 | 0.1897 | 1 | CI-57a9cc7 |
-| drift_stretch | <= 40 (stretch) ppm/C | 22.05 | 22.82 | 22.92 | 4 | CI-57a9cc7 |
-| cal_dk | <= 0.125 LSB | 0.0272 | 0.0272 | 0.0478 | 4 | CI-57a9cc7 |
-| cal_dk_mismatch | <= 0.125 LSB | 0.0245 | - | 0.0613 | 5 | CI-57a9cc7 |
-| order_match | >= 1  | 1 | 1 | 1 | 4 | CI-57a9cc7 |
-| order_match_mismatch | >= 1  | 1 | - | 1 | 5 | CI-57a9cc7 |
-| inl_units | <= 0.05 LSB | 0.005 | 0.0087 | 0.0142 | 4 | CI-57a9cc7 |
-| inl_units_mismatch | <= 0.05 LSB | 0.007 | - | 0.0106 | 5 | CI-57a9cc7 |
-| sweep_settled | <= 0.01 LSB | 0.00282 | 0.00369 | 0.00705 | 4 | CI-57a9cc7 |
-| array_rout | >= 6 GOhm | 21.12 | 31.59 | 59.08 | 4 | CI-57a9cc7 |
-| array_headroom | <= 100 ppm | 9.059 | 11.21 | 20.67 | 4 | CI-57a9cc7 |
-| subdac_step | <= 0.03125 LSB | 0.00431 | 0.00743 | 0.01014 | 4 | CI-57a9cc7 |
-| subdac_monotonic | >= 1  | 1 | 1 | 1 | 4 | CI-57a9cc7 |
-| subdac_conducts | >= 0 V | 0.0004 | 0.0005 | 0.0011 | 4 | CI-57a9cc7 |
-| calnode_residue | <= 0.03125 LSB | 0.0001313 | 0.0009496 | 0.003719 | 4 | CI-57a9cc7 |
-| array_cout | <= 100 fF | 52 | 82.21 | 88.89 | 4 | CI-57a9cc7 |
-| array_knee | >= 50 mV | 404.7 | 604.6 | 746.6 | 4 | CI-57a9cc7 |
-| cmp_offset_sigma | <= 3.75 mV | 2.805 | - | 3.009 | 2 | CI-57a9cc7 |
-| cmp_offset_mean | >= -1.25 <= 1.25 mV | -0.4725 | - | -0.4725 | 1 | CI-57a9cc7 |
-| cmp_offset_nominal | >= -1.25 <= 1.25 mV | 0 | 0 | 0 | 4 | CI-57a9cc7 |
-| cmp_hysteresis | <= 0.5 mV | 0.2 | 0.2 | 0.2 | 4 | CI-57a9cc7 |
-| cmp_noise | <= 0.625 mV | 0.1143 | 0.123 | 0.1485 | 4 | CI-57a9cc7 |
-| cmp_gain | >= 10  | 13.78 | 17.61 | 17.61 | 4 | CI-57a9cc7 |
-| cmp_gain_cm_low | >= 10  | 11.41 | 17.52 | 17.52 | 4 | CI-57a9cc7 |
-| cmp_gain_cm_high | >= 10  | 13.07 | 17.35 | 17.35 | 4 | CI-57a9cc7 |
-| cmp_delay | <= 20 ns | 0.8853 | 1.196 | 1.971 | 4 | CI-57a9cc7 |
-| cmp_input_cap | <= 30 fF | 23.35 | 24.45 | 26.97 | 4 | CI-57a9cc7 |
-| cmp_off_current | <= 10 nA | 1.273 | 2.33 | 3.912 | 4 | CI-57a9cc7 |
-| cmp_on_current | <= 74 uA | 9.855 | 14.84 | 20.62 | 4 | CI-57a9cc7 |
-| cmp_outp_en_low | <= 0.1 V | 7.168e-09 | 8.855e-09 | 8.831e-08 | 4 | CI-57a9cc7 |
-| drv_move | <= 5 ns | 1.985 | 2.397 | 3.273 | 4 | CI-57a9cc7 |
-| drv_skew | <= 1 ns | 0.3167 | 0.4854 | 0.8446 | 4 | CI-57a9cc7 |
-| drv_overlap | >= 0.001 ns | 0.1691 | 0.2669 | 0.4645 | 4 | CI-57a9cc7 |
-| drv_alloff | <= 0 ns | 0 | 0 | 0 | 4 | CI-57a9cc7 |
-| drv_leak | <= 0.01 V | 0.0001272 | 0.0002473 | 0.0002473 | 4 | CI-57a9cc7 |
-| drv_decode | <= 0  | 0 | 0 | 0 | 4 | CI-57a9cc7 |
-| drv_static_current | <= 50 nA | 1.866 | 1.866 | 10.4 | 4 | CI-57a9cc7 |
-| drv_clock_current | <= 2 uA | 1.72 | 1.72 | 1.72 | 1 | CI-57a9cc7 |
-| cmp_enable | <= 400 ns | 50 | 50 | 50 | 4 | CI-57a9cc7 |
-| logic_power | <= 15 uA | 9.09 | 9.09 | 9.09 | 1 | CI-57a9cc7 |
-| logic_gl_failures | <= 0  | 0 | 0 | 0 | 1 | CI-57a9cc7 |
-| mc_cell_sigma | >= 4.5 <= 5 % | 4.797 | - | 4.797 | 1 | CI-57a9cc7 |
-| mc_full_scale | >= 0.76 <= 0.84 V | 0.7748 | - | 0.8277 | 40 | CI-57a9cc7 |
-| model_ref_inl | <= 0.001 LSB | 0 | 0 | 0 | 1 | CI-57a9cc7 |
-| model_ref_order | >= 1  | 1 | 1 | 1 | 1 | CI-57a9cc7 |
-| model_ref_fs | <= 1 ppm | 0 | 0 | 0 | 1 | CI-57a9cc7 |
-| model_ref_settle | <= 0.1 ns | 0.085 | 0.085 | 0.085 | 1 | CI-57a9cc7 |
-| power_transistors | <= 0.273 mW | 0.121 | 0.121 | 0.121 | 1 | CI-57a9cc7 |
-| ref_branch_current | >= 4 <= 8 uA | 4.78 | 5.586 | 6.275 | 4 | CI-57a9cc7 |
-| ref_state_error | <= 0.1 % | 4.831e-05 | 7.43e-05 | 7.43e-05 | 4 | CI-57a9cc7 |
-| ref_startup_off | <= 0.1 % | 2.867e-16 | 1.636e-11 | 8.194e-09 | 4 | CI-57a9cc7 |
-| ref_settle | <= 5 us | 3.94 | - | 3.94 | 1 | CI-57a9cc7 |
-| ref_opamp_gain | >= 80 dB | 82.84 | 86.91 | 86.91 | 4 | CI-57a9cc7 |
-| ref_opamp_offset | <= 100 uV | 9.115 | 9.115 | 18.51 | 4 | CI-57a9cc7 |
-| ref_opamp_error_drift | <= 60 uV | 11.35 | 11.35 | 13.71 | 4 | CI-57a9cc7 |
-| ref_loop_phase_margin | >= 60 deg | 68.41 | 71.94 | 74.78 | 4 | CI-57a9cc7 |
-| ref_opamp_headroom | >= 100 mV | 146.1 | - | 356.8 | 3 | CI-57a9cc7 |
-| ref_unit_m1_headroom | >= 50 mV | 77.32 | 92.92 | 92.92 | 4 | CI-57a9cc7 |
-| ref_unit_m2_headroom | >= 50 mV | 318.8 | 503.7 | 663.7 | 4 | CI-57a9cc7 |
-| ref_unit_switch | >= 50 mV | 131 | 329.2 | 510.6 | 4 | CI-57a9cc7 |
-| ref_vbc_sink | >= 50 mV | 78.64 | 317.4 | 555.2 | 4 | CI-57a9cc7 |
-| ref_opamp_current | <= 10 uA | 6.279 | 6.279 | 6.279 | 1 | CI-57a9cc7 |
-| ref_branches_current | <= 16 uA | 13.98 | 13.98 | 13.98 | 1 | CI-57a9cc7 |
-| ref_startup_current | <= 0.5 uA | 0.3582 | 0.3582 | 0.3582 | 1 | CI-57a9cc7 |
-| ref_curvature | <= 30 ppm/C | 17.37 | 17.37 | 18.02 | 3 | CI-57a9cc7 |
+| inl | <= 0.75 LSB | 0.1794 | 0.1899 | 0.2213 | 4 | CI-52cb945 |
+| mc_yield | >= 0.95  | 1 | - | 1 | 1 | CI-52cb945 |
+| ready_time | <= 40 us | 32.41 | 32.43 | 32.43 | 4 | CI-52cb945 |
+| ready_error | <= 0.5 LSB | 0.009 | 0.0102 | 0.0227 | 4 | CI-52cb945 |
+| settling | <= 300 ns | 203.6 | 235.2 | 275.4 | 8 | CI-52cb945 |
+| drift | <= 80 ppm/C | 22.23 | 22.8 | 22.83 | 3 | CI-52cb945 |
+| power | <= 0.3 mW | 0.1224 | 0.1224 | 0.1224 | 1 | CI-52cb945 |
+| model_agreement | <= 0.15 LSB | 0.0087 | - | 0.0116 | 5 | CI-52cb945 |
+| logic_failures | <= 0  | 0 | 0 | 0 | 1 | CI-52cb945 |
+| logic_setup_slack | >= 0 ns | 20.1 | 20.1 | 20.1 | 1 | CI-52cb945 |
+| logic_hold_slack | >= 0 ns | 0.092 | 0.092 | 0.092 | 1 | CI-52cb945 |
+| logic_violations | <= 0  | 0 | 0 | 0 | 1 | CI-52cb945 |
+| inl_typical | <= 0.75 LSB | 0.1899 | 0.1899 | 0.1899 | 1 | CI-52cb945 |
+| reference_loop_stability | >= 60 deg | 66.15 | 70.01 | 73 | 4 | CI-52cb945 |
+| reference_startup | <= 0.1 % | 6.665e-05 | 7.274e-05 | 0.0003593 | 4 | CI-52cb945 |
+| inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1899 | 0.1899 | 0.1899 | 1 | CI-52cb945 |
+| drift_stretch | <= 40 (stretch) ppm/C | 22.23 | 22.8 | 22.83 | 4 | CI-52cb945 |
+| cal_dk | <= 0.125 LSB | 0.0286 | 0.0286 | 0.0478 | 4 | CI-52cb945 |
+| cal_dk_mismatch | <= 0.125 LSB | 0.0349 | - | 0.0664 | 5 | CI-52cb945 |
+| order_match | >= 1  | 1 | 1 | 1 | 4 | CI-52cb945 |
+| order_match_mismatch | >= 1  | 1 | - | 1 | 5 | CI-52cb945 |
+| inl_units | <= 0.05 LSB | 0.0041 | 0.0115 | 0.016 | 4 | CI-52cb945 |
+| inl_units_mismatch | <= 0.05 LSB | 0.007 | - | 0.0115 | 5 | CI-52cb945 |
+| sweep_settled | <= 0.01 LSB | 0.00322 | 0.00615 | 0.00639 | 4 | CI-52cb945 |
+| model_dk_diff | <= 0.125 LSB | 0 | 0 | 0 | 4 | CI-52cb945 |
+| model_dk_diff_mismatch | <= 0.125 LSB | 0.0625 | - | 0.0625 | 5 | CI-52cb945 |
+| model_inl_own | <= 0.15 LSB | 0.0043 | 0.0079 | 0.0128 | 4 | CI-52cb945 |
+| model_inl_own_mismatch | <= 0.15 LSB | 0.0056 | - | 0.079 | 5 | CI-52cb945 |
+| model_draw | <= 0.05 LSB | 0.0018 | 0.0057 | 0.0057 | 4 | CI-52cb945 |
+| model_draw_mismatch | <= 0.05 LSB | 0.0019 | - | 0.0027 | 5 | CI-52cb945 |
+| array_rout | >= 6 GOhm | 21.12 | 31.59 | 59.07 | 4 | CI-52cb945 |
+| array_headroom | <= 100 ppm | 9.06 | 11.21 | 20.67 | 4 | CI-52cb945 |
+| subdac_step | <= 0.03125 LSB | 0.00431 | 0.00743 | 0.01014 | 4 | CI-52cb945 |
+| subdac_monotonic | >= 1  | 1 | 1 | 1 | 4 | CI-52cb945 |
+| subdac_conducts | >= 0 V | 0.0004 | 0.0005 | 0.0011 | 4 | CI-52cb945 |
+| subdac_saturation | >= 0.05 V | 0.1652 | 0.179 | 0.1795 | 4 | CI-52cb945 |
+| calnode_residue | <= 0.03125 LSB | 8.679e-05 | 0.002204 | 0.006083 | 4 | CI-52cb945 |
+| array_cout | <= 100 fF | 49.5 | 78.45 | 84.32 | 4 | CI-52cb945 |
+| array_knee | >= 50 mV | 404.7 | 604.6 | 746.6 | 4 | CI-52cb945 |
+| cmp_offset_sigma | <= 3.75 mV | 3.132 | - | 3.251 | 2 | CI-52cb945 |
+| cmp_offset_mean | >= -1.25 <= 1.25 mV | -0.495 | - | -0.495 | 1 | CI-52cb945 |
+| cmp_offset_nominal | >= -1.25 <= 1.25 mV | 0 | 0 | 0 | 4 | CI-52cb945 |
+| cmp_hysteresis | <= 0.5 mV | 0.2 | 0.2 | 0.2 | 4 | CI-52cb945 |
+| cmp_noise | <= 0.625 mV | 0.1236 | 0.1266 | 0.1628 | 4 | CI-52cb945 |
+| cmp_gain | >= 10  | 15.09 | 21.48 | 27 | 4 | CI-52cb945 |
+| cmp_gain_cm_low | >= 10  | 15.04 | 21.45 | 23.63 | 4 | CI-52cb945 |
+| cmp_gain_cm_high | >= 10  | 14.55 | 21.2 | 27.09 | 4 | CI-52cb945 |
+| cmp_delay | <= 20 ns | 0.8905 | 1.228 | 2.036 | 4 | CI-52cb945 |
+| cmp_input_cap | <= 30 fF | 25.21 | 26.26 | 28.67 | 4 | CI-52cb945 |
+| cmp_off_current | <= 10 nA | 1.43 | 2.177 | 3.893 | 4 | CI-52cb945 |
+| cmp_on_current | <= 74 uA | 9.742 | 14.7 | 20.43 | 4 | CI-52cb945 |
+| cmp_outp_en_low | <= 0.1 V | 3.193e-09 | 3.517e-09 | 8.4e-08 | 4 | CI-52cb945 |
+| drv_move | <= 5 ns | 1.82 | 2.156 | 2.999 | 4 | CI-52cb945 |
+| drv_skew | <= 1 ns | 0.2925 | 0.4398 | 0.7911 | 4 | CI-52cb945 |
+| drv_overlap | >= 0.001 ns | 0.1511 | 0.2377 | 0.44 | 4 | CI-52cb945 |
+| drv_alloff | <= 0 ns | 0 | 0 | 0 | 4 | CI-52cb945 |
+| drv_leak | <= 0.01 V | 8.975e-05 | 9.619e-05 | 0.0003931 | 4 | CI-52cb945 |
+| drv_decode | <= 0  | 0 | 0 | 0 | 4 | CI-52cb945 |
+| drv_static_current | <= 50 nA | 2.028 | 2.402 | 7.015 | 4 | CI-52cb945 |
+| drv_clock_current | <= 2 uA | 1.877 | 1.877 | 1.877 | 1 | CI-52cb945 |
+| cmp_enable | <= 400 ns | 50 | 50 | 50 | 4 | CI-52cb945 |
+| logic_power | <= 15 uA | 9.11 | 9.11 | 9.11 | 1 | CI-52cb945 |
+| logic_gl_failures | <= 0  | 0 | 0 | 0 | 1 | CI-52cb945 |
+| mc_cell_sigma | >= 4.5 <= 5 % | 4.797 | - | 4.797 | 1 | CI-52cb945 |
+| mc_full_scale | >= 0.76 <= 0.84 V | 0.7748 | - | 0.8265 | 40 | CI-52cb945 |
+| model_ref_inl | <= 0.001 LSB | 0 | 0 | 0 | 1 | CI-52cb945 |
+| model_ref_order | >= 1  | 1 | 1 | 1 | 1 | CI-52cb945 |
+| model_ref_fs | <= 1 ppm | 0 | 0 | 0 | 1 | CI-52cb945 |
+| model_ref_settle | <= 0.1 ns | 0.085 | 0.085 | 0.085 | 1 | CI-52cb945 |
+| power_transistors | <= 0.273 mW | 0.1214 | 0.1214 | 0.1214 | 1 | CI-52cb945 |
+| ref_branch_current | >= 4 <= 8 uA | 4.78 | 5.586 | 6.275 | 4 | CI-52cb945 |
+| ref_state_error | <= 0.1 % | 6.665e-05 | 7.274e-05 | 0.0003593 | 4 | CI-52cb945 |
+| ref_startup_off | <= 0.1 % | 2.867e-16 | 1.636e-11 | 8.195e-09 | 4 | CI-52cb945 |
+| ref_settle | <= 5 us | 3.754 | - | 3.754 | 1 | CI-52cb945 |
+| ref_opamp_gain | >= 80 dB | 84.36 | 86.63 | 87.39 | 4 | CI-52cb945 |
+| ref_opamp_offset | <= 100 uV | 6.883 | 6.883 | 16.42 | 4 | CI-52cb945 |
+| ref_opamp_error_drift | <= 60 uV | 11.31 | 12.43 | 15.28 | 4 | CI-52cb945 |
+| ref_loop_phase_margin | >= 60 deg | 66.15 | 70.01 | 73 | 4 | CI-52cb945 |
+| ref_opamp_headroom | >= 100 mV | 170.4 | - | 452.4 | 3 | CI-52cb945 |
+| ref_unit_m1_headroom | >= 50 mV | 77.32 | 92.92 | 92.92 | 4 | CI-52cb945 |
+| ref_unit_m2_headroom | >= 50 mV | 318.8 | 503.7 | 663.7 | 4 | CI-52cb945 |
+| ref_unit_switch | >= 50 mV | 131 | 329.2 | 510.6 | 4 | CI-52cb945 |
+| ref_vbc_sink | >= 50 mV | 78.65 | 317.4 | 555.2 | 4 | CI-52cb945 |
+| ref_opamp_current | <= 10 uA | 6.313 | 6.313 | 6.313 | 1 | CI-52cb945 |
+| ref_branches_current | <= 16 uA | 13.98 | 13.98 | 13.98 | 1 | CI-52cb945 |
+| ref_startup_current | <= 0.5 uA | 0.3582 | 0.3582 | 0.3582 | 1 | CI-52cb945 |
+| ref_curvature | <= 30 ppm/C | 17.43 | 17.43 | 18.05 | 3 | CI-52cb945 |
 
 ## Power
 
 At tt, 1.8 V, 27 C, after calibration, comparator off, code held, 10 MHz clock running
-(CI-57a9cc7):
+(CI-52cb945):
 
 | Part | Power | Source |
 |---|---|---|
-| Reference core and op-amp | 37.1 uW | power_split |
+| Reference core and op-amp | 37.2 uW | power_split |
 | Unit array | 80.2 uW | power_split |
 | Sub-DAC | 0.6 uW | power_split |
-| Latch row and switch drivers | 3.0 uW | power_split |
+| Latch row and switch drivers | 3.4 uW | power_split |
 | Comparator (off) | 0.0 uW | power_split |
-| Logic (standard cells, clock gated) | 16.4 uW (9.09 uA) | logic_flow (OpenROAD report_power, typical Liberty) |
-| **Total** | **0.137 mW** (limit 0.3 mW) | sum of the two benches |
+| Logic (standard cells, clock gated) | 16.4 uW (9.11 uA) | logic_flow (OpenROAD report_power, typical Liberty) |
+| **Total** | **0.138 mW** (limit 0.3 mW) | sum of the two benches |
 
 The startup bench's own power figure (transistors, its power window after READY) is
-0.121 mW at tt. With a random code every cycle the logic draws 32.5 uA, with every code bit
-toggling every cycle 42.7 uA (logic_flow).
+0.121 mW at tt. With a random code every cycle the logic draws 32.3 uA, with every code bit
+toggling every cycle 42.1 uA (logic_flow).
 
 ## Power-up and READY timing
 
@@ -200,14 +218,14 @@ reaches the switches on that edge. A new RST_N pulse recalibrates.
 
 | Part | Area | Source |
 |---|---|---|
-| Unit array with dummies (drawn) | 7,911 um2 (73.5 x 107.7 um) | layout/array.py, signoff/array.toml (CI-57a9cc7: drc, lvs, pex passed) |
+| Unit array with dummies (drawn) | 7,911 um2 (73.5 x 107.7 um) | layout/array.py, signoff/array.toml (CI-52cb945: drc, lvs, pex passed) |
 | Reference core (estimate) | about 16,500 um2 | tools/device_area.py |
 | Op-amp (estimate) | about 7,700 um2 | tools/device_area.py |
 | Loads (estimate) | about 3,000 um2 | tools/device_area.py |
 | Latch row (estimate) | about 2,100 um2 | tools/device_area.py |
 | Comparator (estimate) | about 3,600 um2 | tools/device_area.py |
 | Sub-DAC (estimate) | about 400 um2 | tools/device_area.py |
-| Logic, placed and routed | 30,718 um2 of cells in a 73,165 um2 die (40 % utilisation) | logic_flow (CI-57a9cc7; die area from its flow report, finish__design__die__area) |
+| Logic, placed and routed | 30,511 um2 of cells in a 73,165 um2 die (40 % utilisation) | logic_flow (CI-52cb945; die area from its flow report, finish__design__die__area) |
 
 The estimates are device footprints times 2 for wells, taps and wiring (an assumption, stated
 in tools/device_area.py), until those blocks are drawn. In all about 114,000 um2, of which the
@@ -215,11 +233,11 @@ logic is two thirds.
 
 ## Plots
 
-Made by `doc/plots.py` from CI-57a9cc7's run folder (`python3 doc/plots.py SPEC --stamp
-CI-57a9cc7`), each stamped with the run:
+Made by `doc/plots.py` from CI-52cb945's run folder (`python3 doc/plots.py SPEC --stamp
+CI-52cb945`), each stamped with the run:
 
 - `doc/inl_dnl.png`: INL and DNL before and after calibration, tt (transistors, extracted
-  array) and the mc sample of largest INL (ss_cold sample 37, 0.786 LSB; model);
+  array) and the mc sample of largest INL (ss_cold sample 37, 0.738 LSB; model);
 - `doc/startup.png`: the power-up transient at tt (VDD, READY, OUT);
 - `doc/settle.png`: the full-scale step into 2 pF at tt with the +-0.5 LSB band;
 - `doc/fs_temp.png`: full scale against temperature at tt, ss_cold and ff_hot;
