@@ -308,6 +308,7 @@ def control(tl, vdd, netlist):
     The sweep runs at reltol 1e-4: at the default 1e-3 the settled output of a code wandered
     by 0.03 LSB (0.1 mV) from time point to time point (notes/sim-sweep-reltol.md); the
     power-up transient keeps the default, which its figures do not need tighter."""
+    sources = block_sources(netlist)
     probes = "v(out) v(vdd) v(rdy_b) i(vvdd) v(cmp_out) " + " ".join(f"v(m_s{i})" for i in range(5))
     c = [".control", "set num_threads=1",
          f"save {probes} " + " ".join(f"v(h{m}_{u})" for m in range(16) for u in range(MSB)),
@@ -342,10 +343,10 @@ def control(tl, vdd, netlist):
     c += ["alterparam sweep_mode = 1", f"alterparam vdd_start = {vdd:g}", "reset",
           "option reltol=1e-4",
           # a 20 ns cap on the time step: the natural codes' 500 ns holds take 25 points
-          *block_saves(netlist),
+          *block_saves(sources),
           f"tran 5n {tl.block_end:.9e} 0 20n",
           "wrdata sweep.txt v(out)"]
-    c += block_op(netlist, tl)
+    c += block_op(sources, tl)
     c += [".endc", ".end"]
     return c
 
@@ -357,13 +358,13 @@ def block_sources(netlist):
             ("sub", "xdac.xsub", cascodes(text, "dac8_subdac", 4))]
 
 
-def block_saves(netlist):
+def block_saves(sources):
     names = [f"v({n})" for n in LOAD_NODES.values()]
-    names += [device_current(path, d) for _, path, devices in block_sources(netlist) for ds in devices.values() for d in ds]
+    names += [device_current(path, d) for _, path, devices in sources for ds in devices.values() for d in ds]
     return ["save " + " ".join(names)]
 
 
-def block_op(netlist, tl):
+def block_op(sources, tl):
     """The block operating point, at the end of the sweep transient so that every device
     keeps its draw: the core held in DC by the sweep's lines at the last natural code (MSB
     units on OUT, binary units, spare and sub-DAC cells on DUMP) and the CAL test currents
@@ -372,7 +373,7 @@ def block_op(netlist, tl):
     and the load nodes, between block_op_begin and block_op_end."""
     at = f"at={tl.block_end - 1e-9:.9e}"
     c = ["echo block_op_begin"]
-    for kind, path, devices in block_sources(netlist):
+    for kind, path, devices in sources:
         for k, ds in devices.items():
             for j, d in enumerate(ds):
                 c += [f"let b_{kind}{k}_{j} = {device_current(path, d)}", f"meas tran {kind}_{k}_{j} find b_{kind}{k}_{j} {at}"]
