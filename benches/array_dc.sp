@@ -9,8 +9,8 @@
 * OUT capacitance with every unit on (review R6): Im(Y)/omega of the OUT node at 1 MHz, with
 * the array's output held at 0.8 V (R_L is not on OUT here: it is a resistor, not C).
 vvdd vdd 0 {vdd}
-xbgr vdd 0 vbp vbc tapp tapn dac8_bgr
-xop vdd 0 tapp tapn vbp dac8_opamp
+xbgr vdd 0 vbp vbc tapp tapn 0 dac8_bgr
+xop vdd 0 tapp tapn vbp 0 dac8_opamp
 xld 0 rl dump cala calb dac8_loads
 vout out 0 dc 0.8 ac 1
 xarr vdd vbp vbc out dump cala calb 0 0 0

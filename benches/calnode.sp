@@ -107,7 +107,7 @@ xdac vdd 0 out clk en cmp_out
 + r10 r11 r12 r13 r14 r15 r16 r17 r18 r19
 + r20 r21 r22 r23 r24 r25 r26 r27 r28 r29
 + r30 r31 r32 r33 r34 r35 r36 r37 r38 r39
-+ s0 s1 s2 s3 s4
++ s0 s1 s2 s3 s4 0 0
 + dac8_core
 cload out 0 2p
 .option klu

@@ -122,7 +122,7 @@ vs3 iS3 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {300n+td} {1*vdd}
 xbs3 iS3 0 0 vdd vdd S3 sky130_fd_sc_hd__buf_2
 vs4 iS4 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
 xbs4 iS4 0 0 vdd vdd S4 sky130_fd_sc_hd__buf_2
-xdut vddd 0 clk R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21
+xdut vddd 0 clk 0 0 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21
 + R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 R32 R33 R34 R35 R36 R37 R38 R39 S0 S1 S2 S3 S4 SWO0
 + SWO1 SWO2 SWO3 SWO4 SWO5 SWO6 SWO7 SWO8 SWO9 SWO10 SWO11 SWO12 SWO13 SWO14 SWO15 SWO16 SWO17
 + SWO18 SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWD6 SWD7 SWD8 SWD9 SWD10 SWD11 SWD12 SWD13 SWD14 SWD15

@@ -102,7 +102,7 @@ def main():
     for name, level in bits.items():
         lines.append(f"b{name.lower()} {name.lower()}_in 0 v = {level} * v(vdd_logic)")
         lines.append(f"xb{name.lower()} {name.lower()}_in 0 0 vdd_logic vdd_logic {name.lower()} sky130_fd_sc_hd__buf_2")
-    ports = [s.lower() for s in supplies] + ["vdd", "0", "out", "clk", "cmp_en", "cmp_out"] + [n.lower() for n in bits]
+    ports = [s.lower() for s in supplies] + ["vdd", "0", "out", "clk", "cmp_en", "cmp_out"] + [n.lower() for n in bits] + ["0", "0"]
     lines.append("xdac " + " ".join(ports[:10]))
     lines += ["+ " + " ".join(ports[i:i + 10]) for i in range(10, len(ports), 10)]
     lines.append("+ dac8_core_split")

@@ -11,8 +11,8 @@ VDD vdd 0 DC {vdd}
 * zero-volt sources split the supply current: reference (branches and start-up), op-amp
 VDDB vdd vddb 0
 VDDO vdd vddo 0
-XBGR vddb 0 vbp vbc tb ta dac8_bgr
-XOP vddo 0 tbo ta opo dac8_opamp
+XBGR vddb 0 vbp vbc tb ta 0 dac8_bgr
+XOP vddo 0 tbo ta opo 0 dac8_opamp
 VOFF tbo tb DC 0 AC 0
 * loop break for the phase margin: zero-volt source and current injection at the output
 VLG vbp opo DC 0 AC 0

@@ -13,8 +13,8 @@
 * s3 (control block) = 3 sigma = 4.35 mV
 
 VDD vdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
-XBGR vdd 0 vbp vbc tb ta dac8_bgr
-XOP vdd 0 tbo ta vbp dac8_opamp
+XBGR vdd 0 vbp vbc tb ta 0 dac8_bgr
+XOP vdd 0 tbo ta vbp 0 dac8_opamp
 VOFF tbo tb DC 0
 CVBP vbp vdd 3.5p
 XP1 ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58

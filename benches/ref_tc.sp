@@ -4,8 +4,8 @@
 * is. .dc of temperature from -40 to 85 C; box-method drift of V(RLP) and of I_ref.
 .option method=gear
 VDD vdd 0 DC {vdd}
-XBGR vdd 0 vbp vbc tb ta dac8_bgr
-XOP vdd 0 tb ta vbp dac8_opamp
+XBGR vdd 0 vbp vbc tb ta 0 dac8_bgr
+XOP vdd 0 tb ta vbp 0 dac8_opamp
 CVBP vbp vdd 3.5p
 XP1 ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 pd vbc ps vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

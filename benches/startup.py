@@ -285,7 +285,7 @@ def deck(vdd, header, netlist, library, tl):
         lines.append(f"xb_{name} m_{name} 0 0 vdd vdd l_{name} {LINE_CELL}")
     # the comparator's output into the logic: one cell input
     lines.append(f"xbcmp cmp_out 0 0 vdd vdd cmp_seen {LINE_CELL}")
-    ports = ["vdd", "0", "out", "l_clk", "l_en", "cmp_out"] + [f"l_r{i}" for i in range(40)] + [f"l_s{i}" for i in range(5)]
+    ports = ["vdd", "0", "out", "l_clk", "l_en", "cmp_out"] + [f"l_r{i}" for i in range(40)] + [f"l_s{i}" for i in range(5)] + ["0", "0"]
     lines.append("xdac " + " ".join(ports[:6]))
     lines += ["+ " + " ".join(ports[i:i + 10]) for i in range(6, len(ports), 10)]
     lines.append("+ dac8_core")

@@ -7,8 +7,8 @@
 * (benches/subdac.py) prints step errors, monotonicity, the cells' headroom and their
 * saturation margin.
 vvdd vdd 0 {vdd}
-xbgr vdd 0 vbp vbc tapp tapn dac8_bgr
-xop vdd 0 tapp tapn vbp dac8_opamp
+xbgr vdd 0 vbp vbc tapp tapn 0 dac8_bgr
+xop vdd 0 tapp tapn vbp 0 dac8_opamp
 xld 0 out dump cala calb dac8_loads
 xarr vdd vbp vbc out dump cala calb vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd

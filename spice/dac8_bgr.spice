@@ -19,7 +19,7 @@
 * that go to the op-amp's INP, INN (INP = B side). V_A rises with I slower than V_B, so the loop
 * VBP -> I -> V_B - V_A -> OUT = VBP is negative for this polarity.
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-.subckt dac8_bgr VDD VSS VBP VBC INP INN
+.subckt dac8_bgr VDD VSS VBP VBC INP INN PD
 
 * mirror branches A and B: 32 LSB cells each
 * M1 = the array's source pfet_01v8 W=1 L=3.25 (L 3 -> 3.25 with the array's, for the cell's sigma:

@@ -6,7 +6,7 @@
 * may be taken from it (a load mirrored from OUT would be a diode on OUT and kill stage 2).
 * Matched parallel copies carry m=N mult=N (the kit draws mismatch per mult: review R13).
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (one finger, source/drain 0.29 um long).
-.subckt dac8_opamp VDD VSS INP INN OUT
+.subckt dac8_opamp VDD VSS INP INN OUT PD
 
 * bias: weak-inversion beta multiplier, I_B = n*V_T*ln(8)/R_S, about 0.5 uA at tt
 * XMBS (three long pfets in series, gates at VSS) leaks about 0.18 uA into N1 at all times,

@@ -73,7 +73,7 @@ def drv_deck(corner):
         lines.append(f"xl{p.lower()} vdd ir0 {p} logic_out" if p in stepped else f"v{p.lower()} {p} 0 0")
     outs = ([f"SWO{u}" for u in range(19)] + [f"SWD{u}" for u in range(20)] + [f"SWA{u}" for u in range(20)]
             + [f"SWB{u}" for u in range(20)] + [f"SS{x}{c}" for c in range(4) for x in "ABD"])
-    lines.append("xdut vdd 0 clk " + " ".join(ports) + " " + " ".join(outs) + " dac8_drv")
+    lines.append("xdut vdd 0 clk 0 0 " + " ".join(ports) + " " + " ".join(outs) + " dac8_drv")
     for o in outs:
         u = int(o[3:]) if o[:3] in ("SWO", "SWD") else None
         cap = DRV_LOADS[u] if u is not None and u < len(DRV_LOADS) else 5e-15
