@@ -11,7 +11,8 @@ the natural order that the unit currents need is one the product never applies, 
 logic takes one code a 100 ns clock. The read-back of the captured routes, order_match and
 inl_units tie those lines to the logic's. The three known unit errors (KNOWN_ERRORS) are
 ideal current sources of the bench, so that the calibration has something to find at the
-nominal corners; they are no part of the product.
+nominal corners; they are no part of the product. After the read-back the power-up transient
+goes on with a power-down and a wake (pin PD), which READY ends with the kept order.
 """
 import re
 import subprocess
@@ -56,7 +57,11 @@ READ_STEPS = list(range(256)) + [256 + NAT_HOLD * (i + 1) - 1 for i in range(len
 # the greedy a residue it can reach (about 0.15 LSB from 0.25 in the natural order), so the
 # typical INL still says what the array does.
 KNOWN_ERRORS = {2: 44e-9, 7: -26e-9, 12: -17e-9}
-COSIM_IN = ["dclk", "drst", "dcmp"] + [f"dcode{b}" for b in range(7, -1, -1)]
+# power-down after the read-back: PD rises PD_AFTER after it (between clock edges) and is
+# held PD_HOLD; the transient ends WAKE_RUN after PD falls, past the wake's READY (row: 10 us)
+PD_AFTER, PD_HOLD, WAKE_RUN = 0.437e-6, 2.0e-6, 8.5e-6
+PD_WINDOW = 1.0e-6       # the power-down current: mean from this long after PD rises to its fall
+COSIM_IN = ["dclk", "drst", "dpd", "dcmp"] + [f"dcode{b}" for b in range(7, -1, -1)]
 CLOCK_CELL = "sky130_fd_sc_hd__clkbuf_2"     # as the block benches: the CLK net is about 30 fF
 LINE_CELL = "sky130_fd_sc_hd__buf_2"     # the flow's cell at the logic's ports (flow/config.mk)
 I_TEST_CAL = 16 * 0.8 / 255 / 18e3       # A, a nominal 16-LSB unit (0.2 V on R_A)
@@ -100,7 +105,10 @@ class Timeline:
         # is captured late in that clock's high phase.
         first = first_edge_after(self.steps)
         self.capture = [first + m * PERIOD + 20e-9 for m in range(16)]
-        self.stop = first + 16 * PERIOD + 50e-9           # the power-up transient ends here
+        self.readback = first + 16 * PERIOD + 50e-9       # the read-back ends here
+        self.pd_on = self.readback + PD_AFTER
+        self.pd_off = self.pd_on + PD_HOLD
+        self.stop = self.pd_off + WAKE_RUN                # the power-up transient ends here
         # the sweep, a second transient from an operating point at the corner's VDD:
         self.sweep = SWEEP_FROM                           # step 0 starts here
         self.sweep_stop = self.sweep + STEPS * SWEEP_STEP + SWEEP_STEP
@@ -223,14 +231,21 @@ def deck(vdd, header, netlist, library, tl):
         "bclk clk 0 v = v(sel) > 0.5 ? v(vdd) : v(clks)",
     ]
     # CODE: HOLD_CODE until the read-back, then 16 m for m = 0..15, one clock each, changing
-    # mid-low of the clock so that the logic registers each at the next rising edge.
+    # mid-low of the clock so that the logic registers each at the next rising edge; HOLD_CODE
+    # again through the power-down and the wake.
     for bit in range(8):
         points = [(0.0, (HOLD_CODE >> bit) & 1)]
         for m in range(16):
             t = tl.steps + m * PERIOD
             points += [(t, points[-1][1]), (t + 1e-9, ((16 * m) >> bit) & 1)]
+        t = tl.steps + 16 * PERIOD
+        points += [(t, points[-1][1]), (t + 1e-9, (HOLD_CODE >> bit) & 1)]
         lines.append(f"vcode{bit} code_a{bit} 0 {pwl([(t, level * vdd) for t, level in points])}")
-    analog_in = ["clk", "rst_a", "cmp_out"] + [f"code_a{b}" for b in range(7, -1, -1)]
+    # PD from the pin through a kit cell to the core and the logic; held low in the sweep
+    lines += [f"vpds pds 0 {pwl([(0, 0), (tl.pd_on, 0), (tl.pd_on + 1e-9, vdd), (tl.pd_off, vdd), (tl.pd_off + 1e-9, 0)])}",
+              "bpd pd_a 0 v = v(sel) > 0.5 ? 0 : v(pds)",
+              f"xbpd pd_a 0 0 vdd vdd l_pd {LINE_CELL}"]
+    analog_in = ["clk", "rst_a", "l_pd", "cmp_out"] + [f"code_a{b}" for b in range(7, -1, -1)]
     out_names = ["rdy_b", "en_b"] + [f"s_b{i}" for i in range(4, -1, -1)] + [f"r_b{i}" for i in range(39, -1, -1)]
     digital_out = ["dready", "dcmpen"] + [f"ds{i}" for i in range(4, -1, -1)] + [f"dr{i}" for i in range(39, -1, -1)]
     lines += [
@@ -285,7 +300,7 @@ def deck(vdd, header, netlist, library, tl):
         lines.append(f"xb_{name} m_{name} 0 0 vdd vdd l_{name} {LINE_CELL}")
     # the comparator's output into the logic: one cell input
     lines.append(f"xbcmp cmp_out 0 0 vdd vdd cmp_seen {LINE_CELL}")
-    ports = ["vdd", "0", "out", "l_clk", "l_en", "cmp_out"] + [f"l_r{i}" for i in range(40)] + [f"l_s{i}" for i in range(5)] + ["0", "0"]
+    ports = ["vdd", "0", "out", "l_clk", "l_en", "cmp_out"] + [f"l_r{i}" for i in range(40)] + [f"l_s{i}" for i in range(5)] + ["l_pd", "0"]
     lines.append("xdac " + " ".join(ports[:6]))
     lines += ["+ " + " ".join(ports[i:i + 10]) for i in range(6, len(ports), 10)]
     lines.append("+ dac8_core")
@@ -318,7 +333,7 @@ def control(tl, vdd, netlist):
          "wrdata tran.txt v(out) v(vdd) v(rdy_b) i(vvdd)"]
     for m in range(16):
         for u in range(MSB):
-            c.append(f"meas tran o{m}_{u} find v(h{m}_{u}) at={tl.stop - 1e-9:.9e}")
+            c.append(f"meas tran o{m}_{u} find v(h{m}_{u}) at={tl.readback - 1e-9:.9e}")
     c.append("echo order_bits_begin")
     for m in range(16):
         c.append("echo " + " ".join(f"$&o{m}_{u}" for u in range(MSB)))
@@ -501,11 +516,15 @@ def figures(folder, log, vdd, tl):
     t_sw, v_sw = sweep[:, 0], sweep[:, 1]
     if t_sw[-1] < tl.sweep_stop - 1e-9:
         fail(f"the sweep transient ended at {t_sw[-1] * 1e6:.3f} us, before its end at {tl.sweep_stop * 1e6:.3f} us")
-    up = np.nonzero((rdy[1:] > vdd / 2) & (rdy[:-1] <= vdd / 2))[0]
-    if len(up) == 0:
-        fail("READY never rose")
-    k = up[0] + 1
-    t_ready = t[k - 1] + (vdd / 2 - rdy[k - 1]) / (rdy[k] - rdy[k - 1]) * (t[k] - t[k - 1])
+
+    def ready_rise(after, what):
+        up = np.nonzero((rdy[1:] > vdd / 2) & (rdy[:-1] <= vdd / 2) & (t[1:] > after))[0]
+        if len(up) == 0:
+            fail(f"READY never rose {what}")
+        k = up[0] + 1
+        return t[k - 1] + (vdd / 2 - rdy[k - 1]) / (rdy[k] - rdy[k - 1]) * (t[k] - t[k - 1])
+
+    t_ready = ready_rise(0.0, "after the power-up")
     t_vdd = t[np.nonzero(vsup >= V_RELEASE - 1e-6)[0][0]]
     if t_ready + POWER_FROM + POWER_LEN > tl.steps:
         fail(f"READY at {t_ready * 1e6:.2f} us leaves no power window before the read-back at {tl.steps * 1e6:.2f} us")
@@ -514,6 +533,17 @@ def figures(folder, log, vdd, tl):
     window = (t >= t_ready + POWER_FROM) & (t <= t_ready + POWER_FROM + POWER_LEN)
     integrate = getattr(np, "trapezoid", None) or np.trapz
     i_mean = integrate(-isup[window], t[window]) / (t[window][-1] - t[window][0])
+
+    # power-down and wake: READY low in power-down, then READY after PD falls and OUT at it
+    # against its level at the end of the run and before the power-down
+    if np.interp(tl.pd_on + PERIOD, t, rdy) > vdd / 2 or np.interp(tl.pd_off, t, rdy) > vdd / 2:
+        fail("READY stayed high with PD high")
+    t_wake = ready_rise(tl.pd_off, "after PD fell")
+    pd_span = (t >= tl.pd_on + PD_WINDOW) & (t <= tl.pd_off)
+    i_pd = integrate(-isup[pd_span], t[pd_span]) / (t[pd_span][-1] - t[pd_span][0])
+    v_wake, v_end = np.interp(t_wake, t, vout), np.interp(tl.stop - 1e-9, t, vout)
+    v_before_pd = np.interp(tl.pd_on - 10e-9, t, vout)
+    v_in_pd = np.interp(tl.pd_off, t, vout)
 
     # The order: unit u is on at 16 m for m > rank(u).
     bits = np.array([[float(x) > vdd / 2 for x in row.split()] for row in block(log, "order_bits")])
@@ -550,6 +580,11 @@ def figures(folder, log, vdd, tl):
     print(f"t_ready_us = {(t_ready - t_vdd) * 1e6:.4f}")
     print(f"ready_err_lsb = {abs(v_at_ready - v_settled) / cal['lsb']:.4f}")
     print(f"power_mw = {i_mean * vdd * 1e3:.5f}")
+    print(f"wake_us = {(t_wake - tl.pd_off - 0.5e-9) * 1e6:.4f}")
+    print(f"wake_err_lsb = {abs(v_wake - v_end) / cal['lsb']:.4f}")
+    print(f"wake_return_lsb = {abs(v_end - v_before_pd) / cal['lsb']:.4f}")
+    print(f"pd_out_v = {v_in_pd:.6f}")
+    print(f"pd_supply_ua = {i_pd * 1e6:.4f}")
     print(f"inl_lsb = {cal['inl_max']:.4f}")
     print(f"dnl_lsb = {cal['dnl_max']:.4f}")
     print(f"inl_pre_lsb = {pre['inl_max']:.4f}")
