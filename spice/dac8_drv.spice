@@ -14,12 +14,16 @@
 *   Sub-DAC cell c (0..3, 1/8 1/4 1/2 1 LSB): m = S(c), sign = S4 (1 = CALB).
 *     m=1: sign=1 -> SSBc low, sign=0 -> SSAc low; m=0: SSDc low.
 * Exactly one line of a unit or cell is low in steady state.
+* MUTE high (asynchronous) moves every unit decoded to OUT onto DUMP after the latches;
+* CALA, CALB and DUMP routes and the sub-DAC are untouched, and the latches keep running.
+* PD high holds every latch transparent (CK high) so that the switches follow the logic's
+* cleared lines with CLK stopped, and a running CLK moves no node inside the row.
 *
-* Make-before-break: each line is a NAND2 (or inverter) of latched true/complement bits,
-* skewed: strong NMOS pull-down (the switch that turns on falls in about 0.1 ns), weak
-* long PMOS pull-up (the switch that turns off rises in about 0.5 to 1 ns), so the new
-* switch is on before the old one is off even when the complement bit lags the true one
-* by an inverter. A two-bit route change (OUT <-> CALA, DUMP <-> CALB) passes through a
+* Make-before-break: each line is a NAND (or inverter, or for DUMP an OAI) of latched
+* true/complement bits, skewed: strong NMOS pull-down (the switch that turns on falls in
+* about 0.1 ns), weak long PMOS pull-up (the switch that turns off rises in about 0.5 to
+* 1 ns), so the new switch is on before the old one is off even when the complement bit
+* lags the true one by an inverter. A two-bit route change (OUT <-> CALA, DUMP <-> CALB) passes through a
 * third line for up to 0.5 ns (true and complement bits reach the decoder an inverter
 * apart); the unit is never all off. No static current anywhere: all gates are complementary CMOS; every
 * pfet_01v8 has L >= 0.2 (at L = 0.15 one leaks 52 nA/um at ff_hot, at 0.2 0.13 nA/um).
@@ -81,11 +85,38 @@ xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dac8_drv_inv_sub
 
+* dac8_drv_nand3: the OUT line, a NAND2 line driver with the mute complement MB as a third
+* input at the foot of the stack. MB is high except in mute, so the node above it sits at
+* VSS and a route change sees the NAND2's timing. Stack of three at 1.26 um falls as the
+* NAND2's two at 0.84; the MB pull-up is as weak as the others, so OUT opens late on mute.
+.subckt dac8_drv_nand3 VDD VSS A B MB Y
+xmn1 Y A YN1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmn2 YN1 B YN2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmn3 YN2 MB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp3 Y MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dac8_drv_nand3
+
+* dac8_drv_oai: the DUMP line, low when A and (B or M): the unit's own DUMP route, or its
+* OUT route in mute. The B and M pull-ups in series at L = 0.35 each rise as one 0.42/0.8
+* device does (at 0.4 each a side change rose late enough at ss_cold to take most of the
+* skew margin); M's sits at VDD, on outside mute.
+.subckt dac8_drv_oai VDD VSS A B M Y
+xmn1 Y A YN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn2 YN B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn3 YN M VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2 Y B YP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp3 YP M VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dac8_drv_oai
+
 * dac8_drv_unit: decoder of one MSB/binary unit, 4 line drivers
-* C, CB = latched cal and its complement; S, SB = latched side and its complement.
-.subckt dac8_drv_unit VDD VSS C CB S SB SWO SWD SWA SWB
-xo VDD VSS CB S SWO dac8_drv_nand
-xd VDD VSS CB SB SWD dac8_drv_nand
+* C, CB = latched cal and its complement; S, SB = latched side and its complement;
+* MQ, MB = the row's mute line and its complement.
+.subckt dac8_drv_unit VDD VSS C CB S SB MQ MB SWO SWD SWA SWB
+xo VDD VSS CB S MB SWO dac8_drv_nand3
+xd VDD VSS CB SB MQ SWD dac8_drv_oai
 xa VDD VSS C SB SWA dac8_drv_nand
 xb VDD VSS C S SWB dac8_drv_nand
 .ends dac8_drv_unit
@@ -109,12 +140,28 @@ xd VDD VSS MB SSD dac8_drv_inv_sub
 * CK and CKB carries 45 transmission-gate and 45 keeper gates and 7.5 fF of wire. 3x, not
 * 4x: with the wire the 4x drivers took the row's clock current to 1.985 uA of its 2 uA at
 * tt; 3x draws 1.88 uA with the same switch timing (notes/drv-clock-wire-load.md).
+* first stage NOR of CLK and PD: in power-down CK stays high (latches transparent) and CLK
+* moves only this stage's inputs. PD's PMOS sits at VDD, so outside power-down CLK sees
+* an inverter; both PMOS at twice the inverter's width for the same rise.
 xc1n CKB1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1p CKB1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc1np CKB1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1p CKB1 CLK CP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xc1pp CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xc2n CK CKB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xc2p CK CKB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xc3n CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xc3p CKB CK VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* Mute: MUTE -> MB (one stage) and MUTE -> MI -> MQ (two), each along the row to 19 units
+* (about 80 fF on MB, 55 fF on MQ with the wire). MB leads MQ by the small inverter, so on
+* release OUT closes before DUMP opens; on mute the OUT line's weak pull-up leaves DUMP
+* ahead by its rise time. Both drivers pull up harder than they pull down, which delays
+* OUT opening on mute and DUMP opening on release.
+xm1n MI MUTE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p MI MUTE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2n MQ MI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2p MQ MI VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xm3n MB MUTE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm3p MB MUTE VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * Latches: ROUTE bit k -> RQk, RBk; SUB bit k -> SQk, SBk
 xlr0 VDD VSS R0 CK CKB RQ0 RB0 dac8_drv_lat
 xlr1 VDD VSS R1 CK CKB RQ1 RB1 dac8_drv_lat
@@ -162,25 +209,25 @@ xls2 VDD VSS S2 CK CKB SQ2 SB2 dac8_drv_lat
 xls3 VDD VSS S3 CK CKB SQ3 SB3 dac8_drv_lat
 xls4 VDD VSS S4 CK CKB SQ4 SB4 dac8_drv_lat
 * Units 0..18: cal = R(2u+1), side = R(2u)
-xu0 VDD VSS RQ1 RB1 RQ0 RB0 SWO0 SWD0 SWA0 SWB0 dac8_drv_unit
-xu1 VDD VSS RQ3 RB3 RQ2 RB2 SWO1 SWD1 SWA1 SWB1 dac8_drv_unit
-xu2 VDD VSS RQ5 RB5 RQ4 RB4 SWO2 SWD2 SWA2 SWB2 dac8_drv_unit
-xu3 VDD VSS RQ7 RB7 RQ6 RB6 SWO3 SWD3 SWA3 SWB3 dac8_drv_unit
-xu4 VDD VSS RQ9 RB9 RQ8 RB8 SWO4 SWD4 SWA4 SWB4 dac8_drv_unit
-xu5 VDD VSS RQ11 RB11 RQ10 RB10 SWO5 SWD5 SWA5 SWB5 dac8_drv_unit
-xu6 VDD VSS RQ13 RB13 RQ12 RB12 SWO6 SWD6 SWA6 SWB6 dac8_drv_unit
-xu7 VDD VSS RQ15 RB15 RQ14 RB14 SWO7 SWD7 SWA7 SWB7 dac8_drv_unit
-xu8 VDD VSS RQ17 RB17 RQ16 RB16 SWO8 SWD8 SWA8 SWB8 dac8_drv_unit
-xu9 VDD VSS RQ19 RB19 RQ18 RB18 SWO9 SWD9 SWA9 SWB9 dac8_drv_unit
-xu10 VDD VSS RQ21 RB21 RQ20 RB20 SWO10 SWD10 SWA10 SWB10 dac8_drv_unit
-xu11 VDD VSS RQ23 RB23 RQ22 RB22 SWO11 SWD11 SWA11 SWB11 dac8_drv_unit
-xu12 VDD VSS RQ25 RB25 RQ24 RB24 SWO12 SWD12 SWA12 SWB12 dac8_drv_unit
-xu13 VDD VSS RQ27 RB27 RQ26 RB26 SWO13 SWD13 SWA13 SWB13 dac8_drv_unit
-xu14 VDD VSS RQ29 RB29 RQ28 RB28 SWO14 SWD14 SWA14 SWB14 dac8_drv_unit
-xu15 VDD VSS RQ31 RB31 RQ30 RB30 SWO15 SWD15 SWA15 SWB15 dac8_drv_unit
-xu16 VDD VSS RQ33 RB33 RQ32 RB32 SWO16 SWD16 SWA16 SWB16 dac8_drv_unit
-xu17 VDD VSS RQ35 RB35 RQ34 RB34 SWO17 SWD17 SWA17 SWB17 dac8_drv_unit
-xu18 VDD VSS RQ37 RB37 RQ36 RB36 SWO18 SWD18 SWA18 SWB18 dac8_drv_unit
+xu0 VDD VSS RQ1 RB1 RQ0 RB0 MQ MB SWO0 SWD0 SWA0 SWB0 dac8_drv_unit
+xu1 VDD VSS RQ3 RB3 RQ2 RB2 MQ MB SWO1 SWD1 SWA1 SWB1 dac8_drv_unit
+xu2 VDD VSS RQ5 RB5 RQ4 RB4 MQ MB SWO2 SWD2 SWA2 SWB2 dac8_drv_unit
+xu3 VDD VSS RQ7 RB7 RQ6 RB6 MQ MB SWO3 SWD3 SWA3 SWB3 dac8_drv_unit
+xu4 VDD VSS RQ9 RB9 RQ8 RB8 MQ MB SWO4 SWD4 SWA4 SWB4 dac8_drv_unit
+xu5 VDD VSS RQ11 RB11 RQ10 RB10 MQ MB SWO5 SWD5 SWA5 SWB5 dac8_drv_unit
+xu6 VDD VSS RQ13 RB13 RQ12 RB12 MQ MB SWO6 SWD6 SWA6 SWB6 dac8_drv_unit
+xu7 VDD VSS RQ15 RB15 RQ14 RB14 MQ MB SWO7 SWD7 SWA7 SWB7 dac8_drv_unit
+xu8 VDD VSS RQ17 RB17 RQ16 RB16 MQ MB SWO8 SWD8 SWA8 SWB8 dac8_drv_unit
+xu9 VDD VSS RQ19 RB19 RQ18 RB18 MQ MB SWO9 SWD9 SWA9 SWB9 dac8_drv_unit
+xu10 VDD VSS RQ21 RB21 RQ20 RB20 MQ MB SWO10 SWD10 SWA10 SWB10 dac8_drv_unit
+xu11 VDD VSS RQ23 RB23 RQ22 RB22 MQ MB SWO11 SWD11 SWA11 SWB11 dac8_drv_unit
+xu12 VDD VSS RQ25 RB25 RQ24 RB24 MQ MB SWO12 SWD12 SWA12 SWB12 dac8_drv_unit
+xu13 VDD VSS RQ27 RB27 RQ26 RB26 MQ MB SWO13 SWD13 SWA13 SWB13 dac8_drv_unit
+xu14 VDD VSS RQ29 RB29 RQ28 RB28 MQ MB SWO14 SWD14 SWA14 SWB14 dac8_drv_unit
+xu15 VDD VSS RQ31 RB31 RQ30 RB30 MQ MB SWO15 SWD15 SWA15 SWB15 dac8_drv_unit
+xu16 VDD VSS RQ33 RB33 RQ32 RB32 MQ MB SWO16 SWD16 SWA16 SWB16 dac8_drv_unit
+xu17 VDD VSS RQ35 RB35 RQ34 RB34 MQ MB SWO17 SWD17 SWA17 SWB17 dac8_drv_unit
+xu18 VDD VSS RQ37 RB37 RQ36 RB36 MQ MB SWO18 SWD18 SWA18 SWB18 dac8_drv_unit
 * Unit 19, the spare: no SWO; cal=0 -> DUMP whatever the side
 xu19d VDD VSS RB39 SWD19 dac8_drv_inv
 xu19a VDD VSS RQ39 RB38 SWA19 dac8_drv_nand
@@ -197,9 +244,15 @@ xs3 VDD VSS SQ3 SB3 SQ4 SB4 SSA3 SSB3 SSD3 dac8_drv_sub
 * array's switch row and the sub-DAC.
 * CLK from the logic's clock buffer to the row, 100 um
 cw_clk CLK VSS 10f
+* PD and MUTE from their pins' cells, 100 um each
+cw_pd PD VSS 10f
+cw_mute MUTE VSS 10f
 * CK and CKB along the row, 75 um each
 cw_ck CK VSS 7.5f
 cw_ckb CKB VSS 7.5f
+* MQ and MB along the row, 75 um each
+cw_mq MQ VSS 7.5f
+cw_mb MB VSS 7.5f
 * route and SUB lines from the logic's cells, 100 um each
 cw_r0 R0 VSS 10f
 cw_r1 R1 VSS 10f
