@@ -6,21 +6,30 @@
 * through clkbuf_2. The row carries its own estimated wire loads; every one of the 92
 * lines carries 5 fF more (the widest switch gate, about 2 fF, with margin).
 * During the low phase of cycle 7 (760 to 790 ns) R1 (cal of unit 0) pulses: nothing may
-* move. The post script benches/drv_timing.py reads drv.txt and prints:
+* move. From 800 to 1350 ns MUTE rises and falls at several clock phases with units on OUT,
+* DUMP, CALA (unit 3) and CALB, routes changing under it and with it; from 1370 ns PD
+* does the same, the logic's lines clearing to DUMP 3 ns after it rises.
+* The post script benches/drv_timing.py reads drv.txt and prints:
 *   move_ns     latest line crossing of VDD/2 after a rising edge (<= 5)
 *   skew_ns     spread, among the units and cells that change route at one edge, of the
 *               new line's falling crossing, and of the old line's rising crossing (<= 1)
 *   overlap_ns  least time from the new line crossing VDD/2 (falling) to the old line
 *               crossing VDD/2 (rising) in a unit or cell (> 0: make before break)
-*   alloff_ns   time with every line of a unit or cell above VDD/2 (0)
+*   alloff_ns   time with every line of a unit or cell above VDD/2, whole run (0)
 *   glitches    lines that cross VDD/2 more than once at an edge: a two-bit route change
 *               (OUT <-> CALA, DUMP <-> CALB) passes briefly through a third line
 *   leak_v      largest move of any watched line while CLK is low (about 0)
 *   errors      lines that do not decode the latched bits 45 ns after an edge
+*   mute_errors lines off the latch model with MUTE (OUT to DUMP), lines that move at a
+*               MUTE edge though their unit is not on OUT, OUT units that do not swap once
+*   mute_delay_ns  MUTE at the row's pin to the later line crossing of an OUT unit
+*   mute_overlap_ns  least make-before-break margin at a MUTE edge (also in overlap_ns)
+*   pd_errors   lines off the latch model (transparent while CLK or PD is high)
 * and from the deck: i_static_na, the row's supply current in a quiet stretch (720 to
 * 750 ns); i_avg_ua, its mean over the six cycles where units and cells switch (100 to
 * 700 ns); i_clock_ua, its mean over cycle 7, where only the clock moves (the row's
-* share of the tt power budget, 2 uA at 10 MHz).
+* share of the tt power budget, 2 uA at 10 MHz); i_pd_clock_na, its mean over two cycles
+* in power-down with CLK running (1400 to 1600 ns).
 .param td=1n tr=0.1n
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
@@ -32,23 +41,23 @@ xck ckin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 cck clk 0 14f
 
 * route and SUB lines, each from a buf_2 of the logic
-vr0 iR0 0 pwl(0 {1*vdd} {100n+td} {1*vdd} {100n+td+tr} {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd})
+vr0 iR0 0 pwl(0 {1*vdd} {100n+td} {1*vdd} {100n+td+tr} {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {800n+td} {0*vdd} {800n+td+tr} {1*vdd} {1000n+td} {1*vdd} {1000n+td+tr} {0*vdd} {1100n+td} {0*vdd} {1100n+td+tr} {1*vdd} {1373n} {1*vdd} {1373n+tr} {0*vdd} {1700n+td} {0*vdd} {1700n+td+tr} {1*vdd} {1753.3n} {1*vdd} {1753.3n+tr} {0*vdd} {1800n+td} {0*vdd} {1800n+td+tr} {1*vdd} {1852.7n} {1*vdd} {1852.7n+tr} {0*vdd})
 xbr0 iR0 0 0 vdd vdd R0 sky130_fd_sc_hd__buf_2
 vr1 iR1 0 pwl(0 {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {600n+td} {1*vdd} {600n+td+tr} {0*vdd} 760n 0 760.1n {vdd} 790n {vdd} 790.1n 0)
 xbr1 iR1 0 0 vdd vdd R1 sky130_fd_sc_hd__buf_2
-vr2 iR2 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {500n+td} {0*vdd} {500n+td+tr} {1*vdd})
+vr2 iR2 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {500n+td} {0*vdd} {500n+td+tr} {1*vdd} {1373n} {1*vdd} {1373n+tr} {0*vdd})
 xbr2 iR2 0 0 vdd vdd R2 sky130_fd_sc_hd__buf_2
-vr3 iR3 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+vr3 iR3 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd} {1200n+td} {1*vdd} {1200n+td+tr} {0*vdd} {1700n+td} {0*vdd} {1700n+td+tr} {1*vdd} {1753.3n} {1*vdd} {1753.3n+tr} {0*vdd} {1800n+td} {0*vdd} {1800n+td+tr} {1*vdd} {1852.7n} {1*vdd} {1852.7n+tr} {0*vdd})
 xbr3 iR3 0 0 vdd vdd R3 sky130_fd_sc_hd__buf_2
-vr4 iR4 0 pwl(0 {1*vdd} {200n+td} {1*vdd} {200n+td+tr} {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+vr4 iR4 0 pwl(0 {1*vdd} {200n+td} {1*vdd} {200n+td+tr} {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd} {1300n+td} {1*vdd} {1300n+td+tr} {0*vdd} {1700n+td} {0*vdd} {1700n+td+tr} {1*vdd} {1753.3n} {1*vdd} {1753.3n+tr} {0*vdd} {1800n+td} {0*vdd} {1800n+td+tr} {1*vdd} {1852.7n} {1*vdd} {1852.7n+tr} {0*vdd})
 xbr4 iR4 0 0 vdd vdd R4 sky130_fd_sc_hd__buf_2
-vr5 iR5 0 pwl(0 {1*vdd} {100n+td} {1*vdd} {100n+td+tr} {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {500n+td} {0*vdd} {500n+td+tr} {1*vdd} {600n+td} {1*vdd} {600n+td+tr} {0*vdd})
+vr5 iR5 0 pwl(0 {1*vdd} {100n+td} {1*vdd} {100n+td+tr} {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {500n+td} {0*vdd} {500n+td+tr} {1*vdd} {600n+td} {1*vdd} {600n+td+tr} {0*vdd} {1300n+td} {0*vdd} {1300n+td+tr} {1*vdd} {1373n} {1*vdd} {1373n+tr} {0*vdd} {1700n+td} {0*vdd} {1700n+td+tr} {1*vdd} {1753.3n} {1*vdd} {1753.3n+tr} {0*vdd} {1800n+td} {0*vdd} {1800n+td+tr} {1*vdd} {1852.7n} {1*vdd} {1852.7n+tr} {0*vdd})
 xbr5 iR5 0 0 vdd vdd R5 sky130_fd_sc_hd__buf_2
 vr6 iR6 0 0
 xbr6 iR6 0 0 vdd vdd R6 sky130_fd_sc_hd__buf_2
-vr7 iR7 0 0
+vr7 iR7 0 pwl(0 {1*vdd} {1373n} {1*vdd} {1373n+tr} {0*vdd} {1700n+td} {0*vdd} {1700n+td+tr} {1*vdd} {1753.3n} {1*vdd} {1753.3n+tr} {0*vdd} {1800n+td} {0*vdd} {1800n+td+tr} {1*vdd} {1852.7n} {1*vdd} {1852.7n+tr} {0*vdd})
 xbr7 iR7 0 0 vdd vdd R7 sky130_fd_sc_hd__buf_2
-vr8 iR8 0 0
+vr8 iR8 0 pwl(0 {0*vdd} {1000n+td} {0*vdd} {1000n+td+tr} {1*vdd} {1100n+td} {1*vdd} {1100n+td+tr} {0*vdd})
 xbr8 iR8 0 0 vdd vdd R8 sky130_fd_sc_hd__buf_2
 vr9 iR9 0 0
 xbr9 iR9 0 0 vdd vdd R9 sky130_fd_sc_hd__buf_2
@@ -108,21 +117,34 @@ vr36 iR36 0 0
 xbr36 iR36 0 0 vdd vdd R36 sky130_fd_sc_hd__buf_2
 vr37 iR37 0 0
 xbr37 iR37 0 0 vdd vdd R37 sky130_fd_sc_hd__buf_2
-vr38 iR38 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+vr38 iR38 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd} {1373n} {1*vdd} {1373n+tr} {0*vdd})
 xbr38 iR38 0 0 vdd vdd R38 sky130_fd_sc_hd__buf_2
-vr39 iR39 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+vr39 iR39 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd} {1373n} {1*vdd} {1373n+tr} {0*vdd} {1700n+td} {0*vdd} {1700n+td+tr} {1*vdd} {1753.3n} {1*vdd} {1753.3n+tr} {0*vdd} {1800n+td} {0*vdd} {1800n+td+tr} {1*vdd} {1852.7n} {1*vdd} {1852.7n+tr} {0*vdd})
 xbr39 iR39 0 0 vdd vdd R39 sky130_fd_sc_hd__buf_2
-vs0 iS0 0 pwl(0 {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+vs0 iS0 0 pwl(0 {0*vdd} {300n+td} {0*vdd} {300n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd} {1373n} {1*vdd} {1373n+tr} {0*vdd} {1700n+td} {0*vdd} {1700n+td+tr} {1*vdd} {1753.3n} {1*vdd} {1753.3n+tr} {0*vdd} {1800n+td} {0*vdd} {1800n+td+tr} {1*vdd} {1852.7n} {1*vdd} {1852.7n+tr} {0*vdd})
 xbs0 iS0 0 0 vdd vdd S0 sky130_fd_sc_hd__buf_2
 vs1 iS1 0 pwl(0 {0*vdd})
 xbs1 iS1 0 0 vdd vdd S1 sky130_fd_sc_hd__buf_2
 vs2 iS2 0 pwl(0 {0*vdd})
 xbs2 iS2 0 0 vdd vdd S2 sky130_fd_sc_hd__buf_2
-vs3 iS3 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+vs3 iS3 0 pwl(0 {0*vdd} {100n+td} {0*vdd} {100n+td+tr} {1*vdd} {300n+td} {1*vdd} {300n+td+tr} {0*vdd} {400n+td} {0*vdd} {400n+td+tr} {1*vdd} {500n+td} {1*vdd} {500n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd} {1373n} {1*vdd} {1373n+tr} {0*vdd} {1700n+td} {0*vdd} {1700n+td+tr} {1*vdd} {1753.3n} {1*vdd} {1753.3n+tr} {0*vdd} {1800n+td} {0*vdd} {1800n+td+tr} {1*vdd} {1852.7n} {1*vdd} {1852.7n+tr} {0*vdd})
 xbs3 iS3 0 0 vdd vdd S3 sky130_fd_sc_hd__buf_2
-vs4 iS4 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd})
+vs4 iS4 0 pwl(0 {0*vdd} {200n+td} {0*vdd} {200n+td+tr} {1*vdd} {400n+td} {1*vdd} {400n+td+tr} {0*vdd} {600n+td} {0*vdd} {600n+td+tr} {1*vdd} {1373n} {1*vdd} {1373n+tr} {0*vdd})
 xbs4 iS4 0 0 vdd vdd S4 sky130_fd_sc_hd__buf_2
-xdut vddd 0 clk 0 0 R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21
+* PD and MUTE from their pins through buf_2. MUTE: up in the high phase and down in the low
+* phase, up in the low phase with a route change under it, down just before a falling
+* edge, up with a route change, down just after a falling edge, up just before a rising
+* edge and down with a route change.
+vmute imute 0 pwl(0 0 820n 0 820.1n {vdd} 870n {vdd} 870.1n 0 960n 0 960.1n {vdd} 1049.8n {vdd} 1049.9n 0
++ 1101n 0 1101.1n {vdd} 1150.3n {vdd} 1150.4n 0 1199.8n 0 1199.9n {vdd} 1301n {vdd} 1301.1n 0)
+xbmute imute 0 0 vdd vdd mute sky130_fd_sc_hd__buf_2
+* PD: up in the low phase, down in the high phase; up just after a falling edge, down just
+* before a rising edge; up and down across a falling edge. The logic's lines follow PD
+* 3 ns after it rises (cleared to DUMP, SUB 0) and come back at a rising edge.
+vpd ipd 0 pwl(0 0 1370n 0 1370.1n {vdd} 1620n {vdd} 1620.1n 0 1750.3n 0 1750.4n {vdd} 1799.7n {vdd} 1799.8n 0
++ 1849.7n 0 1849.8n {vdd} 1850.3n {vdd} 1850.4n 0)
+xbpd ipd 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+xdut vddd 0 clk pd mute R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21
 + R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 R32 R33 R34 R35 R36 R37 R38 R39 S0 S1 S2 S3 S4 SWO0
 + SWO1 SWO2 SWO3 SWO4 SWO5 SWO6 SWO7 SWO8 SWO9 SWO10 SWO11 SWO12 SWO13 SWO14 SWO15 SWO16 SWO17
 + SWO18 SWD0 SWD1 SWD2 SWD3 SWD4 SWD5 SWD6 SWD7 SWD8 SWD9 SWD10 SWD11 SWD12 SWD13 SWD14 SWD15
@@ -226,18 +248,22 @@ cssd3 SSD3 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk vdd i(vddd) r0 r1 r2 r3 r4 r5 r38 r39 s0 s1 s2 s3 s4 swo0 swd0 swa0 swb0 swo1 swd1 swa1 swb1 swo2 swd2 swa2 swb2 swd19 swa19 swb19 ssa0 ssb0 ssd0 ssa3 ssb3 ssd3
-tran 0.2n 800n
+save clk vdd pd mute i(vddd) r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r38 r39 s0 s1 s2 s3 s4 swo0 swd0 swa0 swb0 swo1 swd1 swa1 swb1 swo2 swd2 swa2 swb2 swo3 swd3 swa3 swb3 swo4 swd4 swa4 swb4 swd19 swa19 swb19 ssa0 ssb0 ssd0 ssa3 ssb3 ssd3
+tran 0.2n 1950n
 * supply of the row alone: leakage in a quiet stretch, mean over the seven switching cycles
 meas tran iq avg i(vddd) from=720n to=750n
 meas tran ia avg i(vddd) from=100n to=700n
 meas tran ic avg i(vddd) from=700n to=800n
+* in power-down with CLK running, the lines cleared
+meas tran ip avg i(vddd) from=1400n to=1600n
 let i_static = -iq*1e9
 let i_avg = -ia*1e6
 let i_clk = -ic*1e6
+let i_pd = -ip*1e9
 echo "i_static_na = $&i_static"
 echo "i_avg_ua = $&i_avg"
 echo "i_clock_ua = $&i_clk"
-wrdata drv.txt v(clk) v(vdd) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r38) v(r39) v(s0) v(s1) v(s2) v(s3) v(s4) v(swo0) v(swd0) v(swa0) v(swb0) v(swo1) v(swd1) v(swa1) v(swb1) v(swo2) v(swd2) v(swa2) v(swb2) v(swd19) v(swa19) v(swb19) v(ssa0) v(ssb0) v(ssd0) v(ssa3) v(ssb3) v(ssd3)
+echo "i_pd_clock_na = $&i_pd"
+wrdata drv.txt v(clk) v(vdd) v(pd) v(mute) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r38) v(r39) v(s0) v(s1) v(s2) v(s3) v(s4) v(swo0) v(swd0) v(swa0) v(swb0) v(swo1) v(swd1) v(swa1) v(swb1) v(swo2) v(swd2) v(swa2) v(swb2) v(swo3) v(swd3) v(swa3) v(swb3) v(swo4) v(swd4) v(swa4) v(swb4) v(swd19) v(swa19) v(swb19) v(ssa0) v(ssb0) v(ssd0) v(ssa3) v(ssb3) v(ssd3)
 .endc
 .end
