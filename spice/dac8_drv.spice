@@ -142,7 +142,8 @@ xd VDD VSS MB SSD dac8_drv_inv_sub
 * tt; 3x draws 1.88 uA with the same switch timing (notes/drv-clock-wire-load.md).
 * first stage NOR of CLK and PD: in power-down CK stays high (latches transparent) and CLK
 * moves only this stage's inputs. PD's PMOS sits at VDD, so outside power-down CLK sees
-* an inverter; both PMOS at twice the inverter's width for the same rise.
+* an inverter; both PMOS at twice the inverter's width for the same rise, PD's NMOS
+* minimum (it only holds CKB1 low).
 xc1n CKB1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1np CKB1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1p CKB1 CLK CP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -151,13 +152,13 @@ xc2n CK CKB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 xc2p CK CKB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xc3n CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xc3p CKB CK VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-* Mute: MUTE -> MB (one stage) and MUTE -> MI -> MQ (two), each along the row to 19 units
-* (about 80 fF on MB, 55 fF on MQ with the wire). MB leads MQ by the small inverter, so on
-* release OUT closes before DUMP opens; on mute the OUT line's weak pull-up leaves DUMP
-* ahead by its rise time. Both drivers pull up harder than they pull down, which delays
-* OUT opening on mute and DUMP opening on release.
+* Mute: MUTE -> MB (one stage) and MUTE -> MI -> MQ (two), each along the row to 19 units.
+* MB leads MQ by the small inverter, so on release OUT closes before DUMP opens; on mute
+* the OUT line's weak pull-up leaves DUMP ahead by its rise time.
+* MI minimum: one inverter's gates
 xm1n MI MUTE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1p MI MUTE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* MQ and MB at 2x: about 55 and 80 fF with the wire, a few ns against the mute budget
 xm2n MQ MI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2p MQ MI VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xm3n MB MUTE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
