@@ -6,7 +6,7 @@ Rising clock edges at 100 .. 700 ns, falling edges 50 ns later. The bits each un
 sub-DAC cell should show are decoded here from the latch inputs as they stand 40 ns after
 each rising edge (the latch closes at the falling edge), so the check follows the deck.
 From 800 ns on (MUTE, then PD) the lines are checked against a latch model driven by the
-saved CLK, PD and inputs, every 2 ns except within 8 ns after any input edge.
+saved CLK, PD and inputs, every 2 ns except from 8 ns before to 1 ns after any input edge.
 """
 import os
 import sys
@@ -143,10 +143,12 @@ def main():
     events = np.array(sorted(events))
     span_errors = {"mute": 0, "pd": 0}
     for tt in np.arange(MUTE_SPAN[0], t[-1], 2e-9):
-        near = events[(events <= tt) & (events > tt - QUIET_AFTER)]
+        # the model reads the sample at or before the instant: skip instants just
+        # before an edge as well as those after one
+        near = events[(events <= tt + 1e-9) & (events > tt - QUIET_AFTER)]
         if len(near):
             continue
-        k = int(np.searchsorted(t, tt))
+        k = int(np.searchsorted(t, tt, side="right")) - 1
         name = "mute" if tt < MUTE_SPAN[1] else "pd"
         for g, lines in groups.items():
             want = model_line(g, k)
