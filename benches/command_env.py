@@ -3,6 +3,7 @@ models header, the cells' netlist and the corner's supply; and the one way the c
 benches run an ngspice deck. Shared by benches/startup.py, benches/mc.py and
 benches/power_split.py."""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +20,11 @@ def command_env(name):
               "(run it through signoff)", file=sys.stderr)
         sys.exit(1)
     return folder, header, netlist, float(os.environ["SIGNOFF_VDD"])
+
+
+def mismatch_on(header_text):
+    """True where a models header turns the kit's mismatch on (a mismatch sample)."""
+    return bool(re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", header_text, re.M | re.I))
 
 
 def run_ngspice(folder, deck, fail, log="ngspice.log"):

@@ -21,7 +21,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from command_env import command_env  # noqa: E402
+from command_env import command_env, mismatch_on  # noqa: E402
 from dac8ref.linearity import inl_dnl  # noqa: E402
 from dac8ref.order import order_inl  # noqa: E402
 sys.path.insert(0, str(ROOT / "tools"))
@@ -99,7 +99,7 @@ def decks(folder, header, netlist, vdd, ports, cells, i_test):
     """Circuit 1 (reference, array, loads; runs the control part) and circuit 2 (comparator)."""
     head2 = folder / "header_continued.spice"
     text = Path(header).read_text()
-    mismatch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", text, re.M | re.I)
+    mismatch = mismatch_on(text)
     if mismatch and not re.search(r"^\.option.*\bseed=", text, re.M | re.I):
         fail(f"{header} switches mismatch on but sets no seed: the draw would not repeat")
     head2.write_text(re.sub(r"(^\.option.*?)\s*\bseed=\S+", r"\1", text, flags=re.M | re.I))

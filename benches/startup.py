@@ -11,8 +11,9 @@ the natural order that the unit currents need is one the product never applies, 
 logic takes one code a 100 ns clock. The read-back of the captured routes, order_match and
 inl_units tie those lines to the logic's. The three known unit errors (KNOWN_ERRORS) are
 ideal current sources of the bench, so that the calibration has something to find at the
-nominal corners; they are no part of the product. After the read-back the power-up transient
-goes on with a power-down and a wake (pin PD), which READY ends with the kept order.
+nominal corners; they are no part of the product. In a nominal run (no mismatch) the power-up
+transient goes on after the read-back with a power-down and a wake (pin PD), which READY ends
+with the kept order; a mismatch sample leaves them out.
 """
 import re
 import subprocess
@@ -23,7 +24,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from command_env import command_env, run_ngspice  # noqa: E402
+from command_env import command_env, mismatch_on, run_ngspice  # noqa: E402
 from dac8ref.linearity import inl_dnl  # noqa: E402
 from dac8ref.order import greedy_order, ideal_d, output_levels, sub_value  # noqa: E402
 
@@ -98,7 +99,8 @@ def first_edge_after(t):
 class Timeline:
     """The bench's times, from the corner's VDD."""
 
-    def __init__(self, vdd):
+    def __init__(self, vdd, wake):
+        self.wake = wake
         self.release = RAMP * V_RELEASE / vdd
         self.steps = self.release + HOLD_US * 1e-6
         # Code 16 m is registered at the first rising edge after steps + m PERIOD; its route
@@ -108,7 +110,8 @@ class Timeline:
         self.readback = first + 16 * PERIOD + 50e-9       # the read-back ends here
         self.pd_on = self.readback + PD_AFTER
         self.pd_off = self.pd_on + PD_HOLD
-        self.stop = self.pd_off + WAKE_RUN                # the power-up transient ends here
+        # the power-up transient ends here
+        self.stop = self.pd_off + WAKE_RUN if wake else self.readback
         # the sweep, a second transient from an operating point at the corner's VDD:
         self.sweep = SWEEP_FROM                           # step 0 starts here
         self.sweep_stop = self.sweep + STEPS * SWEEP_STEP + SWEEP_STEP
@@ -242,7 +245,8 @@ def deck(vdd, header, netlist, library, tl):
         points += [(t, points[-1][1]), (t + 1e-9, (HOLD_CODE >> bit) & 1)]
         lines.append(f"vcode{bit} code_a{bit} 0 {pwl([(t, level * vdd) for t, level in points])}")
     # PD from the pin through a kit cell to the core and the logic; held low in the sweep
-    lines += [f"vpds pds 0 {pwl([(0, 0), (tl.pd_on, 0), (tl.pd_on + 1e-9, vdd), (tl.pd_off, vdd), (tl.pd_off + 1e-9, 0)])}",
+    pd_pulse = [(0, 0), (tl.pd_on, 0), (tl.pd_on + 1e-9, vdd), (tl.pd_off, vdd), (tl.pd_off + 1e-9, 0)]
+    lines += [f"vpds pds 0 {pwl(pd_pulse) if tl.wake else 0}",
               "bpd pd_a 0 v = v(sel) > 0.5 ? 0 : v(pds)",
               f"xbpd pd_a 0 0 vdd vdd l_pd {LINE_CELL}"]
     analog_in = ["clk", "rst_a", "l_pd", "cmp_out"] + [f"code_a{b}" for b in range(7, -1, -1)]
@@ -457,7 +461,7 @@ def model_inputs(log, comparator_figures):
 def main():
     folder, header, netlist, vdd = command_env("startup")
     library = cosim_library(folder)
-    tl = Timeline(vdd)
+    tl = Timeline(vdd, wake=not mismatch_on(Path(header).read_text()))
     (folder / "startup.sp").write_text("\n".join(deck(vdd, header, netlist, library, tl) + control(tl, vdd, netlist)) + "\n")
     (folder / "tran.txt").unlink(missing_ok=True)
     (folder / "sweep.txt").unlink(missing_ok=True)
@@ -536,14 +540,15 @@ def figures(folder, log, vdd, tl):
 
     # power-down and wake: READY low in power-down, then READY after PD falls and OUT at it
     # against its level at the end of the run and before the power-down
-    if np.interp(tl.pd_on + PERIOD, t, rdy) > vdd / 2 or np.interp(tl.pd_off, t, rdy) > vdd / 2:
-        fail("READY stayed high with PD high")
-    t_wake = ready_rise(tl.pd_off, "after PD fell")
-    pd_span = (t >= tl.pd_on + PD_WINDOW) & (t <= tl.pd_off)
-    i_pd = integrate(-isup[pd_span], t[pd_span]) / (t[pd_span][-1] - t[pd_span][0])
-    v_wake, v_end = np.interp(t_wake, t, vout), np.interp(tl.stop - 1e-9, t, vout)
-    v_before_pd = np.interp(tl.pd_on - 10e-9, t, vout)
-    v_in_pd = np.interp(tl.pd_off, t, vout)
+    if tl.wake:
+        if np.interp(tl.pd_on + PERIOD, t, rdy) > vdd / 2 or np.interp(tl.pd_off, t, rdy) > vdd / 2:
+            fail("READY stayed high with PD high")
+        t_wake = ready_rise(tl.pd_off, "after PD fell")
+        pd_span = (t >= tl.pd_on + PD_WINDOW) & (t <= tl.pd_off)
+        i_pd = integrate(-isup[pd_span], t[pd_span]) / (t[pd_span][-1] - t[pd_span][0])
+        v_wake, v_end = np.interp(t_wake, t, vout), np.interp(tl.stop - 1e-9, t, vout)
+        v_before_pd = np.interp(tl.pd_on - 10e-9, t, vout)
+        v_in_pd = np.interp(tl.pd_off, t, vout)
 
     # The order: unit u is on at 16 m for m > rank(u).
     bits = np.array([[float(x) > vdd / 2 for x in row.split()] for row in block(log, "order_bits")])
@@ -580,11 +585,12 @@ def figures(folder, log, vdd, tl):
     print(f"t_ready_us = {(t_ready - t_vdd) * 1e6:.4f}")
     print(f"ready_err_lsb = {abs(v_at_ready - v_settled) / cal['lsb']:.4f}")
     print(f"power_mw = {i_mean * vdd * 1e3:.5f}")
-    print(f"wake_us = {(t_wake - tl.pd_off - 0.5e-9) * 1e6:.4f}")
-    print(f"wake_err_lsb = {abs(v_wake - v_end) / cal['lsb']:.4f}")
-    print(f"wake_return_lsb = {abs(v_end - v_before_pd) / cal['lsb']:.4f}")
-    print(f"pd_out_v = {v_in_pd:.6f}")
-    print(f"pd_supply_ua = {i_pd * 1e6:.4f}")
+    if tl.wake:
+        print(f"wake_us = {(t_wake - tl.pd_off - 0.5e-9) * 1e6:.4f}")
+        print(f"wake_err_lsb = {abs(v_wake - v_end) / cal['lsb']:.4f}")
+        print(f"wake_return_lsb = {abs(v_end - v_before_pd) / cal['lsb']:.4f}")
+        print(f"pd_out_v = {v_in_pd:.6f}")
+        print(f"pd_supply_ua = {i_pd * 1e6:.4f}")
     print(f"inl_lsb = {cal['inl_max']:.4f}")
     print(f"dnl_lsb = {cal['dnl_max']:.4f}")
     print(f"inl_pre_lsb = {pre['inl_max']:.4f}")
