@@ -130,7 +130,9 @@ XRB11 RB_10 RB_11 VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 XRB12 RB_11 VBC VSS sky130_fd_pr__res_high_po w=1.41 l=85.55
 * sink of I_C: an NMOS 1:1 mirror fed by an uncascoded branch of 8 unit sources, uncascoded
 * so that it conducts before VBC exists (start-up); W/L = 2 keeps Vdsat near 0.1 V (VBC 0.27 V).
-XMCF NF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCF NFD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3.25 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMCF cut on its drain side, where the switch cannot take V_SG from it and move I_C
+XPF NFD PDB NF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCN1 NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCN2 VBC NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VBC decoupling, 4 pF to VDD (pfet gate, inverted: V_SG >= 1.1 V at every corner): OUT moves
@@ -150,14 +152,14 @@ XCVBC VDD VBC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 m=4 mult=4 ad=2.9 as=2.9
 * ss_cold and ff_hot). While V_A < V_TH, XSJ injects
 * current into A; the op-amp sees V_A above V_B and pulls VBP down until the mirror alone
 * holds V_A above V_TH. Then X = 0, Y = VDD and XSJ is off (V_SG = 0).
-* Always-on sources: three long pfets in series, gates at VSS: about 0.18 uA each at tt
-* (0.06 at ss_cold, 0.28 at ff_hot).
-XSU1A SU1_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU1B SU1_2 VSS SU1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU1C CT VSS SU1_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU2A SU2_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU2B SU2_2 VSS SU2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU2C VTH VSS SU2_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Always-on sources: three long pfets in series, gates on PD (VSS while running): about 0.18 uA
+* each at tt (0.06 at ss_cold, 0.28 at ff_hot).
+XSU1A SU1_1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU1B SU1_2 PD SU1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU1C CT PD SU1_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2A SU2_1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2B SU2_2 PD SU2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2C VTH PD SU2_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQ3 VSS VSS VTH sky130_fd_pr__pnp_05v5_W3p40L3p40
 * comparator: lvt pair (CM up to 0.83 V at ss_cold), n-well at CT; NMOS mirror, diode on the
 * V_TH side, so X is high while V_A < V_TH and pulled to VSS once V_A > V_TH.
@@ -169,14 +171,32 @@ XSC3 XD XD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 XSC4 X XD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * inverter: lvt nfet, wide, so X at about 0.3 V (V_A = 0, ff_hot) still beats the pull-up
 XSI Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSU3A SU3_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU3B SU3_2 VSS SU3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSU3C Y VSS SU3_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3A SU3_1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3B SU3_2 PD SU3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU3C Y PD SU3_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * while X is high, XSV also pulls VBC down, so the cascodes conduct before the VBC sink
 * (fed from VBP) exists; off (V_GS about 0) in the right state
 XSV VBC X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * injector: a few uA at V_SG = VDD; off (V_SG = 0) in the right state
-XSJ A Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSJ A Y SJ VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* injector's source cut in power-down; wide against XSJ, so injection is not limited
+XPJ SJ PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down
+* PD complement: minimum inverter, L = 0.5 for low leakage (it drives three gates)
+XPIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start-up forced off: X low (so XSI and XSV are off), Y high (XSJ off); weak, nothing fights them
+XPX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPY Y PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VBC sink off (NF low) and XMCF cut above
+XPN NF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Parking: VBC goes to VDD and cuts every mirror branch at its cascode (the reference's A, B,
+* the array's units, the sub-DAC's cells), while the op-amp holds VBP and its second-stage gate
+* at VSS; the Miller capacitor then sits within about 0.1 V of its working charge, and the
+* wake is the power-up with VDD present. Wide: VBC (4 pF) must rise before VBP falls, or the
+* mirror conducts at V_SG = VDD for a moment.
+XPC VBC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 * Plain C to the substrate at 0.1 fF/um (met1 to met3), from the planned floorplan: the

@@ -9,11 +9,11 @@
 .subckt dac8_opamp VDD VSS INP INN OUT PD
 
 * bias: weak-inversion beta multiplier, I_B = n*V_T*ln(8)/R_S, about 0.5 uA at tt
-* XMBS (three long pfets in series, gates at VSS) leaks about 0.18 uA into N1 at all times,
+* XMBS (three long pfets in series, gates on PD) leaks about 0.18 uA into N1 while running,
 * so the zero-current state is no solution (DC start-up).
-XMBSA MBS_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBSB MBS_2 VSS MBS_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBSC N1 VSS MBS_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBSA MBS_1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBSB MBS_2 PD MBS_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBSC N1 PD MBS_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * XMB1 1x, XMB2 8x: W/L = 2 keeps both near weak inversion at 0.5 uA (the PTAT law holds);
 * small gates (16 um^2 in all on N1) so that the leak charges N1 within about 1 us.
 XMB1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,6 +65,26 @@ XM6 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.5 m=6 mult=6 ad=1.74 as=1.74 
 * R_Z = 29 kOhm, about 2/gm5: the zero moves to the left half plane near 3 MHz.
 XRZ X CZ VSS sky130_fd_pr__res_high_po w=0.69 l=60
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=36 m=2
+
+* power-down
+* PD complement: minimum inverter, L = 0.5 for low leakage
+XPIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bias cell forced off: PB high, N1 low (with the leak cut alone the cell keeps itself running)
+XPB PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPN N1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Wake kicks: PD's falling edge couples PB down and PDB's rising edge couples N1 up, so the
+* bias cell runs at once. Without them PB (90 um^2 of gate, about 0.8 pF) fell from VDD on the
+* cell's own 0.5 uA, and VBP first moved 1.4 us after PD fell at ss_cold (notes/pd-wake-parking.md).
+* 0.5 pF against PB's 0.8 pF puts PB about 20 mV above its working level; 72 fF lifts N1 to
+* about 0.6 V.
+XKICKP PB PD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XKICKN PDB N1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* Both plates of Cc held at VSS (OUT = VBP and X through R_Z): near the running charge, VBP - X
+* about -0.1 V, so the wake does not slew Cc. L = 1 on X: its off-state leak lands in stage 1
+* as offset (1 nA is about 70 uV). OUT's pull-down is weak, so VBC (dac8_bgr) rises first.
+XPX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPO OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
 * Plain C to the substrate at 0.1 fF/um (met1 to met3), from a planned block of about
