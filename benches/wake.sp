@@ -149,10 +149,15 @@ let after = time gt twake
 let bad = after*(abs(vbp - vbp_final) gt 1e-3*vbp_final)
 let x = (vecmax(bad*time) - twake)*1e6
 echo vbp_settle_us = "$&x"
-* the cells' total current (OUT + DUMP) within 0.5 LSB of its final value, from PD's fall
-let bad = after*(abs(sum - sum_final) gt 0.5*lsb)
+* the cells' total current (OUT + DUMP, R_D = R_L) within 0.5 and 0.25 LSB of its final value
+* before the apply edge, from PD's fall: the earliest apply edge that the wake allows
+let before = after*(time lt tapply)
+let bad = before*(abs(sum - sum_final) gt 0.5*lsb)
 let x = (vecmax(bad*time) - twake)*1e6
 echo total_settle_us = "$&x"
+let bad = before*(abs(sum - sum_final) gt 0.25*lsb)
+let x = (vecmax(bad*time) - twake)*1e6
+echo total_settle_quarter_us = "$&x"
 * OUT within 0.5 LSB of its final value, from the apply edge
 let late = time gt tapply
 let bad = late*(abs(vout - out_final) gt 0.5*lsb)
