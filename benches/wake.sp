@@ -125,7 +125,8 @@ let vout = v(out)
 let vbp = v(xdac.vbp)
 let idd = -i(vvdd)
 let sum = v(out) + v(xdac.dump)
-* running level of 0xA5 and 1 LSB = that level / 165
+* 0xA5's level before PD and at the end; 1 LSB = the final level / 165. The running level
+* starts from .op, which at tt sat about 5 LSB from the final one and had not settled by PD's rise.
 meas tran out_run avg v(out) from=0.5u to=1.0u
 meas tran sum_run avg sum from=0.5u to=1.0u
 meas tran vbp_run avg v(xdac.vbp) from=0.5u to=1.0u
@@ -133,7 +134,7 @@ meas tran out_final avg v(out) from=13.826u to=14.026u
 meas tran sum_final avg sum from=13.826u to=14.026u
 meas tran vbp_final avg v(xdac.vbp) from=13.826u to=14.026u
 meas tran out_ready find v(out) at=10.926u
-let lsb = out_run/165
+let lsb = out_final/165
 let x = lsb*1e3
 echo lsb_mv = "$&x"
 let x = (out_ready - out_final)/lsb
