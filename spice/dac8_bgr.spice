@@ -193,8 +193,9 @@ XPY Y PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 XPN NF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Parking: VBC goes to VDD and cuts every mirror branch at its cascode (the reference's A, B,
 * the array's units, the sub-DAC's cells), while the op-amp holds VBP and its second-stage gate
-* at VSS; the Miller capacitor then sits within about 0.1 V of its working charge, and the
-* wake is the power-up with VDD present. W/L = 4: VBC (4 pF) must rise before VBP falls, or the
+* at VSS. The Miller capacitor then sits within about 0.16 V of its working charge, and a rail
+* state has no charge that a long power-down could leak away (notes/pd-wake-parking.md).
+* W/L = 4: VBC (4 pF) must rise before VBP falls, or the
 * mirror conducts at V_SG = VDD for a moment. L = 0.5: at L = 0.15 its off-state leak into
 * VBC at ff_hot lifted VBC by 8 mV and took as much from M1's headroom.
 XPC VBC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -80,9 +80,10 @@ XPN N1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 * about 0.6 V.
 XKICKP PB PD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XKICKN PDB N1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Both plates of Cc held at VSS (OUT = VBP and X through R_Z): near the running charge, VBP - X
-* about -0.1 V, so the wake does not slew Cc. L = 1 on X: its off-state leak lands in stage 1
-* as offset (1 nA is about 70 uV). OUT's pull-down is weak, so VBC (dac8_bgr) rises first.
+* Both plates of Cc held at VSS (OUT = VBP and X through R_Z): near the running charge (VBP - X
+* about -0.16 V at ss_cold), so the wake does not slew Cc. L = 1 on X: its off-state leak lands in stage 1
+* as offset (1 nA is about 70 uV). OUT's pull-down is weak, so on entry VBC (dac8_bgr) is up
+* before a mirror branch rises more than about 15 % above its current.
 XPX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPO OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -38,7 +38,10 @@ after PD falls. 1 LSB is the final level of 0xA5 divided by 165.
 | ss_cold | 5.54 us | 5.95 us | -0.069 LSB | 723 uA | 560 uA | 1.49 V |
 | ss_hot | 4.11 us | 4.60 us | -0.040 LSB | 570 uA | 555 uA | 1.49 V |
 | ff_hot | 3.61 us | 3.71 us | -0.006 LSB | 1646 uA | 1096 uA | 1.87 V |
+| sf_cold | 6.21 us | 6.5 us or more | -0.098 LSB | 773 uA | 698 uA | 1.51 V |
 
+sf_cold is a crossing (`signoff sim signoff/crossings.toml wake --corner sf_cold`, same
+commit and date): its total was still 0.50 LSB low at the apply edge and 0.1 LSB at READY.
 Times are counted from PD's fall. The cells' total is OUT + DUMP (R_D = R_L), read before
 the routes move, so it gives the earliest apply edge that the wake allows. The supply peaks
 are spikes of a few ns on PD's edges (the kit's buffer, the inverters, the kick capacitors);
@@ -48,9 +51,12 @@ switches and cascodes leave saturation, and R_D limits the array's share), and t
 carries about 120 uA at ss_cold and up to about 340 uA at ff_hot for 1 to 2 us. The
 reference then overshoots (VBP 0.76 V against 0.45 V at ss_cold, 1.31 V against 1.00 V at
 ff_hot) and the mirror is nearly off for about 1 us before it settles. No row bounds these
-peaks.
+peaks. On entry the reference alone (the deck above, with the kicks) keeps a branch within
+14 % of its running current (5.79 against 5.08 uA at ss_cold, 6.83 against 6.27 uA at
+ff_hot), because VBC reaches VDD - 0.3 V within 20 to 56 ns.
 
-**Wait.** The worst corner, ss_cold, settles the cells' total within 0.5 LSB 5.95 us
-after PD falls, so the 64 edges of the plan leave about 0.5 us. A wait of 80 clock edges
-(8.0 us at 10 MHz, synchroniser included) leaves about 2 us of margin, and READY then comes
-8.4 us after PD falls, within the 10 us row.
+**Wait.** At the four corners the cells' total settles within 0.5 LSB at most 5.95 us
+after PD falls (ss_cold), so the 64 edges of the plan leave about 0.5 us; at sf_cold it does
+not settle before 6.5 us. A wait of 80 clock edges (8.0 us at 10 MHz, synchroniser included)
+leaves at least 1.4 us of margin, and READY then comes 8.4 us after PD falls, within the
+10 us row.
