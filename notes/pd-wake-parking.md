@@ -40,8 +40,8 @@ after PD falls. 1 LSB is the final level of 0xA5 divided by 165.
 | ff_hot | 3.61 us | 3.71 us | -0.006 LSB | 1646 uA | 1096 uA | 1.87 V |
 | sf_cold | 6.21 us | 6.5 us or more | -0.098 LSB | 773 uA | 698 uA | 1.51 V |
 
-sf_cold is a crossing (`signoff sim signoff/crossings.toml wake --corner sf_cold`, same
-commit and date): its total was still 0.50 LSB low at the apply edge and 0.1 LSB at READY.
+sf_cold is a crossing (`signoff sim signoff/crossings.toml wake --corner sf_cold`,
+9403bec with the same netlists, 2026-12-23): its total was still 0.50 LSB low at the apply edge and 0.1 LSB at READY.
 Times are counted from PD's fall. The cells' total is OUT + DUMP (R_D = R_L), read before
 the routes move, so it gives the earliest apply edge that the wake allows. The supply peaks
 are spikes of a few ns on PD's edges (the kit's buffer, the inverters, the kick capacitors);
