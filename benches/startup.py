@@ -60,7 +60,7 @@ READ_STEPS = list(range(256)) + [256 + NAT_HOLD * (i + 1) - 1 for i in range(len
 KNOWN_ERRORS = {2: 44e-9, 7: -26e-9, 12: -17e-9}
 # power-down after the read-back: PD rises PD_AFTER after it (between clock edges) and is
 # held PD_HOLD; the transient ends WAKE_RUN after PD falls, past the wake's READY (row: 10 us)
-PD_AFTER, PD_HOLD, WAKE_RUN = 0.437e-6, 2.0e-6, 8.5e-6
+PD_AFTER, PD_HOLD, WAKE_RUN = 0.437e-6, 2.0e-6, 9.5e-6
 PD_WINDOW = 1.0e-6       # the power-down current: mean from this long after PD rises to its fall
 COSIM_IN = ["dclk", "drst", "dpd", "dcmp"] + [f"dcode{b}" for b in range(7, -1, -1)]
 CLOCK_CELL = "sky130_fd_sc_hd__clkbuf_2"     # as the block benches: the CLK net is about 30 fF

@@ -1,9 +1,9 @@
 * wake: dac8 from power-down back to the code 0xA5 held before it
 * The code's lines (natural order: MSB units 0..9 and binary units 4 and 1 on OUT) go to all-DUMP
-* with PD's rise, as the logic drives them, and back 65 clock periods after PD falls (the apply
+* with PD's rise, as the logic drives them, and back 81 clock periods after PD falls (the apply
 * edge); READY is 400 ns later. The cells on CLK, PD and the lines sit on a supply of their own.
 .include spice/dac8_core.spice
-.param tpd=1.026u twake=4.026u tapply=10.526u tend=14.026u
+.param tpd=1.026u twake=4.026u tapply=12.126u tend=15.626u
 vvdd vdd 0 {vdd}
 vlog vlog 0 {vdd}
 vclk ckin 0 pulse(0 {vdd} 25n 0.5n 0.5n 49.5n 100n)
@@ -115,12 +115,12 @@ cload out 0 2p
 .control
 set num_threads=1
 save v(out) v(xdac.vbp) v(xdac.dump) i(vvdd)
-tran 2n 14.026u
+tran 2n 15.626u
 let tpd = 1.026e-6
 let twake = 4.026e-6
-let tapply = 10.526e-6
+let tapply = 12.126e-6
 let tready = tapply + 400e-9
-let tend = 14.026e-6
+let tend = 15.626e-6
 let vout = v(out)
 let vbp = v(xdac.vbp)
 let idd = -i(vvdd)
@@ -130,10 +130,10 @@ let sum = v(out) + v(xdac.dump)
 meas tran out_run avg v(out) from=0.5u to=1.0u
 meas tran sum_run avg sum from=0.5u to=1.0u
 meas tran vbp_run avg v(xdac.vbp) from=0.5u to=1.0u
-meas tran out_final avg v(out) from=13.826u to=14.026u
-meas tran sum_final avg sum from=13.826u to=14.026u
-meas tran vbp_final avg v(xdac.vbp) from=13.826u to=14.026u
-meas tran out_ready find v(out) at=10.926u
+meas tran out_final avg v(out) from=15.426u to=15.626u
+meas tran sum_final avg sum from=15.426u to=15.626u
+meas tran vbp_final avg v(xdac.vbp) from=15.426u to=15.626u
+meas tran out_ready find v(out) at=12.526u
 let lsb = out_final/165
 let x = lsb*1e3
 echo lsb_mv = "$&x"
@@ -165,9 +165,9 @@ let bad = late*(abs(vout - out_final) gt 0.5*lsb)
 let x = (vecmax(bad*time) - tapply)*1e9
 echo out_settle_ns = "$&x"
 meas tran idd_run avg idd from=0.5u to=1.0u
-meas tran idd_wake_peak max idd from=4.026u to=14.026u
+meas tran idd_wake_peak max idd from=4.026u to=15.626u
 meas tran idd_entry_peak max idd from=1.026u to=4.026u
-meas tran dump_wake_peak max v(xdac.dump) from=4.026u to=10.526u
+meas tran dump_wake_peak max v(xdac.dump) from=4.026u to=12.126u
 let x = idd_run*1e6
 echo idd_run_ua = "$&x"
 let x = idd_wake_peak*1e6
@@ -179,7 +179,7 @@ echo dump_wake_peak_v = "$&x"
 let x = dump_wake_peak/lsb
 echo dump_wake_peak_lsb = "$&x"
 * the supply's charge over the wake above the running current, from PD's fall to the apply edge
-meas tran q_wake integ idd from=4.026u to=10.526u
+meas tran q_wake integ idd from=4.026u to=12.126u
 let x = (q_wake - idd_run*6.5e-6)*1e12
 echo q_wake_extra_pc = "$&x"
 wrdata wake.txt v(out) v(xdac.vbp) v(xdac.dump) idd
