@@ -87,7 +87,7 @@ module dac8_model #(
   logic [4:0]  sub;
   logic        cmp_en;
 
-  dac8_logic dut (.clk(clk), .rst_n(rst_n), .code(code), .cmp_out(cmp_out), .ready(ready),
+  dac8_logic dut (.clk(clk), .rst_n(rst_n), .pd(1'b0), .code(code), .cmp_out(cmp_out), .ready(ready),
                   .route(route), .sub(sub), .cmp_en(cmp_en));
 
   always #(T_CLK / 2) clk = ~clk;

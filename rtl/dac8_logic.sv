@@ -3,12 +3,14 @@
 // spare (never on OUT). Route bits of unit u: {cal, side} = route[2u+1:2u]; cal = 0: side 1
 // OUT, 0 DUMP; cal = 1: side 0 CALA, 1 CALB. sub = {sign, magnitude}, sign 1 puts the
 // sub-DAC current on CALB, magnitude 0..8 eighths of an LSB. cmp_out = 1: V(CALA) > V(CALB).
+// pd = 1: power-down, the outputs cleared and the order kept.
 
 `timescale 1ns / 1ps
 
 module dac8_logic (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pd,
     input  logic [7:0]  code,
     input  logic        cmp_out,
     output logic        ready,
@@ -19,6 +21,8 @@ module dac8_logic (
 
   localparam int NMSB = 15;            // MSB units 0..14
   localparam int REF_WAIT = 64;        // edges of reference wait, synchroniser included
+  localparam int WAKE_WAIT = 64;       // edges of wait after power-down, counted alike
+  localparam int WAIT_BITS = $clog2((REF_WAIT > WAKE_WAIT ? REF_WAIT : WAKE_WAIT) + 1);
   localparam int SETTLE = 2;           // settle cycles after each configuration
   localparam int READY_DELAY = 4;      // cycles from the apply edge to ready (review R1)
 
@@ -41,9 +45,28 @@ module dac8_logic (
     end
   end
 
+  // power-down: set asynchronously, released on a clock edge
+  logic pd_meta, pd_sync;
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      pd_meta <= 1'b1;
+      pd_sync <= 1'b1;
+    end else begin
+      pd_meta <= 1'b0;
+      pd_sync <= pd_meta;
+    end
+  end
+
+  // Power-down clears the sequencer, the outputs and the route register like a reset, but
+  // not the ranks, the kept-order flag or the choice of wait.
+  logic run_n;
+  assign run_n = rst_sync & ~pd_sync;
+
   // state
   state_t             state;
-  logic [5:0]         wait_cnt;        // reference wait
+  logic [WAIT_BITS-1:0] wait_cnt;      // reference or wake wait
+  logic               kept;            // a calibration has reached its apply edge
+  logic               cold;            // no wait has ended since rst_n: REF_WAIT, else WAKE_WAIT
   logic [3:0]         unit;            // MSB unit k under measurement
   logic               conf;            // 0: k on CALA, 1: k on CALB
   logic [2:0]         ph;              // cycle within a configuration, 0..7
@@ -147,6 +170,19 @@ module dac8_logic (
       run_route[2*(NMSB + b)] = code[3 - b];
   end
 
+  logic wait_end;
+  assign wait_end = wait_cnt == WAIT_BITS'((cold ? REF_WAIT : WAKE_WAIT) - 2);
+
+  // Root clock gate: every register but the two synchronisers is behind it, so with the
+  // synchronised pd high and clk running only they and this gate's latch toggle. cclk rises
+  // again on the third edge after pd falls, one edge after run_n is released.
+  logic cclk;
+  dac8_clkgate u_rootgate (
+      .clk (clk),
+      .en  (!pd_sync),
+      .gclk(cclk)
+  );
+
   // clock gate
   // Enable = !ready. ready is a gated register too: it is set on edge 325, while the enable
   // is still on (ready was 0 until then), and holds from then on. ready rises only in S_RUN,
@@ -156,7 +192,7 @@ module dac8_logic (
   // the next low phase of clk: gclk runs from the next rising edge.
   logic gclk;
   dac8_clkgate u_clkgate (
-      .clk (clk),
+      .clk (cclk),
       .en  (!ready),
       .gclk(gclk)
   );
@@ -169,7 +205,7 @@ module dac8_logic (
     route_d = route;
     case (state)
       S_WAIT:
-        if (wait_cnt == 6'(REF_WAIT - 2)) route_d = meas_route(4'd0, 1'b0);
+        if (wait_end) route_d = kept ? run_route : meas_route(4'd0, 1'b0);
       S_MEAS:
         if (ph == 3'd7) begin
           if (!conf) route_d = meas_route(unit, 1'b1);
@@ -191,13 +227,13 @@ module dac8_logic (
   // up before a rising edge reaches the routes on that edge.
   logic rclk;
   dac8_clkgate u_routegate (
-      .clk (clk),
+      .clk (cclk),
       .en  (route_d != route),
       .gclk(rclk)
   );
 
-  always_ff @(posedge rclk or negedge rst_sync) begin
-    if (!rst_sync) route <= '0;
+  always_ff @(posedge rclk or negedge run_n) begin
+    if (!run_n) route <= '0;
     else route <= route_d;
   end
 
@@ -210,8 +246,11 @@ module dac8_logic (
   //   306..320     greedy order, one position a cycle
   //   321          apply: routes decoded from code through the order, cmp_en = 0
   //   325          ready
-  always_ff @(posedge gclk or negedge rst_sync) begin
-    if (!rst_sync) begin
+  // Counted from the release of pd, the same wait (WAKE_WAIT once a wait has ended since
+  // rst_n), then with the order kept the apply edge at 65 and ready at 69; without it the
+  // calibration above.
+  always_ff @(posedge gclk or negedge run_n) begin
+    if (!run_n) begin
       state    <= S_WAIT;
       wait_cnt <= '0;
       unit     <= '0;
@@ -227,15 +266,17 @@ module dac8_logic (
       ready    <= 1'b0;
       sub      <= '0;
       cmp_en   <= 1'b0;
-      for (int j = 0; j < NMSB; j++) begin
-        d15[j]  <= '0;
-        rank[j] <= '0;
-      end
+      for (int j = 0; j < NMSB; j++) d15[j] <= '0;
     end else begin
       case (state)
         S_WAIT: begin
-          wait_cnt <= wait_cnt + 6'd1;
-          if (wait_cnt == 6'(REF_WAIT - 2)) begin
+          wait_cnt <= wait_cnt + 1'b1;
+          if (wait_end && kept) begin                  // the apply edge, order kept
+            state   <= S_RUN;
+            sub     <= '0;
+            cmp_en  <= 1'b0;
+            rdy_cnt <= '0;
+          end else if (wait_end) begin
             state  <= S_MEAS;
             unit   <= '0;
             conf   <= 1'b0;
@@ -275,7 +316,6 @@ module dac8_logic (
 
         S_ORDER: begin
           if (step != 4'd15) begin                     // position `step` of the order
-            rank[best]  <= step;
             used[best]  <= 1'b1;
             acc         <= cand[best] - 11'(dsum);   // S + D_best - sum(d)
             step        <= step + 4'd1;
@@ -295,6 +335,26 @@ module dac8_logic (
         end
       endcase
     end
+  end
+
+  // order and wait choice: kept through power-down, cleared by rst_n alone
+  always_ff @(posedge gclk or negedge rst_sync) begin
+    if (!rst_sync) begin
+      cold <= 1'b1;
+      for (int j = 0; j < NMSB; j++) rank[j] <= '0;
+    end else begin
+      if (state == S_WAIT && wait_end) cold <= 1'b0;
+      if (state == S_ORDER && step != 4'd15) rank[best] <= step;
+    end
+  end
+
+  // Kept-order flag, set on the apply edge of a calibration. A calibration runs only with
+  // the flag clear, so a power-down during one leaves it clear. The reset must stay
+  // asynchronous: the clock is gated during power-down, and an rst_n pulse there must
+  // still clear it.
+  always_ff @(posedge gclk or negedge rst_sync) begin
+    if (!rst_sync) kept <= 1'b0;
+    else if (state == S_ORDER && step == 4'd15) kept <= 1'b1;
   end
 
 endmodule
