@@ -15,8 +15,9 @@ Run from the project's root:
 3. Builds rtl/tb/dac8_logic_tb.sv with Icarus and runs it (see the bench for its checks,
    the clock gate's among them).
 4. Builds rtl/dac8_cosim.sv with `ngspice vlnggen` and runs a short ngspice deck with it:
-   a calibration against an ideal comparator, with cmp_en, ready, sub and routes on both
-   sides of the split output vectors checked at known edges (about 25 s; --no-cosim skips).
+   a calibration against an ideal comparator, then a power-down and its wake, with cmp_en,
+   ready, sub and routes on both sides of the split output vectors checked at known edges
+   (about 30 s; --no-cosim skips).
 
 --netlist FILE runs step 3 alone on a gate-level netlist of sky130_fd_sc_hd cells (top
 module dac8_logic) with the kit's functional cell models (-DFUNCTIONAL -DUNIT_DELAY=#1),
@@ -61,7 +62,7 @@ R_NOM = 1000          # CAL loads, relative
 NEAR = 22 * R_NOM     # the bench's "near the threshold": 2.75 eighths (rtl/tb NEAR)
 SEED = 20240611
 TIMEOUT = 110         # seconds for the Icarus run on the RTL
-TIMEOUT_GL = 600      # seconds for the gate-level run
+TIMEOUT_GL = 1500     # seconds for the gate-level run (the power-down cases doubled it)
 N_RANDOM = 240        # random sets besides the directed ones, at both levels by default
 CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")   # under $PDK_ROOT
 
@@ -230,9 +231,11 @@ COSIM_DECK = """dac8_cosim smoke test: the logic in d_cosim against an ideal com
 * D_0 = 84, D_j = -6, and the order is 1..7, 0, 8..14. Code 0x5A is held until 33.6 us, so
 * after ready units 1..5 (ranks 0..4) and binary units 15 and 17 are on. Then code 0x42,
 * between edges 326 and 327 (clock gated since 326): on edge 327 units 5 (rank 4) and 15
-* turn off, units 1..4 stay on.
+* turn off, units 1..4 stay on. Then pd from 34.08 us to 35.03 us: everything clears at once,
+* and the kept order is applied on edge 65 after the release (41.45 us), ready on edge 69.
 vclk clk 0 pulse(0 1.8 50n 0.1n 0.1n 49.9n 100n)
 vrst rst 0 pwl(0 0 1.025u 0 1.026u 1.8)
+vpd pd 0 pwl(0 0 34.08u 0 34.081u 1.8 35.03u 1.8 35.031u 0)
 vc7 c7 0 0
 vc6 c6 0 1.8
 vc5 c5 0 0
@@ -244,20 +247,22 @@ vc0 c0 0 0
 .model adcb adc_bridge(in_low=0.9 in_high=0.9)
 .model dacb dac_bridge(out_low=0 out_high=1.8)
 .model dut d_cosim simulation="./dac8_cosim.so"
-abin [clk rst cmp c7 c6 c5 c4 c3 c2 c1 c0] [dclk drst dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] adcb
-adut [dclk drst dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [dready dcmpen ds4 ds3 ds2 ds1 ds0
+abin [clk rst pd cmp c7 c6 c5 c4 c3 c2 c1 c0] [dclk drst dpd dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] adcb
+adut [dclk drst dpd dcmp dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [dready dcmpen ds4 ds3 ds2 ds1 ds0
 + dr39 dr38 dr37 dr36 dr35 dr34 dr33 dr32 dr31 dr30 dr29 dr28 dr27 dr26 dr25 dr24 dr23 dr22 dr21 dr20
 + dr19 dr18 dr17 dr16 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] dut
-aout [dready dcmpen ds4 ds3 ds2 ds1 ds0 dr1 dr0 dr9 dr8 dr31 dr30 dr33 dr32 dr39 dr38 dr25 dr24 dr23 dr22 dr10 dr12]
-+ [ready cmpen s4 s3 s2 s1 s0 r1 r0 r9 r8 r31 r30 r33 r32 r39 r38 r25 r24 r23 r22 r10 r12] dacb
+aout [dready dcmpen ds4 ds3 ds2 ds1 ds0 dr1 dr0 dr9 dr8 dr31 dr30 dr33 dr32 dr34 dr39 dr38 dr25 dr24 dr23 dr22 dr10 dr12]
++ [ready cmpen s4 s3 s2 s1 s0 r1 r0 r9 r8 r31 r30 r33 r32 r34 r39 r38 r25 r24 r23 r22 r10 r12] dacb
 * signed sub-DAC value in eighths, and the comparator: configuration 1 while r1 high, r0 low
 bsval sval 0 v = (v(s4) > 0.9 ? 1 : -1) * ((v(s3) > 0.9 ? 8 : 0) + (v(s2) > 0.9 ? 4 : 0) + (v(s1) > 0.9 ? 2 : 0) + (v(s0) > 0.9 ? 1 : 0))
 bthr thr 0 v = (v(r1) > 0.9 && v(r0) < 0.9) ? 2.5 : -3.5
 bcmp cmp 0 v = (v(cmpen) > 0.9 && v(sval) < v(thr)) ? 1.8 : 0
 .control
 set num_threads=1
-tran 10n 34u
+tran 10n 42.2u
 meas tran t_ready when v(ready) = 0.9 rise = 1
+meas tran t_pd when v(ready) = 0.9 fall = 1
+meas tran t_wake when v(ready) = 0.9 rise = 2
 meas tran t_cmpen when v(cmpen) = 0.9 rise = 1
 meas tran cal_a find v(r1) at=7.62u
 meas tran side_a find v(r0) at=7.62u
@@ -279,6 +284,13 @@ meas tran b16 find v(r32) at=33.5u
 meas tran u5_new find v(r10) at=33.9u
 meas tran u4_new find v(r8) at=33.9u
 meas tran b15_new find v(r30) at=33.9u
+meas tran pd_u4 find v(r8) at=34.2u
+meas tran pd_b17 find v(r34) at=34.2u
+meas tran wait_u4 find v(r8) at=41.3u
+meas tran wake_u4 find v(r8) at=41.6u
+meas tran wake_u5 find v(r10) at=41.6u
+meas tran wake_b17 find v(r34) at=41.6u
+meas tran wake_cmpen max v(cmpen) from=35.1u to=42.2u
 .endc
 .end
 """
@@ -337,6 +349,16 @@ def cosim():
     check("u5_new", f["u5_new"] < 0.9)                          # code 0x42: rank 4 off
     check("u4_new", f["u4_new"] > 0.9)                          # rank 3 < 4: on
     check("b15_new", f["b15_new"] < 0.9)                        # code[3] = 0
+    check("t_pd", abs(f["t_pd"] - 34.08e-6) < 5e-9)             # pd clears ready at once
+    check("pd_u4", f["pd_u4"] < 0.9)                            # every route DUMP in pd
+    check("pd_b17", f["pd_b17"] < 0.9)                          # code[1] = 1, DUMP in pd
+    check("wait_u4", f["wait_u4"] < 0.9)                        # still DUMP in the wake wait
+    check("wake_u4", f["wake_u4"] > 0.9)                        # kept order: rank 3 < 4, on
+    check("wake_u5", f["wake_u5"] < 0.9)                        # rank 4: off
+    check("wake_b17", f["wake_b17"] > 0.9)                      # code 0x42: code[1] = 1
+    check("wake_cmpen", f["wake_cmpen"] < 0.9)                  # no calibration
+    # release at 35.03 us: edge n at 34.95 us + n * 100 ns, so edge 69 at 41.85 us
+    check("t_wake", abs(f["t_wake"] - 41.85e-6) < 5e-9)
     return failures
 
 
