@@ -27,6 +27,10 @@ Run from the project's root:  python3 benches/logic_flow.py
    Printed beside it: power_code_random_ua, a random code every cycle (each code bit 0.5
    transitions a clock period, duty 0.5), and power_code_toggle_ua, every code bit
    toggling every cycle (activity 1, the most that a register-driven code can do).
+   In power-down (DAC8_PD = 1: pd high, every input held, the root clock gate closed and
+   every register behind it holding): power_pd_ua, the report's total over 1.8 V with clk
+   running at 10 MHz, and power_pd_stopped_ua, its leakage column over 1.8 V, the current
+   with clk stopped as well.
 4. Runs the logic bench on the flow's final netlist (6_final.v):
    python3 tools/logic_sim.py --netlist 6_final.v --no-cosim; gl_failures is its count.
 
@@ -42,7 +46,8 @@ area_um2 is the standard-cell area of the core: the sum of the cells' areas in 6
 fill, tap and decap cells aside (flow/sta_corner.tcl).
 
 Prints setup_slack_ns, hold_slack_ns, violations, area_um2, power_ua, power_code_random_ua,
-power_code_toggle_ua, code_activity, gated_registers, gl_failures, flow_minutes. Any failed
+power_code_toggle_ua, power_pd_ua, power_pd_stopped_ua, code_activity, gated_registers,
+gl_failures, flow_minutes. Any failed
 step, missing report or unparsed figure exits non-zero with no figures printed. Details and every log go to the run folder
 ($SIGNOFF_DIR, or build/work/logic_flow).
 """
@@ -146,10 +151,25 @@ def check_setup_warnings(report):
 
 
 def total_power(report):
+    """(leakage, total) in W from the report's Total line."""
     m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", need(report).read_text(), re.M)
     if not m:
         raise BenchError(f"{report}: no Total line")
-    return float(m.group(4))
+    return float(m.group(3)), float(m.group(4))
+
+
+def read_power(folder, name, env, paths, activity, power_down):
+    """One run of flow/power.tcl: (leakage, total) in uA, and the gated register count."""
+    out = folder / name
+    out.mkdir(exist_ok=True)
+    penv = dict(env, **paths, DAC8_OUT=str(out), DAC8_CODE_ACTIVITY=str(activity),
+                DAC8_PD="1" if power_down else "0")
+    log = out / "power.log"
+    figs = figures_of(run(["openroad", "-no_splash", "-no_init", "-exit", str(POWER_TCL)], log, env=penv), log)
+    if figs.get("gated_registers", 0) < 1:
+        raise BenchError(f"{log}: no register found behind the clock gate")
+    leakage, total = total_power(out / "power.rpt")
+    return leakage / VDD * 1e6, total / VDD * 1e6, int(figs["gated_registers"])
 
 
 def main():
@@ -197,18 +217,11 @@ def main():
         violations += check_setup_warnings(folder / f"check_setup_{corner}.rpt")
         area = figs["area"]
 
+    paths = dict(DAC8_LIB=str(lib_dir / TYPICAL), DAC8_ODB=str(odb), DAC8_SPEF=str(spef), DAC8_SDC=str(SDC))
     power = {}
     for activity in (CODE_ACTIVITY, CODE_ACTIVITY_RANDOM, CODE_ACTIVITY_MAX):
-        out = folder / f"power_{activity:g}"
-        out.mkdir(exist_ok=True)
-        penv = dict(env, DAC8_LIB=str(lib_dir / TYPICAL), DAC8_ODB=str(odb), DAC8_SPEF=str(spef),
-                    DAC8_SDC=str(SDC), DAC8_OUT=str(out), DAC8_CODE_ACTIVITY=str(activity))
-        log = out / "power.log"
-        figs = figures_of(run(["openroad", "-no_splash", "-no_init", "-exit", str(POWER_TCL)], log, env=penv), log)
-        if figs.get("gated_registers", 0) < 1:
-            raise BenchError(f"{log}: no register found behind the clock gate")
-        gated = int(figs["gated_registers"])
-        power[activity] = total_power(out / "power.rpt") / VDD * 1e6
+        _, power[activity], gated = read_power(folder, f"power_{activity:g}", env, paths, activity, False)
+    pd_stopped, pd_running, _ = read_power(folder, "power_pd", env, paths, CODE_ACTIVITY, True)
 
     gl_log = folder / "logic_sim_gl.log"
     text = run(["python3", "tools/logic_sim.py", "--netlist", str(netlist), "--no-cosim",
@@ -225,6 +238,8 @@ def main():
     print(f"power_ua = {power[CODE_ACTIVITY]:.2f}")
     print(f"power_code_random_ua = {power[CODE_ACTIVITY_RANDOM]:.2f}")
     print(f"power_code_toggle_ua = {power[CODE_ACTIVITY_MAX]:.2f}")
+    print(f"power_pd_ua = {pd_running:.3f}")
+    print(f"power_pd_stopped_ua = {pd_stopped:.3f}")
     print(f"code_activity = {CODE_ACTIVITY:g}")
     print(f"gated_registers = {gated}")
     print(f"gl_failures = {gl_failures}")

@@ -15,7 +15,7 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Inputs come from small drivers: the transceiver's register bank (code, rst_n) and the
+# Inputs come from small drivers: the transceiver's register bank (code, rst_n, pd) and the
 # comparator's output latch (cmp_out).
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 # Outputs drive the dac8_drv latch row (a transmission gate of two w = 0.42 um devices a
@@ -34,6 +34,9 @@ set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp_out]
 # port as constrained (check_setup); the false path takes its paths out.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
+# pd: asynchronous too; it sets pd_meta and pd_sync, whose release is timed from pd_sync on.
+set_input_delay -clock clk 0.0 [get_ports pd]
+set_false_path -from [get_ports pd]
 
 # route, sub, cmp_en: the dac8_drv latches (and the comparator's enable) are transparent
 # while clk is high and hold from its falling edge, so the outputs must settle 5 ns before

@@ -5,10 +5,11 @@
 #   PRE_FLOORPLAN_TCL  source icg_keep.tcl                           (mark)
 #   PRE_CTS_TCL        set ::icg_keep_unset 1; source icg_keep.tcl   (flow/pre_cts.tcl)
 #   POST_CTS_TCL       source icg_keep.tcl, then the timing repair   (flow/post_cts.tcl)
-# Two gates: the sequencer's (u_clkgate) and the route register's (u_routegate).
+# Three gates: the root's (u_rootgate, power-down), and behind it the sequencer's
+# (u_clkgate) and the route register's (u_routegate).
 set icgs [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*"]
-if { [llength $icgs] != 2 } {
-  error "dac8: [llength $icgs] clock gate cells in the netlist, two expected (u_clkgate, u_routegate)"
+if { [llength $icgs] != 3 } {
+  error "dac8: [llength $icgs] clock gate cells in the netlist, three expected (u_rootgate, u_clkgate, u_routegate)"
 }
 foreach icg $icgs {
   if { [info exists ::icg_keep_unset] && $::icg_keep_unset } {

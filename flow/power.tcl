@@ -1,45 +1,64 @@
-# Supply power of the routed dac8_logic after READY, at the typical corner (1.8 V, 25 C),
-# run by benches/logic_flow.py in an openroad process of its own:
+# Supply power of the routed dac8_logic at the typical corner (1.8 V, 25 C), run by
+# benches/logic_flow.py in an openroad process of its own:
 #   env DAC8_LIB (typical Liberty), DAC8_ODB, DAC8_SPEF, DAC8_SDC, DAC8_OUT,
-#       DAC8_CODE_ACTIVITY (transitions of each code bit per clock period)
+#       DAC8_CODE_ACTIVITY (transitions of each code bit per clock period),
+#       DAC8_PD (1: power-down, else after READY)
 # The state after READY, as activities (set_power_activity):
 #   - clk runs at 10 MHz (the SDC's clock);
 #   - code[7:0]: each bit DAC8_CODE_ACTIVITY transitions a period, duty 0.5;
-#   - rst_n held high, cmp_out held (the comparator is off: cmp_en = 0): no transitions;
-#   - the sequencer's clock gate's enable (!ready) is 0, so its GCLK stops; OpenSTA propagates that to
-#     the gated clock tree, and every register on it holds: its outputs get no transitions
-#     (OpenSTA would otherwise give a register's output its D input's activity, whatever
-#     its clock does).
+#   - rst_n held high, pd held low, cmp_out held (the comparator is off: cmp_en = 0);
+#   - the root gate is open, the sequencer's clock gate's enable (!ready) is 0, so its GCLK
+#     stops; OpenSTA propagates that to the gated clock tree, and every register on it
+#     holds: its outputs get no transitions (OpenSTA would otherwise give a register's
+#     output its D input's activity, whatever its clock does).
+# In power-down clk still runs, pd and every input are held, the root gate's enable
+# (!pd_sync) is 0, and every register behind it holds, so only the synchronisers, the root
+# gate and the tree up to it switch. The report's leakage column is the figure with clk
+# stopped as well.
 # Prints lines "dac8_fig NAME VALUE" that the bench reads.
-set extra {DAC8_CODE_ACTIVITY}
+set extra {DAC8_CODE_ACTIVITY DAC8_PD}
 source [file join [file dirname [info script]] read_routed.tcl]
+set power_down [expr { $::env(DAC8_PD) == 1 }]
 
 set_power_activity -input_ports [get_ports {code[*]}] -activity $::env(DAC8_CODE_ACTIVITY) -duty 0.5
 set_power_activity -input_ports [get_ports rst_n] -density 0 -duty 1
+set_power_activity -input_ports [get_ports pd] -density 0 -duty $power_down
 set_power_activity -input_ports [get_ports cmp_out] -density 0 -duty 0
 
 set icgs [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*"]
+set root_icg {}
 set icg {}
 set route_icg {}
 foreach c $icgs {
+  if { [string match "*u_rootgate*" [get_full_name $c]] } { lappend root_icg $c }
   if { [string match "*u_clkgate*" [get_full_name $c]] } { lappend icg $c }
   if { [string match "*u_routegate*" [get_full_name $c]] } { lappend route_icg $c }
 }
-if { [llength $icgs] != 2 || [llength $icg] != 1 || [llength $route_icg] != 1 } {
-  error "dac8: clock gates [llength $icgs], u_clkgate [llength $icg], u_routegate [llength $route_icg]; one of each expected"
+if { [llength $icgs] != 3 || [llength $root_icg] != 1 || [llength $icg] != 1 || [llength $route_icg] != 1 } {
+  error "dac8: clock gates [llength $icgs], u_rootgate [llength $root_icg], u_clkgate [llength $icg], u_routegate [llength $route_icg]; one of each expected"
 }
+set root_gate_pin [get_pins -of_objects $root_icg -filter "lib_pin_name == GATE"]
 set gate_pin [get_pins -of_objects $icg -filter "lib_pin_name == GATE"]
-set gclk_pin [get_pins -of_objects $icg -filter "lib_pin_name == GCLK"]
-set_power_activity -pins $gate_pin -density 0 -duty 0
-# The route register's gate opens at the edges where the decoded route changes: never with
-# the code held (its enable, route_d != route, is then 0); with the code moving, its enable
-# keeps the activity OpenSTA propagates from the code inputs.
-if { $::env(DAC8_CODE_ACTIVITY) == 0 } {
-  set_power_activity -pins [get_pins -of_objects $route_icg -filter "lib_pin_name == GATE"] -density 0 -duty 0
+set route_gate_pin [get_pins -of_objects $route_icg -filter "lib_pin_name == GATE"]
+set_power_activity -pins $root_gate_pin -density 0 -duty [expr { 1 - $power_down }]
+if { $power_down } {
+  # behind the stopped root: ready is cleared, so the sequencer's gate is enabled
+  set_power_activity -pins $gate_pin -density 0 -duty 1
+  set_power_activity -pins $route_gate_pin -density 0 -duty 0
+  set gclk_pin [get_pins -of_objects $root_icg -filter "lib_pin_name == GCLK"]
+} else {
+  set_power_activity -pins $gate_pin -density 0 -duty 0
+  # The route register's gate opens at the edges where the decoded route changes: never
+  # with the code held (its enable, route_d != route, is then 0); with the code moving, its
+  # enable keeps the activity OpenSTA propagates from the code inputs.
+  if { $::env(DAC8_CODE_ACTIVITY) == 0 } {
+    set_power_activity -pins $route_gate_pin -density 0 -duty 0
+  }
+  set gclk_pin [get_pins -of_objects $icg -filter "lib_pin_name == GCLK"]
 }
 
-# The registers behind the gate: follow GCLK's net through the clock tree's buffers and
-# inverters to the registers' clock pins.
+# The registers behind the gate: follow GCLK's net through the clock tree's buffers,
+# inverters and the gates behind the root to the registers' clock pins.
 set registers {}
 foreach reg [all_registers -cells] { dict set registers [get_full_name $reg] 1 }
 set gated {}
@@ -57,7 +76,9 @@ while { [llength $todo] > 0 } {
       # an antenna diode of the router: no output
     } else {
       set lib [get_property $cell ref_name]
-      if { ![regexp {^sky130_fd_sc_hd__(clkbuf|clkinv|clkinvlp|buf|inv)_[0-9]+$} $lib] } {
+      if { [regexp {^sky130_fd_sc_hd__dlclkp_[0-9]+$} $lib] } {
+        if { [get_property $load lib_pin_name] != "CLK" } { continue }
+      } elseif { ![regexp {^sky130_fd_sc_hd__(clkbuf|clkinv|clkinvlp|buf|inv)_[0-9]+$} $lib] } {
         error "dac8: the gated clock reaches $name ($lib), neither a register nor a clock buffer"
       }
       incr tree
@@ -71,6 +92,17 @@ while { [llength $todo] > 0 } {
 foreach reg $gated {
   foreach o [get_pins -of_objects $reg -filter "direction == output"] {
     set_power_activity -pins $o -density 0 -duty 0.5
+  }
+}
+# the synchronisers hold too: rst_n high, pd as set
+if { $power_down } {
+  set behind {}
+  foreach reg $gated { dict set behind [get_full_name $reg] 1 }
+  foreach reg [all_registers -cells] {
+    if { [dict exists $behind [get_full_name $reg]] } { continue }
+    foreach o [get_pins -of_objects $reg -filter "direction == output"] {
+      set_power_activity -pins $o -density 0 -duty 1
+    }
   }
 }
 puts "dac8_fig gated_registers [llength $gated]"
