@@ -1,0 +1,20 @@
+# logic_sim: the power-down cases and the changes they catch
+
+The bench drives PD at every phase of the timeline, with CLK stopped, with RST_N pulsed
+during it, and toggling faster than the wake wait (rtl/tb/dac8_logic_tb.sv, checks pd,
+pdgate and wake). Each change below was applied to a copy of the tree at 52ce613 and
+`python3 tools/logic_sim.py` run on it (2026-12-23, the directed sets and 240 random ones).
+Every one was caught.
+
+| Change | Failures | Checks |
+|---|---|---|
+| kept-order flag cleared on the gated clock (`tests/cases/fault_pd_reset_keeps_order.patch`) | 187 | timeline, sar, ready, gate, preready, decode; lint |
+| root gate enable tied to 1 (`--no-cosim`) | 248 | pdgate |
+| route register reset by rst_sync alone, not by pd (`--no-cosim`) | 494 | pd, wake, timeline |
+| kept order never applied, so every wake recalibrates (`--no-cosim`) | 397 | wake, gate; lint |
+| ties to the highest index (`tests/cases/fault_ties_to_highest.patch`) | 640 | decode, preready, wake; cosim |
+| route register on the gated clock (`tests/cases/fault_clock_gate_code_path.patch`) | 412 | decode, wake; cosim; lint |
+
+The same tree without a change gave 0 failures (`signoff sim signoff/dac8.toml logic_sim
+--corner tt --samples 0 -j 2`, 52ce613, 2026-12-23, 38.6 s), and 0 on the flow's
+6_final.v in the logic_flow run of the same commit.
