@@ -14,9 +14,9 @@ instance report (power_pd/power_instances.rpt of that run) shows what still runs
 
 | Cells on the ungated clock | Count | Power |
 |---|---|---|
-| delay buffers of the tree builder's latency balance (clkbuf_4) | 13 | 7.4 uW |
+| delay buffers of the tree builder's latency balance (clkbuf_4) | 13 | 7.56 uW |
 | clock tree buffers up to the root gate and the synchronisers | 6 | 3.9 uW |
-| synchronisers rst_meta, rst_sync, pd_meta, pd_sync (dfrtp_1, dfstp_1) | 4 | 1.62 uW |
+| synchronisers rst_meta, rst_sync, pd_meta, pd_sync (dfrtp_1, dfrtp_4, dfstp_1) | 4 | 1.62 uW |
 | the root gate u_rootgate (dlclkp_1) | 1 | 0.26 uW |
 
 The tree builder delays the ungated branch to match the latency of the two gated
@@ -25,6 +25,6 @@ flow's log), and those buffers toggle whenever CLK runs.
 
 **Left.** The four synchronisers alone draw 0.90 uA at 10 MHz. So the 1 uA bound can't
 be met with CLK running, however the tree is built. Taking the delay buffers off the
-ungated branch (with hold repaired on the reset nets instead) would save about 4 uA. The
+ungated branch (with hold repaired on the reset nets instead) would save about 4.2 uA. The
 host can stop CLK during power-down, which leaves 0.010 uA. The row and its bound are
 left as the first cut set them, and the row is reported as missed.
