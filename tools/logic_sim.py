@@ -62,7 +62,7 @@ R_NOM = 1000          # CAL loads, relative
 NEAR = 22 * R_NOM     # the bench's "near the threshold": 2.75 eighths (rtl/tb NEAR)
 SEED = 20240611
 TIMEOUT = 110         # seconds for the Icarus run on the RTL
-TIMEOUT_GL = 1500     # seconds for the gate-level run (the power-down cases doubled it)
+TIMEOUT_GL = 600      # seconds for the gate-level run
 N_RANDOM = 240        # random sets besides the directed ones, at both levels by default
 CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")   # under $PDK_ROOT
 
