@@ -12,9 +12,10 @@
 #     holds: its outputs get no transitions (OpenSTA would otherwise give a register's
 #     output its D input's activity, whatever its clock does).
 # In power-down clk still runs, pd and every input are held, the root gate's enable
-# (!pd_sync) is 0, and every register behind it holds, so only the synchronisers, the root
-# gate and the tree up to it switch. The report's leakage column is the figure with clk
-# stopped as well.
+# (!pd_sync) is 0, and every register behind it holds, so only the synchronisers and the
+# root gate switch, driven by the clk port with no buffer. The report leaves out the clk
+# port's own net, which has no driving cell here. The report's leakage column is the
+# figure with clk stopped as well.
 # Prints lines "dac8_fig NAME VALUE" that the bench reads.
 set extra {DAC8_CODE_ACTIVITY DAC8_PD}
 source [file join [file dirname [info script]] read_routed.tcl]
@@ -94,15 +95,20 @@ foreach reg $gated {
     set_power_activity -pins $o -density 0 -duty 0.5
   }
 }
-# the synchronisers hold too: rst_n high, pd as set
-if { $power_down } {
-  set behind {}
-  foreach reg $gated { dict set behind [get_full_name $reg] 1 }
-  foreach reg [all_registers -cells] {
-    if { [dict exists $behind [get_full_name $reg]] } { continue }
-    foreach o [get_pins -of_objects $reg -filter "direction == output"] {
-      set_power_activity -pins $o -density 0 -duty 1
-    }
+# The synchronisers hold too, in both states: rst_n is high and pd as set. Left alone,
+# OpenSTA gives their outputs an activity that runs through the run_n buffer tree.
+set synchronisers {}
+foreach load [get_pins -of_objects [get_nets clk] -filter "direction == input"] {
+  set cell [get_cells -of_objects $load]
+  if { [dict exists $registers [get_full_name $cell]] } { lappend synchronisers $cell }
+}
+if { [llength $synchronisers] != 4 } {
+  error "dac8: [llength $synchronisers] registers on the clk port, four synchronisers expected"
+}
+foreach reg $synchronisers {
+  set duty [expr { [string match "pd_*" [get_full_name $reg]] ? $power_down : 1 }]
+  foreach o [get_pins -of_objects $reg -filter "direction == output"] {
+    set_power_activity -pins $o -density 0 -duty $duty
   }
 }
 puts "dac8_fig gated_registers [llength $gated]"
