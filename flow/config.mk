@@ -35,17 +35,16 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
 
-# Clock tree of small buffers and no dummy loads: after READY the clk branch drives only
-# the route register, the reset synchroniser and the clock gate. The flow's default tree
+# Clock tree of small buffers and no dummy loads: after READY with the code held only the
+# synchronisers, the root gate and the cclk tree up to the two inner gates run. The flow's default tree
 # (clkbuf_16 throughout) drew 31 uW of the logic's 79 uW at 10 MHz, and with clkbuf_2 and
 # clkbuf_4 a dummy load (clkload, for the tree's balance) still drew 2.6 uW
 # (notes/flow-power-clock-tree.md).
-# Trees are built on the three gates' outputs alone (cclk, gclk, rclk; flow/pre_cts.tcl
-# checks the names), with no latency balance. The clk port then drives the root gate and
-# the four synchronisers directly, so that with pd high and clk running no buffer toggles:
-# the balance put 13 delay buffers on that branch, 7.6 uW of the 13.4 uW in power-down
-# (notes/flow-power-down-clock-running.md). The hold repair pays for the skew with
-# buffers on the synchronisers' nets, which hold still in power-down.
+# Trees are built on the three gates' outputs alone (flow/pre_cts.tcl checks the names),
+# with no latency balance, so the clk port drives the root gate and the four synchronisers
+# with no buffer and none toggles in power-down (the balance had put 13 delay buffers on
+# that branch: notes/flow-power-down-clock-running.md). The hold repair covers the skew
+# with buffers on the synchronisers' nets and the code inputs, which hold in power-down.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -dont_use_dummy_load \
   -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
