@@ -36,10 +36,10 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
 
 # Clock tree of small buffers and no dummy loads: after READY with the code held only the
-# synchronisers, the root gate and the cclk tree up to the two inner gates run. The flow's default tree
-# (clkbuf_16 throughout) drew 31 uW of the logic's 79 uW at 10 MHz, and with clkbuf_2 and
-# clkbuf_4 a dummy load (clkload, for the tree's balance) still drew 2.6 uW
-# (notes/flow-power-clock-tree.md).
+# synchronisers, the root gate and the cclk tree up to the two inner gates run. The
+# flow's default tree (clkbuf_16 throughout) drew 31 uW of the logic's 79 uW at 10 MHz,
+# and with clkbuf_2 and clkbuf_4 a dummy load (clkload, for the tree's balance) still drew
+# 2.6 uW (notes/flow-power-clock-tree.md).
 # Trees are built on the three gates' outputs alone (flow/pre_cts.tcl checks the names),
 # with no latency balance, so the clk port drives the root gate and the four synchronisers
 # with no buffer and none toggles in power-down (the balance had put 13 delay buffers on

@@ -26,12 +26,13 @@ the other 5 sat on cclk and ran after READY too).
 (`-clk_nets {cclk gclk rclk}`) and without the latency balance (`-no_insertion_delay`);
 flow/pre_cts.tcl checks that the named nets are the gates' GCLK nets. The clk port now
 drives the root gate and the four synchronisers directly, with no buffer. The gated
-registers' clock then arrives 1.48 ns after the synchronisers' (tt, routed), and the hold
+registers' clock then arrives up to 1.48 ns after the synchronisers'
+(report_clock_latency at tt on the 612489b run's 6_final.odb and 6_final.spef), and the hold
 repair after CTS fixed that skew with 27 buffers (48 before) on run_n, rst_sync, pd_sync,
 the code inputs and a few route_d nets, every one of which holds still in power-down.
 `-delay_buffer_derate` does not remove the balance (notes/flow-power-clock-tree.md), and
-`set_cts_config -skip_nets clk` skipped every tree, gated branches included (tried on
-the placed design of 52ce613).
+`set_cts_config -skip_nets clk` skipped every tree, gated branches included (tried on the
+placed design of 52ce613).
 
 The same bench on 612489b (2026-12-23, flow 6.5 minutes) read:
 
@@ -46,16 +47,22 @@ The same bench on 612489b (2026-12-23, flow 6.5 minutes) read:
 | violations | 0 | 0 |
 | logic bench on 6_final.v (gl_failures) | 0 | 0 |
 
-**Left.** The 1.076 uA in power-down with CLK running is made of the synchronisers'
-clock pins (rst_meta 0.415 uW, rst_sync 0.413 uW, pd_meta 0.410 uW, pd_sync 0.407 uW, so
-0.914 uA), the root gate's latch (0.265 uW, 0.147 uA), leakage (0.009 uA) and the
-switching of two hold buffers (0.005 uA). The row `logic_pd_power` (1 uA) is still
-missed by 0.076 uA. The report leaves out the clk port's own net, which has no driving
-cell in the block: 20.6 fF (11.8 fF of pins, 8.9 fF of wire, 6_final.spef), so whatever
+With the synchronisers' outputs held after READY as well
+(notes/flow-power-synchroniser-activity.md), the bench on b2b21bd (2026-12-23) read 3.12
+uA after READY with the code held, and the same power-down figures, slacks, violations
+and gate-level result.
+
+**Left.** The 1.076 uA in power-down with CLK running is made of the synchronisers' clock
+pins (rst_meta 0.415 uW, rst_sync 0.413 uW, pd_meta 0.410 uW, pd_sync 0.407 uW, so 0.914
+uA), the root gate's latch (0.265 uW, 0.147 uA), leakage (0.009 uA) and the switching
+that OpenSTA gives the two tie cells at the synchronisers' D inputs (0.005 uA), which are
+constant. The row `logic_pd_power` (1 uA) is still missed by 0.076 uA. The report leaves
+out the clk port's own net, which has no driving cell in the block: 20.6 fF (11.8 fF of
+pins, 8.9 fF of wire; report_net at tt on the 612489b run's 6_final.spef), so whatever
 drives CLK spends C V^2 f = 0.67 uW (0.37 uA at 1.8 V) on it at 10 MHz.
 
 Clocking rst_meta and rst_sync from the root gate's output would take off about 0.46 uA
-(to about 0.61 uA). It was not done, because the figure is already within the 1.5 uA
-or so that the chip's 2 uA leaves the logic next to the analog part, and it would change
-the behaviour: an RST_N released during power-down would then be synchronised only
-after PD falls.
+(to about 0.61 uA). It was not done, because the figure is already within the 1.5 uA or
+so that the chip's 2 uA leaves the logic next to the analog part, and it would change the
+behaviour: an RST_N released during power-down would then be synchronised only after PD
+falls.
