@@ -27,12 +27,12 @@ the other 5 sat on cclk and ran after READY too).
 flow/pre_cts.tcl checks that the named nets are the gates' GCLK nets. The clk port now
 drives the root gate and the four synchronisers directly, with no buffer. The gated
 registers' clock then arrives up to 1.48 ns after the synchronisers'
-(report_clock_latency at tt on the 612489b run's 6_final.odb and 6_final.spef), and the hold
-repair after CTS fixed that skew with 27 buffers (48 before) on run_n, rst_sync, pd_sync,
-the code inputs and a few route_d nets, every one of which holds still in power-down.
-`-delay_buffer_derate` does not remove the balance (notes/flow-power-clock-tree.md), and
-`set_cts_config -skip_nets clk` skipped every tree, gated branches included (tried on the
-placed design of 52ce613).
+(report_clock_latency at tt on the 612489b run's 6_final.odb and 6_final.spef), and the
+hold repair after CTS fixed that skew with 27 buffers (48 before) on run_n, rst_sync,
+pd_sync, the code inputs and a few route_d nets, every one of which holds still in
+power-down. `-delay_buffer_derate` does not remove the balance
+(notes/flow-power-clock-tree.md), and `set_cts_config -skip_nets clk` skipped every tree,
+gated branches included (tried on the placed design of 52ce613).
 
 The same bench on 612489b (2026-12-23, flow 6.5 minutes) read:
 

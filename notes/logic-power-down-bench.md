@@ -18,3 +18,10 @@ Every one was caught.
 The same tree without a change gave 0 failures (`signoff sim signoff/dac8.toml logic_sim
 --corner tt --samples 0 -j 2`, 52ce613, 2026-12-23, 38.6 s), and 0 on the flow's
 6_final.v in the logic_flow run of the same commit.
+
+With the flow's clock trees changed (612489b, RTL as at 52ce613), the three patches of
+signoff/blocks/logic.toml were applied again to copies of that tree and
+`python3 tools/logic_sim.py` run on each (2026-12-23): 640, 412 and 187 failures, as
+above. The clean tree gave 0 (`signoff sim signoff/dac8.toml logic_sim --corner tt
+--samples 0 -j 2`, beb4344, 2026-12-23), and 0 on 6_final.v in the logic_flow runs of
+612489b and b2b21bd.
