@@ -21,7 +21,7 @@ module dac8_logic (
 
   localparam int NMSB = 15;            // MSB units 0..14
   localparam int REF_WAIT = 64;        // edges of reference wait, synchroniser included
-  localparam int WAKE_WAIT = 64;       // edges of wait after power-down, counted alike
+  localparam int WAKE_WAIT = 80;       // edges of wait after power-down, counted alike
   localparam int WAIT_BITS = $clog2((REF_WAIT > WAKE_WAIT ? REF_WAIT : WAKE_WAIT) + 1);
   localparam int SETTLE = 2;           // settle cycles after each configuration
   localparam int READY_DELAY = 4;      // cycles from the apply edge to ready (review R1)
@@ -247,8 +247,10 @@ module dac8_logic (
   //   321          apply: routes decoded from code through the order, cmp_en = 0
   //   325          ready
   // Counted from the release of pd, the same wait (WAKE_WAIT once a wait has ended since
-  // rst_n), then with the order kept the apply edge at 65 and ready at 69; without it the
-  // calibration above.
+  // rst_n), then with the order kept the apply edge at 81 and ready at 85; without it the
+  // calibration above. A pd within the first reference wait is followed by REF_WAIT and a
+  // calibration, which weighs currents against each other and so does not need the
+  // reference's last 0.1 % that READY with a kept order needs.
   always_ff @(posedge gclk or negedge run_n) begin
     if (!run_n) begin
       state    <= S_WAIT;

@@ -232,7 +232,7 @@ COSIM_DECK = """dac8_cosim smoke test: the logic in d_cosim against an ideal com
 * after ready units 1..5 (ranks 0..4) and binary units 15 and 17 are on. Then code 0x42,
 * between edges 326 and 327 (clock gated since 326): on edge 327 units 5 (rank 4) and 15
 * turn off, units 1..4 stay on. Then pd from 34.08 us to 35.03 us: everything clears at once,
-* and the kept order is applied on edge 65 after the release (41.45 us), ready on edge 69.
+* and the kept order is applied on edge 81 after the release (43.05 us), ready on edge 85.
 vclk clk 0 pulse(0 1.8 50n 0.1n 0.1n 49.9n 100n)
 vrst rst 0 pwl(0 0 1.025u 0 1.026u 1.8)
 vpd pd 0 pwl(0 0 34.08u 0 34.081u 1.8 35.03u 1.8 35.031u 0)
@@ -259,7 +259,7 @@ bthr thr 0 v = (v(r1) > 0.9 && v(r0) < 0.9) ? 2.5 : -3.5
 bcmp cmp 0 v = (v(cmpen) > 0.9 && v(sval) < v(thr)) ? 1.8 : 0
 .control
 set num_threads=1
-tran 10n 42.2u
+tran 10n 43.8u
 meas tran t_ready when v(ready) = 0.9 rise = 1
 meas tran t_pd when v(ready) = 0.9 fall = 1
 meas tran t_wake when v(ready) = 0.9 rise = 2
@@ -286,11 +286,11 @@ meas tran u4_new find v(r8) at=33.9u
 meas tran b15_new find v(r30) at=33.9u
 meas tran pd_u4 find v(r8) at=34.2u
 meas tran pd_b17 find v(r34) at=34.2u
-meas tran wait_u4 find v(r8) at=41.3u
-meas tran wake_u4 find v(r8) at=41.6u
-meas tran wake_u5 find v(r10) at=41.6u
-meas tran wake_b17 find v(r34) at=41.6u
-meas tran wake_cmpen max v(cmpen) from=35.1u to=42.2u
+meas tran wait_u4 find v(r8) at=42.9u
+meas tran wake_u4 find v(r8) at=43.2u
+meas tran wake_u5 find v(r10) at=43.2u
+meas tran wake_b17 find v(r34) at=43.2u
+meas tran wake_cmpen max v(cmpen) from=35.1u to=43.8u
 .endc
 .end
 """
@@ -357,8 +357,8 @@ def cosim():
     check("wake_u5", f["wake_u5"] < 0.9)                        # rank 4: off
     check("wake_b17", f["wake_b17"] > 0.9)                      # code 0x42: code[1] = 1
     check("wake_cmpen", f["wake_cmpen"] < 0.9)                  # no calibration
-    # release at 35.03 us: edge n at 34.95 us + n * 100 ns, so edge 69 at 41.85 us
-    check("t_wake", abs(f["t_wake"] - 41.85e-6) < 5e-9)
+    # release at 35.03 us: edge n at 34.95 us + n * 100 ns, so edge 85 at 43.45 us
+    check("t_wake", abs(f["t_wake"] - 43.45e-6) < 5e-9)
     return failures
 
 

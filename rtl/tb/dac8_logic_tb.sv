@@ -67,7 +67,7 @@ module dac8_logic_tb;
   localparam int NU = 20;
   localparam int T = 100;                  // 10 MHz
   localparam int REF_WAIT = 64;            // as rtl/dac8_logic.sv
-  localparam int WAKE_WAIT = 64;
+  localparam int WAKE_WAIT = 80;
   localparam int M = REF_WAIT + 1;         // first configuration edge after rst_n
   localparam int APPLY = M + 240 + 16;     // 321
   localparam int READY_EDGE = APPLY + 4;   // 325
