@@ -1,7 +1,8 @@
 """What signoff hands a command bench (signoff help spec, "Scripts"): the run folder, the
-models header, the cells' netlist and the corner's supply; and the one way the command
-benches run an ngspice deck. Shared by benches/startup.py, benches/mc.py and
-benches/power_split.py."""
+models header, the cells' netlist and the corner's supply; the one way the command
+benches run an ngspice deck; and the analog top with a supply a block, as the power benches
+build it. Shared by benches/startup.py, benches/mc.py, benches/power_split.py and
+benches/pd_current.py."""
 import os
 import re
 import subprocess
@@ -39,3 +40,40 @@ def run_ngspice(folder, deck, fail, log="ngspice.log"):
         if bad in text:
             fail(f"ngspice: '{bad}'; see {folder}/{log}")
     return text
+
+
+def split_core(root, supply, fail):
+    """dac8_core's lines with each instance's VDD on the supply SUPPLY names for it, as the
+    subcircuit dac8_core_split, whose ports are those supplies followed by dac8_core's own."""
+    text = (root / "spice" / "dac8_core.spice").read_text()
+    out, inst = [], None
+    for line in text.splitlines():
+        if line.startswith(".subckt dac8_core"):
+            line = ".subckt dac8_core_split " + " ".join(dict.fromkeys(supply.values()))
+        elif line.startswith(".ends"):
+            line = ".ends dac8_core_split"
+        elif line.startswith("x"):
+            inst = line.split()[0]
+        elif not line.startswith("+"):
+            inst = None
+        if inst and not line.startswith("*"):
+            if inst not in supply:
+                if re.search(r"\bVDD\b", line):
+                    fail(f"instance {inst} of dac8_core has a VDD port and no supply of its own here")
+            else:
+                line = re.sub(r"\bVDD\b", supply[inst], line)
+        out.append(line)
+    missing = set(supply) - {l.split()[0] for l in out if l.startswith("x")}
+    if missing:
+        fail(f"dac8_core has no instance {sorted(missing)}")
+    return out
+
+
+def route_levels(code, msb=15):
+    """Route and sub bits of CODE in the natural order (rank j = j): 1 or 0."""
+    bits = {f"R{i}": 0 for i in range(40)} | {f"S{i}": 0 for i in range(5)}
+    for j in range(msb):
+        bits[f"R{2 * j}"] = int(j < code >> 4)
+    for b in range(4):
+        bits[f"R{2 * (msb + b)}"] = (code >> (3 - b)) & 1
+    return bits

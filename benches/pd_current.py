@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from command_env import command_env, run_ngspice  # noqa: E402
+from command_env import command_env, route_levels, run_ngspice, split_core  # noqa: E402
 
 CODE = 0xA5
 MSB = 15
@@ -28,40 +28,8 @@ def fail(message):
     sys.exit(1)
 
 
-def split_core():
-    """dac8_core with each block's VDD on a port of its own: dac8_core_split."""
-    text = (ROOT / "spice" / "dac8_core.spice").read_text()
-    out, inst = [], None
-    for line in text.splitlines():
-        if line.startswith(".subckt dac8_core"):
-            line = ".subckt dac8_core_split " + " ".join(f"vdd_{s}" for s in SUPPLY.values())
-        elif line.startswith(".ends"):
-            line = ".ends dac8_core_split"
-        elif line.startswith("x"):
-            inst = line.split()[0]
-        elif not line.startswith("+"):
-            inst = None
-        if inst and not line.startswith("*"):
-            if inst not in SUPPLY:
-                if re.search(r"\bVDD\b", line):
-                    fail(f"instance {inst} of dac8_core has a VDD port and no supply of its own here")
-            else:
-                line = re.sub(r"\bVDD\b", f"vdd_{SUPPLY[inst]}", line)
-        out.append(line)
-    missing = set(SUPPLY) - {l.split()[0] for l in out if l.startswith("x")}
-    if missing:
-        fail(f"dac8_core has no instance {sorted(missing)}")
-    return out
 
 
-def route_levels():
-    """Route and sub bits for CODE in the natural order: 1 or 0."""
-    bits = {f"R{i}": 0 for i in range(40)} | {f"S{i}": 0 for i in range(5)}
-    for j in range(MSB):
-        bits[f"R{2 * j}"] = int(j < CODE >> 4)
-    for b in range(4):
-        bits[f"R{2 * (MSB + b)}"] = (CODE >> (3 - b)) & 1
-    return bits
 
 
 def clock_pwl(vdd):
@@ -79,7 +47,7 @@ def clock_pwl(vdd):
 def main():
     folder, header, netlist, vdd = command_env("pd_current")
     lines = ["* dac8 pd_current (benches/pd_current.py)", f".include {header}", f".include {netlist}",
-             *split_core(), ".option klu"]
+             *split_core(ROOT, {inst: f"vdd_{name}" for inst, name in SUPPLY.items()}, fail), ".option klu"]
     for s in SUPPLY.values():
         lines.append(f"vs_{s} vdd_{s} 0 {vdd}")
     lines.append("vvddl vdd_logic 0 {vdd}".format(vdd=vdd))
@@ -89,7 +57,7 @@ def main():
     lines.append("xcmpen cmp_en_in 0 0 vdd_logic vdd_logic cmp_en sky130_fd_sc_hd__buf_2")
     lines.append(f"vpd pd_in 0 pwl(0 0 {T_PD} 0 {T_PD + 0.2e-9:.5e} {vdd})")
     lines.append("xpd pd_in 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_2")
-    bits = route_levels()
+    bits = route_levels(CODE, MSB)
     for name, level in bits.items():
         source = f"pwl(0 {vdd} {T_PD} {vdd} {T_PD + 0.2e-9:.5e} 0)" if level else "0"
         lines.append(f"v{name.lower()} {name.lower()}_in 0 {source}")

@@ -30,7 +30,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from command_env import command_env, run_ngspice  # noqa: E402
+from command_env import command_env, route_levels, run_ngspice, split_core  # noqa: E402
 
 CODE = 0xA5
 MSB = 15
@@ -47,47 +47,15 @@ def fail(message):
     sys.exit(1)
 
 
-def split_core():
-    """dac8_core with each block's VDD on a port of its own: dac8_core_split."""
-    text = (ROOT / "spice" / "dac8_core.spice").read_text()
-    out, inst = [], None
-    for line in text.splitlines():
-        if line.startswith(".subckt dac8_core"):
-            line = ".subckt dac8_core_split " + " ".join(dict.fromkeys(SUPPLY.values()))
-        elif line.startswith(".ends"):
-            line = ".ends dac8_core_split"
-        elif line.startswith("x"):
-            inst = line.split()[0]
-        elif not line.startswith("+"):
-            inst = None
-        if inst and not line.startswith("*"):
-            if inst not in SUPPLY:
-                if re.search(r"\bVDD\b", line):
-                    fail(f"instance {inst} of dac8_core has a VDD port and no supply of its own here")
-            else:
-                line = re.sub(r"\bVDD\b", SUPPLY[inst], line)
-        out.append(line)
-    missing = set(SUPPLY) - {l.split()[0] for l in out if l.startswith("x")}
-    if missing:
-        fail(f"dac8_core has no instance {sorted(missing)}")
-    return out
 
 
-def route_levels():
-    """Route and sub bits for CODE in the natural order (rank j = j): 1 or 0."""
-    bits = {f"R{i}": 0 for i in range(40)} | {f"S{i}": 0 for i in range(5)}
-    for j in range(MSB):
-        bits[f"R{2 * j}"] = int(j < CODE >> 4)
-    for b in range(4):
-        bits[f"R{2 * (MSB + b)}"] = (CODE >> (3 - b)) & 1
-    return bits
 
 
 def main():
     folder, header, netlist, vdd = command_env("power_split")
     supplies = list(dict.fromkeys(SUPPLY.values()))
     lines = ["* dac8 power_split (benches/power_split.py)", f".include {header}", f".include {netlist}",
-             *split_core(), ".option klu",
+             *split_core(ROOT, SUPPLY, fail), ".option klu",
              f"vvdd vdd 0 pwl(0 0 1u {vdd})"]
     for s in supplies:
         lines.append(f"v{s.lower()} {s.lower()} 0 pwl(0 0 1u {vdd})")
@@ -98,7 +66,7 @@ def main():
     lines.append("xck clk_in 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__clkbuf_2")
     lines.append("vcmpen cmp_en_in 0 0")
     lines.append("xcmpen cmp_en_in 0 0 vdd_logic vdd_logic cmp_en sky130_fd_sc_hd__buf_2")
-    bits = route_levels()
+    bits = route_levels(CODE, MSB)
     for name, level in bits.items():
         lines.append(f"b{name.lower()} {name.lower()}_in 0 v = {level} * v(vdd_logic)")
         lines.append(f"xb{name.lower()} {name.lower()}_in 0 0 vdd_logic vdd_logic {name.lower()} sky130_fd_sc_hd__buf_2")

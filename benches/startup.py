@@ -99,7 +99,7 @@ def first_edge_after(t):
 class Timeline:
     """The bench's times, from the corner's VDD."""
 
-    def __init__(self, vdd, wake):
+    def __init__(self, vdd, wake=True):
         self.wake = wake
         self.release = RAMP * V_RELEASE / vdd
         self.steps = self.release + HOLD_US * 1e-6
