@@ -2,7 +2,8 @@ Design review table
 ===================
 
 Every finding of the reviews of the plan (R1 to R5 and case 1 of the second review), of
-the first cut (R6 to R13) and of the landing that met the specification (R14 to R26), each
+the first cut (R6 to R13) and of the landing that met the specification (R14 to R26), and the
+modes (power-down and mute), each
 with the test or run that covers it, its figure, the run that made the figure, and its
 status. The findings are in the design review document of the plan; this table is the
 project's answer.
@@ -24,6 +25,9 @@ Runs named below:
 * **CI-52cb945**: ``.ci/run`` on a clean clone of commit 52cb945 (2026-12-23, from 09:10 UTC,
   empty HOME; SIGNOFF PASS for both configurations, 85 of 85 rows and 5 of 5 planted faults
   of signoff/dac8.toml, 66.1 minutes), the run that the README and the datasheet now name.
+* **the stopped clean-clone run of 2e9d848**: ``.ci/run`` on a clean clone of commit 2e9d848
+  (2026-12-23, from 21:24 UTC, empty HOME), stopped after 78 minutes while the nine startup
+  runs were in their sweeps; the benches that had finished are quoted from its run folders.
 
 .. list-table::
    :header-rows: 1
@@ -188,10 +192,54 @@ Runs named below:
        row ``subdac_saturation`` (>= 50 mV)
      - least margin 165 mV (ss_hot) to 180 mV (ff_hot); 159 mV at ss_cold_rlow (CI-52cb945, crossings)
      - met
-   * - R20 to R24: power-down and mute
-     - not built yet; ``signoff/pending`` lists the modes
-     - -
-     - open
+   * - R20: a wake with VBP railed takes about 10 us at ss_cold
+     - the reference is parked with the mirror cut at its cascodes (VBC to VDD) and both
+       plates of the Miller capacitor at VSS, and two coupling capacitors restart the
+       op-amp's bias on PD's fall (notes/pd-wake-parking.md); ``wake`` (the core, outside CI)
+       sized the logic's wait at 80 edges; rows ``wake_time`` (<= 10 us) and ``wake_error``
+       (<= 0.5 LSB) on the startup bench's nominal runs, the whole circuit with the logic
+     - core wake, VBP within 0.1 %: 4.32 (tt), 5.54 (ss_cold), 4.11 (ss_hot), 3.61 (ff_hot),
+       6.21 us (sf_cold) (wake bench, block runs at ab66e28 and 9403bec); whole circuit at tt:
+       READY 6.81 us after PD fell, 0.020 LSB at READY (startup on a merge of ad18d53, 52ce613
+       and 4712176, with the wait then at 64 edges)
+     - built; the rows at every corner wait for a finished CI run
+   * - R21: the start-up would inject and the op-amp's bias keep itself running in
+       power-down
+     - Y forced high, X low, the injector's source cut, the always-on sources off; PB to VDD,
+       N1 to VSS; the VBC sink and XMCF cut; ``pd_current`` (the core from the running state,
+       by block, CLK running and stopped), rows ``pd_current_analog`` and
+       ``pd_current_analog_stopped`` (<= 0.5 uA at tt); planted fault ``pd_xmcf_uncut``
+     - 0.0019 uA with CLK running, 0.0015 uA stopped, at tt (``signoff sim`` at 2e9d848);
+       0.016 uA stopped at ff_hot (ab66e28); the fault reads 54.7 uA at tt. The planted slip
+       of an unforced Y moves no current, because the injector's source is cut as well
+       (notes/pd-fault-startup-y.md); it is a listed miss in ``signoff/pending``
+     - built; one planted case a listed miss
+   * - R22: ``model_order_match`` bound as an equality would fail
+     - printed, not bound; ``model_dk_diff`` and ``model_inl_own`` bound (R14)
+     - see R14
+     - met
+   * - R23: the power-down current left out the logic
+     - a root clock gate in front of every register but the four synchronisers; clock
+       trees on the gates' outputs only, without latency balance
+       (notes/flow-power-down-clock-running.md); rows ``logic_pd_power`` and
+       ``logic_pd_leakage`` (<= 1.5 uA at tt, the logic's share of the 2 uA in all)
+     - 1.076 uA with CLK running, 0.010 uA with it stopped (logic_flow in the stopped
+       clean-clone run of 2e9d848); the synchronisers' clock pins are 0.91 uA of it
+     - met in that run
+   * - R24: the natural sweep is needed and the wake costs CI time
+     - the natural sweep stays; the wake is appended to the four nominal startup runs
+       only; the bench's limit rose to 110 minutes a run
+     - in the clean-clone run of 2e9d848 the nine startup runs were still in their sweeps
+       after 78 minutes, past the 80 then set, and the run was stopped there
+     - open: CI's time over the 90 minutes aimed at
+   * - Mute (architecture, Modes)
+     - MUTE after the latches sends every OUT unit to DUMP, DUMP first; ``mute`` (the core,
+       extracted array, 2 pF) and ``drv_timing``'s MUTE edges at every clock phase; rows
+       ``mute_on``, ``mute_off`` (<= 300 ns), ``mute_overshoot`` (<= 0.5 LSB), ``mute_row``
+     - on 228.8 / 251.6 / 267.2 / 202.7 ns, off 234.8 / 254.6 / 275.1 / 209.7 ns, overshoot
+       at most 0.0027 LSB (tt / ss_cold / ss_hot / ff_hot, block runs at 3777279); drv_alloff
+       0, mute errors 0 at the four corners and fs_hot (0312821)
+     - met in block runs
    * - R25: clocks and logic outputs came from ideal sources
      - CLK through a sky130_fd_sc_hd__clkbuf_2 and every route, SUB and CMP_EN line through
        the buf_2 that the flow puts at the logic's ports, as transistors, in ``startup``,

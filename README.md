@@ -8,7 +8,10 @@ develops across an 18 kOhm res_high_po load ratioed to the reference's resistors
 separate reference. At power-up, synthesisable logic measures each of the 15 MSB units
 against the binary segment plus a spare LSB with its own comparator and a 1/8-LSB sub-DAC,
 swaps the loads and repeats to cancel offset, and reorders the thermometer sequence so that
-the running sum of unit errors stays near zero. Supply 1.62 to 1.98 V, -40 to 85 C.
+the running sum of unit errors stays near zero. Supply 1.62 to 1.98 V, -40 to 85 C. Two
+modes serve the transceiver: a power-down (pin PD) that keeps the calibrated order and wakes
+without recalibrating, and an asynchronous mute (pin MUTE) that takes OUT to 0 V without
+touching the calibration (`doc/datasheet.md`, Modes).
 
 ## Block diagram
 
@@ -50,6 +53,27 @@ design review table `doc/design_review.rst` and the datasheet `doc/datasheet.md`
 made by `doc/plots.py`).
 
 ## Results
+
+**This commit.** The modes were added after CI-52cb945, below. A clean-clone `.ci/run` of
+2e9d848 (2026-12-23, from 21:24 UTC, empty HOME, 8 cores) was stopped after 78 minutes: its
+nine startup runs had ended their power-up transients after 55 to 66 minutes and were still
+in their sweeps, past the 80 minutes a run then allowed, so it has no verdict. The startup
+bench now allows 110 minutes a run, and no clean-clone run of it has finished; CI's time is
+expected near 95 to 100 minutes, over the 90 aimed at and far over the specification's aim of
+30 minutes, because the nine startup transients (now with the power-down and wake in the
+four nominal runs) share 8 cores. The benches that finished in that run met their rows:
+settling 236.3, 255.7, 275.3, 209.8 ns and drift 22.8, 22.8, 22.8, 22.2 ppm/C at tt, ss_cold,
+ss_hot, ff_hot; `mc` 40 of 40 within 0.75 LSB (median 0.45, worst 0.735 LSB; full scale
+0.767 to 0.818 V, a new draw of the samples since devices were added to the reference);
+the logic bench 0 failures; the flow's setup slack 21.165 ns and hold slack 0.099 ns with the
+derate, no violations, 0 gate-level failures, 3.14 uA after READY, 1.076 uA in power-down with
+CLK running and 0.010 uA with it stopped. The modes' figures by corner come from block runs
+(`doc/datasheet.md`, Modes; `doc/design_review.rst`, R20 to R24): power-down current of the
+analog core 0.0019 uA at tt, the core's wake within 0.1 % in 3.6 to 6.2 us, mute 203 to
+275 ns. The rows `wake_time` and `wake_error` of the whole circuit have been read at tt only
+(READY 6.81 us after PD fell, 0.020 LSB, with the wait then at 64 edges).
+
+The last finished CI run, before the modes:
 
 **CI-52cb945**: the clean-clone `.ci/run` of commit 52cb945 (2026-12-23, from 09:10 UTC, empty
 HOME, 8 cores): **SIGNOFF PASS** for `signoff/array.toml` (drc, lvs, pex, the array's rows,
@@ -189,7 +213,10 @@ Liberty corners, no violations, 30,510 um2 of cells.
 The commits after 52cb945 change notes and documents only. The crossings of the block
 benches, outside CI, are tabled in `doc/design_review.rst`.
 
-`signoff/pending` holds no row of the specification. It lists the parts of the plan not built yet (the power-down and mute modes, the layouts of the blocks other than the array); CI prints it.
+`signoff/pending` holds no row of the specification. It lists the layouts of the blocks other
+than the array, not built yet, and one listed miss: the planted slip of the start-up's Y left
+unforced in power-down moves no current and is caught by no row (notes/pd-fault-startup-y.md);
+CI prints it.
 
 ## Set up and run
 
@@ -247,6 +274,14 @@ the rest of the run):
 | ref_tc | 3 | 0.1 min | 0.1 min |
 | settle | 4 | 1.8 min | 2.1 min |
 | startup | 9 | 45.0 min | 49.8 min |
+
+Benches added with the modes, from block runs on 2026-12-23 (`signoff sim signoff/dac8.toml
+BENCH --corner C --samples 0`, beside two to four other jobs): `pd_current` 2.5 min a corner
+(2e9d848), `mute` 1.1 to 1.2 min (3777279), `drv_timing` with the MUTE and PD edges 2.2 to
+2.7 min (0312821), and, outside CI in `signoff/crossings.toml`, the core's `wake` 6 to 8 min
+(ab66e28). In the stopped clean-clone run of 2e9d848 the nominal startup runs ended their
+power-up transients after 60 to 66 minutes, the samples (no wake) after 55 to 58, and
+`logic_flow` took 18.5 minutes.
 | subdac | 4 | 0.6 min | 1.2 min |
 
 The nine startup runs share the cores with everything else; one run took 43 minutes with

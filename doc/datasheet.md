@@ -25,6 +25,8 @@ be so. The project's open items are in `signoff/pending`.
 | RST_N | digital in | asynchronous reset, active low; its release (synchronised in two edges) starts a calibration; a new pulse recalibrates |
 | CODE[7:0] | digital in | the output code; ignored before the apply edge, registered on every rising edge after it |
 | READY | digital out | high from the 325th rising edge after the release of RST_N: calibration done, OUT follows CODE |
+| PD | digital in | power-down, active high, asynchronous: the analog blocks draw no bias current, OUT goes to 0 V, READY falls and the calibrated order is kept; CLK may stop. READY rises on the 85th rising edge after PD falls |
+| MUTE | digital in | mute, active high, asynchronous (no clock): every unit routed to OUT goes to DUMP, so OUT goes to 0 V; codes are still registered and the calibration is untouched |
 
 Internal nets between the calibration logic (`rtl/dac8_logic.sv`) and the analog top
 (`spice/dac8_core.spice`): ROUTE[39:0] and SUB[4:0] into the latch row, CMP_EN to and CMP_OUT
@@ -189,12 +191,16 @@ At tt, 1.8 V, 27 C, after calibration, comparator off, code held, 10 MHz clock r
 | Sub-DAC | 0.6 uW | power_split |
 | Latch row and switch drivers | 3.4 uW | power_split |
 | Comparator (off) | 0.0 uW | power_split |
-| Logic (standard cells, clock gated) | 16.4 uW (9.11 uA) | logic_flow (OpenROAD report_power, typical Liberty) |
-| **Total** | **0.138 mW** (limit 0.3 mW) | sum of the two benches |
+| Logic (standard cells, clock gated) | 5.7 uW (3.14 uA) | logic_flow (OpenROAD report_power, typical Liberty), the stopped clean-clone run of 2e9d848 |
+| **Total** | **0.127 mW** (limit 0.3 mW) | sum of the two benches |
 
-The startup bench's own power figure (transistors, its power window after READY) is
-0.121 mW at tt. With a random code every cycle the logic draws 32.3 uA, with every code bit
-toggling every cycle 42.1 uA (logic_flow).
+The transistors' parts are from CI-52cb945; power_split gives the same 0.1214 mW at 2e9d848
+(`signoff sim signoff/dac8.toml power_split --corner tt`, 2026-12-23). The startup bench's own
+power figure (transistors, its power window after READY) is 0.121 mW at tt. With a random code
+every cycle the logic draws 26.19 uA, with every code bit toggling every cycle 36.09 uA
+(logic_flow, 2e9d848). The logic's figures before 2e9d848 (9.11 uA with the code held) gave the
+synchronisers' outputs a default activity in the power report that cannot occur
+(notes/flow-power-synchroniser-activity.md).
 
 ## Power-up and READY timing
 
@@ -209,26 +215,85 @@ From `rtl/dac8_logic.sv` (rising edges of CLK counted from the release of RST_N,
 | 321 | apply edge: OUT follows CODE through the new order, the comparator is switched off |
 | 325 | READY rises |
 
-So READY rises 32.5 us after the release of RST_N at 10 MHz. After READY a clock gate stops
+So READY rises 32.5 us after the release of RST_N at 10 MHz. After PD falls, edges 1 and 2
+are the synchroniser, 1 to 80 the wait, edge 81 applies the kept order and READY rises on
+edge 85 (without a kept order a full calibration follows the wait instead). After READY a clock gate stops
 every register of the logic but the route register, which has a gate of its own that passes
 only the edges where the decoded route changes; a new code set up before a rising edge
 reaches the switches on that edge. A new RST_N pulse recalibrates.
+
+## Modes
+
+| Mode | What runs | What is kept | Supply current at tt | Entry | Exit |
+|---|---|---|---|---|---|
+| Normal (READY high) | everything; the comparator is off | - | 0.121 mW and the logic's 3.14 uA (below) | - | - |
+| Power-down (PD high) | the logic's four synchronisers and its root clock gate, while CLK runs | the order (ranks), the kept-order flag | analog 0.0019 uA (CLK running), 0.0015 uA (stopped); logic 1.076 uA (running), 0.010 uA (stopped) | at once: READY low, every unit on DUMP, the comparator off, the mirror cut | READY on the 85th rising edge after PD falls (8.5 us at 10 MHz), OUT at the held code through the kept order |
+| Mute (MUTE high) | everything; codes are registered | the order, the code | as normal (the units conduct into DUMP) | OUT within 0.5 LSB of 0 V after at most 267 ns (ss_hot) | OUT within 0.5 LSB of the code after at most 275 ns (ss_hot) |
+
+In power-down the mirror is cut at its cascodes (VBC held at VDD), the op-amp's output (VBP)
+and its second-stage gate are held at VSS so that the Miller capacitor stays near its working
+charge, and the start-up, the bias cell and the VBC sink are forced off. The latch row is held
+transparent and static, and the logic clears every route to DUMP asynchronously, so a stopped
+CLK does not matter. When PD falls the reference restarts as at power-up, and the logic waits
+80 edges (synchroniser included) before it applies the kept order, or calibrates in full if no
+calibration has completed since the last RST_N; a PD during a calibration leaves no order
+kept. RST_N always clears the kept order.
+
+MUTE acts after the latches: each unit whose route is OUT goes to DUMP, DUMP closing before
+OUT opens, and back on release; units on CALA, CALB or DUMP are not touched, so a calibration
+is not disturbed. On release OUT goes to the latest code.
+
+Power-down current by part at tt, PD high from the running state (`signoff sim
+signoff/dac8.toml pd_current --corner tt` at 2e9d848; ff_hot from the same bench at ab66e28,
+before the latch row was made static, where the latch row then drew 2.19 uA of a running CLK):
+
+| Part | CLK running | CLK stopped | Stopped, ff_hot |
+|---|---|---|---|
+| Reference core | < 0.001 uA | < 0.001 uA | |
+| Op-amp | 0.0004 uA | 0.0003 uA | |
+| Unit array | 0.0007 uA | 0.0004 uA | |
+| Sub-DAC | 0.0001 uA | 0.0001 uA | |
+| Latch row | 0.0011 uA | 0.0010 uA | |
+| Comparator | < 0.001 uA | < 0.001 uA | |
+| Analog in all | 0.0019 uA | 0.0015 uA | 0.016 uA |
+| Logic (flow's power report, typical Liberty) | 1.076 uA | 0.010 uA | |
+
+The logic's figures are from the stopped clean-clone run of 2e9d848 (logic_flow). With CLK
+running, its four synchronisers' clock pins draw 0.91 uA and the root gate's latch 0.15 uA;
+the CLK net itself (about 21 fF of pins and wire) costs its driver another 0.37 uA at 10 MHz.
+
+Wake and mute timing (transistors; the core's wake bench and the mute bench, extracted array,
+2 pF on OUT):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|
+| VBP within 0.1 % after PD falls | 4.32 us | 5.54 us | 4.11 us | 3.61 us | wake, ab66e28 (sf_cold: 6.21 us, 9403bec) |
+| READY after PD falls, whole circuit | 6.81 us | - | - | - | startup at tt with the wait at 64 edges (see below) |
+| OUT to 0 V after MUTE rises, to 0.5 LSB | 228.8 ns | 251.6 ns | 267.2 ns | 202.7 ns | mute, 3777279 |
+| OUT to the code after MUTE falls, to 0.5 LSB | 234.8 ns | 254.6 ns | 275.1 ns | 209.7 ns | mute, 3777279 |
+| Overshoot on either MUTE edge | 0.0007 LSB | 0.0016 LSB | 0.0027 LSB | 0.0002 LSB | mute, 3777279 |
+
+The whole-circuit figure at tt comes from `signoff sim signoff/dac8.toml startup --corner tt`
+on a merge of ad18d53, 52ce613 and 4712176 (2026-12-23), with the logic's wait then at 64
+edges: READY 6.81 us after PD fell, OUT 0.020 LSB from its final level at READY. With the wait
+at 80 edges READY comes 1.6 us later. The rows `wake_time` and `wake_error` at every corner
+have not yet been read from a finished CI run.
 
 ## Area
 
 | Part | Area | Source |
 |---|---|---|
 | Unit array with dummies (drawn) | 7,911 um2 (73.5 x 107.7 um) | layout/array.py, signoff/array.toml (CI-52cb945: drc, lvs, pex passed) |
-| Reference core (estimate) | about 16,500 um2 | tools/device_area.py |
-| Op-amp (estimate) | about 7,700 um2 | tools/device_area.py |
+| Reference core (estimate) | about 17,100 um2 | tools/device_area.py |
+| Op-amp (estimate) | about 8,700 um2 | tools/device_area.py |
 | Loads (estimate) | about 3,000 um2 | tools/device_area.py |
-| Latch row (estimate) | about 2,100 um2 | tools/device_area.py |
-| Comparator (estimate) | about 3,600 um2 | tools/device_area.py |
+| Latch row (estimate) | about 2,300 um2 | tools/device_area.py |
+| Comparator (estimate) | about 3,300 um2 | tools/device_area.py |
 | Sub-DAC (estimate) | about 400 um2 | tools/device_area.py |
 | Logic, placed and routed | 30,511 um2 of cells in a 73,165 um2 die (40 % utilisation) | logic_flow (CI-52cb945; die area from its flow report, finish__design__die__area) |
 
 The estimates are device footprints times 2 for wells, taps and wiring (an assumption, stated
-in tools/device_area.py), until those blocks are drawn. In all about 114,000 um2, of which the
+in tools/device_area.py), until those blocks are drawn. In all about 116,000 um2, of which the
 logic is two thirds.
 
 ## Plots
