@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from out_settle import settle_time
+
 data = np.loadtxt(Path(os.environ.get("SIGNOFF_DIR", ".")) / "mute.txt")
 t, v, pin = data[:, 0], data[:, 1], data[:, 2]
 half = 0.5 * np.max(pin)
@@ -32,24 +34,13 @@ if not lsb > 0:
     sys.exit(f"mute: OUT did not fall on MUTE (code {v_code:g} V, muted {v_muted:g} V)")
 
 
-def settle_time(edge, stop, final):
-    span = (t > edge) & (t <= stop)
-    outside = np.nonzero(np.abs(v[span] - final) > 0.5 * lsb)[0]
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    ts = t[span]
-    if last + 1 >= len(ts):
-        sys.exit("mute: the output never came within 0.5 LSB before the next edge")
-    return (ts[last + 1] - edge) * 1e9
-
 
 down = (t > t_on) & (t <= t_off)
 up = t > t_off
 overshoot = max(np.max(v_muted - v[down]), np.max(v[up] - v_end), 0.0) / lsb
 
-print(f"t_mute_on_ns = {settle_time(t_on, t_off, 0.0):.2f}")
-print(f"t_mute_off_ns = {settle_time(t_off, t_end, v_code):.2f}")
+print(f"t_mute_on_ns = {settle_time(t, v, t_on, t_off, 0.0, lsb, 'mute'):.2f}")
+print(f"t_mute_off_ns = {settle_time(t, v, t_off, t_end, v_code, lsb, 'mute'):.2f}")
 print(f"overshoot_lsb = {overshoot:.4f}")
 print(f"muted_lsb = {v_muted / lsb:.4f}")
 print(f"release_error_lsb = {(v_end - v_code) / lsb:.4f}")

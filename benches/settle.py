@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from out_settle import settle_time
+
 EDGE_UP, EDGE_DOWN, END = 1.025e-6, 2.025e-6, 3.02e-6   # rising clock edges that update
 data = np.loadtxt(Path(os.environ.get("SIGNOFF_DIR", ".")) / "settle.txt")
 t, v = data[:, 0], data[:, 1]
@@ -19,18 +21,7 @@ if not lsb > 0:
     sys.exit(f"settle: no full-scale step (V(255) - V(0) = {v_high - v_low:g} V)")
 
 
-def settle_time(edge, stop, final):
-    span = (t > edge) & (t <= stop)
-    outside = np.nonzero(np.abs(v[span] - final) > 0.5 * lsb)[0]
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    ts = t[span]
-    if last + 1 >= len(ts):
-        sys.exit("settle: the output never came within 0.5 LSB before the next step")
-    return (ts[last + 1] - edge) * 1e9
 
-
-print(f"t_settle_ns = {settle_time(EDGE_UP, EDGE_DOWN, v_high):.2f}")
-print(f"t_settle_ns = {settle_time(EDGE_DOWN, END, v_end):.2f}")
+print(f"t_settle_ns = {settle_time(t, v, EDGE_UP, EDGE_DOWN, v_high, lsb, 'settle'):.2f}")
+print(f"t_settle_ns = {settle_time(t, v, EDGE_DOWN, END, v_end, lsb, 'settle'):.2f}")
 print(f"fs_v = {v_high - v_low:.5f}")
