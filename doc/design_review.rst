@@ -209,8 +209,8 @@ Runs named below:
        N1 to VSS; the VBC sink and XMCF cut; ``pd_current`` (the core from the running state,
        by block, CLK running and stopped), rows ``pd_current_analog`` and
        ``pd_current_analog_stopped`` (<= 0.5 uA at tt); planted fault ``pd_xmcf_uncut``
-     - 0.0019 uA with CLK running, 0.0015 uA stopped, at tt (``signoff sim`` at 2e9d848);
-       0.016 uA stopped at ff_hot (ab66e28); the fault reads 54.7 uA at tt. The planted slip
+     - 0.0019 uA with CLK running, 0.0015 uA stopped, at tt; at most 0.011 uA at the other
+       corners (``signoff sim`` at 1a02c22); the fault reads 54.7 uA at tt. The planted slip
        of an unforced Y moves no current, because the injector's source is cut as well
        (notes/pd-fault-startup-y.md); it is a listed miss in ``signoff/pending``
      - built; one planted case a listed miss
@@ -237,7 +237,7 @@ Runs named below:
        extracted array, 2 pF) and ``drv_timing``'s MUTE edges at every clock phase; rows
        ``mute_on``, ``mute_off`` (<= 300 ns), ``mute_overshoot`` (<= 0.5 LSB), ``mute_row``
      - on 228.8 / 251.6 / 267.2 / 202.7 ns, off 234.8 / 254.6 / 275.1 / 209.7 ns, overshoot
-       at most 0.0027 LSB (tt / ss_cold / ss_hot / ff_hot, block runs at 3777279); drv_alloff
+       at most 0.0027 LSB (tt / ss_cold / ss_hot / ff_hot, block runs at 3777279 and 1a02c22); drv_alloff
        0, mute errors 0 at the four corners and fs_hot (0312821)
      - met in block runs
    * - R25: clocks and logic outputs came from ideal sources

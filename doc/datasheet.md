@@ -244,21 +244,26 @@ OUT opens, and back on release; units on CALA, CALB or DUMP are not touched, so 
 is not disturbed. On release OUT goes to the latest code.
 
 Power-down current by part at tt, PD high from the running state (`signoff sim
-signoff/dac8.toml pd_current --corner tt` at 2e9d848; ff_hot from the same bench at ab66e28,
-before the latch row was made static, where the latch row then drew 2.19 uA of a running CLK):
+signoff/dac8.toml mute pd_current --corner tt,ss_cold,ss_hot,ff_hot --samples 0` at 1a02c22,
+2026-12-23; a part's figure below 1 nA is at the simulation's resolution and may come out
+negative):
 
-| Part | CLK running | CLK stopped | Stopped, ff_hot |
-|---|---|---|---|
-| Reference core | < 0.001 uA | < 0.001 uA | |
-| Op-amp | 0.0004 uA | 0.0003 uA | |
-| Unit array | 0.0007 uA | 0.0004 uA | |
-| Sub-DAC | 0.0001 uA | 0.0001 uA | |
-| Latch row | 0.0011 uA | 0.0010 uA | |
-| Comparator | < 0.001 uA | < 0.001 uA | |
-| Analog in all | 0.0019 uA | 0.0015 uA | 0.016 uA |
-| Logic (flow's power report, typical Liberty) | 1.076 uA | 0.010 uA | |
+| Part | CLK running | CLK stopped |
+|---|---|---|
+| Reference core | < 0.001 uA | < 0.001 uA |
+| Op-amp | 0.0004 uA | 0.0003 uA |
+| Unit array | 0.0007 uA | 0.0004 uA |
+| Sub-DAC | 0.0001 uA | 0.0001 uA |
+| Latch row | 0.0011 uA | 0.0010 uA |
+| Comparator | < 0.001 uA | < 0.001 uA |
+| Analog in all | 0.0019 uA | 0.0015 uA |
+| Logic (flow's power report, typical Liberty) | 1.076 uA | 0.010 uA |
 
-The logic's figures are from the stopped clean-clone run of 2e9d848 (logic_flow). With CLK
+The analog core in all at the other corners (same run): ss_cold below 0.001 uA running and
+stopped, ss_hot 0.011 and 0.002 uA, ff_hot 0.008 and 0.008 uA.
+
+The logic's figures are from the stopped clean-clone run of 2e9d848 (logic_flow), and a run
+of logic_flow at 1a02c22 gave the same. With CLK
 running, its four synchronisers' clock pins draw 0.91 uA and the root gate's latch 0.15 uA;
 the CLK net itself (about 21 fF of pins and wire) costs its driver another 0.37 uA at 10 MHz.
 
@@ -269,9 +274,9 @@ Wake and mute timing (transistors; the core's wake bench and the mute bench, ext
 |---|---|---|---|---|---|
 | VBP within 0.1 % after PD falls | 4.32 us | 5.54 us | 4.11 us | 3.61 us | wake, ab66e28 (sf_cold: 6.21 us, 9403bec) |
 | READY after PD falls, whole circuit | 6.81 us | - | - | - | startup at tt with the wait at 64 edges (see below) |
-| OUT to 0 V after MUTE rises, to 0.5 LSB | 228.8 ns | 251.6 ns | 267.2 ns | 202.7 ns | mute, 3777279 |
-| OUT to the code after MUTE falls, to 0.5 LSB | 234.8 ns | 254.6 ns | 275.1 ns | 209.7 ns | mute, 3777279 |
-| Overshoot on either MUTE edge | 0.0007 LSB | 0.0016 LSB | 0.0027 LSB | 0.0002 LSB | mute, 3777279 |
+| OUT to 0 V after MUTE rises, to 0.5 LSB | 228.8 ns | 251.6 ns | 267.2 ns | 202.7 ns | mute, 1a02c22 (3777279 gave the same) |
+| OUT to the code after MUTE falls, to 0.5 LSB | 234.8 ns | 254.6 ns | 275.1 ns | 209.7 ns | mute, 1a02c22 |
+| Overshoot on either MUTE edge | 0.0007 LSB | 0.0016 LSB | 0.0027 LSB | 0.0002 LSB | mute, 1a02c22 |
 
 The whole-circuit figure at tt comes from `signoff sim signoff/dac8.toml startup --corner tt`
 on a merge of ad18d53, 52ce613 and 4712176 (2026-12-23), with the logic's wait then at 64
