@@ -201,8 +201,9 @@ Runs named below:
      - core wake, VBP within 0.1 %: 4.32 (tt), 5.54 (ss_cold), 4.11 (ss_hot), 3.61 (ff_hot),
        6.21 us (sf_cold) (wake bench, block runs at ab66e28 and 9403bec); whole circuit at tt:
        READY 6.81 us after PD fell, 0.020 LSB at READY (startup on a merge of ad18d53, 52ce613
-       and 4712176, with the wait then at 64 edges)
-     - built; the rows at every corner wait for a finished CI run
+       and 4712176, with the wait then at 64 edges); at ss_cold with the final circuits and 80
+       edges: 8.41 us, 0.019 LSB (startup at 1a02c22)
+     - met at ss_cold; tt, ss_hot, ff_hot wait for a finished run
    * - R21: the start-up would inject and the op-amp's bias keep itself running in
        power-down
      - Y forced high, X low, the injector's source cut, the always-on sources off; PB to VDD,

@@ -70,8 +70,10 @@ derate, no violations, 0 gate-level failures, 3.14 uA after READY, 1.076 uA in p
 CLK running and 0.010 uA with it stopped. The modes' figures by corner come from block runs
 (`doc/datasheet.md`, Modes; `doc/design_review.rst`, R20 to R24): power-down current of the
 analog core 0.0019 uA at tt, the core's wake within 0.1 % in 3.6 to 6.2 us, mute 203 to
-275 ns. The rows `wake_time` and `wake_error` of the whole circuit have been read at tt only
-(READY 6.81 us after PD fell, 0.020 LSB, with the wait then at 64 edges).
+275 ns. The rows `wake_time` and `wake_error` of the whole circuit were read at ss_cold on the final
+circuits (READY 8.41 us after PD fell, 0.019 LSB at READY; every row of the bench met: INL
+0.206 LSB, READY 32.43 us, cal_dk 0.038 LSB, order_match 1; `signoff sim signoff/dac8.toml startup --corner ss_cold --samples 0` at 1a02c22 (2026-12-23, 61 minutes beside three other startup runs)) and at tt
+with the wait then at 64 edges (6.81 us, 0.020 LSB).
 
 The last finished CI run, before the modes:
 

@@ -273,7 +273,8 @@ Wake and mute timing (transistors; the core's wake bench and the mute bench, ext
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|
 | VBP within 0.1 % after PD falls | 4.32 us | 5.54 us | 4.11 us | 3.61 us | wake, ab66e28 (sf_cold: 6.21 us, 9403bec) |
-| READY after PD falls, whole circuit | 6.81 us | - | - | - | startup at tt with the wait at 64 edges (see below) |
+| READY after PD falls, whole circuit | 6.81 us (wait 64) | 8.41 us | - | - | startup (see below) |
+| OUT at that READY against its final level | 0.020 LSB (wait 64) | 0.019 LSB | - | - | startup |
 | OUT to 0 V after MUTE rises, to 0.5 LSB | 228.8 ns | 251.6 ns | 267.2 ns | 202.7 ns | mute, 1a02c22 (3777279 gave the same) |
 | OUT to the code after MUTE falls, to 0.5 LSB | 234.8 ns | 254.6 ns | 275.1 ns | 209.7 ns | mute, 1a02c22 |
 | Overshoot on either MUTE edge | 0.0007 LSB | 0.0016 LSB | 0.0027 LSB | 0.0002 LSB | mute, 1a02c22 |
@@ -281,8 +282,10 @@ Wake and mute timing (transistors; the core's wake bench and the mute bench, ext
 The whole-circuit figure at tt comes from `signoff sim signoff/dac8.toml startup --corner tt`
 on a merge of ad18d53, 52ce613 and 4712176 (2026-12-23), with the logic's wait then at 64
 edges: READY 6.81 us after PD fell, OUT 0.020 LSB from its final level at READY. With the wait
-at 80 edges READY comes 1.6 us later. The rows `wake_time` and `wake_error` at every corner
-have not yet been read from a finished CI run.
+at 80 edges READY comes 1.6 us later. At ss_cold with the final circuits and the wait at 80
+edges: READY 8.41 us after PD fell, 0.019 LSB at READY (`signoff sim signoff/dac8.toml startup --corner ss_cold --samples 0` at 1a02c22 (2026-12-23, 61 minutes beside three other startup runs)). The rows
+`wake_time` and `wake_error` at tt, ss_hot and ff_hot have not yet been read from a finished
+run of the final circuits.
 
 ## Area
 
