@@ -33,7 +33,9 @@ CLK_DELAY = 25e-9        # first rising edge; keeps clock edges away from the re
 RAMP = 1e-6              # VDD from 0 to the corner's VDD
 V_RELEASE = 1.62         # rst_n is released when VDD crosses this
 HOLD_CODE = 0xA5         # a code with several MSB units on (review R1)
-HOLD_US = 36.0           # the read-back steps start this long after the release
+HOLD_US = 34.5           # the read-back steps start this long after the release: READY comes
+                         # 31.4 us after it at every corner (the logic's count of edges), and
+                         # the power window ends 2.5 us later (the bench fails if it overlaps)
 POWER_FROM, POWER_LEN = 0.5e-6, 2.0e-6   # power window after READY (comparator off)
 SWEEP_FROM = 1e-6        # the sweep transient's first step starts here: code 0 held from the
                          # operating point, so this only shows that OUT sits still
@@ -229,8 +231,9 @@ def deck(vdd, header, netlist, library, tl):
         "vsel sel 0 {sweep_mode}",
         # The 10 MHz bench clock: a pulse, whose corners make ngspice restart its time step at
         # every edge; a smooth clock of the same edges took 32 % fewer time points but misread the
-        # comparator's regeneration (notes/sim-sweep-points.md).
-        f"vclks clks 0 pulse(0 {vdd} {CLK_DELAY} 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})",
+        # comparator's regeneration (notes/sim-sweep-points.md). In the sweep its first edge is
+        # put 1 s out, so that its edges set no breakpoints there (notes/sim-idle-breakpoints.md).
+        f"vclks clks 0 pulse(0 {vdd} {{{CLK_DELAY:g} + sweep_mode}} 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})",
         "bclk clk 0 v = v(sel) > 0.5 ? v(vdd) : v(clks)",
     ]
     # CODE: HOLD_CODE until the read-back, then 16 m for m = 0..15, one clock each, changing
@@ -292,7 +295,9 @@ def deck(vdd, header, netlist, library, tl):
         else:
             bit = 3 - (u - MSB)
             levels = [vdd * (c >> bit & 1) for c in STEP_CODES]
-        lines.append(f"vf_{name} f_{name} 0 {pwl(step_points(tl, levels))}")
+        # delayed by 1 s in the power-up transient, where the lines are idle: their corners
+        # then set no breakpoints there (notes/sim-idle-breakpoints.md)
+        lines.append(f"vf_{name} f_{name} 0 {pwl(step_points(tl, levels))} td={{1 - sweep_mode}}")
     # The array's inner nets numbered before the core is expanded, in the schematic's order:
     # the numbering fixes how KLU orders the matrix, and the order that the extraction
     # happened to give took 2.7 times the Newton iterations at L 3.25 (notes/sim-klu-numbering.md).
