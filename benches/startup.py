@@ -34,9 +34,9 @@ RAMP = 1e-6              # VDD from 0 to the corner's VDD
 V_RELEASE = 1.62         # rst_n is released when VDD crosses this
 HOLD_CODE = 0xA5         # a code with several MSB units on (review R1)
 HOLD_US = 34.5           # the read-back steps start this long after the release: READY comes
-                         # 31.4 us after it at every corner (the logic's count of edges), and
-                         # the power window ends 2.5 us later (the bench fails if it overlaps)
-POWER_FROM, POWER_LEN = 0.5e-6, 2.0e-6   # power window after READY (comparator off)
+                         # 32.43 us after it at every corner (the logic's count of edges), and
+                         # the power window ends 1.5 us later (the bench fails if it overlaps)
+POWER_FROM, POWER_LEN = 0.5e-6, 1.0e-6   # power window after READY (comparator off), ten periods
 SWEEP_FROM = 1e-6        # the sweep transient's first step starts here: code 0 held from the
                          # operating point, so this only shows that OUT sits still
 SWEEP_STEP = 20e-9       # one code of the sweep: about 9 output time constants (R_L C_out,
@@ -334,7 +334,9 @@ def control(tl, vdd, netlist):
     power-up transient keeps the default, which its figures do not need tighter."""
     sources = block_sources(netlist)
     probes = "v(out) v(vdd) v(rdy_b) i(vvdd) v(cmp_out) " + " ".join(f"v(m_s{i})" for i in range(5))
-    c = [".control", "set num_threads=1",
+    # bypass (a device whose terminal voltages moved less than the tolerances keeps its last
+    # currents) only in the power-up transient: 20 % faster there (notes/sim-idle-breakpoints.md)
+    c = [".control", "set num_threads=1", "option bypass=1",
          f"save {probes} " + " ".join(f"v(h{m}_{u})" for m in range(16) for u in range(MSB)),
          # tstep 5 ns caps the step (at 1 ns every clock took 100 points); edges still get
          # as many points as the truncation error asks for.
@@ -365,7 +367,7 @@ def control(tl, vdd, netlist):
         for u in range(MSB):
             c.append(f"alterparam og{m}_{u} = $&o{m}_{u}")
     c += ["alterparam sweep_mode = 1", f"alterparam vdd_start = {vdd:g}", "reset",
-          "option reltol=1e-4",
+          "option reltol=1e-4", "option bypass=0",
           # a 20 ns cap on the time step: the natural codes' 500 ns holds take 25 points
           *block_saves(sources),
           f"tran 5n {tl.block_end:.9e} 0 20n",
