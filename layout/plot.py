@@ -1,19 +1,23 @@
 #!/usr/bin/env python3
-"""Generates doc/array_layout.png, the picture of dac8_array's layout; the PNG is made by this
-script (edit the script, not the picture). Reads build/gds/dac8_array.gds (python3 layout/array.py)
-with the kit's layer colours, and draws it without the implants, the well and met1, whose VDD
-plates would hide the sources.
+"""Generates doc/NAME_layout.png, the picture of a drawn block's layout (NAME is the cell's name
+without dac8_: array_layout.png for dac8_array); the PNG is made by this script (edit the script,
+not the picture). Reads build/gds/CELL.gds (python3 layout/array.py, layout/loads.py) with the
+kit's layer colours, and draws it without the implants, the well and met1, whose VDD plates
+would hide the array's sources.
 
-Run: $PYTHON_EXE layout/plot.py   (needs KLayout's Python module: $PYTHON_EXE has it)
+Run: $PYTHON_EXE layout/plot.py [CELL]   (default dac8_array; needs KLayout's Python module:
+$PYTHON_EXE has it)
 """
 import os
+import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "dac8_array.gds"
-PNG = ROOT / "doc" / "array_layout.png"
+CELL = sys.argv[1] if len(sys.argv) > 1 else "dac8_array"
+GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
+PNG = ROOT / "doc" / f"{CELL.removeprefix('dac8_')}_layout.png"
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 SHOWN = {(65, 20), (65, 44), (66, 20), (67, 20), (69, 20), (70, 20), (71, 20), (125, 44)}
 # diff, tap, poly, li, met2, met3, met4, lvtn
