@@ -64,12 +64,11 @@ def label(layer, name, box):
     x0, y0, x1, y1 = box
     cell.add(gdstk.Label(name, (s((x0 + x1) / 2), s((y0 + y1) / 2)), layer=TEXT[layer][0],
                          texttype=TEXT[layer][1]))
-    rect_pin = gdstk.rectangle((s(x0), s(y0)), (s(x1), s(y1)), layer=PIN[layer][0], datatype=PIN[layer][1])
-    cell.add(rect_pin)
+    cell.add(gdstk.rectangle((s(x0), s(y0)), (s(x1), s(y1)), layer=PIN[layer][0], datatype=PIN[layer][1]))
 
 
 def head(x, y0):
-    """One head: poly from y0 (body edge side handled by the caller), slots, li, mcons, met1."""
+    """The contacts of one head whose slots run from y0 to y0 + 2.0: slots, li, mcons, met1."""
     for dx in (0.255, 0.965):
         rect("licon", x + dx, y0, x + dx + 0.19, y0 + 2.0)
     rect("li", x, y0 - 0.08, x + W, y0 + 2.08)
@@ -92,7 +91,7 @@ def main():
     right = xs[-1] + W
 
     # segments
-    top_y0, bot_y0 = L, -2.0          # head zones: slots from the body edges outwards
+    top_y0, bot_y0 = L, -2.0          # lower ends of the head slots
     for x in xs:
         rect("poly", x, -HEAD, x + W, L + HEAD)
         rect("polyres", x, 0, x + W, L)
