@@ -1,0 +1,16 @@
+# dac8_loads layout: LVS refuses the schematic's wire loads
+
+**Seen.** `signoff run signoff/loads.toml -j 2` at c0e81da (2026-12-24) ends SIGNOFF FAIL on
+lvs alone: "the schematic holds ideal elements, which can't be drawn: cw_out, cw_dump,
+cw_cala, cw_calb". The planted fault (`tests/cases/loads_ra_open.patch`) then counts as
+missed, because lvs fails before the patch as well. DRC, extraction, the OUT row and the
+area goal pass.
+
+**Cause.** `spice/dac8_loads.spice` still carries the four capacitors that estimate the wire
+from the array's pins to the loads (notes/wire-loads-floorplan.md). They are removed from
+the schematic once `dac8_loads` gets its layout key in `signoff/dac8.toml`.
+
+**Fix.** None in the layout. With the same configuration pointed at a copy of the netlist
+without the four capacitors (a scratch file, not committed), the run at c0e81da ended
+SIGNOFF PASS: DRC in both decks, LVS, extraction, the OUT row, the area goal
+(2,082.7 um2) and the planted fault, which failed LVS with R_A's two middle heads unmatched.
