@@ -58,12 +58,15 @@ pending:
 mc:                           ## fixed-seed mismatch at ss_cold: make mc SEEDS=40 (model + RTL on each sample)
 	signoff sim $(CONFIG) mc --corner ss_cold --samples $(SEEDS) -j $(JOBS) --out build/work/mc-ss_cold
 
-layout:                       ## draw dac8_array (build/gds/dac8_array.gds), then its DRC and LVS
+layout:                       ## draw the array and the loads (build/gds), then their DRC and LVS
 	$(PYTHON) layout/array.py
+	$(PYTHON) layout/loads.py
 	signoff run signoff/array.toml --only drc,lvs
+	signoff run signoff/loads.toml --only drc,lvs
 
-pex:                          ## the array's C-only extraction: build/extracted/dac8_array.spice
+pex:                          ## the C-only extraction of the drawn blocks: build/extracted/
 	signoff extract signoff/array.toml dac8_array
+	signoff extract signoff/loads.toml dac8_loads
 
 model-check:                  ## the model against dac8ref, then against one startup run: make model-check [RUN=folder] (default: the newest run under build/)
 	$(PYTHON) tools/model_check.py --reference

@@ -21,12 +21,4 @@ xRB2 NB1 NB2 VSS sky130_fd_pr__res_high_po w=1.41 l=77
 xRB3 NB2 NB3 VSS sky130_fd_pr__res_high_po w=1.41 l=77
 xRB4 NB3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=77
 
-* estimated wire loads, planned floorplan, 0.1 fF/um (met1 to met3 over the substrate);
-* plain capacitors, removed once the loads are drawn. The loads sit beside the latch row, to
-* the right of the array's switch row, and own OUT, DUMP, CALA and CALB from the array's pins
-* on its bottom edge to their own resistor heads.
-cw_out OUT VSS 5f
-cw_dump DUMP VSS 5f
-cw_cala CALA VSS 5.5f
-cw_calb CALB VSS 5.5f
 .ends dac8_loads

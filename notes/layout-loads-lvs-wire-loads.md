@@ -10,7 +10,9 @@ area goal pass.
 from the array's pins to the loads (notes/wire-loads-floorplan.md). They are removed from
 the schematic once `dac8_loads` gets its layout key in `signoff/dac8.toml`.
 
-**Fix.** None in the layout. With the same configuration pointed at a copy of the netlist
-without the four capacitors (a scratch file, not committed), the run at c0e81da ended
-SIGNOFF PASS: DRC in both decks, LVS, extraction, the OUT row, the area goal
-(2,082.7 um2) and the planted fault, which failed LVS with R_A's two middle heads unmatched.
+**Fix.** The four capacitors left `spice/dac8_loads.spice` when the loads got their layout
+key in `signoff/dac8.toml`. They estimate wire between two blocks, which neither block's
+extraction holds, so they moved to `dac8_core` (written by `tools/gen_netlists.py`) until the
+core is drawn. `signoff run signoff/loads.toml -j 2` then ended SIGNOFF PASS: DRC in both
+decks, LVS, extraction, the OUT row, the area goal (2,082.7 um2) and the planted fault, which
+failed LVS with R_A's two middle heads unmatched.

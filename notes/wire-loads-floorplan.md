@@ -14,8 +14,8 @@ the 73,165 µm² die) lies on the far side of the latch row, about 100 µm from 
 
 | Net | Piece | Length | Load | Block |
 |---|---|---|---|---|
-| OUT, DUMP | array pins to the loads | 50 µm | 5 fF each | dac8_loads |
-| CALA, CALB | array pins to the loads | 55 µm | 5.5 fF each | dac8_loads |
+| OUT, DUMP | array pins to the loads | 50 µm | 5 fF each | dac8_core (the loads are drawn) |
+| CALA, CALB | array pins to the loads | 55 µm | 5.5 fF each | dac8_core (the loads are drawn) |
 | CALA, CALB | past the sub-DAC | 30 µm | 3 fF each | dac8_subdac |
 | DUMP | sub-DAC tap back to the loads | 30 µm | 3 fF | dac8_subdac |
 | CALA, CALB | last stretch to the comparator | 20 µm | 2 fF each | dac8_cmp |
