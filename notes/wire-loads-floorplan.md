@@ -1,8 +1,9 @@
 # Estimated wire loads of the undrawn blocks
 
-The schematics of `dac8_loads`, `dac8_subdac`, `dac8_drv` and `dac8_cmp` carry their long
-nets' wire capacitance as plain capacitors, at 0.1 fF/µm (met1 to met3 over the
-substrate), until each block is drawn and extracted. The lengths come from the planned
+The schematics of `dac8_subdac`, `dac8_drv` and `dac8_cmp` carry their long nets' wire
+capacitance as plain capacitors, at 0.1 fF/µm (met1 to met3 over the substrate), until each
+block is drawn and extracted. `dac8_loads` is drawn, and the wire from the array's pins to
+its heads, which no block's extraction holds, sits in `dac8_core` until the core is drawn. The lengths come from the planned
 placement below, and each piece of a net belongs to the block named in the table.
 
 The array (73.5 × 107.7 µm) has its switch row and its pins on the bottom edge. The latch
