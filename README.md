@@ -39,15 +39,15 @@ touching the calibration (`doc/datasheet.md`, Modes).
 
 One block a file: `spice/dac8_*.spice` (hand-written, each size explained beside its device;
 `dac8_array` and the analog top `dac8_core` are written by `tools/gen_netlists.py`), the
-array's layout `layout/array.py` (gdstk; its picture `doc/array_layout.png`, made by
-`layout/plot.py`), the real-number model `model/dac8_model.sv` (its checks
+layouts of the array and the loads `layout/array.py` and `layout/loads.py` (gdstk; their
+pictures `doc/array_layout.png` and `doc/loads_layout.png`, made by `layout/plot.py`), the real-number model `model/dac8_model.sv` (its checks
 `tools/model_check.py`), `rtl/dac8_logic.sv` with its clock gate `rtl/dac8_clkgate.sv` and
 its d_cosim wrapper `rtl/dac8_cosim.sv`, the logic's Yosys and OpenROAD flow under `flow/`
 (ORFS configuration, constraints, the clock gate on the kit's cell, timing and power
 scripts), the INL/DNL extractor and calibration reference `python/dac8ref/`, benches under
 `benches/`, the sign-off configuration `signoff/dac8.toml` (locked limits
-`signoff/dac8.limits.toml`, block rows in `signoff/blocks/`), `signoff/array.toml` (the
-drawn array: DRC, LVS, extraction) and `signoff/crossings.toml` (the six crossings of the
+`signoff/dac8.limits.toml`, block rows in `signoff/blocks/`), `signoff/array.toml` and
+`signoff/loads.toml` (the drawn blocks: DRC, LVS, extraction) and `signoff/crossings.toml` (the six crossings of the
 block benches, outside CI), design failures and their fixes under `notes/`, the
 design review table `doc/design_review.rst` and the datasheet `doc/datasheet.md` (its plots
 made by `doc/plots.py`).
@@ -216,7 +216,7 @@ The commits after 52cb945 change notes and documents only. The crossings of the 
 benches, outside CI, are tabled in `doc/design_review.rst`.
 
 `signoff/pending` holds no row of the specification. It lists the layouts of the blocks other
-than the array, not built yet, and one listed miss: the planted slip of the start-up's Y left
+than the array and the loads, not built yet, and one listed miss: the planted slip of the start-up's Y left
 unforced in power-down moves no current and is caught by no row (notes/pd-fault-startup-y.md);
 CI prints it.
 
@@ -239,7 +239,7 @@ each with its reason).
 | `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | 43 min a run beside about six other jobs (2026-12-23); 45 to 50 min a run in CI-52cb945 (see the bench times) |
 | `make inl` | the same run; it prints INL and DNL before and after calibration | as `make startup` |
 | `make mc SEEDS=40` | 40 mismatch samples at ss_cold through the model and the RTL | about 23 s a sample on one core (46 s for 2 samples on 2 cores, 2026-12-22) |
-| `make layout` | draws the array and runs its DRC and LVS | under 1 min |
+| `make layout` | draws the array and the loads and runs their DRC and LVS | under 1 min |
 | `make pex` | the array's C-only extraction (`build/extracted/dac8_array.spice`) | seconds |
 | `make model-check [RUN=folder]` | the model against dac8ref, then against one startup run (default: the newest under `build/`) | a few seconds |
 | `make logic` | the logic bench on the RTL (with the d_cosim build), then the Yosys and OpenROAD flow with the bench on its routed netlist | 0.4 min, then 11.8 min (CI-52cb945) |

@@ -294,14 +294,14 @@ run of the final circuits.
 | Unit array with dummies (drawn) | 7,911 um2 (73.5 x 107.7 um) | layout/array.py, signoff/array.toml (CI-52cb945: drc, lvs, pex passed) |
 | Reference core (estimate) | about 17,100 um2 | tools/device_area.py |
 | Op-amp (estimate) | about 8,700 um2 | tools/device_area.py |
-| Loads (estimate) | about 3,000 um2 | tools/device_area.py |
+| Loads (drawn) | 2,083 um2 (24.9 x 83.8 um) | layout/loads.py, signoff/loads.toml (`signoff run signoff/loads.toml` at 96252a6, 2026-12-24: drc, lvs, pex passed) |
 | Latch row (estimate) | about 2,300 um2 | tools/device_area.py |
 | Comparator (estimate) | about 3,300 um2 | tools/device_area.py |
 | Sub-DAC (estimate) | about 400 um2 | tools/device_area.py |
 | Logic, placed and routed | 30,511 um2 of cells in a 73,165 um2 die (40 % utilisation) | logic_flow (CI-52cb945; die area from its flow report, finish__design__die__area) |
 
 The estimates are device footprints times 2 for wells, taps and wiring (an assumption, stated
-in tools/device_area.py), until those blocks are drawn. In all about 116,000 um2, of which the
+in tools/device_area.py), until those blocks are drawn. In all about 115,000 um2, of which the
 logic is two thirds.
 
 ## Plots
@@ -314,4 +314,4 @@ CI-52cb945`), each stamped with the run:
 - `doc/startup.png`: the power-up transient at tt (VDD, READY, OUT);
 - `doc/settle.png`: the full-scale step into 2 pF at tt with the +-0.5 LSB band;
 - `doc/fs_temp.png`: full scale against temperature at tt, ss_cold and ff_hot;
-- `doc/array_layout.png`: the drawn array (layout/plot.py).
+- `doc/array_layout.png` and `doc/loads_layout.png`: the drawn array and loads (layout/plot.py).
