@@ -39,15 +39,11 @@ from pathlib import Path
 
 import gdstk
 
+from draw import LAYER, PIN, TEXT, Drawing, s
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT_GDS = ROOT / "build" / "gds" / "dac8_array.gds"
 
-LAYER = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-         "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-         "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "npc": (95, 20),
-         "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44)}
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 # the netlist's units, from their generator
 sys.path.insert(0, str(ROOT / "tools"))
@@ -68,21 +64,7 @@ TRK0, TRKP, TRKW = 0.23, 0.42, 0.28   # track k of a column at x + TRK0 + k * TR
 CH0, CHP = -1.5, 0.7                 # channel track i at y = CH0 - i * CHP (met3, 0.4 wide)
 
 cell = gdstk.Cell("dac8_array")
-G = 0.005
-
-
-def s(v):
-    return round(v / G) * G
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((s(x0), s(x1)))
-    y0, y1 = sorted((s(y0), s(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=LAYER[layer][0], datatype=LAYER[layer][1]))
-
-
-def sq(layer, x, y, a):
-    rect(layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
+rect, sq = Drawing(cell).rect, Drawing(cell).sq
 
 
 def label(layer, name, x, y, box=None):

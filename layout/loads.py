@@ -21,14 +21,11 @@ from pathlib import Path
 
 import gdstk
 
+from draw import LAYER, PIN, TEXT, Drawing, s
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT_GDS = ROOT / "build" / "gds" / "dac8_loads.gds"
 
-LAYER = {"tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
-         "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "npc": (95, 20),
-         "psdm": (94, 20), "rpm": (86, 20)}
-TEXT = {"met1": (68, 5), "met2": (69, 5)}
-PIN = {"met1": (68, 16), "met2": (69, 16)}
 
 W, L = 1.41, 77.0       # segment of the netlist
 HEAD = 2.08             # poly beyond the body: the 2.0 um licon slot and 0.08 of end cover
@@ -43,21 +40,7 @@ NETS = {"dummy": ("VSS", "VSS"), "RL": ("OUT", "VSS"), "RD": ("DUMP", "VSS"),
 PINS = ["OUT", "DUMP", "CALA", "CALB"]
 
 cell = gdstk.Cell("dac8_loads")
-G = 0.005
-
-
-def s(v):
-    return round(v / G) * G
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((s(x0), s(x1)))
-    y0, y1 = sorted((s(y0), s(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=LAYER[layer][0], datatype=LAYER[layer][1]))
-
-
-def sq(layer, x, y, a):
-    rect(layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
+rect, sq = Drawing(cell).rect, Drawing(cell).sq
 
 
 def label(layer, name, box):
