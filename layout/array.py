@@ -39,7 +39,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import LAYER, PIN, TEXT, Drawing, s
+from draw import LAYER, PIN, TEXT, Drawing, s, write
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT_GDS = ROOT / "build" / "gds" / "dac8_array.gds"
@@ -452,12 +452,7 @@ def main():
     for a, b, c, d in nsdm:
         rect("nsdm", a, b, c, d)
 
-    OUT_GDS.parent.mkdir(parents=True, exist_ok=True)
-    lib = gdstk.Library("dac8_array", unit=1e-6, precision=1e-9)
-    lib.add(cell)
-    lib.write_gds(OUT_GDS)
-    bb = cell.bounding_box()
-    print(f"{OUT_GDS.relative_to(ROOT)}: dac8_array {bb[1][0] - bb[0][0]:.2f} x {bb[1][1] - bb[0][1]:.2f} um")
+    write(cell, OUT_GDS, ROOT)
 
 
 if __name__ == "__main__":

@@ -27,3 +27,13 @@ class Drawing:
 
     def sq(self, layer, x, y, a):
         self.rect(layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
+
+
+def write(cell, path, root):
+    """The cell alone into a GDS file, with its size printed."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    lib.write_gds(path)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{path.relative_to(root)}: {cell.name} {x1 - x0:.2f} x {y1 - y0:.2f} um")
