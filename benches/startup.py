@@ -334,9 +334,7 @@ def control(tl, vdd, netlist):
     power-up transient keeps the default, which its figures do not need tighter."""
     sources = block_sources(netlist)
     probes = "v(out) v(vdd) v(rdy_b) i(vvdd) v(cmp_out) " + " ".join(f"v(m_s{i})" for i in range(5))
-    # bypass (a device whose terminal voltages moved less than the tolerances keeps its last
-    # currents) only in the power-up transient: 20 % faster there (notes/sim-idle-breakpoints.md)
-    c = [".control", "set num_threads=1", "option bypass=1",
+    c = [".control", "set num_threads=1",
          f"save {probes} " + " ".join(f"v(h{m}_{u})" for m in range(16) for u in range(MSB)),
          # tstep 5 ns caps the step (at 1 ns every clock took 100 points); edges still get
          # as many points as the truncation error asks for.
@@ -367,7 +365,7 @@ def control(tl, vdd, netlist):
         for u in range(MSB):
             c.append(f"alterparam og{m}_{u} = $&o{m}_{u}")
     c += ["alterparam sweep_mode = 1", f"alterparam vdd_start = {vdd:g}", "reset",
-          "option reltol=1e-4", "option bypass=0",
+          "option reltol=1e-4",
           # a 20 ns cap on the time step: the natural codes' 500 ns holds take 25 points
           *block_saves(sources),
           f"tran 5n {tl.block_end:.9e} 0 20n",

@@ -20,6 +20,13 @@ and `reset` move them between the two transients. On the 6 us cut the points fel
 to 6,473 and the analysis from 172.7 s to 138.2 s (two runs side by side), and OUT, VBP and
 VBC at the end of the cut agree within 1 uV.
 
-**Also tried** on the same cut: `bypass` (load time 110.8 s against 144.2 s, and VBC 5 mV
-apart at 6 us, while the reference still settles), Gear integration (18 % more points) and
-a 10 or 20 ns cap on the time step (6 and 9 % fewer points, no faster).
+Over whole runs (`signoff sim signoff/dac8.toml startup`, 2026-12-24, ss_cold against the
+run of 1a02c22): the power-up transient took 56,620 points against 60,384 (the read-back
+also starts 1.5 us sooner), and the sweeps 22,935 to 23,320 points against 28,427.
+
+**Also tried** on the same cut: Gear integration (18 % more points) and a 10 or 20 ns cap on
+the time step (6 and 9 % fewer points, no faster). `bypass` in the power-up transient alone
+cut its load time by a quarter, but over a whole run (`signoff sim ... startup --corner
+tt,ss_cold --samples 2` on 3c516b5, 2026-12-24) OUT wandered by 1.8 mV between READY and the
+read-back at ss_cold, where it holds within 0.01 mV without it: ready_error read 0.89 LSB and
+the wake's error 1.87 LSB at tt. Not taken.
