@@ -170,7 +170,8 @@ Runs named below:
    * - R16: no planted fault in a circuit
      - ``tests/cases/fault_opamp_pair_length.patch`` (one op-amp input device at L 8 instead
        of 6, caught by ``ref_opamp_offset``) and ``tests/cases/fault_load_rl_length.patch``
-       (R_L drawn 70 um long, caught by ``mc_full_scale`` through the model's block inputs)
+       (R_L drawn and netlisted 70 um long, caught by ``mc_full_scale_short``, the first two
+       mc samples, through the model's block inputs on the extracted loads)
      - both caught, with the logic's two, the model's one and the layout's one: faults 5 of 5
        (CI-52cb945) and 1 of 1 (signoff/array.toml)
      - met
@@ -199,19 +200,18 @@ Runs named below:
        sized the logic's wait at 80 edges; rows ``wake_time`` (<= 10 us) and ``wake_error``
        (<= 0.5 LSB) on the startup bench's nominal runs, the whole circuit with the logic
      - core wake, VBP within 0.1 %: 4.32 (tt), 5.54 (ss_cold), 4.11 (ss_hot), 3.61 (ff_hot),
-       6.21 us (sf_cold) (wake bench, block runs at ab66e28 and 9403bec); whole circuit at tt:
-       READY 6.81 us after PD fell, 0.020 LSB at READY (startup on a merge of ad18d53, 52ce613
-       and 4712176, with the wait then at 64 edges); at ss_cold with the final circuits and 80
-       edges: 8.41 us, 0.019 LSB (startup at 1a02c22)
-     - met at ss_cold; tt, ss_hot, ff_hot wait for a finished run
+       6.21 us (sf_cold) (wake bench, block runs at ab66e28 and 9403bec); whole circuit:
+       READY 8.41 us after PD fell at every corner, OUT 0.012 / 0.019 / 0.026 / 0.009 LSB
+       from its final level at READY (tt / ss_cold / ss_hot / ff_hot, CI-9c70f10)
+     - met
    * - R21: the start-up would inject and the op-amp's bias keep itself running in
        power-down
      - Y forced high, X low, the injector's source cut, the always-on sources off; PB to VDD,
        N1 to VSS; the VBC sink and XMCF cut; ``pd_current`` (the core from the running state,
        by block, CLK running and stopped), rows ``pd_current_analog`` and
        ``pd_current_analog_stopped`` (<= 0.5 uA at tt); planted fault ``pd_xmcf_uncut``
-     - 0.0019 uA with CLK running, 0.0015 uA stopped, at tt; at most 0.011 uA at the other
-       corners (``signoff sim`` at 1a02c22); the fault reads 54.7 uA at tt. The planted slip
+     - 0.0019 uA with CLK running, 0.0015 uA stopped, at tt (CI-9c70f10); at most 0.011 uA
+       at the other corners (``signoff sim`` at 1a02c22); the fault reads 54.7 uA at tt. The planted slip
        of an unforced Y moves no current, because the injector's source is cut as well
        (notes/pd-fault-startup-y.md); it is a listed miss in ``signoff/pending``
      - built; one planted case a listed miss
@@ -230,17 +230,18 @@ Runs named below:
    * - R24: the natural sweep is needed and the wake costs CI time
      - the natural sweep stays; the wake is appended to the four nominal startup runs
        only; the bench's limit rose to 110 minutes a run
-     - in the clean-clone run of 2e9d848 the nine startup runs were still in their sweeps
-       after 78 minutes, past the 80 then set, and the run was stopped there
+     - CI-9c70f10 took TOTAL_MIN minutes; its nine startup runs took 80 to 95 minutes each,
+       about as long as before the bench's idle breakpoints were removed
+       (notes/ci-time-startup-load.md)
      - open: CI's time over the 90 minutes aimed at
    * - Mute (architecture, Modes)
      - MUTE after the latches sends every OUT unit to DUMP, DUMP first; ``mute`` (the core,
        extracted array, 2 pF) and ``drv_timing``'s MUTE edges at every clock phase; rows
        ``mute_on``, ``mute_off`` (<= 300 ns), ``mute_overshoot`` (<= 0.5 LSB), ``mute_row``
      - on 228.8 / 251.6 / 267.2 / 202.7 ns, off 234.8 / 254.6 / 275.1 / 209.7 ns, overshoot
-       at most 0.0027 LSB (tt / ss_cold / ss_hot / ff_hot, block runs at 3777279 and 1a02c22); drv_alloff
+       at most 0.0027 LSB (tt / ss_cold / ss_hot / ff_hot, CI-9c70f10, as in the block runs at 3777279 and 1a02c22); drv_alloff
        0, mute errors 0 at the four corners and fs_hot (0312821)
-     - met in block runs
+     - met
    * - R25: clocks and logic outputs came from ideal sources
      - CLK through a sky130_fd_sc_hd__clkbuf_2 and every route, SUB and CMP_EN line through
        the buf_2 that the flow puts at the logic's ports, as transistors, in ``startup``,

@@ -54,26 +54,20 @@ made by `doc/plots.py`).
 
 ## Results
 
-**This commit.** The modes were added after CI-52cb945, below. A clean-clone `.ci/run` of
-2e9d848 (2026-12-23, from 21:24 UTC, empty HOME, 8 cores) was stopped after 78 minutes: its
-nine startup runs had ended their power-up transients after 55 to 66 minutes and were still
-in their sweeps, past the 80 minutes a run then allowed, so it has no verdict. The startup
-bench now allows 110 minutes a run, and no clean-clone run of it has finished; CI's time is
-expected near 95 to 100 minutes, over the 90 aimed at and far over the specification's aim of
-30 minutes, because the nine startup transients (now with the power-down and wake in the
-four nominal runs) share 8 cores. The benches that finished in that run met their rows:
-settling 236.3, 255.7, 275.3, 209.8 ns and drift 22.8, 22.8, 22.8, 22.2 ppm/C at tt, ss_cold,
-ss_hot, ff_hot; `mc` 40 of 40 within 0.75 LSB (median 0.45, worst 0.735 LSB; full scale
-0.767 to 0.818 V, a new draw of the samples since devices were added to the reference);
-the logic bench 0 failures; the flow's setup slack 21.165 ns and hold slack 0.099 ns with the
-derate, no violations, 0 gate-level failures, 3.14 uA after READY, 1.076 uA in power-down with
-CLK running and 0.010 uA with it stopped. The modes' figures by corner come from block runs
-(`doc/datasheet.md`, Modes; `doc/design_review.rst`, R20 to R24): power-down current of the
-analog core 0.0019 uA at tt, the core's wake within 0.1 % in 3.6 to 6.2 us, mute 203 to
-275 ns. The rows `wake_time` and `wake_error` of the whole circuit were read at ss_cold on the final
-circuits (READY 8.41 us after PD fell, 0.019 LSB at READY; every row of the bench met: INL
-0.206 LSB, READY 32.43 us, cal_dk 0.038 LSB, order_match 1; `signoff sim signoff/dac8.toml startup --corner ss_cold --samples 0` at 1a02c22 (2026-12-23, 61 minutes beside three other startup runs)) and at tt
-with the wait then at 64 edges (6.81 us, 0.020 LSB).
+**This commit.** The clean-clone `.ci/run` of 9c70f10 (CI-9c70f10: 2026-12-24, from 04:16
+UTC, empty HOME, 8 cores) took TOTAL_MIN minutes, over the 90 minutes a landing may take and far over
+the specification's aim of 30 (notes/ci-time-startup-load.md): its nine startup runs took 80
+to 95 minutes each. `signoff/array.toml` and `signoff/loads.toml` ended SIGNOFF PASS;
+`signoff/dac8.toml` ended SIGNOFF FAIL on one row of 97 items: `model_inl_own_mismatch`
+read 0.157 LSB against its 0.15 on tt sample 5 (the model's own order, its d_k 1/16 LSB off
+the transistors' at seven units), so the row is now listed unmet in `signoff/pending` and
+the next run ends OPEN. FAULTS_LINE Every other row met its bound; among them the modes
+at every corner (tt, ss_cold, ss_hot, ff_hot): READY 8.41 us after PD fell with OUT 0.012,
+0.019, 0.026 and 0.009 LSB from its final level there, mute 228.8, 251.6, 267.2 and 202.7 ns
+on and 234.8, 254.6, 275.1 and 209.7 ns off, overshoot at most 0.0027 LSB; power-down current
+of the analog core 0.0019 uA with CLK running and 0.0015 uA stopped at tt; INL 0.190,
+0.206, 0.221, 0.179 LSB; READY 32.43 us (32.41 at ff_hot). The loads are now drawn
+(`layout/loads.py`) and every bench simulates their extraction.
 
 The last finished CI run, before the modes:
 
@@ -217,8 +211,9 @@ benches, outside CI, are tabled in `doc/design_review.rst`.
 
 `signoff/pending` holds no row of the specification. It lists the layouts of the blocks other
 than the array and the loads, not built yet, and one listed miss: the planted slip of the start-up's Y left
-unforced in power-down moves no current and is caught by no row (notes/pd-fault-startup-y.md);
-CI prints it.
+unforced in power-down moves no current and is caught by no row (notes/pd-fault-startup-y.md).
+It also holds one unmet project row, `model_inl_own_mismatch` (0.157 LSB against 0.15 on tt
+sample 5 in CI-9c70f10; notes/model-inl-own-tt-sample5.md). CI prints the list.
 
 ## Set up and run
 
@@ -236,14 +231,14 @@ each with its reason).
 |---|---|---|
 | `make test` | pytest: extractor, order reference, the model against dac8ref, `tools/model_check.py` on synthetic runs | about 5 s (215 tests) |
 | `make tables` | gm/ID, I_D/W, V_GS, V_DSsat, sigma(I)/I tables, then the latch row's and the comparator's delay tables against load at the four corners (`build/tables`) | about 1 min, then 11 min on 2 cores (`make tables`, 2026-12-22) |
-| `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | 43 min a run beside about six other jobs (2026-12-23); 45 to 50 min a run in CI-52cb945 (see the bench times) |
+| `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | 35 min of power-up and about 12 of sweep beside four to six other jobs (3c516b5, 2026-12-24); 80 to 95 min a run in CI-9c70f10 (see the bench times) |
 | `make inl` | the same run; it prints INL and DNL before and after calibration | as `make startup` |
 | `make mc SEEDS=40` | 40 mismatch samples at ss_cold through the model and the RTL | about 23 s a sample on one core (46 s for 2 samples on 2 cores, 2026-12-22) |
 | `make layout` | draws the array and the loads and runs their DRC and LVS | under 1 min |
 | `make pex` | the array's C-only extraction (`build/extracted/dac8_array.spice`) | seconds |
 | `make model-check [RUN=folder]` | the model against dac8ref, then against one startup run (default: the newest under `build/`) | a few seconds |
-| `make logic` | the logic bench on the RTL (with the d_cosim build), then the Yosys and OpenROAD flow with the bench on its routed netlist | 0.4 min, then 11.8 min (CI-52cb945) |
-| `make power` | the supply power of each block after calibration at tt | 2.4 min (CI-52cb945) |
+| `make logic` | the logic bench on the RTL (with the d_cosim build), then the Yosys and OpenROAD flow with the bench on its routed netlist | 1.2 min, then 21.2 min (CI-9c70f10) |
+| `make power` | the supply power of each block after calibration at tt | 5.2 min (CI-9c70f10) |
 | `make crossings [BENCHES=...]` | every block bench at the six crossings (`signoff/crossings.toml`), outside CI | not timed as one run: six runs of each block bench (their times below) |
 | `make signoff` | the whole sign-off run of `signoff/dac8.toml` | see CI |
 
@@ -254,39 +249,35 @@ each with its reason).
 
 ### Bench times
 
-Per run, from CI-52cb945 (`tools/bench_times.py`: wall time while sharing the 8 cores with
+Per run, from CI-9c70f10 (`tools/bench_times.py`: wall time while sharing the 8 cores with
 the rest of the run):
 
 | Bench | Runs | Shortest run | Longest run |
 |---|---|---|---|
-| array_dc | 4 | 1.1 min | 2.2 min |
-| calnode | 4 | 1.5 min | 1.8 min |
+| array_dc | 4 | 1.5 min | 3.1 min |
+| calnode | 4 | 3.8 min | 4.3 min |
 | cmp_noise | 4 | 0.0 min | 0.0 min |
-| cmp_offset | 84 | 0.4 min | 0.8 min |
-| cmp_timing | 4 | 0.2 min | 0.4 min |
-| drift | 4 | 3.3 min | 3.9 min |
-| drv_timing | 4 | 0.9 min | 1.0 min |
-| logic_flow | 1 | 11.8 min | 11.8 min |
-| logic_sim | 1 | 0.4 min | 0.4 min |
-| mc | 40 | 0.5 min | 0.8 min |
+| cmp_offset | 84 | 0.6 min | 1.3 min |
+| cmp_timing | 4 | 0.4 min | 0.5 min |
+| drift | 4 | 6.9 min | 8.3 min |
+| drv_timing | 4 | 5.4 min | 5.9 min |
+| logic_flow | 1 | 21.2 min | 21.2 min |
+| logic_sim | 1 | 1.2 min | 1.2 min |
+| mc | 40 | 0.8 min | 1.3 min |
 | model_check | 1 | 0.0 min | 0.0 min |
-| power_split | 1 | 2.4 min | 2.4 min |
-| ref_opamp | 4 | 0.0 min | 0.1 min |
-| ref_start | 4 | 0.1 min | 0.1 min |
-| ref_tc | 3 | 0.1 min | 0.1 min |
-| settle | 4 | 1.8 min | 2.1 min |
-| startup | 9 | 45.0 min | 49.8 min |
+| mute | 4 | 1.4 min | 1.7 min |
+| pd_current | 1 | 5.9 min | 5.9 min |
+| power_split | 1 | 5.2 min | 5.2 min |
+| ref_opamp | 4 | 0.1 min | 0.1 min |
+| ref_start | 4 | 0.2 min | 0.3 min |
+| ref_tc | 3 | 0.1 min | 0.2 min |
+| settle | 4 | 3.8 min | 4.3 min |
+| startup | 9 | 79.9 min | 94.8 min |
+| subdac | 4 | 1.8 min | 2.9 min |
 
-Benches added with the modes, from block runs on 2026-12-23 (`signoff sim signoff/dac8.toml
-BENCH --corner C --samples 0`, beside two to four other jobs): `pd_current` 2.5 min a corner
-(2e9d848), `mute` 1.1 to 1.2 min (3777279), `drv_timing` with the MUTE and PD edges 2.2 to
-2.7 min (0312821), and, outside CI in `signoff/crossings.toml`, the core's `wake` 6 to 8 min
-(ab66e28). In the stopped clean-clone run of 2e9d848 the nominal startup runs ended their
-power-up transients after 60 to 66 minutes, the samples (no wake) after 55 to 58, and
-`logic_flow` took 18.5 minutes.
-| subdac | 4 | 0.6 min | 1.2 min |
-
-The nine startup runs share the cores with everything else; one run took 43 minutes with
-about six other jobs beside it (`signoff sim signoff/dac8.toml startup --corner tt` at
-56e64e9, 2026-12-23). The whole CI-52cb945 took 66.1 minutes, within the 90 aimed at
-(review R11).
+The nine startup runs share the cores with everything else and with each other; beside four
+to six other jobs a nominal run's power-up transient took 35 minutes and a sample's 30
+(`signoff sim signoff/dac8.toml startup --corner tt,ss_cold --samples 2` at 3c516b5,
+2026-12-24). Outside CI, the core's `wake` bench in `signoff/crossings.toml` takes 6 to 8
+minutes a corner (ab66e28). The whole CI-9c70f10 took TOTAL_MIN minutes, over the 90 aimed at
+(review R24).

@@ -50,7 +50,13 @@ resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ff_hot (1.98 V, 85 
 
 Run named: **CI-52cb945** is the clean-clone `.ci/run` of commit 52cb945 (2026-12-23, from
 09:10 UTC; `signoff run signoff/dac8.toml -j 10` after `signoff run signoff/array.toml`); both
-ended SIGNOFF PASS. Every figure below is from it unless a line says otherwise.
+ended SIGNOFF PASS. **CI-9c70f10** is the clean-clone `.ci/run` of commit 9c70f10 (2026-12-24,
+from 04:16 UTC), with the loads drawn and the modes: the array and the loads ended SIGNOFF
+PASS, dac8 SIGNOFF FAIL on one row (`model_inl_own_mismatch`, 0.157 LSB against 0.15 on one tt
+sample, now listed in `signoff/pending`). The table of every row and the modes' figures are
+from CI-9c70f10; the specification rows' table below is still from CI-52cb945, whose figures
+the later run repeats closely: INL within 0.0004 LSB, the error at READY within 0.001 LSB,
+settling within 1.1 ns (236.3, 255.7, 276.3, 210.8 ns), drift within 0.02 ppm/C.
 
 ### Specification rows
 
@@ -85,99 +91,111 @@ adds the block's noise and the CAL nodes' kT/C.
 
 ### Every row of the sign-off run
 
-Printed by `tools/results_table.py VALUES_CSV --datasheet CI-52cb945` from CI-52cb945's
-values.csv: the least and largest figure over the corners and samples judged, and the typical
-one.
+Printed by `tools/results_table.py VALUES_CSV --datasheet CI-9c70f10` from CI-9c70f10's
+values.csv (the dac8 run, which ended SIGNOFF FAIL on `model_inl_own_mismatch` alone): the
+least and largest figure over the corners and samples judged, and the typical one.
 
 | Row | Limit | Min | Typ (tt) | Max | Figures | Run |
 |---|---|---|---|---|---|---|
-| inl | <= 0.75 LSB | 0.1794 | 0.1899 | 0.2213 | 4 | CI-52cb945 |
-| mc_yield | >= 0.95  | 1 | - | 1 | 1 | CI-52cb945 |
-| ready_time | <= 40 us | 32.41 | 32.43 | 32.43 | 4 | CI-52cb945 |
-| ready_error | <= 0.5 LSB | 0.009 | 0.0102 | 0.0227 | 4 | CI-52cb945 |
-| settling | <= 300 ns | 203.6 | 235.2 | 275.4 | 8 | CI-52cb945 |
-| drift | <= 80 ppm/C | 22.23 | 22.8 | 22.83 | 3 | CI-52cb945 |
-| power | <= 0.3 mW | 0.1224 | 0.1224 | 0.1224 | 1 | CI-52cb945 |
-| model_agreement | <= 0.15 LSB | 0.0087 | - | 0.0116 | 5 | CI-52cb945 |
-| logic_failures | <= 0  | 0 | 0 | 0 | 1 | CI-52cb945 |
-| logic_setup_slack | >= 0 ns | 20.1 | 20.1 | 20.1 | 1 | CI-52cb945 |
-| logic_hold_slack | >= 0 ns | 0.092 | 0.092 | 0.092 | 1 | CI-52cb945 |
-| logic_violations | <= 0  | 0 | 0 | 0 | 1 | CI-52cb945 |
-| inl_typical | <= 0.75 LSB | 0.1899 | 0.1899 | 0.1899 | 1 | CI-52cb945 |
-| reference_loop_stability | >= 60 deg | 66.15 | 70.01 | 73 | 4 | CI-52cb945 |
-| reference_startup | <= 0.1 % | 6.665e-05 | 7.274e-05 | 0.0003593 | 4 | CI-52cb945 |
-| inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1899 | 0.1899 | 0.1899 | 1 | CI-52cb945 |
-| drift_stretch | <= 40 (stretch) ppm/C | 22.23 | 22.8 | 22.83 | 4 | CI-52cb945 |
-| cal_dk | <= 0.125 LSB | 0.0286 | 0.0286 | 0.0478 | 4 | CI-52cb945 |
-| cal_dk_mismatch | <= 0.125 LSB | 0.0349 | - | 0.0664 | 5 | CI-52cb945 |
-| order_match | >= 1  | 1 | 1 | 1 | 4 | CI-52cb945 |
-| order_match_mismatch | >= 1  | 1 | - | 1 | 5 | CI-52cb945 |
-| inl_units | <= 0.05 LSB | 0.0041 | 0.0115 | 0.016 | 4 | CI-52cb945 |
-| inl_units_mismatch | <= 0.05 LSB | 0.007 | - | 0.0115 | 5 | CI-52cb945 |
-| sweep_settled | <= 0.01 LSB | 0.00322 | 0.00615 | 0.00639 | 4 | CI-52cb945 |
-| model_dk_diff | <= 0.125 LSB | 0 | 0 | 0 | 4 | CI-52cb945 |
-| model_dk_diff_mismatch | <= 0.125 LSB | 0.0625 | - | 0.0625 | 5 | CI-52cb945 |
-| model_inl_own | <= 0.15 LSB | 0.0043 | 0.0079 | 0.0128 | 4 | CI-52cb945 |
-| model_inl_own_mismatch | <= 0.15 LSB | 0.0056 | - | 0.079 | 5 | CI-52cb945 |
-| model_draw | <= 0.05 LSB | 0.0018 | 0.0057 | 0.0057 | 4 | CI-52cb945 |
-| model_draw_mismatch | <= 0.05 LSB | 0.0019 | - | 0.0027 | 5 | CI-52cb945 |
-| array_rout | >= 6 GOhm | 21.12 | 31.59 | 59.07 | 4 | CI-52cb945 |
-| array_headroom | <= 100 ppm | 9.06 | 11.21 | 20.67 | 4 | CI-52cb945 |
-| subdac_step | <= 0.03125 LSB | 0.00431 | 0.00743 | 0.01014 | 4 | CI-52cb945 |
-| subdac_monotonic | >= 1  | 1 | 1 | 1 | 4 | CI-52cb945 |
-| subdac_conducts | >= 0 V | 0.0004 | 0.0005 | 0.0011 | 4 | CI-52cb945 |
-| subdac_saturation | >= 0.05 V | 0.1652 | 0.179 | 0.1795 | 4 | CI-52cb945 |
-| calnode_residue | <= 0.03125 LSB | 8.679e-05 | 0.002204 | 0.006083 | 4 | CI-52cb945 |
-| array_cout | <= 100 fF | 49.5 | 78.45 | 84.32 | 4 | CI-52cb945 |
-| array_knee | >= 50 mV | 404.7 | 604.6 | 746.6 | 4 | CI-52cb945 |
-| cmp_offset_sigma | <= 3.75 mV | 3.132 | - | 3.251 | 2 | CI-52cb945 |
-| cmp_offset_mean | >= -1.25 <= 1.25 mV | -0.495 | - | -0.495 | 1 | CI-52cb945 |
-| cmp_offset_nominal | >= -1.25 <= 1.25 mV | 0 | 0 | 0 | 4 | CI-52cb945 |
-| cmp_hysteresis | <= 0.5 mV | 0.2 | 0.2 | 0.2 | 4 | CI-52cb945 |
-| cmp_noise | <= 0.625 mV | 0.1236 | 0.1266 | 0.1628 | 4 | CI-52cb945 |
-| cmp_gain | >= 10  | 15.09 | 21.48 | 27 | 4 | CI-52cb945 |
-| cmp_gain_cm_low | >= 10  | 15.04 | 21.45 | 23.63 | 4 | CI-52cb945 |
-| cmp_gain_cm_high | >= 10  | 14.55 | 21.2 | 27.09 | 4 | CI-52cb945 |
-| cmp_delay | <= 20 ns | 0.8905 | 1.228 | 2.036 | 4 | CI-52cb945 |
-| cmp_input_cap | <= 30 fF | 25.21 | 26.26 | 28.67 | 4 | CI-52cb945 |
-| cmp_off_current | <= 10 nA | 1.43 | 2.177 | 3.893 | 4 | CI-52cb945 |
-| cmp_on_current | <= 74 uA | 9.742 | 14.7 | 20.43 | 4 | CI-52cb945 |
-| cmp_outp_en_low | <= 0.1 V | 3.193e-09 | 3.517e-09 | 8.4e-08 | 4 | CI-52cb945 |
-| drv_move | <= 5 ns | 1.82 | 2.156 | 2.999 | 4 | CI-52cb945 |
-| drv_skew | <= 1 ns | 0.2925 | 0.4398 | 0.7911 | 4 | CI-52cb945 |
-| drv_overlap | >= 0.001 ns | 0.1511 | 0.2377 | 0.44 | 4 | CI-52cb945 |
-| drv_alloff | <= 0 ns | 0 | 0 | 0 | 4 | CI-52cb945 |
-| drv_leak | <= 0.01 V | 8.975e-05 | 9.619e-05 | 0.0003931 | 4 | CI-52cb945 |
-| drv_decode | <= 0  | 0 | 0 | 0 | 4 | CI-52cb945 |
-| drv_static_current | <= 50 nA | 2.028 | 2.402 | 7.015 | 4 | CI-52cb945 |
-| drv_clock_current | <= 2 uA | 1.877 | 1.877 | 1.877 | 1 | CI-52cb945 |
-| cmp_enable | <= 400 ns | 50 | 50 | 50 | 4 | CI-52cb945 |
-| logic_power | <= 15 uA | 9.11 | 9.11 | 9.11 | 1 | CI-52cb945 |
-| logic_gl_failures | <= 0  | 0 | 0 | 0 | 1 | CI-52cb945 |
-| mc_cell_sigma | >= 4.5 <= 5 % | 4.797 | - | 4.797 | 1 | CI-52cb945 |
-| mc_full_scale | >= 0.76 <= 0.84 V | 0.7748 | - | 0.8265 | 40 | CI-52cb945 |
-| model_ref_inl | <= 0.001 LSB | 0 | 0 | 0 | 1 | CI-52cb945 |
-| model_ref_order | >= 1  | 1 | 1 | 1 | 1 | CI-52cb945 |
-| model_ref_fs | <= 1 ppm | 0 | 0 | 0 | 1 | CI-52cb945 |
-| model_ref_settle | <= 0.1 ns | 0.085 | 0.085 | 0.085 | 1 | CI-52cb945 |
-| power_transistors | <= 0.273 mW | 0.1214 | 0.1214 | 0.1214 | 1 | CI-52cb945 |
-| ref_branch_current | >= 4 <= 8 uA | 4.78 | 5.586 | 6.275 | 4 | CI-52cb945 |
-| ref_state_error | <= 0.1 % | 6.665e-05 | 7.274e-05 | 0.0003593 | 4 | CI-52cb945 |
-| ref_startup_off | <= 0.1 % | 2.867e-16 | 1.636e-11 | 8.195e-09 | 4 | CI-52cb945 |
-| ref_settle | <= 5 us | 3.754 | - | 3.754 | 1 | CI-52cb945 |
-| ref_opamp_gain | >= 80 dB | 84.36 | 86.63 | 87.39 | 4 | CI-52cb945 |
-| ref_opamp_offset | <= 100 uV | 6.883 | 6.883 | 16.42 | 4 | CI-52cb945 |
-| ref_opamp_error_drift | <= 60 uV | 11.31 | 12.43 | 15.28 | 4 | CI-52cb945 |
-| ref_loop_phase_margin | >= 60 deg | 66.15 | 70.01 | 73 | 4 | CI-52cb945 |
-| ref_opamp_headroom | >= 100 mV | 170.4 | - | 452.4 | 3 | CI-52cb945 |
-| ref_unit_m1_headroom | >= 50 mV | 77.32 | 92.92 | 92.92 | 4 | CI-52cb945 |
-| ref_unit_m2_headroom | >= 50 mV | 318.8 | 503.7 | 663.7 | 4 | CI-52cb945 |
-| ref_unit_switch | >= 50 mV | 131 | 329.2 | 510.6 | 4 | CI-52cb945 |
-| ref_vbc_sink | >= 50 mV | 78.65 | 317.4 | 555.2 | 4 | CI-52cb945 |
-| ref_opamp_current | <= 10 uA | 6.313 | 6.313 | 6.313 | 1 | CI-52cb945 |
-| ref_branches_current | <= 16 uA | 13.98 | 13.98 | 13.98 | 1 | CI-52cb945 |
-| ref_startup_current | <= 0.5 uA | 0.3582 | 0.3582 | 0.3582 | 1 | CI-52cb945 |
-| ref_curvature | <= 30 ppm/C | 17.43 | 17.43 | 18.05 | 3 | CI-52cb945 |
+| inl | <= 0.75 LSB | 0.1794 | 0.1899 | 0.221 | 4 | CI-9c70f10 |
+| mc_yield | >= 0.95  | 1 | - | 1 | 1 | CI-9c70f10 |
+| ready_time | <= 40 us | 32.41 | 32.43 | 32.43 | 4 | CI-9c70f10 |
+| ready_error | <= 0.5 LSB | 0.0089 | 0.0095 | 0.0223 | 4 | CI-9c70f10 |
+| settling | <= 300 ns | 203.4 | 236.3 | 276.3 | 8 | CI-9c70f10 |
+| drift | <= 80 ppm/C | 22.25 | 22.82 | 22.85 | 3 | CI-9c70f10 |
+| power | <= 0.3 mW | 0.1225 | 0.1225 | 0.1225 | 1 | CI-9c70f10 |
+| model_agreement | <= 0.15 LSB | 0.0067 | - | 0.0092 | 5 | CI-9c70f10 |
+| logic_failures | <= 0  | 0 | 0 | 0 | 1 | CI-9c70f10 |
+| logic_setup_slack | >= 0 ns | 21.16 | 21.16 | 21.16 | 1 | CI-9c70f10 |
+| logic_hold_slack | >= 0 ns | 0.099 | 0.099 | 0.099 | 1 | CI-9c70f10 |
+| logic_violations | <= 0  | 0 | 0 | 0 | 1 | CI-9c70f10 |
+| inl_typical | <= 0.75 LSB | 0.1899 | 0.1899 | 0.1899 | 1 | CI-9c70f10 |
+| reference_loop_stability | >= 60 deg | 66.16 | 70.02 | 73 | 4 | CI-9c70f10 |
+| reference_startup | <= 0.1 % | 6.327e-05 | 6.327e-05 | 0.0003662 | 4 | CI-9c70f10 |
+| inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1899 | 0.1899 | 0.1899 | 1 | CI-9c70f10 |
+| drift_stretch | <= 40 (stretch) ppm/C | 22.25 | 22.82 | 22.85 | 4 | CI-9c70f10 |
+| cal_dk | <= 0.125 LSB | 0.0273 | 0.0273 | 0.0477 | 4 | CI-9c70f10 |
+| cal_dk_mismatch | <= 0.125 LSB | 0.0275 | - | 0.0634 | 5 | CI-9c70f10 |
+| order_match | >= 1  | 1 | 1 | 1 | 4 | CI-9c70f10 |
+| order_match_mismatch | >= 1  | 1 | - | 1 | 5 | CI-9c70f10 |
+| inl_units | <= 0.05 LSB | 0.0038 | 0.0081 | 0.0144 | 4 | CI-9c70f10 |
+| inl_units_mismatch | <= 0.05 LSB | 0.0053 | - | 0.0105 | 5 | CI-9c70f10 |
+| sweep_settled | <= 0.01 LSB | 0.0035 | 0.00409 | 0.00638 | 4 | CI-9c70f10 |
+| wake_time | <= 10 us | 8.415 | 8.415 | 8.415 | 4 | CI-9c70f10 |
+| wake_error | <= 0.5 LSB | 0.0089 | 0.0118 | 0.0264 | 4 | CI-9c70f10 |
+| model_dk_diff | <= 0.125 LSB | 0 | 0 | 0 | 4 | CI-9c70f10 |
+| model_dk_diff_mismatch | <= 0.125 LSB | 0 | - | 0.0625 | 5 | CI-9c70f10 |
+| model_inl_own | <= 0.15 LSB | 0.0048 | 0.0079 | 0.0132 | 4 | CI-9c70f10 |
+| model_inl_own_mismatch | <= 0.15 LSB | 0.0028 | - | 0.157 | 5 | CI-9c70f10 |
+| model_draw | <= 0.05 LSB | 0.0012 | 0.0019 | 0.0029 | 4 | CI-9c70f10 |
+| model_draw_mismatch | <= 0.05 LSB | 0.001 | - | 0.0026 | 5 | CI-9c70f10 |
+| array_rout | >= 6 GOhm | 21.1 | 31.58 | 59 | 4 | CI-9c70f10 |
+| array_headroom | <= 100 ppm | 9.071 | 11.21 | 20.69 | 4 | CI-9c70f10 |
+| subdac_step | <= 0.03125 LSB | 0.00431 | 0.00743 | 0.01014 | 4 | CI-9c70f10 |
+| subdac_monotonic | >= 1  | 1 | 1 | 1 | 4 | CI-9c70f10 |
+| subdac_conducts | >= 0 V | 0.0004 | 0.0005 | 0.0011 | 4 | CI-9c70f10 |
+| subdac_saturation | >= 0.05 V | 0.1651 | 0.179 | 0.1795 | 4 | CI-9c70f10 |
+| calnode_residue | <= 0.03125 LSB | 0.0003185 | 0.001658 | 0.006515 | 4 | CI-9c70f10 |
+| array_cout | <= 100 fF | 49.5 | 78.45 | 84.32 | 4 | CI-9c70f10 |
+| array_knee | >= 50 mV | 404.7 | 604.6 | 746.6 | 4 | CI-9c70f10 |
+| cmp_offset_sigma | <= 3.75 mV | 3.132 | - | 3.251 | 2 | CI-9c70f10 |
+| cmp_offset_mean | >= -1.25 <= 1.25 mV | -0.495 | - | -0.495 | 1 | CI-9c70f10 |
+| cmp_offset_nominal | >= -1.25 <= 1.25 mV | 0 | 0 | 0 | 4 | CI-9c70f10 |
+| cmp_hysteresis | <= 0.5 mV | 0.2 | 0.2 | 0.2 | 4 | CI-9c70f10 |
+| cmp_noise | <= 0.625 mV | 0.1236 | 0.1266 | 0.1628 | 4 | CI-9c70f10 |
+| cmp_gain | >= 10  | 15.09 | 21.48 | 27 | 4 | CI-9c70f10 |
+| cmp_gain_cm_low | >= 10  | 15.04 | 21.45 | 23.63 | 4 | CI-9c70f10 |
+| cmp_gain_cm_high | >= 10  | 14.55 | 21.2 | 27.09 | 4 | CI-9c70f10 |
+| cmp_delay | <= 20 ns | 0.8905 | 1.228 | 2.036 | 4 | CI-9c70f10 |
+| cmp_input_cap | <= 30 fF | 25.21 | 26.26 | 28.67 | 4 | CI-9c70f10 |
+| cmp_off_current | <= 10 nA | 1.43 | 2.177 | 3.893 | 4 | CI-9c70f10 |
+| cmp_on_current | <= 74 uA | 9.742 | 14.7 | 20.43 | 4 | CI-9c70f10 |
+| cmp_outp_en_low | <= 0.1 V | 3.193e-09 | 3.517e-09 | 8.4e-08 | 4 | CI-9c70f10 |
+| drv_move | <= 5 ns | 1.816 | 2.152 | 3.009 | 4 | CI-9c70f10 |
+| drv_skew | <= 1 ns | 0.2593 | 0.3795 | 0.748 | 4 | CI-9c70f10 |
+| drv_overlap | >= 0.001 ns | 0.1484 | 0.2356 | 0.4389 | 4 | CI-9c70f10 |
+| drv_alloff | <= 0 ns | 0 | 0 | 0 | 4 | CI-9c70f10 |
+| drv_leak | <= 0.01 V | 7.786e-05 | 7.786e-05 | 0.0004185 | 4 | CI-9c70f10 |
+| drv_decode | <= 0  | 0 | 0 | 0 | 4 | CI-9c70f10 |
+| drv_static_current | <= 50 nA | 2.59 | 2.691 | 8.032 | 4 | CI-9c70f10 |
+| drv_clock_current | <= 2 uA | 1.896 | 1.896 | 1.896 | 1 | CI-9c70f10 |
+| drv_pd_decode | <= 0  | 0 | 0 | 0 | 4 | CI-9c70f10 |
+| drv_pd_clock_current | <= 50 nA | 3.01 | 5.095 | 14.63 | 4 | CI-9c70f10 |
+| cmp_enable | <= 400 ns | 50 | 50 | 50 | 4 | CI-9c70f10 |
+| logic_power | <= 15 uA | 3.14 | 3.14 | 3.14 | 1 | CI-9c70f10 |
+| logic_gl_failures | <= 0  | 0 | 0 | 0 | 1 | CI-9c70f10 |
+| logic_pd_power | <= 1.5 uA | 1.076 | 1.076 | 1.076 | 1 | CI-9c70f10 |
+| logic_pd_leakage | <= 1.5 uA | 0.01 | 0.01 | 0.01 | 1 | CI-9c70f10 |
+| mc_cell_sigma | >= 4.5 <= 5 % | 4.809 | - | 4.809 | 1 | CI-9c70f10 |
+| mc_full_scale | >= 0.76 <= 0.84 V | 0.7692 | - | 0.8206 | 40 | CI-9c70f10 |
+| model_ref_inl | <= 0.001 LSB | 0 | 0 | 0 | 1 | CI-9c70f10 |
+| model_ref_order | >= 1  | 1 | 1 | 1 | 1 | CI-9c70f10 |
+| model_ref_fs | <= 1 ppm | 0 | 0 | 0 | 1 | CI-9c70f10 |
+| model_ref_settle | <= 0.1 ns | 0.085 | 0.085 | 0.085 | 1 | CI-9c70f10 |
+| mute_on | <= 300 ns | 202.7 | 228.8 | 267.2 | 4 | CI-9c70f10 |
+| mute_off | <= 300 ns | 209.7 | 234.8 | 275.1 | 4 | CI-9c70f10 |
+| mute_overshoot | <= 0.5 LSB | 0.0002 | 0.0007 | 0.0027 | 4 | CI-9c70f10 |
+| mute_row | <= 0  | 0 | 0 | 0 | 4 | CI-9c70f10 |
+| power_transistors | <= 0.273 mW | 0.1214 | 0.1214 | 0.1214 | 1 | CI-9c70f10 |
+| pd_current_analog | <= 0.5 uA | 0.00189 | 0.00189 | 0.00189 | 1 | CI-9c70f10 |
+| pd_current_analog_stopped | <= 0.5 uA | 0.00152 | 0.00152 | 0.00152 | 1 | CI-9c70f10 |
+| ref_branch_current | >= 4 <= 8 uA | 4.78 | 5.586 | 6.275 | 4 | CI-9c70f10 |
+| ref_state_error | <= 0.1 % | 6.327e-05 | 6.327e-05 | 0.0003662 | 4 | CI-9c70f10 |
+| ref_startup_off | <= 0.1 % | 2.867e-16 | 1.636e-11 | 8.195e-09 | 4 | CI-9c70f10 |
+| ref_settle | <= 5 us | 2.164 | - | 2.164 | 1 | CI-9c70f10 |
+| ref_opamp_gain | >= 80 dB | 84.36 | 86.63 | 87.39 | 4 | CI-9c70f10 |
+| ref_opamp_offset | <= 100 uV | 6.635 | 6.635 | 16.49 | 4 | CI-9c70f10 |
+| ref_opamp_error_drift | <= 60 uV | 11.06 | 12.23 | 15.12 | 4 | CI-9c70f10 |
+| ref_loop_phase_margin | >= 60 deg | 66.16 | 70.02 | 73 | 4 | CI-9c70f10 |
+| ref_opamp_headroom | >= 100 mV | 170.4 | - | 452.4 | 3 | CI-9c70f10 |
+| ref_unit_m1_headroom | >= 50 mV | 77.27 | 92.89 | 92.89 | 4 | CI-9c70f10 |
+| ref_unit_m2_headroom | >= 50 mV | 318.8 | 503.8 | 663.7 | 4 | CI-9c70f10 |
+| ref_unit_switch | >= 50 mV | 131 | 329.2 | 510.6 | 4 | CI-9c70f10 |
+| ref_vbc_sink | >= 50 mV | 78.77 | 317.4 | 555.2 | 4 | CI-9c70f10 |
+| ref_opamp_current | <= 10 uA | 6.313 | 6.313 | 6.313 | 1 | CI-9c70f10 |
+| ref_branches_current | <= 16 uA | 13.98 | 13.98 | 13.98 | 1 | CI-9c70f10 |
+| ref_startup_current | <= 0.5 uA | 0.3582 | 0.3582 | 0.3582 | 1 | CI-9c70f10 |
+| ref_curvature | <= 30 ppm/C | 17.43 | 17.43 | 18.04 | 3 | CI-9c70f10 |
 
 ## Power
 
@@ -273,19 +291,16 @@ Wake and mute timing (transistors; the core's wake bench and the mute bench, ext
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|
 | VBP within 0.1 % after PD falls | 4.32 us | 5.54 us | 4.11 us | 3.61 us | wake, ab66e28 (sf_cold: 6.21 us, 9403bec) |
-| READY after PD falls, whole circuit | 6.81 us (wait 64) | 8.41 us | - | - | startup (see below) |
-| OUT at that READY against its final level | 0.020 LSB (wait 64) | 0.019 LSB | - | - | startup |
+| READY after PD falls, whole circuit | 8.41 us | 8.41 us | 8.41 us | 8.41 us | startup, CI-9c70f10 |
+| OUT at that READY against its final level | 0.012 LSB | 0.019 LSB | 0.026 LSB | 0.009 LSB | startup, CI-9c70f10 |
 | OUT to 0 V after MUTE rises, to 0.5 LSB | 228.8 ns | 251.6 ns | 267.2 ns | 202.7 ns | mute, 1a02c22 (3777279 gave the same) |
 | OUT to the code after MUTE falls, to 0.5 LSB | 234.8 ns | 254.6 ns | 275.1 ns | 209.7 ns | mute, 1a02c22 |
 | Overshoot on either MUTE edge | 0.0007 LSB | 0.0016 LSB | 0.0027 LSB | 0.0002 LSB | mute, 1a02c22 |
 
-The whole-circuit figure at tt comes from `signoff sim signoff/dac8.toml startup --corner tt`
-on a merge of ad18d53, 52ce613 and 4712176 (2026-12-23), with the logic's wait then at 64
-edges: READY 6.81 us after PD fell, OUT 0.020 LSB from its final level at READY. With the wait
-at 80 edges READY comes 1.6 us later. At ss_cold with the final circuits and the wait at 80
-edges: READY 8.41 us after PD fell, 0.019 LSB at READY (`signoff sim signoff/dac8.toml startup --corner ss_cold --samples 0` at 1a02c22 (2026-12-23, 61 minutes beside three other startup runs)). The rows
-`wake_time` and `wake_error` at tt, ss_hot and ff_hot have not yet been read from a finished
-run of the final circuits.
+The whole-circuit figures are the startup bench's nominal runs in CI-9c70f10: after the
+read-back PD rises from the running state for 2 us, and READY comes on the 85th edge after it
+falls at every corner, since the logic counts its wait; OUT is then at the held code through
+the kept order.
 
 ## Area
 

@@ -1,0 +1,22 @@
+# CI takes about 110 minutes: the nine startup runs slow each other down
+
+**Seen.** The clean-clone CI run of 1a75706 (2026-12-23) passed in 6,558 s. The one of
+9c70f10 (2026-12-24, from 04:16 UTC), with the startup bench's idle breakpoints removed
+(notes/sim-idle-breakpoints.md), ended its startup power-up transients 57 to 72 minutes
+after it began, about as late as before. Beside four to six other jobs the same transients
+took 30 minutes (the mismatch samples) and 35 minutes (the nominal runs with the wake),
+in `signoff sim signoff/dac8.toml startup --corner tt,ss_cold --samples 2` on 3c516b5.
+
+**Cause (inferred, not measured directly).** Ten jobs on eight cores should stretch a run by
+a quarter, not by the 60 to 90 % seen. Each startup run holds 1.7 GB: the kit's continuous
+models give every one of the core's 1,478 transistors and the bench's buffer cells a model
+of its own (a one-transistor deck takes 26 MB), so every Newton iteration reads tens of MB,
+far more than the 16 MB cache, and nine such runs share one memory bus. The CPU time that
+the runs report grows with the load as well (about 42 minutes of CPU after 64 minutes of
+wall time in the CI run of 9c70f10), which fits a wait on memory rather than on cores.
+
+**Left.** The bench's own trims are done: fewer points (the breakpoints), a read-back
+1.5 us sooner after READY. What remains would change what the bench simulates: fewer time
+points per clock edge (a smooth clock misread the comparator: notes/sim-sweep-points.md),
+fewer evaluated devices, or fewer runs at once. CI's time stays over the 90 minutes aimed at
+(review R24, open).
