@@ -230,7 +230,7 @@ Runs named below:
    * - R24: the natural sweep is needed and the wake costs CI time
      - the natural sweep stays; the wake is appended to the four nominal startup runs
        only; the bench's limit rose to 110 minutes a run
-     - CI-9c70f10 took TOTAL_MIN minutes; its nine startup runs took 80 to 95 minutes each,
+     - CI-9c70f10 took 125.6 minutes (rows 105, planted faults 20); its nine startup runs took 80 to 95 minutes each,
        about as long as before the bench's idle breakpoints were removed
        (notes/ci-time-startup-load.md)
      - open: CI's time over the 90 minutes aimed at

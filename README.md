@@ -55,19 +55,21 @@ made by `doc/plots.py`).
 ## Results
 
 **This commit.** The clean-clone `.ci/run` of 9c70f10 (CI-9c70f10: 2026-12-24, from 04:16
-UTC, empty HOME, 8 cores) took TOTAL_MIN minutes, over the 90 minutes a landing may take and far over
+UTC, empty HOME, 8 cores) took 125.6 minutes (7538 s), over the 90 minutes a landing may take and far over
 the specification's aim of 30 (notes/ci-time-startup-load.md): its nine startup runs took 80
 to 95 minutes each. `signoff/array.toml` and `signoff/loads.toml` ended SIGNOFF PASS;
 `signoff/dac8.toml` ended SIGNOFF FAIL on one row of 97 items: `model_inl_own_mismatch`
 read 0.157 LSB against its 0.15 on tt sample 5 (the model's own order, its d_k 1/16 LSB off
 the transistors' at seven units), so the row is now listed unmet in `signoff/pending` and
-the next run ends OPEN. FAULTS_LINE Every other row met its bound; among them the modes
+the next run ends OPEN. All seven planted faults were caught, in 20 minutes, most of them the load fault's 40 mc runs one at a time; that fault now names `mc_full_scale_short`, the first two samples. Every other row met its bound; among them the modes
 at every corner (tt, ss_cold, ss_hot, ff_hot): READY 8.41 us after PD fell with OUT 0.012,
 0.019, 0.026 and 0.009 LSB from its final level there, mute 228.8, 251.6, 267.2 and 202.7 ns
 on and 234.8, 254.6, 275.1 and 209.7 ns off, overshoot at most 0.0027 LSB; power-down current
 of the analog core 0.0019 uA with CLK running and 0.0015 uA stopped at tt; INL 0.190,
 0.206, 0.221, 0.179 LSB; READY 32.43 us (32.41 at ff_hot). The loads are now drawn
-(`layout/loads.py`) and every bench simulates their extraction.
+(`layout/loads.py`) and every bench simulates their extraction. This commit differs from
+9c70f10 in `signoff/pending`, the load fault's row (`mc_full_scale_short`), notes and documents;
+no clean-clone run of it has finished.
 
 The last finished CI run, before the modes:
 
@@ -279,5 +281,5 @@ The nine startup runs share the cores with everything else and with each other; 
 to six other jobs a nominal run's power-up transient took 35 minutes and a sample's 30
 (`signoff sim signoff/dac8.toml startup --corner tt,ss_cold --samples 2` at 3c516b5,
 2026-12-24). Outside CI, the core's `wake` bench in `signoff/crossings.toml` takes 6 to 8
-minutes a corner (ab66e28). The whole CI-9c70f10 took TOTAL_MIN minutes, over the 90 aimed at
+minutes a corner (ab66e28). The whole CI-9c70f10 took 125.6 minutes (the sign-off's rows 105, its planted faults 20), over the 90 aimed at
 (review R24).

@@ -1,9 +1,11 @@
-# CI takes about 110 minutes: the nine startup runs slow each other down
+# CI takes about two hours: the nine startup runs slow each other down
 
 **Seen.** The clean-clone CI run of 1a75706 (2026-12-23) passed in 6,558 s. The one of
 9c70f10 (2026-12-24, from 04:16 UTC), with the startup bench's idle breakpoints removed
 (notes/sim-idle-breakpoints.md), ended its startup power-up transients 57 to 72 minutes
-after it began, about as late as before. Beside four to six other jobs the same transients
+after it began, about as late as before, and took 7,538 s in all: 105 minutes of rows and 20
+of planted faults, most of them the load fault's 40 mc runs one at a time (that fault now
+names a row of two samples). Beside four to six other jobs the same transients
 took 30 minutes (the mismatch samples) and 35 minutes (the nominal runs with the wake),
 in `signoff sim signoff/dac8.toml startup --corner tt,ss_cold --samples 2` on 3c516b5.
 
