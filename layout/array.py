@@ -64,7 +64,8 @@ TRK0, TRKP, TRKW = 0.23, 0.42, 0.28   # track k of a column at x + TRK0 + k * TR
 CH0, CHP = -1.5, 0.7                 # channel track i at y = CH0 - i * CHP (met3, 0.4 wide)
 
 cell = gdstk.Cell("dac8_array")
-rect, sq = Drawing(cell).rect, Drawing(cell).sq
+draw = Drawing(cell)
+rect, sq = draw.rect, draw.sq
 
 
 def label(layer, name, x, y, box=None):

@@ -26,7 +26,6 @@ from draw import LAYER, PIN, TEXT, Drawing, s, write
 ROOT = Path(__file__).resolve().parent.parent
 OUT_GDS = ROOT / "build" / "gds" / "dac8_loads.gds"
 
-
 W, L = 1.41, 77.0       # segment of the netlist
 HEAD = 2.08             # poly beyond the body: the 2.0 um licon slot and 0.08 of end cover
 PITCH = W + 0.48        # the kit's segment spacing inside rpm
@@ -40,7 +39,8 @@ NETS = {"dummy": ("VSS", "VSS"), "RL": ("OUT", "VSS"), "RD": ("DUMP", "VSS"),
 PINS = ["OUT", "DUMP", "CALA", "CALB"]
 
 cell = gdstk.Cell("dac8_loads")
-rect, sq = Drawing(cell).rect, Drawing(cell).sq
+draw = Drawing(cell)
+rect, sq = draw.rect, draw.sq
 
 
 def label(layer, name, box):
