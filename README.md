@@ -71,54 +71,56 @@ of the analog core 0.0019 uA with CLK running and 0.0015 uA stopped at tt; INL 0
 9c70f10 in `signoff/pending`, the load fault's row (`mc_full_scale_short`), notes and documents;
 no clean-clone run of it has finished.
 
-The last finished CI run, before the modes:
-
+The table below is from **CI-9c70f10** (the clean-clone `.ci/run` of 9c70f10, above; its
+`signoff run signoff/dac8.toml` ended SIGNOFF FAIL on `model_inl_own_mismatch` alone), printed by
+`tools/results_table.py` on that run's `values.csv`: the worst figure at each corner, '-' where
+the row is not judged there; rows judged only on mismatch samples, as `model_agreement`, are in
+the datasheet's table. The last run that ended SIGNOFF PASS, before the modes, was
 **CI-52cb945**: the clean-clone `.ci/run` of commit 52cb945 (2026-12-23, from 09:10 UTC, empty
-HOME, 8 cores): **SIGNOFF PASS** for `signoff/array.toml` (drc, lvs, pex, the array's rows,
-its planted fault) and **SIGNOFF PASS** for `signoff/dac8.toml` (85 of 85 rows, 5 of 5 planted faults caught), in 3964 s
-(66.1 min) in all. The table is `tools/results_table.py` on its `values.csv` (the
-worst figure at each corner; '-' where the row is not judged there; rows judged only on
-mismatch samples, as `model_agreement`, are in the datasheet's table and below):
+HOME, 8 cores), SIGNOFF PASS for `signoff/array.toml` and for `signoff/dac8.toml` (85 of 85
+rows, 5 of 5 planted faults caught), in 3964 s (66.1 min).
 
 | Row | Bound | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| inl | <= 0.75 LSB | 0.1899 | 0.2059 | 0.2213 | 0.1794 |
+| inl | <= 0.75 LSB | 0.1899 | 0.2055 | 0.221 | 0.1794 |
 | mc_yield | >= 0.95  | - | 1 | - | - |
 | ready_time | <= 40 us | 32.43 | 32.43 | 32.43 | 32.41 |
-| ready_error | <= 0.5 LSB | 0.0102 | 0.0123 | 0.0227 | 0.009 |
-| settling | <= 300 ns | 235.2 | 255.7 | 275.4 | 210.7 |
-| drift | <= 80 ppm/C | 22.8 | 22.83 | - | 22.23 |
-| power | <= 0.3 mW | 0.1224 | - | - | - |
+| ready_error | <= 0.5 LSB | 0.0095 | 0.0118 | 0.0223 | 0.0089 |
+| settling | <= 300 ns | 236.3 | 255.7 | 276.3 | 210.8 |
+| drift | <= 80 ppm/C | 22.82 | 22.85 | - | 22.25 |
+| power | <= 0.3 mW | 0.1225 | - | - | - |
 | model_agreement | <= 0.15 LSB | - | - | - | - |
 | logic_failures | <= 0  | 0 | - | - | - |
-| logic_setup_slack | >= 0 ns | 20.1 | - | - | - |
-| logic_hold_slack | >= 0 ns | 0.092 | - | - | - |
+| logic_setup_slack | >= 0 ns | 21.16 | - | - | - |
+| logic_hold_slack | >= 0 ns | 0.099 | - | - | - |
 | logic_violations | <= 0  | 0 | - | - | - |
 | inl_typical | <= 0.75 LSB | 0.1899 | - | - | - |
-| reference_loop_stability | >= 60 deg | 70.01 | 73 | 73 | 66.15 |
-| reference_startup | <= 0.1 % | 7.274e-05 | 6.665e-05 | 9.893e-05 | 0.0003593 |
+| reference_loop_stability | >= 60 deg | 70.02 | 73 | 73 | 66.16 |
+| reference_startup | <= 0.1 % | 6.327e-05 | 8.08e-05 | 7.663e-05 | 0.0003662 |
 | inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1899 | - | - | - |
-| drift_stretch | <= 40 (stretch) ppm/C | 22.8 | 22.83 | 22.83 | 22.23 |
-| cal_dk | <= 0.125 LSB | 0.0286 | 0.0383 | 0.0478 | 0.0394 |
+| drift_stretch | <= 40 (stretch) ppm/C | 22.82 | 22.85 | 22.85 | 22.25 |
+| cal_dk | <= 0.125 LSB | 0.0273 | 0.0387 | 0.0477 | 0.0375 |
 | cal_dk_mismatch | <= 0.125 LSB | - | - | - | - |
 | order_match | >= 1  | 1 | 1 | 1 | 1 |
 | order_match_mismatch | >= 1  | - | - | - | - |
-| inl_units | <= 0.05 LSB | 0.0115 | 0.0041 | 0.016 | 0.0138 |
+| inl_units | <= 0.05 LSB | 0.0081 | 0.0038 | 0.0144 | 0.0117 |
 | inl_units_mismatch | <= 0.05 LSB | - | - | - | - |
-| sweep_settled | <= 0.01 LSB | 0.00615 | 0.00322 | 0.00639 | 0.00446 |
+| sweep_settled | <= 0.01 LSB | 0.00409 | 0.0035 | 0.00638 | 0.00478 |
+| wake_time | <= 10 us | 8.415 | 8.415 | 8.415 | 8.415 |
+| wake_error | <= 0.5 LSB | 0.0118 | 0.0189 | 0.0264 | 0.0089 |
 | model_dk_diff | <= 0.125 LSB | 0 | 0 | 0 | 0 |
 | model_dk_diff_mismatch | <= 0.125 LSB | - | - | - | - |
-| model_inl_own | <= 0.15 LSB | 0.0079 | 0.0043 | 0.0128 | 0.0101 |
+| model_inl_own | <= 0.15 LSB | 0.0079 | 0.0048 | 0.0132 | 0.0102 |
 | model_inl_own_mismatch | <= 0.15 LSB | - | - | - | - |
-| model_draw | <= 0.05 LSB | 0.0057 | 0.0018 | 0.0035 | 0.0044 |
+| model_draw | <= 0.05 LSB | 0.0019 | 0.0012 | 0.0029 | 0.002 |
 | model_draw_mismatch | <= 0.05 LSB | - | - | - | - |
-| array_rout | >= 6 GOhm | 31.59 | 59.07 | 21.12 | 22.76 |
-| array_headroom | <= 100 ppm | 11.21 | 9.06 | 20.67 | 12.68 |
+| array_rout | >= 6 GOhm | 31.58 | 59 | 21.1 | 22.75 |
+| array_headroom | <= 100 ppm | 11.21 | 9.071 | 20.69 | 12.68 |
 | subdac_step | <= 0.03125 LSB | 0.00743 | 0.00431 | 0.01014 | 0.0082 |
 | subdac_monotonic | >= 1  | 1 | 1 | 1 | 1 |
 | subdac_conducts | >= 0 V | 0.0005 | 0.0011 | 0.0005 | 0.0004 |
-| subdac_saturation | >= 0.05 V | 0.179 | 0.1686 | 0.1652 | 0.1795 |
-| calnode_residue | <= 0.03125 LSB | 0.002204 | 0.003457 | 0.006083 | 8.679e-05 |
+| subdac_saturation | >= 0.05 V | 0.179 | 0.1686 | 0.1651 | 0.1795 |
+| calnode_residue | <= 0.03125 LSB | 0.001658 | 0.003607 | 0.006515 | 0.0003185 |
 | array_cout | <= 100 fF | 78.45 | 49.5 | 83.86 | 84.32 |
 | array_knee | >= 50 mV | 604.6 | 460.9 | 404.7 | 746.6 |
 | cmp_offset_sigma | <= 3.75 mV | 3.132 | 3.251 | - | - |
@@ -134,41 +136,52 @@ mismatch samples, as `model_agreement`, are in the datasheet's table and below):
 | cmp_off_current | <= 10 nA | 2.177 | 1.43 | 2.897 | 3.893 |
 | cmp_on_current | <= 74 uA | 14.7 | 9.742 | 11.6 | 20.43 |
 | cmp_outp_en_low | <= 0.1 V | 3.517e-09 | 3.193e-09 | 9.642e-09 | 8.4e-08 |
-| drv_move | <= 5 ns | 2.156 | 2.999 | 2.764 | 1.82 |
-| drv_skew | <= 1 ns | 0.4398 | 0.7911 | 0.694 | 0.2925 |
-| drv_overlap | >= 0.001 ns | 0.2377 | 0.44 | 0.3786 | 0.1511 |
+| drv_move | <= 5 ns | 2.152 | 3.009 | 2.763 | 1.816 |
+| drv_skew | <= 1 ns | 0.3795 | 0.748 | 0.6043 | 0.2593 |
+| drv_overlap | >= 0.001 ns | 0.2356 | 0.4389 | 0.3778 | 0.1484 |
 | drv_alloff | <= 0 ns | 0 | 0 | 0 | 0 |
-| drv_leak | <= 0.01 V | 9.619e-05 | 0.0002805 | 0.0003931 | 8.975e-05 |
+| drv_leak | <= 0.01 V | 7.786e-05 | 0.0002328 | 0.0004185 | 9.737e-05 |
 | drv_decode | <= 0  | 0 | 0 | 0 | 0 |
-| drv_static_current | <= 50 nA | 2.402 | 2.028 | 2.848 | 7.015 |
-| drv_clock_current | <= 2 uA | 1.877 | - | - | - |
+| drv_static_current | <= 50 nA | 2.691 | 2.59 | 3.497 | 8.032 |
+| drv_clock_current | <= 2 uA | 1.896 | - | - | - |
+| drv_pd_decode | <= 0  | 0 | 0 | 0 | 0 |
+| drv_pd_clock_current | <= 50 nA | 5.095 | 3.01 | 6.558 | 14.63 |
 | cmp_enable | <= 400 ns | 50 | 50 | 50 | 50 |
-| logic_power | <= 15 uA | 9.11 | - | - | - |
+| logic_power | <= 15 uA | 3.14 | - | - | - |
 | logic_gl_failures | <= 0  | 0 | - | - | - |
-| mc_cell_sigma | >= 4.5 <= 5 % | - | 4.797 | - | - |
+| logic_pd_power | <= 1.5 uA | 1.076 | - | - | - |
+| logic_pd_leakage | <= 1.5 uA | 0.01 | - | - | - |
+| mc_cell_sigma | >= 4.5 <= 5 % | - | 4.809 | - | - |
 | mc_full_scale | >= 0.76 <= 0.84 V | - | - | - | - |
+| mc_full_scale_short | >= 0.76 <= 0.84 V | - | - | - | - |
 | model_ref_inl | <= 0.001 LSB | 0 | - | - | - |
 | model_ref_order | >= 1  | 1 | - | - | - |
 | model_ref_fs | <= 1 ppm | 0 | - | - | - |
 | model_ref_settle | <= 0.1 ns | 0.085 | - | - | - |
+| mute_on | <= 300 ns | 228.8 | 251.6 | 267.2 | 202.7 |
+| mute_off | <= 300 ns | 234.8 | 254.6 | 275.1 | 209.7 |
+| mute_overshoot | <= 0.5 LSB | 0.0007 | 0.0016 | 0.0027 | 0.0002 |
+| mute_row | <= 0  | 0 | 0 | 0 | 0 |
 | power_transistors | <= 0.273 mW | 0.1214 | - | - | - |
+| pd_current_analog | <= 0.5 uA | 0.00189 | - | - | - |
+| pd_current_analog_stopped | <= 0.5 uA | 0.00152 | - | - | - |
 | ref_branch_current | >= 4 <= 8 uA | 5.586 | 5.082 | 4.78 | 6.275 |
-| ref_state_error | <= 0.1 % | 7.274e-05 | 6.665e-05 | 9.893e-05 | 0.0003593 |
+| ref_state_error | <= 0.1 % | 6.327e-05 | 8.08e-05 | 7.663e-05 | 0.0003662 |
 | ref_startup_off | <= 0.1 % | 1.636e-11 | 2.867e-16 | 6.231e-09 | 8.195e-09 |
-| ref_settle | <= 5 us | - | 3.754 | - | - |
+| ref_settle | <= 5 us | - | 2.164 | - | - |
 | ref_opamp_gain | >= 80 dB | 86.63 | 84.36 | 84.36 | 87.39 |
-| ref_opamp_offset | <= 100 uV | 6.883 | 16.42 | 16.42 | 13.79 |
-| ref_opamp_error_drift | <= 60 uV | 12.43 | 15.28 | 15.28 | 11.31 |
-| ref_loop_phase_margin | >= 60 deg | 70.01 | 73 | 73 | 66.15 |
+| ref_opamp_offset | <= 100 uV | 6.635 | 16.49 | 16.49 | 13.5 |
+| ref_opamp_error_drift | <= 60 uV | 12.23 | 15.12 | 15.12 | 11.06 |
+| ref_loop_phase_margin | >= 60 deg | 70.02 | 73 | 73 | 66.16 |
 | ref_opamp_headroom | >= 100 mV | - | 170.4 | 452.4 | 393.3 |
-| ref_unit_m1_headroom | >= 50 mV | 92.92 | 92.55 | 77.32 | 84.5 |
-| ref_unit_m2_headroom | >= 50 mV | 503.7 | 329.7 | 318.8 | 663.7 |
+| ref_unit_m1_headroom | >= 50 mV | 92.89 | 92.46 | 77.27 | 84.47 |
+| ref_unit_m2_headroom | >= 50 mV | 503.8 | 329.8 | 318.8 | 663.7 |
 | ref_unit_switch | >= 50 mV | 329.2 | 131 | 332.9 | 510.6 |
-| ref_vbc_sink | >= 50 mV | 317.4 | 78.65 | 219 | 555.2 |
+| ref_vbc_sink | >= 50 mV | 317.4 | 78.77 | 219 | 555.2 |
 | ref_opamp_current | <= 10 uA | 6.313 | - | - | - |
 | ref_branches_current | <= 16 uA | 13.98 | - | - | - |
 | ref_startup_current | <= 0.5 uA | 0.3582 | - | - | - |
-| ref_curvature | <= 30 ppm/C | 17.43 | 17.47 | - | 18.05 |
+| ref_curvature | <= 30 ppm/C | 17.43 | 17.48 | - | 18.04 |
 
 The startup bench over its nine runs (CI-52cb945, command logs; extracted array, every other block
 schematic with its estimated wire loads, CLK and the logic's lines through the kit's cells):
