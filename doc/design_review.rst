@@ -259,6 +259,11 @@ Runs named below:
      - calnode residue at most 0.0061 LSB (ss_hot); settling at most 275.4 ns; loop phase
        margin at least 66.2 deg; drv_clock_current 1.88 uA at tt (CI-52cb945)
      - met on the schematic blocks
+   * - Documents: INL without the bench's unit errors named, drift without its view,
+       RST_N's release unstated
+     - words beside the figures and in the RST_N and READY rows
+     - schematic drift 27.4 to 27.7 ppm/C (``signoff sim ... drift --schematic``, c8b479c)
+     - met
 
 
 Second review of the plan, case 1: no row showed that the transistor calibration finds a correct order

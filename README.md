@@ -66,7 +66,8 @@ at every corner (tt, ss_cold, ss_hot, ff_hot): READY 8.41 us after PD fell with 
 0.019, 0.026 and 0.009 LSB from its final level there, mute 228.8, 251.6, 267.2 and 202.7 ns
 on and 234.8, 254.6, 275.1 and 209.7 ns off, overshoot at most 0.0027 LSB; power-down current
 of the analog core 0.0019 uA with CLK running and 0.0015 uA stopped at tt; INL 0.190,
-0.206, 0.221, 0.179 LSB; READY 32.43 us (32.41 at ff_hot). The loads are now drawn
+0.206, 0.221, 0.179 LSB with the startup bench's three unit errors (below); READY 32.43 us
+(32.41 at ff_hot). The loads are now drawn
 (`layout/loads.py`) and every bench simulates their extraction. This commit differs from
 9c70f10 in `signoff/pending`, the load fault's row (`mc_full_scale_short`), notes and documents;
 no clean-clone run of it has finished.
@@ -78,7 +79,14 @@ the row is not judged there; rows judged only on mismatch samples, as `model_agr
 the datasheet's table. The last run that ended SIGNOFF PASS, before the modes, was
 **CI-52cb945**: the clean-clone `.ci/run` of commit 52cb945 (2026-12-23, from 09:10 UTC, empty
 HOME, 8 cores), SIGNOFF PASS for `signoff/array.toml` and for `signoff/dac8.toml` (85 of 85
-rows, 5 of 5 planted faults caught), in 3964 s (66.1 min).
+rows, 5 of 5 planted faults caught), in 3964 s (66.1 min). The rows `inl`, `inl_typical` and
+`inl_typ_stretch` include three unit errors that the startup bench adds as ideal current
+sources (about +0.25, -0.15 and -0.1 LSB on MSB units 2, 7 and 12; `KNOWN_ERRORS` in
+`benches/startup.py`); they are not part of the circuit. The rows `drift` and `drift_stretch`
+are of the extracted array and loads beside the schematic reference, not the schematic figure
+that the specification names: on the schematic the drift bench gives 27.7, 27.4 and 27.5 ppm/C
+at tt, ss_cold and ff_hot (`signoff sim signoff/dac8.toml drift --corner CORNER --schematic`
+at c8b479c, 2026-12-24; datasheet, Specification rows).
 
 | Row | Bound | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -184,9 +192,11 @@ rows, 5 of 5 planted faults caught), in 3964 s (66.1 min).
 | ref_curvature | <= 30 ppm/C | 17.43 | 17.48 | - | 18.04 |
 
 The startup bench over its nine runs (CI-52cb945, command logs; extracted array, every other block
-schematic with its estimated wire loads, CLK and the logic's lines through the kit's cells):
+schematic with its estimated wire loads, CLK and the logic's lines through the kit's cells,
+the bench's three unit errors added):
 INL after calibration 0.190, 0.206, 0.221, 0.179 LSB at tt, ss_cold, ss_hot and ff_hot, before
-0.293, 0.314, 0.345, 0.274; READY 32.43, 32.43, 32.43, 32.41 us after VDD reached 1.62 V, output
+0.293, 0.314, 0.345, 0.274; READY 32.43, 32.43, 32.43, 32.41 us after VDD reached 1.62 V
+(RST_N released as VDD crosses 1.62 V), output
 error at READY 0.010, 0.012, 0.023, 0.009 LSB; cal_dk 0.029, 0.038, 0.048, 0.039 LSB, order_match 1; full
 scale 0.7997, 0.7988, 0.7979, 0.7971 V. The five tt mismatch samples: INL 0.438, 0.528, 0.253, 0.323, 0.349 LSB after
 calibration (0.934, 0.702, 0.328, 0.592, 0.463 before), order_match 1 in all, cal_dk 0.035 to 0.066 LSB,

@@ -22,7 +22,7 @@ be so. The project's open items are in `signoff/pending`.
 | VSS | supply | ground |
 | OUT | analog out | 0 to 0.8 V across the internal 18 kOhm load; for an external 2 pF (no DC load) |
 | CLK | digital in | 10 MHz system clock; the logic acts on rising edges, the comparator decides on falling edges |
-| RST_N | digital in | asynchronous reset, active low; its release (synchronised in two edges) starts a calibration; a new pulse recalibrates |
+| RST_N | digital in | asynchronous reset, active low; its release (synchronised in two edges) starts a calibration; a new pulse recalibrates. The design has no power-on reset: hold RST_N low until VDD has reached 1.62 V, and release it no later than 7.5 us after that. READY rises 32.5 us after the release at 10 MHz |
 | CODE[7:0] | digital in | the output code; ignored before the apply edge, registered on every rising edge after it |
 | READY | digital out | high from the 325th rising edge after the release of RST_N: calibration done, OUT follows CODE |
 | PD | digital in | power-down, active high, asynchronous: the analog blocks draw no bias current, OUT goes to 0 V, READY falls and the calibrated order is kept; CLK may stop. READY rises on the 85th rising edge after PD falls |
@@ -65,23 +65,37 @@ settling within 1.1 ns (236.3, 255.7, 276.3, 210.8 ns), drift within 0.02 ppm/C.
 | INL after calibration | <= 0.75 LSB | 0.190 | 0.206 | 0.221 | 0.179 | startup command logs |
 | INL before calibration (not bound) | - | 0.293 | 0.314 | 0.345 | 0.274 | as above |
 | DNL after calibration | - | 0.203 | 0.225 | 0.240 | 0.196 | as above |
-| READY after VDD = 1.62 V | <= 40 us | 32.43 | 32.43 | 32.43 | 32.41 | as above |
+| READY after VDD = 1.62 V (RST_N released as VDD crosses 1.62 V) | <= 40 us | 32.43 | 32.43 | 32.43 | 32.41 | as above |
 | Output error at READY | <= 0.5 LSB | 0.010 | 0.012 | 0.023 | 0.009 | as above |
 | Full-scale step settling to 0.5 LSB, 2 pF | <= 300 ns | 235.2 | 255.7 | 275.4 | 210.7 | settle |
-| Full-scale drift, box method | <= 80 ppm/C | 22.8 | 22.8 | (ss: 22.8) | 22.2 | drift |
+| Full-scale drift, box method | <= 80 ppm/C | 22.8 | 22.8 | (ss: 22.8) | 22.2 | drift, extracted array (below) |
 | Full scale V(255) - V(0) | 0.8 V nominal | 0.7997 | 0.7989 | 0.7979 | 0.7971 | startup |
 | Zero-code output V(0) | - | <= 1 uV | <= 1 uV | <= 1 uV | <= 1 uV | startup |
 | Model agreement (model_diff_lsb) | <= 0.15 LSB | 0.0086 | 0.0050 | 0.0139 | 0.0120 | startup; the row is judged on the five tt samples: 0.0087 to 0.0116 |
 | Model's own calibration: d_k difference | <= 0.125 LSB | 0 | 0 | 0 | 0 | startup; 0.0625 on each of the five tt samples |
 | Model's own calibration: INL difference | <= 0.15 LSB | 0.0079 | 0.0043 | 0.0128 | 0.0101 | startup; 0.0056 to 0.0790 on the tt samples |
 
+The INL and DNL rows include three unit errors that the startup bench adds as ideal current
+sources (about +0.25, -0.15 and -0.1 LSB on MSB units 2, 7 and 12: 44, -26 and -17 nA,
+`KNOWN_ERRORS` in benches/startup.py). They are not part of the circuit.
+
+The drift row is not the schematic figure that the specification names: CI-52cb945 ran the
+drift bench on the extracted array beside the schematic reference, loads and other blocks, and
+CI-9c70f10 with the loads extracted too (22.25 to 22.85 ppm/C). The loads' extraction cannot
+move it: the kit's models that the benches include define sky130_fd_pr__res_high_po_1p41 as
+sky130_fd_pr__res_high_po at w 1.41, the schematic's device. On the schematic the same bench
+gives 27.7, 27.4 and 27.5 ppm/C at tt, ss_cold and ff_hot (`signoff sim signoff/dac8.toml
+drift --corner CORNER --schematic`, one run a corner, at c8b479c, 2026-12-24), so the
+extracted array lowers the figure by about 5 ppm/C; both views meet the limit and the 40 ppm/C
+stretch goal.
+
 Mismatch (`mc`, 40 samples at ss_cold, model and RTL on each sample's schematic unit
 currents): INL after calibration median 0.49 LSB, worst 0.74 LSB; 40 of 40 within 0.75 LSB
 (`mc_yield` 1.000, at least 0.95); full scale 0.775 to 0.826 V, median 0.798 V, so a
 full-scale error within -3.1 % and +3.3 % of 0.8 V over the samples; one LSB cell's
 sigma(I)/I 4.80 % (row 4.5 to 5.0 %). The five tt samples of the startup bench on the
-transistors: INL 0.253 to 0.528 LSB after calibration (0.328 to 0.934 before), full scale
-0.787 to 0.809 V.
+transistors, with the same three unit errors: INL 0.253 to 0.528 LSB after calibration (0.328
+to 0.934 before), full scale 0.787 to 0.809 V.
 
 The model's inputs in the startup bench are a block operating point of the same core and
 draw, read at the end of its sweep, and the comparator's offset from its block bench at the
@@ -196,6 +210,10 @@ least and largest figure over the corners and samples judged, and the typical on
 | ref_branches_current | <= 16 uA | 13.98 | 13.98 | 13.98 | 1 | CI-9c70f10 |
 | ref_startup_current | <= 0.5 uA | 0.3582 | 0.3582 | 0.3582 | 1 | CI-9c70f10 |
 | ref_curvature | <= 30 ppm/C | 17.43 | 17.43 | 18.04 | 3 | CI-9c70f10 |
+
+The rows `inl`, `inl_typical` and `inl_typ_stretch` include the startup bench's three unit
+errors, and `drift` and `drift_stretch` are of the extracted array and loads, not of the
+schematic (both under Specification rows, above).
 
 ## Power
 
@@ -325,8 +343,10 @@ Made by `doc/plots.py` from CI-52cb945's run folder (`python3 doc/plots.py SPEC 
 CI-52cb945`), each stamped with the run:
 
 - `doc/inl_dnl.png`: INL and DNL before and after calibration, tt (transistors, extracted
-  array) and the mc sample of largest INL (ss_cold sample 37, 0.738 LSB; model);
+  array, with the startup bench's three unit errors; they are not part of the circuit) and
+  the mc sample of largest INL (ss_cold sample 37, 0.738 LSB; model);
 - `doc/startup.png`: the power-up transient at tt (VDD, READY, OUT);
 - `doc/settle.png`: the full-scale step into 2 pF at tt with the +-0.5 LSB band;
-- `doc/fs_temp.png`: full scale against temperature at tt, ss_cold and ff_hot;
+- `doc/fs_temp.png`: full scale against temperature at tt, ss_cold and ff_hot (extracted
+  array, as the drift row);
 - `doc/array_layout.png` and `doc/loads_layout.png`: the drawn array and loads (layout/plot.py).
