@@ -22,3 +22,17 @@ wall time in the CI run of 9c70f10), which fits a wait on memory rather than on 
 points per clock edge (a smooth clock misread the comparator: notes/sim-sweep-points.md),
 fewer evaluated devices, or fewer runs at once. CI's time stays over the 90 minutes aimed at
 (review R24, open).
+
+**Seen again: the time-out reached.** The clean-clone CI run of 0a6f39d (2026-12-24, from
+20:12 UTC, empty HOME, 8 cores; benches, netlists and layouts as at 9c70f10) took 8,127 s
+(135.5 min). `signoff/array.toml` and `signoff/loads.toml` ended SIGNOFF PASS;
+`signoff/dac8.toml` ended SIGNOFF FAIL because the nominal startup runs at tt, ss_cold and
+ff_hot had not finished at the bench's 110 minutes, so 14 rows lacked their values;
+`model_inl_own_mismatch` read 0.157 LSB at tt sample 5 again (pending). Those runs' power-up
+transients ended 79 to 82 minutes after they started, and the sweeps at tt and ss_cold were
+still running at 110; ss_hot finished in 102. Every other bench was slower than in the run of
+9c70f10 too (`tools/bench_times.py`: logic_flow 32.4 against 21.2 minutes, drv_timing 7.7 to
+7.9 against 5.4 to 5.9, drift 8.5 to 9.8 against 6.9 to 8.3), with no memory pressure
+recorded (/proc/pressure/memory: total 0), so the machine ran the same benches slower. The
+planted faults took 5.1 minutes (7 of 7 caught). The 110-minute time-out now lies within the
+spread from one run to the next.
