@@ -68,13 +68,21 @@ on and 234.8, 254.6, 275.1 and 209.7 ns off, overshoot at most 0.0027 LSB; power
 of the analog core 0.0019 uA with CLK running and 0.0015 uA stopped at tt; INL 0.190,
 0.206, 0.221, 0.179 LSB with the startup bench's three unit errors (below); READY 32.43 us
 (32.41 at ff_hot). The loads are now drawn
-(`layout/loads.py`) and every bench simulates their extraction. This commit differs from
-9c70f10 in `signoff/pending`, the load fault's row (`mc_full_scale_short`), notes and documents;
-no clean-clone run of it has finished.
+(`layout/loads.py`) and every bench simulates their extraction.
 
-The table below is from **CI-9c70f10** (the clean-clone `.ci/run` of 9c70f10, above; its
-`signoff run signoff/dac8.toml` ended SIGNOFF FAIL on `model_inl_own_mismatch` alone), printed by
-`tools/results_table.py` on that run's `values.csv`: the worst figure at each corner, '-' where
+The clean-clone `.ci/run` of 07a6134 (CI-07a6134: 2026-12-24, from 22:29 UTC, empty HOME, 8
+cores; it differs from 9c70f10 in `signoff/pending`, the load fault's row
+`mc_full_scale_short`, notes and documents) took 130.7 minutes. `signoff/array.toml` and
+`signoff/loads.toml` ended SIGNOFF PASS and `signoff/dac8.toml` SIGNOFF OPEN: 97 of 98 items
+met, the one miss `model_inl_own_mismatch` (0.157 LSB on tt sample 5, listed in
+`signoff/pending`), and all seven planted faults caught in 344 s. Its slowest startup run
+(ss_cold) took 108.1 of the bench's 110 minutes; in the run of 0a6f39d just before it, with the
+same benches, three of them ran out of those minutes (notes/ci-time-startup-load.md). This
+commit differs from 07a6134 in this README and that note alone.
+
+The table below is from **CI-07a6134** (above; its `signoff run signoff/dac8.toml` ended
+SIGNOFF OPEN, `model_inl_own_mismatch` its one miss), printed by `tools/results_table.py` on
+that run's `values.csv`, which prints the same table as CI-9c70f10's: the worst figure at each corner, '-' where
 the row is not judged there; rows judged only on mismatch samples, as `model_agreement`, are in
 the datasheet's table. The last run that ended SIGNOFF PASS, before the modes, was
 **CI-52cb945**: the clean-clone `.ci/run` of commit 52cb945 (2026-12-23, from 09:10 UTC, empty

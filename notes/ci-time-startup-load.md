@@ -36,3 +36,7 @@ still running at 110; ss_hot finished in 102. Every other bench was slower than 
 recorded (/proc/pressure/memory: total 0), so the machine ran the same benches slower. The
 planted faults took 5.1 minutes (7 of 7 caught). The 110-minute time-out now lies within the
 spread from one run to the next.
+The clean-clone CI run of 07a6134 (2026-12-24, from 22:29 UTC; the same benches) finished in
+130.7 minutes with every startup run inside the limit, the slowest (ss_cold) in 108.1 minutes:
+the nominal runs' power-up transients ended 67 to 74 minutes after they started and their
+sweeps took 30 to 35 more.
