@@ -334,7 +334,12 @@ def control(tl, vdd, netlist):
     power-up transient keeps the default, which its figures do not need tighter."""
     sources = block_sources(netlist)
     probes = "v(out) v(vdd) v(rdy_b) i(vvdd) v(cmp_out) " + " ".join(f"v(m_s{i})" for i in range(5))
-    c = [".control", "set num_threads=1",
+    # xtrtol: ngspice lowers the truncation-error tolerance trtol from 7 to 1 wherever XSPICE
+    # devices are (the bridges and d_cosim here), and `.option trtol` does not undo that; the
+    # power-up transient keeps the 7 that every other bench runs at. On a 12 us cut of the tt power-up it took 42 %
+    # less time, with the same SAR decisions and the CAL nodes within 0.5 uV of trtol 1 at
+    # each decision (notes/sim-xspice-trtol.md).
+    c = [".control", "set num_threads=1", "set xtrtol=7",
          f"save {probes} " + " ".join(f"v(h{m}_{u})" for m in range(16) for u in range(MSB)),
          # tstep 5 ns caps the step (at 1 ns every clock took 100 points); edges still get
          # as many points as the truncation error asks for.
@@ -364,8 +369,10 @@ def control(tl, vdd, netlist):
     for m in range(16):
         for u in range(MSB):
             c.append(f"alterparam og{m}_{u} = $&o{m}_{u}")
+    # The sweep keeps ngspice's trtol of 1: at 7 a tt sweep read its codes up to 7 uV and
+    # its unit steps up to 9 uV off (notes/sim-xspice-trtol.md).
     c += ["alterparam sweep_mode = 1", f"alterparam vdd_start = {vdd:g}", "reset",
-          "option reltol=1e-4",
+          "unset xtrtol", "option reltol=1e-4",
           # a 20 ns cap on the time step: the natural codes' 500 ns holds take 25 points
           *block_saves(sources),
           f"tran 5n {tl.block_end:.9e} 0 20n",

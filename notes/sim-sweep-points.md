@@ -50,7 +50,8 @@ a 0.2 mV difference (not examined further). The bench keeps the pulse.
 
 **Also tried.** On a 64-step cut of the sweep (the first 4 us as before): a 0.3 ns ramp, 64
 points a step; a 3 ns ramp, 69; a 10 ns cap on the time step instead of 5 ns, 55; trtol 20 or
-40, no change; Gear, 33 % more iterations; bypass, no faster. For the power-up transient (a
+40, no change (that `.option` never took effect: XSPICE devices hold trtol at 1 unless
+`set xtrtol` says otherwise, notes/sim-xspice-trtol.md); Gear, 33 % more iterations; bypass, no faster. For the power-up transient (a
 4 or 6 us cut): clock edges of 2 ns instead of 0.5 (13 % slower: more rejected points), the
 logic's bridge outputs at 1 ns instead of 0.2 (no change), Gear integration (22 % slower),
 a 20 ns cap on the time step (5 % faster, not taken), bypass (10 % faster, but the CAL
