@@ -273,7 +273,8 @@ def deck(vdd, header, netlist, library, tl):
             lines.append(f"s{m}_{u} r_b{2 * u} h{m}_{u} cap{m} 0 track")
             lines.append(f"ch{m}_{u} h{m}_{u} 0 0.1p")
     # The captured routes as the sweep transient sees them: og<m>_<u>, which the control part
-    # sets from h<m>_<u> at the end of the power-up transient.
+    # sets to the level that h<m>_<u> holds at the end of the power-up transient (0 or VDD,
+    # the bridge's levels).
     lines.append(".param " + " ".join(f"og{m}_{u}=0" for m in range(16) for u in range(MSB)))
     # The sweep's decoder, as the logic's: MSB unit u goes to OUT at code c when it did at
     # 16 (c >> 4) in the read-back (captured order), or when c >> 4 > u (natural order);
@@ -290,7 +291,7 @@ def deck(vdd, header, netlist, library, tl):
             lines.append(f"vf_{name} f_{name} 0 0")
             continue
         if u < MSB:
-            levels = [f"{{og{k // 16}_{u}*{vdd:g}}}" for k in range(256)]
+            levels = [f"{{og{k // 16}_{u}}}" for k in range(256)]
             levels += [vdd if c >= 16 * (u + 1) else 0 for c in STEP_CODES[256:]]
         else:
             bit = 3 - (u - MSB)

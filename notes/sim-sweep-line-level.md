@@ -1,0 +1,15 @@
+# The sweep drove the captured MSB lines to VDD squared
+
+**Seen.** Reading the startup bench's log of the clean-clone CI run of 77a945a
+(2026-12-25): the read-back prints each held route as a voltage, 1.8 for a unit on at tt
+(`o15_0 = 1.800000e+00`), and the sweep's captured MSB lines were PWL levels
+`{og<m>_<u>*VDD}`, so 3.24 V at tt and 3.92 V at ff_hot on the inputs of the kit's buf_2 cells
+that carry them into the core. The binary and natural-order lines went to VDD.
+
+**Cause.** `og<m>_<u>` takes the held voltage (0 or VDD, the bridge's levels), not a bit,
+and the deck scaled it by VDD once more.
+
+**Fix.** benches/startup.py: the captured lines' level is `{og<m>_<u>}`, the held level itself.
+The sweep's logic was right before (a buffer driven above its rail still drives its output to
+VDD), but a 1.8 V cell's input at 3.24 V is outside what its model is made for, and the captured
+and natural parts of the sweep drove their lines differently.
