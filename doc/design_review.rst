@@ -230,9 +230,10 @@ Runs named below:
    * - R24: the natural sweep is needed and the wake costs CI time
      - the natural sweep stays; the wake is appended to the four nominal startup runs
        only; the bench's limit rose to 110 minutes a run
-     - CI-9c70f10 took 125.6 minutes (rows 105, planted faults 20); its nine startup runs took 80 to 95 minutes each,
-       about as long as before the bench's idle breakpoints were removed
-       (notes/ci-time-startup-load.md)
+     - CI-77a945a took 104.6 minutes (rows 98.8, planted faults 5.2) with the startup bench's
+       power-up transients at ngspice's trtol of 7, which its XSPICE devices had held at 1;
+       its nine startup runs took 67.4 to 79.3 minutes, against 95.6 to 108.1 in the run of
+       07a6134 (notes/ci-time-startup-load.md, notes/sim-xspice-trtol.md)
      - open: CI's time over the 90 minutes aimed at
    * - Mute (architecture, Modes)
      - MUTE after the latches sends every OUT unit to DUMP, DUMP first; ``mute`` (the core,

@@ -54,37 +54,36 @@ made by `doc/plots.py`).
 
 ## Results
 
-**This commit.** The clean-clone `.ci/run` of 9c70f10 (CI-9c70f10: 2026-12-24, from 04:16
-UTC, empty HOME, 8 cores) took 125.6 minutes (7538 s), over the 90 minutes a landing may take and far over
-the specification's aim of 30 (notes/ci-time-startup-load.md): its nine startup runs took 80
-to 95 minutes each. `signoff/array.toml` and `signoff/loads.toml` ended SIGNOFF PASS;
-`signoff/dac8.toml` ended SIGNOFF FAIL on one row of 97 items: `model_inl_own_mismatch`
-read 0.157 LSB against its 0.15 on tt sample 5 (the model's own order, its d_k 1/16 LSB off
-the transistors' at seven units), so the row is now listed unmet in `signoff/pending` and
-the next run ends OPEN. All seven planted faults were caught, in 20 minutes, most of them the load fault's 40 mc runs one at a time; that fault now names `mc_full_scale_short`, the first two samples. Every other row met its bound; among them the modes
-at every corner (tt, ss_cold, ss_hot, ff_hot): READY 8.41 us after PD fell with OUT 0.012,
-0.019, 0.026 and 0.009 LSB from its final level there, mute 228.8, 251.6, 267.2 and 202.7 ns
-on and 234.8, 254.6, 275.1 and 209.7 ns off, overshoot at most 0.0027 LSB; power-down current
-of the analog core 0.0019 uA with CLK running and 0.0015 uA stopped at tt; INL 0.190,
-0.206, 0.221, 0.179 LSB with the startup bench's three unit errors (below); READY 32.43 us
-(32.41 at ff_hot). The loads are now drawn
-(`layout/loads.py`) and every bench simulates their extraction.
+**This commit.** The clean-clone `.ci/run` of 77a945a (CI-77a945a: 2026-12-25, from 03:45
+UTC, empty HOME, 8 cores) took 104.6 minutes, over the 90 minutes a landing may take and far
+over the specification's aim of 30. Its startup bench ran the power-up transients at ngspice's
+trtol of 7, where the bench's XSPICE devices had held it at 1 (notes/sim-xspice-trtol.md), and
+its nine runs took 67.4 to 79.3 minutes, against 95.6 to 108.1 in the run of 07a6134 (130.7
+minutes in all) and the bench's 110-minute limit reached in the run of 0a6f39d
+(notes/ci-time-startup-load.md). `signoff/array.toml` and `signoff/loads.toml` ended SIGNOFF
+PASS and `signoff/dac8.toml` SIGNOFF OPEN: 97 of 98 items met, the one miss
+`model_inl_own_mismatch` (0.1569 LSB against 0.15 on tt sample 5, listed in
+`signoff/pending`), and all seven planted faults caught in 312 s. Among the rows met at every
+corner (tt, ss_cold, ss_hot, ff_hot): INL 0.190, 0.205, 0.221 and 0.179 LSB with the startup
+bench's three unit errors (below), READY 32.43 us (32.41 at ff_hot), READY 8.415 us after PD
+fell with OUT 0.012, 0.019, 0.026 and 0.009 LSB from its final level, mute 228.8, 251.6, 267.2
+and 202.7 ns on and 234.8, 254.6, 275.1 and 209.7 ns off; the power-down current of the analog
+core 0.0019 uA with CLK running and 0.0015 uA stopped at tt.
 
-The clean-clone `.ci/run` of 07a6134 (CI-07a6134: 2026-12-24, from 22:29 UTC, empty HOME, 8
-cores; it differs from 9c70f10 in `signoff/pending`, the load fault's row
-`mc_full_scale_short`, notes and documents) took 130.7 minutes. `signoff/array.toml` and
-`signoff/loads.toml` ended SIGNOFF PASS and `signoff/dac8.toml` SIGNOFF OPEN: 97 of 98 items
-met, the one miss `model_inl_own_mismatch` (0.157 LSB on tt sample 5, listed in
-`signoff/pending`), and all seven planted faults caught in 344 s. Its slowest startup run
-(ss_cold) took 108.1 of the bench's 110 minutes; in the run of 0a6f39d just before it, with the
-same benches, three of them ran out of those minutes (notes/ci-time-startup-load.md). This
-commit differs from 07a6134 in this README and that note alone.
+This commit differs from 77a945a in the startup bench's sweep, whose captured MSB lines went to
+the held level times VDD (3.24 V at tt) and now go to the held level, VDD
+(notes/sim-sweep-line-level.md), and in documents. No clean-clone CI run of it was made;
+`signoff sim signoff/dac8.toml startup --corner tt,ss_cold,ss_hot,ff_hot --samples 0` at
+d279c6a (2026-12-25, 58.7 minutes on 4 cores) met every row of the bench at the four corners:
+INL 0.190, 0.206, 0.221 and 0.179 LSB, inl_units 0.0069, 0.0057, 0.0133 and 0.0153 LSB (the
+row's bound 0.05), sweep_settled 0.0041, 0.0035, 0.0061 and 0.0048 LSB. The mismatch samples
+were not run with it.
 
-The table below is from **CI-07a6134** (above; its `signoff run signoff/dac8.toml` ended
+The table below is from **CI-77a945a** (above; its `signoff run signoff/dac8.toml` ended
 SIGNOFF OPEN, `model_inl_own_mismatch` its one miss), printed by `tools/results_table.py` on
-that run's `values.csv`, which prints the same table as CI-9c70f10's: the worst figure at each corner, '-' where
+that run's `values.csv`: the worst figure at each corner, '-' where
 the row is not judged there; rows judged only on mismatch samples, as `model_agreement`, are in
-the datasheet's table. The last run that ended SIGNOFF PASS, before the modes, was
+the datasheet's table, whose figures are from CI-9c70f10 (the power-up transients at trtol 1). The last run that ended SIGNOFF PASS, before the modes, was
 **CI-52cb945**: the clean-clone `.ci/run` of commit 52cb945 (2026-12-23, from 09:10 UTC, empty
 HOME, 8 cores), SIGNOFF PASS for `signoff/array.toml` and for `signoff/dac8.toml` (85 of 85
 rows, 5 of 5 planted faults caught), in 3964 s (66.1 min). The rows `inl`, `inl_typical` and
@@ -98,10 +97,10 @@ at c8b479c, 2026-12-24; datasheet, Specification rows).
 
 | Row | Bound | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| inl | <= 0.75 LSB | 0.1899 | 0.2055 | 0.221 | 0.1794 |
+| inl | <= 0.75 LSB | 0.1897 | 0.2054 | 0.221 | 0.1793 |
 | mc_yield | >= 0.95  | - | 1 | - | - |
 | ready_time | <= 40 us | 32.43 | 32.43 | 32.43 | 32.41 |
-| ready_error | <= 0.5 LSB | 0.0095 | 0.0118 | 0.0223 | 0.0089 |
+| ready_error | <= 0.5 LSB | 0.0097 | 0.0131 | 0.0223 | 0.0093 |
 | settling | <= 300 ns | 236.3 | 255.7 | 276.3 | 210.8 |
 | drift | <= 80 ppm/C | 22.82 | 22.85 | - | 22.25 |
 | power | <= 0.3 mW | 0.1225 | - | - | - |
@@ -110,25 +109,25 @@ at c8b479c, 2026-12-24; datasheet, Specification rows).
 | logic_setup_slack | >= 0 ns | 21.16 | - | - | - |
 | logic_hold_slack | >= 0 ns | 0.099 | - | - | - |
 | logic_violations | <= 0  | 0 | - | - | - |
-| inl_typical | <= 0.75 LSB | 0.1899 | - | - | - |
+| inl_typical | <= 0.75 LSB | 0.1897 | - | - | - |
 | reference_loop_stability | >= 60 deg | 70.02 | 73 | 73 | 66.16 |
 | reference_startup | <= 0.1 % | 6.327e-05 | 8.08e-05 | 7.663e-05 | 0.0003662 |
-| inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1899 | - | - | - |
+| inl_typ_stretch | <= 0.35 (stretch) LSB | 0.1897 | - | - | - |
 | drift_stretch | <= 40 (stretch) ppm/C | 22.82 | 22.85 | 22.85 | 22.25 |
-| cal_dk | <= 0.125 LSB | 0.0273 | 0.0387 | 0.0477 | 0.0375 |
+| cal_dk | <= 0.125 LSB | 0.027 | 0.0376 | 0.0475 | 0.0368 |
 | cal_dk_mismatch | <= 0.125 LSB | - | - | - | - |
 | order_match | >= 1  | 1 | 1 | 1 | 1 |
 | order_match_mismatch | >= 1  | - | - | - | - |
-| inl_units | <= 0.05 LSB | 0.0081 | 0.0038 | 0.0144 | 0.0117 |
+| inl_units | <= 0.05 LSB | 0.0093 | 0.0048 | 0.0145 | 0.0103 |
 | inl_units_mismatch | <= 0.05 LSB | - | - | - | - |
-| sweep_settled | <= 0.01 LSB | 0.00409 | 0.0035 | 0.00638 | 0.00478 |
+| sweep_settled | <= 0.01 LSB | 0.00409 | 0.00348 | 0.00718 | 0.00478 |
 | wake_time | <= 10 us | 8.415 | 8.415 | 8.415 | 8.415 |
-| wake_error | <= 0.5 LSB | 0.0118 | 0.0189 | 0.0264 | 0.0089 |
+| wake_error | <= 0.5 LSB | 0.0119 | 0.0189 | 0.0264 | 0.0087 |
 | model_dk_diff | <= 0.125 LSB | 0 | 0 | 0 | 0 |
 | model_dk_diff_mismatch | <= 0.125 LSB | - | - | - | - |
-| model_inl_own | <= 0.15 LSB | 0.0079 | 0.0048 | 0.0132 | 0.0102 |
+| model_inl_own | <= 0.15 LSB | 0.0081 | 0.0049 | 0.0131 | 0.0102 |
 | model_inl_own_mismatch | <= 0.15 LSB | - | - | - | - |
-| model_draw | <= 0.05 LSB | 0.0019 | 0.0012 | 0.0029 | 0.002 |
+| model_draw | <= 0.05 LSB | 0.0015 | 0.0015 | 0.0028 | 0.0026 |
 | model_draw_mismatch | <= 0.05 LSB | - | - | - | - |
 | array_rout | >= 6 GOhm | 31.58 | 59 | 21.1 | 22.75 |
 | array_headroom | <= 100 ppm | 11.21 | 9.071 | 20.69 | 12.68 |
@@ -262,9 +261,9 @@ each with its reason).
 
 | Target | What it does | Time (the run it was taken from) |
 |---|---|---|
-| `make test` | pytest: extractor, order reference, the model against dac8ref, `tools/model_check.py` on synthetic runs | about 5 s (215 tests) |
+| `make test` | pytest: extractor, order reference, the model against dac8ref, `tools/model_check.py` on synthetic runs | about 8 s (223 tests, 2026-12-25) |
 | `make tables` | gm/ID, I_D/W, V_GS, V_DSsat, sigma(I)/I tables, then the latch row's and the comparator's delay tables against load at the four corners (`build/tables`) | about 1 min, then 11 min on 2 cores (`make tables`, 2026-12-22) |
-| `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | 35 min of power-up and about 12 of sweep beside four to six other jobs (3c516b5, 2026-12-24); 80 to 95 min a run in CI-9c70f10 (see the bench times) |
+| `make startup CORNER=tt VDD=1.8 TEMP=27 [SAMPLES=5]` | the power-up transient with the logic in d_cosim, read-back, per-code sweep and the model's agreement; one run unless SAMPLES is given | 67 to 79 min a run in CI-77a945a (see the bench times); the power-up transient of a 12 us tt cut took 289 s of analysis beside four other jobs (notes/sim-xspice-trtol.md) |
 | `make inl` | the same run; it prints INL and DNL before and after calibration | as `make startup` |
 | `make mc SEEDS=40` | 40 mismatch samples at ss_cold through the model and the RTL | about 23 s a sample on one core (46 s for 2 samples on 2 cores, 2026-12-22) |
 | `make layout` | draws the array and the loads and runs their DRC and LVS | under 1 min |
@@ -282,35 +281,34 @@ each with its reason).
 
 ### Bench times
 
-Per run, from CI-9c70f10 (`tools/bench_times.py`: wall time while sharing the 8 cores with
+Per run, from CI-77a945a (`tools/bench_times.py`: wall time while sharing the 8 cores with
 the rest of the run):
 
 | Bench | Runs | Shortest run | Longest run |
 |---|---|---|---|
-| array_dc | 4 | 1.5 min | 3.1 min |
-| calnode | 4 | 3.8 min | 4.3 min |
+| array_dc | 4 | 2.6 min | 4.8 min |
+| calnode | 4 | 3.4 min | 4.1 min |
 | cmp_noise | 4 | 0.0 min | 0.0 min |
-| cmp_offset | 84 | 0.6 min | 1.3 min |
-| cmp_timing | 4 | 0.4 min | 0.5 min |
-| drift | 4 | 6.9 min | 8.3 min |
-| drv_timing | 4 | 5.4 min | 5.9 min |
-| logic_flow | 1 | 21.2 min | 21.2 min |
-| logic_sim | 1 | 1.2 min | 1.2 min |
-| mc | 40 | 0.8 min | 1.3 min |
+| cmp_offset | 84 | 0.7 min | 1.7 min |
+| cmp_timing | 4 | 0.5 min | 0.7 min |
+| drift | 4 | 7.3 min | 8.7 min |
+| drv_timing | 4 | 6.8 min | 7.1 min |
+| logic_flow | 1 | 31.5 min | 31.5 min |
+| logic_sim | 1 | 1.1 min | 1.1 min |
+| mc | 40 | 0.8 min | 1.4 min |
 | model_check | 1 | 0.0 min | 0.0 min |
 | mute | 4 | 1.4 min | 1.7 min |
-| pd_current | 1 | 5.9 min | 5.9 min |
+| pd_current | 1 | 5.0 min | 5.0 min |
 | power_split | 1 | 5.2 min | 5.2 min |
-| ref_opamp | 4 | 0.1 min | 0.1 min |
-| ref_start | 4 | 0.2 min | 0.3 min |
+| ref_opamp | 4 | 0.1 min | 0.2 min |
+| ref_start | 4 | 0.1 min | 0.3 min |
 | ref_tc | 3 | 0.1 min | 0.2 min |
-| settle | 4 | 3.8 min | 4.3 min |
-| startup | 9 | 79.9 min | 94.8 min |
-| subdac | 4 | 1.8 min | 2.9 min |
+| settle | 4 | 4.1 min | 4.7 min |
+| startup | 9 | 67.4 min | 79.3 min |
+| subdac | 4 | 1.7 min | 4.2 min |
 
-The nine startup runs share the cores with everything else and with each other; beside four
-to six other jobs a nominal run's power-up transient took 35 minutes and a sample's 30
-(`signoff sim signoff/dac8.toml startup --corner tt,ss_cold --samples 2` at 3c516b5,
-2026-12-24). Outside CI, the core's `wake` bench in `signoff/crossings.toml` takes 6 to 8
-minutes a corner (ab66e28). The whole CI-9c70f10 took 125.6 minutes (the sign-off's rows 105, its planted faults 20), over the 90 aimed at
-(review R24).
+The nine startup runs share the cores with everything else and with each other: in
+CI-77a945a their power-up transients ended 37.5 to 48.8 minutes after they began (the mismatch samples,
+with no wake, the sooner) and their sweeps took 26.7 to 30.8 more. Outside CI, the core's `wake` bench in `signoff/crossings.toml` takes 6 to 8
+minutes a corner (ab66e28). The whole CI-77a945a took 104.6 minutes (the sign-off's rows 98.8,
+its planted faults 5.2), over the 90 aimed at (review R24).

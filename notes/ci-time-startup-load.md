@@ -40,3 +40,13 @@ The clean-clone CI run of 07a6134 (2026-12-24, from 22:29 UTC; the same benches)
 130.7 minutes with every startup run inside the limit, the slowest (ss_cold) in 108.1 minutes:
 the nominal runs' power-up transients ended 67 to 74 minutes after they started and their
 sweeps took 30 to 35 more.
+
+**Found and cut: the startup bench's trtol.** The bench is the only one with XSPICE devices,
+and ngspice had held its trtol at 1 where every other bench runs at 7
+(notes/sim-xspice-trtol.md). With the power-up transient at 7, the clean-clone CI run of
+77a945a (2026-12-25, from 03:45 UTC, empty HOME, 8 cores) took 104.6 minutes: the rows 98.8,
+the planted faults 5.2; its nine startup runs 67.4 to 79.3 minutes (power-up transients 37.5
+to 48.8, sweeps 26.7 to 30.8), and 766 minutes of CPU in all against 967 in the run of
+07a6134. The other benches shared the one slot of ten that the startup runs left, so some
+(drv_timing, array_dc, subdac) started only as the startup runs ended. Still over
+the 90 minutes aimed at; the sweep, still at trtol 1, is now about 40 % of a startup run.

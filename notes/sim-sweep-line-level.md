@@ -13,3 +13,8 @@ and the deck scaled it by VDD once more.
 The sweep's logic was right before (a buffer driven above its rail still drives its output to
 VDD), but a 1.8 V cell's input at 3.24 V is outside what its model is made for, and the captured
 and natural parts of the sweep drove their lines differently.
+
+**Check.** `signoff sim signoff/dac8.toml startup --corner tt,ss_cold,ss_hot,ff_hot --samples 0`
+at d279c6a (2026-12-25): every row of the bench met at the four corners, INL 0.1897 / 0.2057 /
+0.2213 / 0.1793 LSB against 0.1897 / 0.2054 / 0.2210 / 0.1793 in CI-77a945a, inl_units
+0.0069 / 0.0057 / 0.0133 / 0.0153 against 0.0093 / 0.0048 / 0.0145 / 0.0103 LSB.
