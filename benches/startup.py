@@ -337,9 +337,9 @@ def control(tl, vdd, netlist):
     probes = "v(out) v(vdd) v(rdy_b) i(vvdd) v(cmp_out) " + " ".join(f"v(m_s{i})" for i in range(5))
     # xtrtol: ngspice lowers the truncation-error tolerance trtol from 7 to 1 wherever XSPICE
     # devices are (the bridges and d_cosim here), and `.option trtol` does not undo that; the
-    # power-up transient keeps the 7 that every other bench runs at. On a 12 us cut of the tt power-up it took 42 %
-    # less time, with the same SAR decisions and the CAL nodes within 0.5 uV of trtol 1 at
-    # each decision (notes/sim-xspice-trtol.md).
+    # power-up transient keeps the 7 that every other bench runs at. On a 12 us cut of the tt
+    # power-up it took 42 % less time, with the same SAR decisions and the CAL nodes within
+    # 0.5 uV of trtol 1 at each decision (notes/sim-xspice-trtol.md).
     c = [".control", "set num_threads=1", "set xtrtol=7",
          f"save {probes} " + " ".join(f"v(h{m}_{u})" for m in range(16) for u in range(MSB)),
          # tstep 5 ns caps the step (at 1 ns every clock took 100 points); edges still get
