@@ -18,7 +18,7 @@ on the sweep (notes/sim-sweep-points.md) was this override at work, not a lack o
   43,841 / 35,376 iterations, 498 / 353 / 289 s of analysis. The five SAR results read back
   the same bits at all three; CAL_A - CAL_B 2 ns before each of the 40 clock edges of those
   configurations agree within 0.5 uV (the SAR resolves about 200 uV); OUT, CAL_A, CAL_B and VBP
-  at 12 us within 15 uV.
+  at 12 us within 16 uV.
 - Sweep transient (the bench's second transient with the natural order as the captured one),
   trtol 1 against 7: 22,498 / 13,064 accepted points, 915 / 664 s. At 7 the 256 codes read up
   to 7.3 uV (0.0023 LSB) and the unit steps up to 9.4 uV off those at 1, and the natural
